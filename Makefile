@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH ?= tclsh
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
+
+.PHONY: all cells check test signoff clean
+.DELETE_ON_ERROR:
+
+all: cells
+	@$(TCLSH) scripts/cell_table.tcl $(CELLS)
+
+cells: $(CELLS:%=build/mag/%.mag)
+
+# one magic run writes the layout, the subcircuit and the report together
+build/mag/%.mag: cells/%.tcl $(LIBRARY) scripts/build_cell.tcl
+	@mkdir -p build/log
+	@CELL=$* $(MAGIC) scripts/build_cell.tcl > build/log/$*.build.log 2>&1 \
+		|| { grep -h "^$*:" build/log/$*.build.log >&2; exit 1; }
+	@echo "built $*"
+
+build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
+	@mkdir -p build/log
+	@CELL=$* $(MAGIC) scripts/flatten.tcl > build/log/$*.flatten.log 2>&1 \
+		|| { grep -h "^$*:" build/log/$*.flatten.log >&2; exit 1; }
+	@touch $@
+
+check: $(CELLS:%=build/check/%/flat.done)
+	@$(TCLSH) scripts/check_layout.tcl $(CELLS)
+
+test:
+	@$(TCLSH) tests/all.tcl
+
+signoff: cells
+	signoff run signoff/keaprim.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+generator pair
+device sky130_fd_pr__nfet_01v8_lvt
+finger_width 4
+length 0.35
+fingers_a 6
+fingers_b 6
+rows 2

@@ -1,0 +1,185 @@
+Design review
+=============
+
+This table is the project's record of the design review of the plan and of
+review cases found later. Each row names the failing case, its severity, the
+fix or the reason for none, and the test or run that covers the case, or the
+later part of the project that will. Corners are written as process, resistor
+corner and temperature, where hot stands for 65 C and cold for 0 C. At this
+point only the library core is being built, that is the ``pair`` and
+``guardring`` generators, the own layout checks for ring continuity and
+dummies, and signoff's DRC, LVS and extraction of the library cells. None of
+the findings below is covered by that part, so the coverage column names the
+later part that is to cover each of them.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - With the tail currents fixed, gain follows gm R, so the starting sizes
+       fall short of the ``gain`` row at ff, low R, hot, and a larger R that
+       recovers it pulls the ``bandwidth`` row under its limit at ss, high R,
+       hot.
+     - serious
+     - Gain is budgeted at ff, low R, hot and bandwidth at ss, high R, hot.
+       Both rows can close together only when G x BW^2 reaches 2 GHz^2, with
+       G taken as a ratio, and the starting sizes give 1.9 GHz^2. Gain is
+       bought with gm and with less capacitance before R is raised. If no
+       point closes, the out-of-reach record of the row starts in the
+       schematic study.
+     - Not built yet. The schematic study at the six corner points and the
+       signoff ``ac`` bench are to cover it.
+   * - R2
+     - With direct coupling at ss, high R, cold, a load R1 raised for gain
+       leaves the buffer tail drain near 0.33 V, too little for the low-voltage
+       cascode whose impedance keeps the output magnitude error down
+       (equation 2-21 of *CMOS Front-End Amplifier for Broadband DTV Tuner*,
+       Section 2.4).
+     - serious
+     - The schematic study chooses the buffer coupling from figures at ss,
+       high R, cold. The choices are direct coupling, AC coupling through MIM
+       capacitors with their own bias, and pFET bleed currents past R1 and
+       R2.
+     - Not built yet. An operating-point table at every corner in the
+       schematic study and the ``magnitude_error`` row of the ``ac`` bench
+       are to cover it.
+   * - R3
+     - Removing CF crosses no row because the pole of CB on on1 cancels most
+       of the Cx zero, doubling CB crosses one narrowly at best, and a
+       first-order CF of Cx/2 overcompensates.
+     - serious
+     - CF and CB are trimmed by simulation after their first-order values.
+       Each fault is simulated at every corner against every row and becomes
+       a ``[[fault]]`` entry only where it crosses one. A fault that crosses
+       none stays listed with its figures, and the design is never changed to
+       make a fault show.
+     - Not built yet. The fault study run is to cover it, with a
+       ``[[fault]]`` entry wherever a crossing is shown.
+   * - R4
+     - Under the plan's sign convention the uncompensated converter error is
+       negative while the phase prediction (equation 2-6 of *CMOS Front-End
+       Amplifier for Broadband DTV Tuner*, Section 2.2.1) is positive, so
+       ``uncomp_over_pred`` fails its floor at every corner, and an
+       overcompensated ``comp_over_pred`` turns negative, which signoff
+       refuses against a lone maximum.
+     - serious
+     - Both ratios are formed between absolute values, and the signs are
+       printed beside them as ``uncomp_sign`` and ``comp_sign``.
+     - Not built yet. Tests of the balance script with errors of both signs,
+       written with the balance benches in the issue of the balun schematic,
+       are to cover it.
+   * - R5
+     - Transistor gain moves between cold and hot at ss and at ff by several
+       times the tolerance of the ``model_gain`` row, so a single model
+       parameter set per corner misses that row at one temperature, and a
+       comparison at three frequencies does not find the worst point of the
+       band.
+     - serious
+     - The Verilog-A model holds one parameter set for each corner and
+       temperature, and is compared with the transistor netlist at 17
+       frequencies from 50 to 850 MHz.
+     - Not built yet. The ``model`` bench, written in the issue of the
+       hand-over views, is to cover it.
+   * - R6
+     - Equal poles at 1.6 GHz give only 1.03 GHz, since a pair of equal poles
+       yields 0.64 of either, which leaves no margin on the ``bandwidth`` row.
+     - minor
+     - Each of the two poles is placed at 1.8 GHz or higher at ss, high R,
+       hot.
+     - Not built yet. The signoff ``ac`` bench is to cover it.
+   * - R7
+     - The device note placed a res_high_po head at each end of a resistor,
+       although the model has one per resistor, so a load sized from that
+       note simulates 32 to 41 % low.
+     - minor
+     - The device note in the plan's section on process and devices is
+       corrected to one head of 345.8 ohm um / (w + 0.156 um) in series with
+       each resistor.
+     - Not built yet. A test of the resistor array's value against an ngspice
+       run of a single resistor is to cover it, in the issue of the mirror,
+       resistor and MIM generators.
+   * - R8
+     - Head mismatch was left out of the mismatch budget, and a single-segment
+       load R4 at the widest width has a sigma near 1.1 %, so the difference
+       between R4 and R5 can reach about 3.5 % over the Monte Carlo samples
+       and the stretch row ``mc_magnitude_error`` fails.
+     - minor
+     - Each load is made of at least four parallel interdigitated segments,
+       and the budget includes the head term.
+     - Not built yet. The 40-sample Monte Carlo rows in the issue of the
+       balun layout are to cover it, together with the resistor arrays'
+       parameter sets for loads built as the fix requires, in the issue of
+       the mirror, resistor and MIM generators.
+   * - R9
+     - Device values read from an ngspice operating point can be wrong,
+       because BSIM4 ``cbs`` is an intrinsic transcapacitance and not the
+       junction capacitance, extracted netlists renumber devices, and "rc"
+       extraction splits net x into pieces.
+     - minor
+     - Junction capacitances are read from ``capbs`` and ``capbd``, devices
+       are found by their terminal nets, values are summed over fingers and
+       over the pieces of x, and the result is compared once with a hand
+       calculation.
+     - Not built yet. Tests of the sizing script on a committed
+       operating-point log and the comparison with a hand calculation are to
+       cover it, in the issue of the balun schematic and sizing.
+   * - R10
+     - With a small Cx the ratio ``uncomp_over_pred`` sits close to the floor
+       of the ``prediction_agreement`` row, because the phase prediction
+       leaves out gmb and the gate-drain term.
+     - minor
+     - The schematic study checks the ratio with the real cascoded tail
+       before layout.
+     - Not built yet. The ``balance_uncomp`` bench, written in the issue of
+       the balun schematic, is to cover it.
+   * - R11
+     - The plan gave no topology for the cascode bias or the vcm replica, so
+       no failing case could be shown, yet a cascode bias taken from the
+       branch it cascodes, or a replica between a pFET source and an nFET
+       sink, can rest in a zero-current or undefined state.
+     - minor
+     - The ``op`` and ``bias`` benches take their figures at the end of a
+       supply ramp that starts from zero, and not from an operating point
+       with node sets.
+     - Not built yet. The ``op`` bench in the issue of the balun schematic
+       and the ``bias`` bench in the issue of the bias tree are to cover it,
+       at every corner.
+
+Second review of the plan
+-------------------------
+
+Cases of the second review of the plan are added to this table as they are
+recorded. One case is listed so far.
+
+.. list-table:: Cases of the second review of the plan
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 1
+     - A balun that never starts up passes every binding row. When the supply
+       has ramped to 1.5 V with the cascode bias still in its dead state,
+       both tails carry almost no current. The figure ``idd_ma`` is then
+       tiny and passes ``supply_current``, which has only a maximum. The
+       figure ``branch_err_pct`` is near 100 %, but ``bias_branch`` is a
+       stretch row. The ``ac``, ``balance``, ``noise`` and ``model`` benches
+       solve their own operating point and can settle in the live state.
+     - serious
+     - The ``op`` bench is to fail, and to print no ``idd_ma``, unless both
+       tail currents and vcm at the end of the supply ramp agree with the
+       operating point that the ``ac`` bench uses, at every corner and
+       temperature.
+     - Not built yet. The rule goes into the ``op`` bench when the balun
+       benches are written, and until then the case stays on the pending list
+       under the ``supply_current`` row. No simulation of this case has been
+       run yet.

@@ -1,0 +1,263 @@
+Library reference
+=================
+
+keaprim draws each primitive with a Magic Tcl generator. A generator is a
+proc in namespace ``keaprim`` and follows the shape of Magic's own device
+generators in the kit's ``sky130A.tcl``. ``NAME_defaults`` gives the
+parameters, ``NAME_check`` validates and normalises them, ``NAME_shapes``
+lays out the rectangles and labels, and ``NAME_spice`` writes the
+subcircuit. ``keaprim::generate NAME CELL PARAMS BUILD`` runs the four in
+turn, paints the cell and writes three files.
+
+=============================  ==============================================
+File                           Contents
+=============================  ==============================================
+``BUILD/mag/CELL.mag``         the cell, on the 5 nm grid, ports labelled on
+                               metal in the top cell
+``BUILD/spice/CELL.spice``     the subcircuit, written from the parameters
+``BUILD/report/CELL.tcl``      the returned dict: bounding box, the layer and
+                               box of every port, the guard ring and the rows
+=============================  ==============================================
+
+The subcircuit is written from the parameters and never from the drawing, so
+that a drawing error shows up in LVS. All geometry comes from
+``lib/tech/sky130.tcl``, where each rule value is named by its rule in the
+SKY130 rule manual. Shapes are collected before anything is painted. A
+parameter outside the device limits or the rules therefore stops the
+generator with a message that starts with the parameter's name, and nothing
+is written. The same parameters give byte-identical files, because Magic's
+save time is replaced by zero in the ``.mag`` file.
+
+Lengths in parameters and in the returned dict are in um. A length must lie
+on the 5 nm grid.
+
+pair
+----
+
+``pair`` draws a source-coupled pair of low-threshold transistors with
+shared diffusion, dummy fingers at both ends of every row and its own guard
+ring.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Limits
+   * - ``device``
+     - ``sky130_fd_pr__nfet_01v8_lvt``
+     - this or ``sky130_fd_pr__pfet_01v8_lvt``
+   * - ``finger_width``
+     - 4
+     - at least 0.42 by the device, and at least 1.18 so that three buses
+       fit over the fingers
+   * - ``length``
+     - 0.35
+     - at least 0.35, a multiple of 0.01
+   * - ``fingers_a``
+     - 4
+     - 1 to 16, see the finger order below
+   * - ``fingers_b``
+     - 4
+     - 1 to 16
+   * - ``rows``
+     - 1
+     - 1 or 2
+   * - ``ring_width``
+     - 0.5
+     - at least 0.29 for a P+ ring and 0.48 for an N+ ring, a multiple of
+       0.01
+
+The nFET pair sits in a P+ substrate ring. The pFET pair sits in an N-well
+that also holds its N+ ring and reaches 0.18 um (difftap.10) beyond it.
+
+Ports
+~~~~~
+
+======  ================================  =====================================
+Port    One row                           Two rows
+======  ================================  =====================================
+``da``  drain bus of A, metal 2           strap on metal 3, left of the rows
+``db``  drain bus of B, metal 2           strap on metal 3, right of the rows
+``ga``  gate bus of A above the row,      strap on metal 2, far left
+        metal 1
+``gb``  gate bus of B below the row,      strap on metal 2, far right
+        metal 1
+``s``   source bus, metal 2               strap on metal 3, left of the rows
+``b``   guard ring strap, metal 1         guard ring strap, metal 1
+======  ================================  =====================================
+
+The subcircuit's port order is ``da db ga gb s b``. Dummy gates are wired
+to the ring in local interconnect, so they sit on ``b``, the bulk rail.
+
+Finger order
+~~~~~~~~~~~~
+
+Neighbouring fingers share a diffusion stripe, so the stripes alternate
+between source and drain. Where the order changes from A to B the shared
+stripe must be a source, which means that every change of device must fall
+on stripes of the same parity. Among the orders that obey this, the
+generator takes the one that, in turn, puts a source at both ends of the
+row, gives A and B drain stripes in proportion to their fingers, puts the
+centroids of A and B closest together, and interleaves A and B most evenly.
+The last tie is broken by the order's text, so the choice is repeatable.
+
+One row must read the same from both ends (ABBA), which makes the centroids
+of A and B coincide. That needs an even finger count for each device. Two
+rows hold one order and, below it, the same order with A and B swapped
+(ABBA over BAAB). That needs equal, even finger counts, and then every drain
+stripe of A in one row faces a drain stripe of B in the other, so A and B
+always get the same number of drain stripes. The search covers up to 16
+fingers of each device.
+
+The orders of the library cells, with the net of each stripe above the
+fingers (D is a dummy):
+
+``pair_converter``, 6 and 6 fingers, two rows::
+
+    da  da  s   db  s   da  s   db  db
+      D   A   B   B   A   A   B   D
+    db  db  s   da  s   db  s   da  da
+      D   B   A   A   B   B   A   D
+
+``pair_buffer``, 8 and 8 fingers, two rows::
+
+    s   s   da  s   db  s   db  s   da  s   s
+      D   A   A   B   B   B   B   A   A   D
+    s   s   db  s   da  s   da  s   db  s   s
+      D   B   B   A   A   A   A   B   B   D
+
+``pair_ratio``, 4 and 6 fingers, one row::
+
+    s   s   db  s   da  s   db  s   da  s   db  s   s
+      D   B   B   A   A   B   B   A   A   B   B   D
+
+``pair_pfet``, 4 and 4 fingers, one row::
+
+    s   s   da  s   db  s   db  s   da  s   s
+      D   A   A   B   B   B   B   A   A   D
+
+Six and six fingers have no one-row order with a source at both ends, and
+any one-row order gives A four drain stripes against three of B. The
+converter pair is therefore drawn in two rows, where A and B each get four.
+
+A dummy shares the end stripe of its row, and the outer stripe beyond it is
+wired to the same net, so the dummy is shorted and carries no current.
+
+Drain wiring
+~~~~~~~~~~~~
+
+Every stripe carries a column of contacts, local interconnect and a metal 1
+stripe 0.26 um wide over the full finger width. Three metal 2 buses run over
+the fingers along the whole row, ``da`` on top, ``s`` in the middle and
+``db`` below, each up to 1 um high. Each stripe reaches its own bus through
+a via at the crossing. Because every bus spans the same stripes, ``da`` and
+``db`` have the same length, the same crossings and the same distance to the
+source bus, and the layout is a mirror image about the source bus apart from
+which stripes carry the vias. In two rows, ``da`` leaves by a metal 3 strap
+on the left and ``db`` by one on the right, so their wiring is a mirror
+image of each other. Gates are contacted in a zone above the row for A and
+below it for B, each with a metal 1 bus 0.3 um high.
+
+Subcircuit
+~~~~~~~~~~
+
+The subcircuit has one instance for every finger, dummies included, with
+``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps``. A stripe between two
+fingers is shared equally between them. The perimeter counts the gate edges,
+as Magic's extraction does. The test ``spice-junctions`` holds the sums of
+area and perimeter on ``da``, ``db`` and ``s`` of ``pair_ratio`` to Magic's
+extraction of the drawn cell.
+
+Rules relied on
+~~~~~~~~~~~~~~~
+
+=================  ==========================================================
+Rule               Use
+=================  ==========================================================
+licon.1, licon.11  a stripe between gates is 0.28 um, one contact and its
+                   clearance to both gates
+licon.5c, poly.7   an end stripe is 0.285 um
+licon.14, m1.2     gate contacts lie 0.205 um from the diffusion (nFET), so
+                   the gate bus clears the stripe metal
+licon.9, psdm.5a   gate contacts of a pFET lie 0.235 um from the diffusion
+poly.8, licon.8    poly end cap 0.13 um, head around the gate contact
+via.1a, via.4a     metal 1 stripes are as wide as a drawn via, 0.26 um
+via2.1a, via2.4    a bus is at least as high as a drawn via 2, 0.28 um
+m2.2, m3.1, m3.2   bus and strap spacing
+difftap.10         well around an N+ ring
+=================  ==========================================================
+
+guardring
+---------
+
+``guardring`` draws a closed ring of tap diffusion around an inner box. The
+pair generator calls the same code for its own ring.
+
+============== ======= =====================================================
+Parameter      Default Meaning
+============== ======= =====================================================
+``tap``        ptap    ``ptap``, a P+ substrate ring, or ``ntap``, an N+
+                       ring in an N-well ring
+``width``      4       inner width
+``height``     4       inner height
+``ring_width`` 0.5     width of the tap diffusion, as for ``pair``
+``net``        b       the ring's net, the cell's only port
+============== ======= =====================================================
+
+Each side carries a strip of contacts in its middle, which Magic cuts at the
+contact pitch. The strips stop one contact spacing short of the corners,
+where two strips would otherwise meet closer than licon.2 allows, and the
+tap encloses the end of each strip by at least 0.12 um (licon.7). Local
+interconnect and a metal 1 strap cover the whole ring, with a strip of mcon
+between them. The net is labelled on the metal 1 strap of the bottom side.
+
+The sign-off tool refuses LVS of a cell whose schematic holds no device,
+which is the case of a ring on its own. ``make check`` therefore holds the
+extracted ring to its subcircuit, and ``signoff/pending`` carries the tool
+row.
+
+Own layout checks
+-----------------
+
+``make check`` flattens every built cell in Magic, extracts it, and runs
+``scripts/check_layout.tcl`` on the result with the generator's report.
+
+=============  ==============================================================
+Check          Passes when
+=============  ==============================================================
+ring           on a grid of the ring's tap diffusion, a fill from outside
+               never reaches the inside, and the metal 1 over the ring is
+               one connected piece that carries the ring's label
+dummies        every row holds as many transistors as the generator drew,
+               and ends at both sides in the number of dummies that it
+               reported, each with its gate on the bulk rail
+netlist        a ring on its own extracts to no device and to the ports of
+               its subcircuit
+=============  ==============================================================
+
+The deliberate test bug ``tests/faults/guard_ring_gap.patch`` leaves out one
+side of every ring. The ring check must report the ring open, and signoff
+plants it as a fault to confirm that.
+
+Library cells
+-------------
+
+The cells and their drawn sizes, as printed by ``make`` at this revision.
+``ring_ptap_small`` and ``ring_ntap_medium`` are drawn at the narrowest
+ring width of their tap, so that DRC sees the limits of the table above.
+
+==================  =========  ========  =========
+Cell                Generator  Width um  Height um
+==================  =========  ========  =========
+pair_buffer         pair       11.450    15.780
+pair_converter      pair       10.190    11.780
+pair_pfet           pair       8.690     6.900
+pair_ratio          pair       9.590     6.480
+ring_ntap_medium    guardring  7.320     5.320
+ring_ptap_large     guardring  15.400    9.400
+ring_ptap_small     guardring  2.580     2.580
+==================  =========  ========  =========

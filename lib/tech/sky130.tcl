@@ -1,0 +1,145 @@
+namespace eval keaprim::tech {
+    namespace export units rule
+    variable name sky130A
+
+    # Magic draws sky130A on a 5 nm internal grid, so one um is 200 units.
+    variable grid_um 0.005
+
+    # magic layer names
+    variable layer {
+        nfet,diff       ndiff
+        nfet,diffcont   ndc
+        nfet,gate       nfetlvt
+        pfet,diff       pdiff
+        pfet,diffcont   pdc
+        pfet,gate       pfetlvt
+        ptap,diff       psubdiff
+        ptap,cont       psc
+        ntap,diff       nsubdiff
+        ntap,cont       nsc
+        nwell           nwell
+        poly            poly
+        polycont        pc
+        li              li
+        mcon            mcon
+        m1              m1
+        via1            via1
+        m2              m2
+        via2            via2
+        m3              m3
+    }
+
+    # devices that the generators draw, with the limits that they enforce
+    variable device {
+        sky130_fd_pr__nfet_01v8_lvt {polarity nfet tap ptap min_l 0.35 min_w 0.42}
+        sky130_fd_pr__pfet_01v8_lvt {polarity pfet tap ntap min_l 0.35 min_w 0.42}
+    }
+
+    # rule values in um, each keyed by its name in the SKY130 rule manual
+    variable rule {
+        difftap.1   0.15
+        difftap.3   0.27
+        difftap.8   0.18
+        difftap.9   0.34
+        difftap.10  0.18
+        difftap.11  0.13
+        nwell.1     0.84
+        poly.1a     0.15
+        poly.2      0.21
+        poly.4      0.075
+        poly.5      0.055
+        poly.7      0.25
+        poly.8      0.13
+        licon.1     0.17
+        licon.2     0.17
+        licon.5a    0.04
+        licon.5c    0.06
+        licon.7     0.12
+        licon.8     0.05
+        licon.8a    0.08
+        licon.11    0.055
+        licon.14    0.19
+        licon.9     0.11
+        psdm.5a     0.125
+        li.1        0.17
+        li.3        0.17
+        li.5        0.08
+        ct.1        0.17
+        ct.2        0.19
+        m1.1        0.14
+        m1.2        0.14
+        m1.4        0.03
+        m1.5        0.06
+        via.1a      0.15
+        via.2       0.17
+        via.4a      0.055
+        via.5a      0.085
+        m2.1        0.14
+        m2.2        0.14
+        m2.4        0.055
+        m2.5        0.085
+        via2.1a     0.2
+        via2.2      0.2
+        via2.4      0.04
+        via2.4a     0.085
+        m3.1        0.3
+        m3.2        0.3
+        m3.4        0.065
+    }
+
+    proc units {um} {
+        variable grid_um
+        set value [expr {$um / $grid_um}]
+        set rounded [expr {round($value)}]
+        if {abs($value - $rounded) > 1e-6} {
+            error "$um um is off the [expr {round($grid_um * 1000)}] nm grid"
+        }
+        return $rounded
+    }
+
+    proc um {units} {
+        variable grid_um
+        return [expr {$units * $grid_um}]
+    }
+
+    proc rule {name} {
+        variable rule
+        if {![dict exists $rule $name]} {
+            error "no rule $name in the sky130 technology file"
+        }
+        return [units [dict get $rule $name]]
+    }
+
+    proc layer {name} {
+        variable layer
+        if {![dict exists $layer $name]} {
+            error "no layer $name in the sky130 technology file"
+        }
+        return [dict get $layer $name]
+    }
+
+    proc device {name field} {
+        variable device
+        if {![dict exists $device $name]} {
+            error "unknown device $name"
+        }
+        return [dict get $device $name $field]
+    }
+
+    proc devices {} {
+        variable device
+        return [dict keys $device]
+    }
+
+    # Magic draws contacts and vias at these sizes, with the cut and its
+    # enclosure folded into one shape, and makes cut arrays of larger ones.
+    proc drawn_contact {name} {
+        switch -- $name {
+            licon { return [rule licon.1] }
+            mcon  { return [rule ct.1] }
+            via1  { return [expr {[rule via.1a] + 2 * [rule via.4a]}] }
+            via2  { return [expr {[rule via2.1a] + 2 * [rule via2.4]}] }
+        }
+        error "no drawn size for contact $name"
+    }
+}

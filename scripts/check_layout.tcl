@@ -1,0 +1,911 @@
+package require Tcl 8.6
+
+namespace eval check_layout {
+    variable tap_layers {
+        ptap {psubdiff psubdiffcont}
+        ntap {nsubdiff nsubdiffcont}
+    }
+}
+
+proc check_layout::read_lines {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+proc check_layout::integers {words} {
+    foreach word $words {
+        if {![string is integer -strict $word]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc check_layout::garbled {path number line} {
+    error "$path line $number is garbled: [string trim $line]"
+}
+
+proc check_layout::read_mag {path} {
+    set lines [read_lines $path]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "$path is not a Magic layout: its first line is not \"magic\""
+    }
+    set numerator 1
+    set denominator 1
+    set section ""
+    set layers [dict create]
+    set labels {}
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || $number == 1} {
+            continue
+        }
+        if {$ended} {
+            garbled $path $number $line
+        }
+        switch -- [lindex $words 0] {
+            tech - timestamp {}
+            magscale {
+                lassign $words - numerator denominator
+                if {[llength $words] != 3 || ![integers [lrange $words 1 2]]
+                        || $numerator <= 0 || $denominator <= 0} {
+                    garbled $path $number $line
+                }
+            }
+            << {
+                if {[llength $words] != 3 || [lindex $words 2] ne ">>"} {
+                    garbled $path $number $line
+                }
+                set section [lindex $words 1]
+                if {$section eq "end"} {
+                    set ended 1
+                }
+            }
+            rect {
+                if {$section in {"" labels elements properties}
+                        || [llength $words] != 5 || ![integers [lrange $words 1 4]]} {
+                    garbled $path $number $line
+                }
+                lassign [lrange $words 1 4] x1 y1 x2 y2
+                if {$x2 <= $x1 || $y2 <= $y1} {
+                    garbled $path $number $line
+                }
+                dict lappend layers $section [list $x1 $y1 $x2 $y2]
+            }
+            flabel - rlabel {
+                if {$section ne "labels"} {
+                    garbled $path $number $line
+                }
+                set layer [lindex $words 1]
+                set rest [lrange $words 2 end]
+                if {[lindex $rest 0] eq "s"} {
+                    set rest [lrange $rest 1 end]
+                }
+                set text_at [expr {[lindex $words 0] eq "flabel" ? 10 : 5}]
+                if {[llength $rest] <= $text_at || ![integers [lrange $rest 0 4]]} {
+                    garbled $path $number $line
+                }
+                lappend labels [list $layer {*}[lrange $rest 0 3] [join [lrange $rest $text_at end]]]
+            }
+            port {
+                if {$section ne "labels" || [llength $words] < 2
+                        || ![string is integer -strict [lindex $words 1]]} {
+                    garbled $path $number $line
+                }
+            }
+            use {
+                error "$path is not flat: line $number places a subcell"
+            }
+            default {
+                if {$section ni {elements properties}} {
+                    garbled $path $number $line
+                }
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path is truncated: it has no << end >> line"
+    }
+    # with magscale a b, one lambda of 10 nm is b / a file units
+    set unit [expr {0.01 * $numerator / $denominator}]
+    return [dict create path $path unit $unit layers $layers labels $labels]
+}
+
+proc check_layout::node_name {word} {
+    if {![regexp {^"(.*)"$} $word - name]} {
+        return -code error "not a node name"
+    }
+    return $name
+}
+
+proc check_layout::parse_device {words} {
+    set kind [lindex $words 0]
+    if {$kind eq "fet"} {
+        set model [lindex $words 1]
+        set rest [lrange $words 2 end]
+    } else {
+        set kind [lindex $words 1]
+        set model [lindex $words 2]
+        set rest [lrange $words 3 end]
+    }
+    set corner [lrange $rest 0 3]
+    if {[llength $corner] != 4 || ![integers $corner]} {
+        error "no gate corner"
+    }
+    set rest [lrange $rest 4 end]
+
+    # parameters and, for the older kinds, bare sizes come before the first node
+    while {[llength $rest] > 0 && ![string match {"*"} [lindex $rest 0]]} {
+        set word [lindex $rest 0]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $word]
+                && ![string is double -strict $word]} {
+            error "unexpected word $word"
+        }
+        set rest [lrange $rest 1 end]
+    }
+    if {[llength $rest] < 3} {
+        error "no substrate and gate"
+    }
+    set substrate [node_name [lindex $rest 0]]
+    set gate [node_name [lindex $rest 1]]
+    if {![string is integer -strict [lindex $rest 2]]} {
+        error "no gate length after the gate node"
+    }
+    set terminals {}
+    foreach {node length attributes} [lrange $rest 4 end] {
+        if {$attributes eq "" || ![string is integer -strict $length]} {
+            error "terminal $node is incomplete"
+        }
+        lappend terminals [node_name $node]
+    }
+    lassign $corner x y
+    return [dict create kind $kind model $model x $x y $y \
+                substrate $substrate gate $gate terminals $terminals]
+}
+
+proc check_layout::read_ext {path} {
+    set lines [read_lines $path]
+    set known {timestamp version tech resistclasses parameters node substrate
+               cap equiv attr killnode resist distance subcap}
+    set lscale ""
+    set style ""
+    set ports {}
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set keyword [lindex $words 0]
+        switch -- $keyword {
+            scale {
+                if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]
+                        || [lindex $words 3] <= 0} {
+                    garbled $path $number $line
+                }
+                set lscale [lindex $words 3]
+            }
+            style {
+                set style [lindex $words 1]
+            }
+            port {
+                if {[llength $words] != 8 || ![integers [lrange $words 2 6]]
+                        || [catch {node_name [lindex $words 1]} name]} {
+                    garbled $path $number $line
+                }
+                lappend ports [list $name {*}[lrange $words 3 6]]
+            }
+            device - fet {
+                if {[catch {parse_device $words} device]} {
+                    error "$path line $number is garbled ($device): [string trim $line]"
+                }
+                lappend devices $device
+            }
+            use - merge {
+                error "$path is not flat: line $number refers to a subcell"
+            }
+            default {
+                if {$keyword ni $known} {
+                    garbled $path $number $line
+                }
+            }
+        }
+    }
+    if {$lscale eq ""} {
+        error "$path has no scale line"
+    }
+    if {$style eq ""} {
+        error "$path has no style line"
+    }
+    return [dict create path $path lscale $lscale style $style ports $ports devices $devices]
+}
+
+proc check_layout::ext_unit {ext} {
+    # Magic writes lscale as centimicrons times the extract style's lambda,
+    # which the sky130A ngspice styles set to 1E6, all but the (si) variant.
+    set lambda [expr {[string match {*(si)} [dict get $ext style]] ? 1.0 : 1e6}]
+    return [expr {[dict get $ext lscale] * 0.01 / $lambda}]
+}
+
+proc check_layout::is_box {value} {
+    if {![string is list $value] || [llength $value] != 4} {
+        return 0
+    }
+    foreach number $value {
+        if {![string is double -strict $number]} {
+            return 0
+        }
+    }
+    lassign $value x1 y1 x2 y2
+    return [expr {$x2 > $x1 && $y2 > $y1}]
+}
+
+proc check_layout::read_report {path} {
+    set body {}
+    foreach line [read_lines $path] {
+        if {![string match #* [string trimleft $line]]} {
+            lappend body $line
+        }
+    }
+    set text [join $body \n]
+    if {![info complete $text] || ![string is list $text] || [llength $text] % 2} {
+        error "$path is not a complete Tcl dict"
+    }
+    set report $text
+    foreach key {generator cell ring rows} {
+        if {![dict exists $report $key]} {
+            error "$path has no key $key"
+        }
+    }
+
+    set ring [dict get $report ring]
+    if {![string is list $ring] || [llength $ring] % 2} {
+        error "$path: ring is not a dict"
+    }
+    if {[llength $ring] > 0} {
+        foreach key {tap net inner outer} {
+            if {![dict exists $ring $key]} {
+                error "$path: ring has no key $key"
+            }
+        }
+        if {[dict get $ring tap] ni {ptap ntap}} {
+            error "$path: ring tap [dict get $ring tap] is neither ptap nor ntap"
+        }
+        foreach key {inner outer} {
+            if {![is_box [dict get $ring $key]]} {
+                error "$path: ring $key is not a box"
+            }
+        }
+        lassign [dict get $ring inner] inner_x1 inner_y1 inner_x2 inner_y2
+        lassign [dict get $ring outer] outer_x1 outer_y1 outer_x2 outer_y2
+        if {!($outer_x1 < $inner_x1 && $outer_y1 < $inner_y1
+              && $outer_x2 > $inner_x2 && $outer_y2 > $inner_y2)} {
+            error "$path: ring inner box does not lie inside the outer box"
+        }
+    }
+
+    set number 0
+    foreach row [dict get $report rows] {
+        incr number
+        if {![string is list $row] || [llength $row] % 2} {
+            error "$path: row $number is not a dict"
+        }
+        foreach key {y order fingers dummies_left dummies_right} {
+            if {![dict exists $row $key]} {
+                error "$path: row $number has no key $key"
+            }
+        }
+        set y [dict get $row y]
+        if {[llength $y] != 2 || ![string is double -strict [lindex $y 0]]
+                || ![string is double -strict [lindex $y 1]] || [lindex $y 1] <= [lindex $y 0]} {
+            error "$path: row $number has no y range"
+        }
+        if {![string is integer -strict [dict get $row fingers]] || [dict get $row fingers] < 1} {
+            error "$path: row $number fingers is not a positive count"
+        }
+        foreach key {dummies_left dummies_right} {
+            if {![string is integer -strict [dict get $row $key]] || [dict get $row $key] < 0} {
+                error "$path: row $number $key is not a count"
+            }
+        }
+        if {![regexp {^[[:alnum:]]+$} [dict get $row order]]} {
+            error "$path: row $number order is not a string of finger letters"
+        }
+    }
+    return $report
+}
+
+proc check_layout::read_subckt_ports {path cell} {
+    set lines {}
+    foreach line [read_lines $path] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            lappend found [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] subcircuits named $cell, not one"
+    }
+    return [lindex $found 0]
+}
+
+proc check_layout::um {value} {
+    return [format %.3f $value]
+}
+
+proc check_layout::to_units {box unit} {
+    set result {}
+    foreach value $box {
+        lappend result [expr {round($value / $unit)}]
+    }
+    return $result
+}
+
+proc check_layout::units {mag ext} {
+    set ports [dict get $ext ports]
+    if {[llength $ports] == 0} {
+        error "[dict get $ext path] has no port to compare with the .mag labels"
+    }
+    set extraction_unit [ext_unit $ext]
+    set layout_unit [dict get $mag unit]
+    set tolerance [expr {min($extraction_unit, $layout_unit) / 2.0}]
+    set misplaced {}
+    foreach port $ports {
+        set box [lmap value [lrange $port 1 4] {expr {$value * $extraction_unit}}]
+        set matched 0
+        foreach label [dict get $mag labels] {
+            if {[lindex $label 5] ne [lindex $port 0]} {
+                continue
+            }
+            set distance 0.0
+            foreach value $box corner [lrange $label 1 4] {
+                set distance [expr {max($distance, abs($value - $corner * $layout_unit))}]
+            }
+            if {$distance < $tolerance} {
+                set matched 1
+                break
+            }
+        }
+        if {!$matched} {
+            lappend misplaced "[lindex $port 0] at ([join [lmap value $box {um $value}] {, }]) um"
+        }
+    }
+    if {[llength $misplaced] > 0} {
+        return [list FAIL "with the .ext unit of [um $extraction_unit] um (lscale [dict get $ext lscale]),\
+            no .mag label of the same name lies at port [join $misplaced {; }]"]
+    }
+    return [list pass ".ext unit [um $extraction_unit] um puts each of the [llength $ports] ports\
+        on a .mag label of its name"]
+}
+
+proc check_layout::overlap {a b} {
+    lassign $a a_x1 a_y1 a_x2 a_y2
+    lassign $b b_x1 b_y1 b_x2 b_y2
+    set width [expr {min($a_x2, $b_x2) - max($a_x1, $b_x1)}]
+    set height [expr {min($a_y2, $b_y2) - max($a_y1, $b_y1)}]
+    return [list $width $height]
+}
+
+proc check_layout::connected {a b} {
+    lassign [overlap $a $b] width height
+    return [expr {$width >= 0 && $height >= 0 && ($width > 0 || $height > 0)}]
+}
+
+proc check_layout::ring_open_at {rectangles inner outer} {
+    lassign $inner inner_x1 inner_y1 inner_x2 inner_y2
+    lassign $outer outer_x1 outer_y1 outer_x2 outer_y2
+
+    # compressed grid
+    set xs [list $inner_x1 $inner_x2 $outer_x1 $outer_x2]
+    set ys [list $inner_y1 $inner_y2 $outer_y1 $outer_y2]
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [list [expr {[lindex $xs 0] - 1}] {*}$xs [expr {[lindex $xs end] + 1}]]
+    set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set lines [expr {[llength $ys] - 1}]
+
+    # cells under the diffusion
+    array set blocked {}
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        set i1 [lsearch -exact -integer -sorted $xs $x1]
+        set i2 [lsearch -exact -integer -sorted $xs $x2]
+        set j1 [lsearch -exact -integer -sorted $ys $y1]
+        set j2 [lsearch -exact -integer -sorted $ys $y2]
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
+                set blocked($i,$j) 1
+            }
+        }
+    }
+
+    # fill from the grid border
+    set queue {}
+    array set parent {}
+    for {set i 0} {$i < $columns} {incr i} {
+        foreach j [list 0 [expr {$lines - 1}]] {
+            if {![info exists parent($i,$j)]} {
+                set parent($i,$j) ""
+                lappend queue [list $i $j]
+            }
+        }
+    }
+    for {set j 0} {$j < $lines} {incr j} {
+        foreach i [list 0 [expr {$columns - 1}]] {
+            if {![info exists parent($i,$j)]} {
+                set parent($i,$j) ""
+                lappend queue [list $i $j]
+            }
+        }
+    }
+
+    # Diagonal steps are allowed: two diffusion shapes that meet only at a
+    # corner do not connect in Magic, so a ring closed that way is open.
+    set head 0
+    while {$head < [llength $queue]} {
+        lassign [lindex $queue $head] i j
+        incr head
+        set x1 [lindex $xs $i]
+        set y1 [lindex $ys $j]
+        set x2 [lindex $xs [expr {$i + 1}]]
+        set y2 [lindex $ys [expr {$j + 1}]]
+        if {$x1 >= $inner_x1 && $x2 <= $inner_x2 && $y1 >= $inner_y1 && $y2 <= $inner_y2} {
+            return [gap_on_path parent $xs $ys $i $j $outer]
+        }
+        foreach {step_i step_j} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+            set next_i [expr {$i + $step_i}]
+            set next_j [expr {$j + $step_j}]
+            if {$next_i < 0 || $next_j < 0 || $next_i >= $columns || $next_j >= $lines} {
+                continue
+            }
+            if {[info exists blocked($next_i,$next_j)] || [info exists parent($next_i,$next_j)]} {
+                continue
+            }
+            set parent($next_i,$next_j) [list $i $j]
+            lappend queue [list $next_i $next_j]
+        }
+    }
+    return {}
+}
+
+proc check_layout::gap_on_path {parent_name xs ys i j outer} {
+    upvar 1 $parent_name parent
+    lassign $outer outer_x1 outer_y1 outer_x2 outer_y2
+    set gap [list $i $j]
+    set cell [list $i $j]
+    while {$cell ne ""} {
+        lassign $cell i j
+        set x1 [lindex $xs $i]
+        set y1 [lindex $ys $j]
+        set x2 [lindex $xs [expr {$i + 1}]]
+        set y2 [lindex $ys [expr {$j + 1}]]
+        if {$x1 >= $outer_x1 && $x2 <= $outer_x2 && $y1 >= $outer_y1 && $y2 <= $outer_y2} {
+            set gap $cell
+        }
+        set cell $parent($i,$j)
+    }
+    lassign $gap i j
+    set x [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+    set y [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 2.0}]
+    return [list $x $y]
+}
+
+proc check_layout::band_sides {inner outer} {
+    lassign $inner inner_x1 inner_y1 inner_x2 inner_y2
+    lassign $outer outer_x1 outer_y1 outer_x2 outer_y2
+    return [list [list $outer_x1 $outer_y1 $outer_x2 $inner_y1] \
+                [list $outer_x1 $inner_y2 $outer_x2 $outer_y2] \
+                [list $outer_x1 $inner_y1 $inner_x1 $inner_y2] \
+                [list $inner_x2 $inner_y1 $outer_x2 $inner_y2]]
+}
+
+proc check_layout::pieces {rectangles} {
+    set count [llength $rectangles]
+    set root {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend root $index
+    }
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            if {![connected [lindex $rectangles $a] [lindex $rectangles $b]]} {
+                continue
+            }
+            set root_a $a
+            while {[lindex $root $root_a] != $root_a} {
+                set root_a [lindex $root $root_a]
+            }
+            set root_b $b
+            while {[lindex $root $root_b] != $root_b} {
+                set root_b [lindex $root $root_b]
+            }
+            if {$root_a != $root_b} {
+                lset root $root_b $root_a
+            }
+        }
+    }
+    set groups [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        set top $index
+        while {[lindex $root $top] != $top} {
+            set top [lindex $root $top]
+        }
+        dict lappend groups $top [lindex $rectangles $index]
+    }
+    return [dict values $groups]
+}
+
+proc check_layout::ring {mag report} {
+    variable tap_layers
+    set ring [dict get $report ring]
+    if {[llength $ring] == 0} {
+        error "the report names no ring"
+    }
+    set tap [dict get $ring tap]
+    set net [dict get $ring net]
+    set unit [dict get $mag unit]
+    set inner [to_units [dict get $ring inner] $unit]
+    set outer [to_units [dict get $ring outer] $unit]
+    set layers [dict get $mag layers]
+
+    # tap diffusion
+    set diffusion {}
+    foreach layer [dict get $tap_layers $tap] {
+        if {[dict exists $layers $layer]} {
+            lappend diffusion {*}[dict get $layers $layer]
+        }
+    }
+    if {[llength $diffusion] == 0} {
+        error "[dict get $mag path] holds no [join [dict get $tap_layers $tap] { or }] for the $tap ring"
+    }
+    set problems {}
+    set gap [ring_open_at $diffusion $inner $outer]
+    if {[llength $gap] > 0} {
+        lassign $gap x y
+        lappend problems "guard ring open, a fill from outside reaches the inside at\
+            ([um [expr {$x * $unit}]], [um [expr {$y * $unit}]]) um"
+    }
+
+    # metal 1 strap
+    set strap {}
+    if {[dict exists $layers metal1]} {
+        foreach rectangle [dict get $layers metal1] {
+            foreach side [band_sides $inner $outer] {
+                lassign [overlap $rectangle $side] width height
+                if {$width > 0 && $height > 0} {
+                    lassign $rectangle x1 y1 x2 y2
+                    lassign $side side_x1 side_y1 side_x2 side_y2
+                    lappend strap [list [expr {max($x1, $side_x1)}] [expr {max($y1, $side_y1)}] \
+                                       [expr {min($x2, $side_x2)}] [expr {min($y2, $side_y2)}]]
+                }
+            }
+        }
+    }
+    set pieces [pieces $strap]
+    if {[llength $pieces] == 0} {
+        lappend problems "no metal1 strap lies over the ring"
+    } elseif {[llength $pieces] > 1} {
+        set starts {}
+        foreach piece $pieces {
+            lassign [lindex $piece 0] x1 y1
+            lappend starts "([um [expr {$x1 * $unit}]], [um [expr {$y1 * $unit}]])"
+        }
+        lappend problems "metal1 strap over the ring is in [llength $pieces] pieces,\
+            starting at [join $starts {, }] um"
+    } else {
+        set labelled 0
+        foreach label [dict get $mag labels] {
+            lassign $label layer x1 y1 x2 y2 text
+            if {$layer ne "metal1" || $text ne $net} {
+                continue
+            }
+            foreach rectangle [lindex $pieces 0] {
+                lassign [overlap $rectangle [list $x1 $y1 $x2 $y2]] width height
+                if {$width >= 0 && $height >= 0} {
+                    set labelled 1
+                }
+            }
+        }
+        if {!$labelled} {
+            lappend problems "metal1 strap over the ring carries no metal1 label $net"
+        }
+    }
+
+    if {[llength $problems] > 0} {
+        return [list FAIL [join $problems {; }]]
+    }
+    return [list pass "[lindex [dict get $tap_layers $tap] 0] ring closed, a fill from outside\
+        stops at it; metal1 strap is one piece of [llength $strap] rectangles labelled $net"]
+}
+
+proc check_layout::row_name {number row} {
+    lassign [dict get $row y] low high
+    return "row $number (y [um $low] to [um $high] um)"
+}
+
+proc check_layout::row_transistors {ext report} {
+    set unit [ext_unit $ext]
+    set rows [dict get $report rows]
+    set members [lrepeat [llength $rows] {}]
+    set strays {}
+    foreach device [dict get $ext devices] {
+        if {[dict get $device kind] ne "fet" && ![string match *fet* [dict get $device model]]} {
+            continue
+        }
+        set y [expr {[dict get $device y] * $unit}]
+        set found 0
+        set number 0
+        foreach row $rows {
+            lassign [dict get $row y] low high
+            if {$y >= $low - $unit / 2.0 && $y + $unit <= $high + $unit / 2.0} {
+                lset members $number [linsert [lindex $members $number] end $device]
+                set found 1
+                break
+            }
+            incr number
+        }
+        if {!$found} {
+            lappend strays $device
+        }
+    }
+    set sorted {}
+    foreach list $members {
+        lappend sorted [lsort -command [list apply {{a b} {
+            expr {[dict get $a x] - [dict get $b x]}
+        }}] $list]
+    }
+    return [list $sorted $strays]
+}
+
+proc check_layout::tied_run {transistors net} {
+    set run 0
+    foreach transistor $transistors {
+        if {[dict get $transistor gate] ne $net} {
+            break
+        }
+        incr run
+    }
+    return $run
+}
+
+proc check_layout::dummies {ext report} {
+    set rows [dict get $report rows]
+    if {[llength $rows] == 0} {
+        error "the report lists no row"
+    }
+    set ring [dict get $report ring]
+    if {[llength $ring] == 0} {
+        error "the report names no ring, so dummies have no net to be tied to"
+    }
+    set net [dict get $ring net]
+    set unit [ext_unit $ext]
+    lassign [row_transistors $ext $report] members strays
+
+    set problems {}
+    set summaries {}
+    set number 0
+    foreach row $rows transistors $members {
+        incr number
+        set name [row_name $number $row]
+        set count [llength $transistors]
+        if {$count == 0} {
+            lappend problems "$name holds no transistor"
+            continue
+        }
+        set fingers [dict get $row fingers]
+        set left [dict get $row dummies_left]
+        set right [dict get $row dummies_right]
+        if {$count != $fingers} {
+            lappend problems "$name has $count transistors, the report says $fingers"
+        }
+        set left_run [tied_run $transistors $net]
+        set right_run [tied_run [lreverse $transistors] $net]
+        if {$left_run == $count} {
+            if {$left + $right != $count} {
+                lappend problems "$name has all $count gates on $net, the report says\
+                    $left dummies left and $right right"
+            }
+        } else {
+            foreach end {left right} run [list $left_run $right_run] reported [list $left $right] {
+                if {$run < $reported} {
+                    lappend problems "$name misses a dummy at the $end end: $run transistors\
+                        there have their gate on $net, the report says $reported"
+                } elseif {$run > $reported} {
+                    lappend problems "$name has $run transistors with their gate on $net at the\
+                        $end end, the report says $reported dummies"
+                }
+            }
+        }
+        lappend summaries "$name $count fingers, dummies $left left and $right right"
+    }
+    if {[llength $strays] > 0} {
+        set first [lindex $strays 0]
+        lappend problems "[llength $strays] transistors lie in no reported row, the first at\
+            ([um [expr {[dict get $first x] * $unit}]], [um [expr {[dict get $first y] * $unit}]]) um"
+    }
+    if {[llength $problems] > 0} {
+        return [list FAIL [join $problems {; }]]
+    }
+    return [list pass "[join $summaries {; }], dummy gates on $net"]
+}
+
+proc check_layout::order {ext report} {
+    set rows [dict get $report rows]
+    if {[llength $rows] == 0} {
+        error "the report lists no row"
+    }
+    set ring [dict get $report ring]
+    if {[llength $ring] == 0} {
+        error "the report names no ring, so the ring net that marks dummies is unknown"
+    }
+    set net [dict get $ring net]
+    lassign [row_transistors $ext $report] members
+
+    set problems {}
+    set number 0
+    foreach row $rows transistors $members {
+        incr number
+        set name [row_name $number $row]
+        set order [dict get $row order]
+        set left [dict get $row dummies_left]
+        set right [dict get $row dummies_right]
+        set active [lrange $transistors $left end-$right]
+        if {[llength $active] != [string length $order]} {
+            lappend problems "$name has [llength $active] transistors between its dummies,\
+                the order $order has [string length $order]"
+            continue
+        }
+        set gates [dict create]
+        set position 0
+        foreach letter [split $order ""] transistor $active {
+            incr position
+            set gate [dict get $transistor gate]
+            if {$gate eq $net} {
+                lappend problems "$name finger $position ($letter) has its gate on the ring net $net"
+            } elseif {![dict exists $gates $letter]} {
+                dict set gates $letter $gate
+            } elseif {[dict get $gates $letter] ne $gate} {
+                lappend problems "$name finger $position ($letter) has its gate on $gate,\
+                    earlier $letter fingers on [dict get $gates $letter]"
+            }
+        }
+    }
+    if {[llength $problems] > 0} {
+        return [list FAIL [join $problems {; }]]
+    }
+    set orders [lmap row $rows {dict get $row order}]
+    return [list pass "fingers follow [join $orders {, }] with one gate net per letter"]
+}
+
+proc check_layout::netlist {ext subckt_ports} {
+    set problems {}
+    set devices [dict get $ext devices]
+    if {[llength $devices] > 0} {
+        set first [lindex $devices 0]
+        lappend problems "the extraction holds [llength $devices] devices, the first\
+            [dict get $first model] at ([dict get $first x], [dict get $first y])"
+    }
+    set extracted [lsort -unique [lmap port [dict get $ext ports] {lindex $port 0}]]
+    set expected [lsort -unique $subckt_ports]
+    set extra {}
+    foreach port $extracted {
+        if {$port ni $expected} {
+            lappend extra $port
+        }
+    }
+    set missing {}
+    foreach port $expected {
+        if {$port ni $extracted} {
+            lappend missing $port
+        }
+    }
+    if {[llength $extra] > 0} {
+        lappend problems "extracted ports not in the .subckt: [join $extra {, }]"
+    }
+    if {[llength $missing] > 0} {
+        lappend problems ".subckt ports not extracted: [join $missing {, }]"
+    }
+    if {[llength $problems] > 0} {
+        return [list FAIL [join $problems {; }]]
+    }
+    return [list pass "no device, ports [join $extracted {, }] match the .subckt"]
+}
+
+proc check_layout::run {cell {build build}} {
+    set folder [file join $build check $cell]
+    set mag_path [file join $folder ${cell}_flat.mag]
+    set ext_path [file join $folder ${cell}_flat.ext]
+    set report_path [file join $build report $cell.tcl]
+    set spice_path [file join $build spice $cell.spice]
+
+    if {[catch {read_report $report_path} report]} {
+        puts "FAIL report $cell: cannot run: $report"
+        return 1
+    }
+    if {[dict get $report cell] ne $cell} {
+        puts "FAIL report $cell: cannot run: $report_path describes cell [dict get $report cell]"
+        return 1
+    }
+
+    set inputs [dict create report [list 0 $report]]
+    foreach {name command} [list mag [list read_mag $mag_path] ext [list read_ext $ext_path] \
+                               spice [list read_subckt_ports $spice_path $cell]] {
+        set failed [catch $command value]
+        dict set inputs $name [list $failed $value]
+    }
+
+    set checks {{units mag ext}}
+    if {[llength [dict get $report ring]] > 0} {
+        lappend checks {ring mag report}
+    }
+    if {[llength [dict get $report rows]] > 0} {
+        lappend checks {dummies ext report} {order ext report}
+    } else {
+        lappend checks {netlist ext spice}
+    }
+
+    set failures 0
+    foreach check $checks {
+        set name [lindex $check 0]
+        set arguments {}
+        set problem ""
+        foreach input [lrange $check 1 end] {
+            lassign [dict get $inputs $input] failed value
+            if {$failed} {
+                set problem $value
+                break
+            }
+            lappend arguments $value
+        }
+        if {$problem eq "" && [catch {$name {*}$arguments} result]} {
+            set problem $result
+        }
+        if {$problem ne ""} {
+            puts "FAIL $name $cell: cannot run: $problem"
+            incr failures
+            continue
+        }
+        lassign $result status message
+        puts "$status $name $cell: $message"
+        if {$status ne "pass"} {
+            incr failures
+        }
+    }
+    return $failures
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] == 0} {
+        puts stderr "usage: tclsh scripts/check_layout.tcl CELL ..."
+        exit 1
+    }
+    set build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+    set failures 0
+    foreach cell $::argv {
+        incr failures [check_layout::run $cell $build]
+    }
+    exit [expr {$failures > 0}]
+}

@@ -1,0 +1,357 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval check_layout_test {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable cases [file join $here cases]
+    variable script [file join $root scripts check_layout.tcl]
+}
+source $check_layout_test::script
+
+testConstraint knownMiss 0
+testConstraint builtPairRatio [file isdirectory [file join $check_layout_test::root build check pair_ratio]]
+
+proc check_layout_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+proc check_layout_test::report {name args} {
+    set report [check_layout::read_report [case $name]]
+    set rows [dict get $report rows]
+    foreach {index key value} $args {
+        lset rows $index [dict replace [lindex $rows $index] $key $value]
+    }
+    dict set report rows $rows
+    return $report
+}
+
+proc check_layout_test::ring {mag {report ring_case.tcl}} {
+    return [check_layout::ring [check_layout::read_mag [case $mag]] [report $report]]
+}
+
+proc check_layout_test::dummies {ext report args} {
+    return [check_layout::dummies [check_layout::read_ext [case $ext]] [report $report {*}$args]]
+}
+
+proc check_layout_test::order {ext report args} {
+    return [check_layout::order [check_layout::read_ext [case $ext]] [report $report {*}$args]]
+}
+
+proc check_layout_test::netlist {ext {spice ring_case.spice} {cell ring_case}} {
+    return [check_layout::netlist [check_layout::read_ext [case $ext]] \
+                [check_layout::read_subckt_ports [case $spice] $cell]]
+}
+
+proc check_layout_test::units {mag ext} {
+    return [check_layout::units [check_layout::read_mag [case $mag]] [check_layout::read_ext [case $ext]]]
+}
+
+# the message with the numbers of its first "(x, y) um" pair
+proc check_layout_test::location {result} {
+    lassign $result status message
+    if {![regexp {\((-?[0-9.]+), (-?[0-9.]+)\) um} $message - x y]} {
+        return [list $status no-location]
+    }
+    return [list $status $x $y]
+}
+
+proc check_layout_test::contains {result words} {
+    lassign $result status message
+    set found {}
+    foreach word $words {
+        lappend found [string match *$word* $message]
+    }
+    return [list $status {*}$found]
+}
+
+# Runs the script as make check does; returns the exit status and the output.
+proc check_layout_test::run_script {build args} {
+    variable root
+    variable script
+    set saved [expr {[info exists ::env(BUILD)] ? [list $::env(BUILD)] : {}}]
+    set ::env(BUILD) $build
+    set here [pwd]
+    cd $root
+    set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]
+    cd $here
+    if {[llength $saved] > 0} {
+        set ::env(BUILD) [lindex $saved 0]
+    } else {
+        unset ::env(BUILD)
+    }
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -code error $output
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+proc check_layout_test::scratch_build {mag} {
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set build [file join $temporary check_layout_test_[pid]_[file rootname $mag]]
+    file mkdir [file join $build check ring_case] [file join $build report] [file join $build spice]
+    file copy -force [case $mag] [file join $build check ring_case ring_case_flat.mag]
+    file copy -force [case netlist_ok.ext] [file join $build check ring_case ring_case_flat.ext]
+    file copy -force [case ring_case.tcl] [file join $build report ring_case.tcl]
+    file copy -force [case ring_case.spice] [file join $build spice ring_case.spice]
+    return $build
+}
+
+# ring continuity
+
+test check_layout-ring-1 {closed ptap ring passes} -body {
+    lindex [check_layout_test::ring ring_closed.mag] 0
+} -result pass
+
+test check_layout-ring-2 {one grid step gap on the left side fails there} -body {
+    lassign [check_layout_test::location [check_layout_test::ring ring_gap_left.mag]] status x y
+    list $status [expr {$x >= -0.5 && $x <= 0.0}] [expr {abs($y - 0.9975) < 0.002}]
+} -result {FAIL 1 1}
+
+test check_layout-ring-3 {one grid step gap on the top side fails there} -body {
+    lassign [check_layout_test::location [check_layout_test::ring ring_gap_top.mag]] status x y
+    list $status [expr {abs($x - 1.2475) < 0.002}] [expr {$y >= 2.0 && $y <= 2.5}]
+} -result {FAIL 1 1}
+
+test check_layout-ring-4 {gap message carries the words that the fault test greps for} -body {
+    check_layout_test::contains [check_layout_test::ring ring_gap_left.mag] {{guard ring open}}
+} -result {FAIL 1}
+
+test check_layout-ring-5 {diffusion that meets only at a corner is open} -body {
+    lassign [check_layout_test::location [check_layout_test::ring ring_gap_corner.mag]] status x y
+    list $status [expr {$x >= 2.0 && $y <= 0.0}]
+} -result {FAIL 1}
+
+test check_layout-ring-6 {tap contact closing a diffusion gap counts as ring} -body {
+    lindex [check_layout_test::ring ring_contact_bridge.mag] 0
+} -result pass
+
+test check_layout-ring-7 {ntap ring in a file on the 10 nm grid passes} -body {
+    lindex [check_layout_test::ring ring_ntap_10nm.mag ring_ntap_case.tcl] 0
+} -result pass
+
+test check_layout-ring-8 {ntap report on a layout without nsubdiff cannot run} -body {
+    check_layout_test::ring ring_closed.mag ring_ntap_case.tcl
+} -returnCodes error -match glob -result {*holds no nsubdiff or nsubdiffcont*}
+
+test check_layout-ring-9 {strap in two pieces fails} -body {
+    check_layout_test::contains [check_layout_test::ring ring_strap_split.mag] {{in 2 pieces}}
+} -result {FAIL 1}
+
+test check_layout-ring-16 {strap pieces that meet only at a corner are two pieces} -body {
+    check_layout_test::contains [check_layout_test::ring ring_strap_corner.mag] {{in 2 pieces}}
+} -result {FAIL 1}
+
+test check_layout-ring-10 {strap labelled with another net fails} -body {
+    check_layout_test::contains [check_layout_test::ring ring_strap_unlabelled.mag] {{no metal1 label b}}
+} -result {FAIL 1}
+
+test check_layout-ring-11 {rect line with three numbers cannot be read} -body {
+    check_layout::read_mag [check_layout_test::case ring_garbled.mag]
+} -returnCodes error -match glob -result {*ring_garbled.mag line 17 is garbled: rect -100 0 0}
+
+test check_layout-ring-12 {truncated .mag cannot be read} -body {
+    check_layout::read_mag [check_layout_test::case ring_truncated.mag]
+} -returnCodes error -match glob -result {*is truncated*}
+
+test check_layout-ring-13 {missing .mag cannot be read} -body {
+    check_layout::read_mag [check_layout_test::case no_such_cell.mag]
+} -returnCodes error -match glob -result {missing file *no_such_cell.mag}
+
+test check_layout-ring-14 {truncated report cannot be read} -body {
+    check_layout::read_report [check_layout_test::case report_truncated.tcl]
+} -returnCodes error -match glob -result {*not a complete Tcl dict}
+
+test check_layout-ring-15 {report without its rows key cannot be read} -body {
+    check_layout::read_report [check_layout_test::case report_no_rows.tcl]
+} -returnCodes error -match glob -result {*has no key rows}
+
+# units of the extraction
+
+test check_layout-units-1 {.ext ports land on the .mag labels} -body {
+    lindex [check_layout_test::units ring_closed.mag netlist_ok.ext] 0
+} -result pass
+
+test check_layout-units-2 {.mag on the 10 nm grid against a 5 nm .ext} -body {
+    lindex [check_layout_test::units ring_ntap_10nm.mag netlist_ok.ext] 0
+} -result pass
+
+test check_layout-units-3 {.ext with another lscale misses the labels} -body {
+    lindex [check_layout_test::units ring_closed.mag netlist_wrong_scale.ext] 0
+} -result FAIL
+
+# dummies
+
+test check_layout-dummies-1 {row with one dummy at each end passes} -body {
+    lindex [check_layout_test::dummies row_ok.ext row_case.tcl] 0
+} -result pass
+
+test check_layout-dummies-2 {missing dummy at the left end fails and names that end} -body {
+    check_layout_test::contains [check_layout_test::dummies row_missing_left.ext row_case.tcl] \
+        {{at the left end} {at the right end}}
+} -result {FAIL 1 0}
+
+test check_layout-dummies-3 {missing dummy at the right end fails and names that end} -body {
+    check_layout_test::contains [check_layout_test::dummies row_missing_right.ext row_case.tcl] \
+        {{at the left end} {at the right end}}
+} -result {FAIL 0 1}
+
+test check_layout-dummies-4 {left dummy with a floating gate is not tied off} -body {
+    check_layout_test::contains [check_layout_test::dummies row_untied_left.ext row_case.tcl] \
+        {{at the left end}}
+} -result {FAIL 1}
+
+test check_layout-dummies-5 {one left and two right, reported so, passes} -body {
+    lindex [check_layout_test::dummies row_left1_right2.ext row_case.tcl \
+                0 fingers 7 0 dummies_left 1 0 dummies_right 2] 0
+} -result pass
+
+test check_layout-dummies-6 {one left and two right, reported as two left and one right, fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_left1_right2.ext row_case.tcl \
+                                     0 fingers 7 0 dummies_left 2 0 dummies_right 1] \
+        {{at the left end} {right end}}
+} -result {FAIL 1 1}
+
+test check_layout-dummies-7 {two left and one right, reported so, passes} -body {
+    lindex [check_layout_test::dummies row_left2_right1.ext row_case.tcl \
+                0 fingers 7 0 dummies_left 2 0 dummies_right 1] 0
+} -result pass
+
+test check_layout-dummies-8 {two left and one right, reported as one left and two right, fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_left2_right1.ext row_case.tcl \
+                                     0 fingers 7 0 dummies_left 1 0 dummies_right 2] \
+        {{left end} {at the right end}}
+} -result {FAIL 1 1}
+
+test check_layout-dummies-9 {report with one finger more than drawn fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_ok.ext row_case.tcl 0 fingers 7] \
+        {{has 6 transistors, the report says 7}}
+} -result {FAIL 1}
+
+test check_layout-dummies-10 {report with one finger fewer than drawn fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_ok.ext row_case.tcl 0 fingers 5] \
+        {{has 6 transistors, the report says 5}}
+} -result {FAIL 1}
+
+test check_layout-dummies-11 {two rows, each complete, pass} -body {
+    lindex [check_layout_test::dummies row_two_ok.ext row_two_case.tcl] 0
+} -result pass
+
+test check_layout-dummies-12 {missing right dummy in the second row is found in that row only} -body {
+    check_layout_test::contains [check_layout_test::dummies row_two_missing_right.ext row_two_case.tcl] \
+        {{row 2 (y 0.000 to 4.000 um) misses a dummy at the right end} {row 1}}
+} -result {FAIL 1 0}
+
+test check_layout-dummies-13 {transistor outside every reported row fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_stray.ext row_case.tcl] \
+        {{1 transistors lie in no reported row}}
+} -result {FAIL 1}
+
+test check_layout-dummies-14 {reported row without a transistor fails} -body {
+    set report [check_layout_test::report row_case.tcl]
+    dict lappend report rows {y {10.000 14.000} order AB fingers 4 dummies_left 1 dummies_right 1}
+    set ext [check_layout::read_ext [check_layout_test::case row_ok.ext]]
+    check_layout_test::contains [check_layout::dummies $ext $report] \
+        {{row 2 (y 10.000 to 14.000 um) holds no transistor}}
+} -result {FAIL 1}
+
+test check_layout-dummies-15 {device line without its fourth corner number cannot be read} -body {
+    check_layout::read_ext [check_layout_test::case row_garbled.ext]
+} -returnCodes error -match glob -result {*row_garbled.ext line 18 is garbled (no gate corner)*}
+
+test check_layout-dummies-16 {missing .ext cannot be read} -body {
+    check_layout::read_ext [check_layout_test::case no_such_cell.ext]
+} -returnCodes error -match glob -result {missing file *}
+
+test check_layout-dummies-17 {report without rows cannot run the dummy check} -body {
+    check_layout::dummies [check_layout::read_ext [check_layout_test::case row_ok.ext]] \
+        [check_layout::read_report [check_layout_test::case ring_case.tcl]]
+} -returnCodes error -result {the report lists no row}
+
+# finger order
+
+test check_layout-order-1 {fingers in the reported order pass} -body {
+    lindex [check_layout_test::order row_ok.ext row_case.tcl] 0
+} -result pass
+
+test check_layout-order-2 {swapped fingers pass the dummy check but fail the order} -body {
+    list [lindex [check_layout_test::dummies row_swapped.ext row_case.tcl] 0] \
+        {*}[check_layout_test::contains [check_layout_test::order row_swapped.ext row_case.tcl] \
+                {{finger 3 (B) has its gate on ga}}]
+} -result {pass FAIL 1}
+
+test check_layout-order-3 {order longer than the fingers between the dummies fails} -body {
+    lindex [check_layout_test::order row_ok.ext row_case.tcl 0 order ABBAA] 0
+} -result FAIL
+
+# ring-only netlist
+
+test check_layout-netlist-1 {ring without devices and with the .subckt ports passes} -body {
+    lindex [check_layout_test::netlist netlist_ok.ext] 0
+} -result pass
+
+test check_layout-netlist-2 {.subckt ports on a continuation line are read} -body {
+    lindex [check_layout_test::netlist netlist_ok.ext ring_case_continued.spice] 0
+} -result pass
+
+test check_layout-netlist-3 {extracted port that the .subckt lacks fails} -body {
+    check_layout_test::contains [check_layout_test::netlist netlist_extra_port.ext] \
+        {{not in the .subckt: vss}}
+} -result {FAIL 1}
+
+test check_layout-netlist-4 {device in a ring-only extraction fails} -body {
+    check_layout_test::contains [check_layout_test::netlist netlist_device.ext] \
+        {{holds 1 devices}}
+} -result {FAIL 1}
+
+test check_layout-netlist-5 {.spice without the cell's subcircuit cannot be read} -body {
+    check_layout::read_subckt_ports [check_layout_test::case ring_case.spice] ring_other
+} -returnCodes error -match glob -result {*holds 0 subcircuits named ring_other, not one}
+
+test check_layout-netlist-6 {missing .spice cannot be read} -body {
+    check_layout::read_subckt_ports [check_layout_test::case no_such_cell.spice] ring_case
+} -returnCodes error -match glob -result {missing file *}
+
+# whole script
+
+test check_layout-script-1 {cell without build files exits 1 and says why} -body {
+    lassign [check_layout_test::run_script build no_such_cell] status output
+    list $status [string match "FAIL report no_such_cell: cannot run: missing file*" $output]
+} -result {1 1}
+
+test check_layout-script-2 {no cell named exits 1} -body {
+    lindex [check_layout_test::run_script build] 0
+} -result 1
+
+test check_layout-script-3 {closed ring cell passes every check and exits 0} -setup {
+    set build [check_layout_test::scratch_build ring_closed.mag]
+} -body {
+    lassign [check_layout_test::run_script $build ring_case] status output
+    list $status [regexp -all -line {^pass (units|ring|netlist) ring_case: } $output] \
+        [regexp -all -line {^FAIL} $output]
+} -cleanup {
+    file delete -force $build
+} -result {0 3 0}
+
+test check_layout-script-4 {ring gap exits 1 and prints guard ring open} -setup {
+    set build [check_layout_test::scratch_build ring_gap_left.mag]
+} -body {
+    lassign [check_layout_test::run_script $build ring_case] status output
+    list $status [regexp -line {^FAIL ring ring_case: guard ring open} $output]
+} -cleanup {
+    file delete -force $build
+} -result {1 1}
+
+test check_layout-script-5 {whole script on built pair_ratio, skipped without build/check/pair_ratio} -constraints {
+    builtPairRatio
+} -body {
+    lassign [check_layout_test::run_script build pair_ratio] status output
+    list $status [regexp -all -line {^pass (units|ring|dummies|order) pair_ratio: } $output] $output
+} -match glob -result {0 4 *}
+
+cleanupTests

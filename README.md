@@ -1,0 +1,47 @@
+# keaprim
+
+keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
+
+The library core is built so far: the common-centroid `pair` and the `guardring`. The reference manual is `doc/library.rst`. What is not built or not met yet is listed in `signoff/pending`.
+
+## Requirements
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 with the sky130A set-up under `$PDK_ROOT` (default `/opt/pdk`) | drawing, flattening and extraction |
+| tclsh 8.6 with tcllib | checks, tables and tests |
+| GNU make | the build |
+| `signoff` | DRC, LVS, extraction and the specification |
+
+`signoff` is the project's sign-off tool and must be installed on the machine. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the project until the balun is built.
+
+## Use
+
+```
+make
+make test
+```
+
+`make` builds every cell of `cells/` from source into `build/` and prints a table of the cells and their sizes. `make test` runs `tests/all.tcl`, whose last line counts the tests that passed and failed. `make check` runs the project's own layout checks on every built cell, and `make signoff` runs `signoff run signoff/keaprim.toml`. `.ci/run` does all four in that order and prints the pending list.
+
+A generator can also be called from Magic started with the kit's `sky130A.magicrc`:
+
+```
+lappend auto_path /path/to/keaprim/lib
+package require keaprim
+keaprim::generate pair my_pair {fingers_a 6 fingers_b 6 rows 2} build
+```
+
+This draws `build/mag/my_pair.mag`, writes `build/spice/my_pair.spice` and returns a dict with the cell's bounding box and the layer and box of every port.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `lib/` | the `keaprim` package, one file per generator, the subcircuit writer |
+| `lib/tech/` | layers, grid and rule values of sky130A |
+| `cells/` | parameter sets of the library cells, one dict per cell |
+| `scripts/` | cell build, flattening, layout checks, cell table |
+| `signoff/` | sign-off configuration, the copied specification, the pending list |
+| `tests/` | `all.tcl`, test files, `cases/`, `faults/` |
+| `doc/` | library reference and the design review table |
