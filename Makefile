@@ -1,4 +1,4 @@
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
-.PHONY: all cells check test signoff clean
+.PHONY: all cells check test signoff lock clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -30,11 +30,15 @@ build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 check: $(CELLS:%=build/check/%/flat.done)
 	@$(TCLSH) scripts/check_layout.tcl $(CELLS)
 
-test:
+# the tests also run the layout checks on one real cell
+test: build/check/pair_ratio/flat.done
 	@$(TCLSH) tests/all.tcl
 
 signoff: cells
 	signoff run signoff/keaprim.toml
+
+lock:
+	cp ../shared/lock/signoff/keaprim.limits.toml signoff/keaprim.limits.toml
 
 clean:
 	rm -rf build

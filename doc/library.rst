@@ -52,8 +52,7 @@ Parameters
      - this or ``sky130_fd_pr__pfet_01v8_lvt``
    * - ``finger_width``
      - 4
-     - at least 0.42 by the device, and at least 1.18 so that three buses
-       fit over the fingers
+     - at least 0.42
    * - ``length``
      - 0.35
      - at least 0.35, a multiple of 0.01
@@ -153,7 +152,9 @@ Drain wiring
 Every stripe carries a column of contacts, local interconnect and a metal 1
 stripe 0.26 um wide over the full finger width. Three metal 2 buses run over
 the fingers along the whole row, ``da`` on top, ``s`` in the middle and
-``db`` below, each up to 1 um high. Each stripe reaches its own bus through
+``db`` below, each up to 1 um high. The three buses need 1.18 um at least.
+On narrower fingers the metal 1 stripes reach past the diffusion on both
+sides by the same amount, and the gate contacts move out with them. Each stripe reaches its own bus through
 a via at the crossing. Because every bus spans the same stripes, ``da`` and
 ``db`` have the same length, the same crossings and the same distance to the
 source bus, and the layout is a mirror image about the source bus apart from
@@ -182,7 +183,8 @@ licon.1, licon.11  a stripe between gates is 0.28 um, one contact and its
                    clearance to both gates
 licon.5c, poly.7   an end stripe is 0.285 um
 licon.14, m1.2     gate contacts lie 0.205 um from the diffusion (nFET), so
-                   the gate bus clears the stripe metal
+                   the gate bus clears the stripe metal, and further out
+                   where the stripes reach past narrow fingers
 licon.9, psdm.5a   gate contacts of a pFET lie 0.235 um from the diffusion
 poly.8, licon.8    poly end cap 0.13 um, head around the gate contact
 via.1a, via.4a     metal 1 stripes are as wide as a drawn via, 0.26 um
@@ -247,14 +249,16 @@ Library cells
 -------------
 
 The cells and their drawn sizes, as printed by ``make`` at this revision.
-``ring_ptap_small`` and ``ring_ntap_medium`` are drawn at the narrowest
-ring width of their tap, so that DRC sees the limits of the table above.
+``pair_minimum`` has the shortest and narrowest fingers that ``pair``
+takes, and ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
+width of their tap, so that DRC and LVS see the limits of the tables above.
 
 ==================  =========  ========  =========
 Cell                Generator  Width um  Height um
 ==================  =========  ========  =========
 pair_buffer         pair       11.450    15.780
 pair_converter      pair       10.190    11.780
+pair_minimum        pair       5.810     3.660
 pair_pfet           pair       8.690     6.900
 pair_ratio          pair       9.590     6.480
 ring_ntap_medium    guardring  7.320     5.320

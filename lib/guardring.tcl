@@ -32,13 +32,7 @@ proc keaprim::check_ring_width {tap value} {
 }
 
 proc keaprim::guardring_check {params} {
-    set defaults [guardring_defaults]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "$key: not a parameter of guardring"
-        }
-    }
-    set p [dict merge $defaults $params]
+    set p [merge_params guardring $params]
     set tap [dict get $p tap]
     if {$tap ni {ptap ntap}} {
         error "tap: $tap is neither ptap nor ntap"

@@ -69,6 +69,17 @@ proc keaprim::um_box {box} {
     return $out
 }
 
+# defaults merged under the given parameters, none of them unknown
+proc keaprim::merge_params {generator params} {
+    set defaults [${generator}_defaults]
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "$key: not a parameter of $generator"
+        }
+    }
+    return [dict merge $defaults $params]
+}
+
 # painting, inside magic
 
 proc keaprim::paint_all {cell} {

@@ -171,13 +171,7 @@ proc keaprim::pair_order {na nb rows} {
 # parameters
 
 proc keaprim::pair_check {params} {
-    set defaults [pair_defaults]
-    foreach key [dict keys $params] {
-        if {![dict exists $defaults $key]} {
-            error "$key: not a parameter of pair"
-        }
-    }
-    set p [dict merge $defaults $params]
+    set p [merge_params pair $params]
 
     set device [dict get $p device]
     if {$device ni [tech::devices]} {
@@ -201,12 +195,9 @@ proc keaprim::pair_check {params} {
     if {[dict get $p length_units] % 2} {
         error "length: [dict get $p length] um must be a multiple of 0.01 um"
     }
-    set track [pair_track [dict get $p finger_width_units]]
-    if {$track < [pair_min_track]} {
-        set need [tech::um [pair_min_width]]
-        error "finger_width: [dict get $p finger_width] um leaves no room for the three buses over the fingers, which need $need um"
+    if {([dict get $p length_units] - [rule licon.1]) / 2 < [rule licon.8a]} {
+        error "length: [dict get $p length] um is too short to hold a gate contact"
     }
-
     foreach key {fingers_a fingers_b} {
         set value [dict get $p $key]
         if {![string is integer -strict $value] || $value < 1} {
@@ -244,18 +235,26 @@ proc keaprim::pair_min_track {} {
     return [tech::drawn_contact via2]
 }
 
-proc keaprim::pair_min_width {} {
+# height of the three buses at their narrowest
+proc keaprim::pair_min_stack {} {
     return [expr {3 * [pair_min_track] + 2 * [rule m2.2] + 2 * [pair_edge]}]
 }
 
+# Fingers narrower than the bus stack get metal 1 stripes that reach beyond
+# the diffusion on both sides, far enough for the buses to fit over them.
+proc keaprim::pair_reach {width} {
+    return [expr {max(0, ([pair_min_stack] - $width + 1) / 2)}]
+}
+
 proc keaprim::pair_track {width} {
-    set track [expr {($width - 2 * [pair_edge] - 2 * [rule m2.2]) / 3}]
+    set span [expr {$width + 2 * [pair_reach $width]}]
+    set track [expr {($span - 2 * [pair_edge] - 2 * [rule m2.2]) / 3}]
     return [expr {min($track, [units 1.0])}]
 }
 
-proc keaprim::pair_gate_gap {polarity} {
+proc keaprim::pair_gate_gap {polarity width} {
     # the gate bus must clear the stripe metal by met1.2
-    set metal [expr {[rule m1.2] + [pair_gate_bus] / 2 - [rule licon.1] / 2}]
+    set metal [expr {[pair_reach $width] + [rule m1.2] + [pair_gate_bus] / 2 - [rule licon.1] / 2}]
     set local [expr {[rule li.3] + [rule li.5] - [rule licon.5c]}]
     set diffusion [rule licon.14]
     if {$polarity eq "pfet"} {
@@ -270,8 +269,8 @@ proc keaprim::pair_gate_bus {} {
 }
 
 # the zone above or below the diffusion that holds gate contacts and bus
-proc keaprim::pair_zone {polarity} {
-    return [expr {[pair_gate_gap $polarity] + [rule licon.1] / 2 + [pair_gate_bus] / 2}]
+proc keaprim::pair_zone {polarity width} {
+    return [expr {[pair_gate_gap $polarity $width] + [rule licon.1] / 2 + [pair_gate_bus] / 2}]
 }
 
 # One row of fingers, dummies at both ends, with its diffusion starting at
@@ -313,23 +312,26 @@ proc keaprim::pair_row {p order y0} {
     set enclose [rule licon.5c]
     set li_over [expr {[rule li.5] - $enclose}]
     set metal_side [expr {([tech::drawn_contact via1] - $cut) / 2}]
+    set reach [pair_reach $W]
     foreach stripe $stripes {
         set cx1 [dict get $stripe cut]
         set cx2 [expr {$cx1 + $cut}]
         rect $pol,diffcont $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
         rect li $cx1 [expr {$y0 - $li_over}] $cx2 [expr {$y1 + $li_over}]
         rect mcon $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
-        rect m1 [expr {$cx1 - $metal_side}] $y0 [expr {$cx2 + $metal_side}] $y1
+        rect m1 [expr {$cx1 - $metal_side}] [expr {$y0 - $reach}] [expr {$cx2 + $metal_side}] [expr {$y1 + $reach}]
     }
 
     # buses over the fingers: da on top, s in the middle, db below
     set track [pair_track $W]
     set edge [pair_edge]
     set mid [expr {$y0 + $W / 2 - $track / 2}]
+    set top [expr {$y1 + $reach - $edge}]
+    set bottom [expr {$y0 - $reach + $edge}]
     set tracks [dict create \
-        da [list [expr {$y1 - $edge - $track}] [expr {$y1 - $edge}]] \
+        da [list [expr {$top - $track}] $top] \
         s  [list $mid [expr {$mid + $track}]] \
-        db [list [expr {$y0 + $edge}] [expr {$y0 + $edge + $track}]]]
+        db [list $bottom [expr {$bottom + $track}]]]
     foreach stripe $stripes {
         set cx1 [dict get $stripe cut]
         lassign [dict get $tracks [dict get $stripe net]] t1 t2
@@ -337,7 +339,7 @@ proc keaprim::pair_row {p order y0} {
     }
 
     # gates and their contacts
-    set gap [pair_gate_gap $pol]
+    set gap [pair_gate_gap $pol $W]
     set cap [rule poly.8]
     set head [rule licon.8]
     set pad [rule li.5]
@@ -389,12 +391,12 @@ proc keaprim::pair_row {p order y0} {
 
 proc keaprim::pair_shapes {cell p} {
     set W [dict get $p finger_width_units]
-    set zone [pair_zone [dict get $p polarity]]
+    set zone [pair_zone [dict get $p polarity] $W]
     set rows [dict get $p order]
     set metal_side [expr {([tech::drawn_contact via1] - [rule licon.1]) / 2}]
 
     # rows, the first on top
-    set pitch [expr {$W + 2 * $zone + [units 0.3]}]
+    set pitch [expr {$W + 2 * $zone + max([units 0.3], [rule poly.2])}]
     set drawn {}
     set y0 [expr {([llength $rows] - 1) * $pitch}]
     foreach order $rows {
@@ -478,7 +480,7 @@ proc keaprim::pair_shapes {cell p} {
     }
 
     # guard ring, with dummy gates wired to it
-    set clearance [units 0.3]
+    set clearance [expr {max([units 0.3], [rule difftap.3])}]
     lassign [bbox] x1 y1 x2 y2
     set inner [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
                    [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]

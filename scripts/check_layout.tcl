@@ -691,16 +691,21 @@ proc check_layout::tied_run {transistors net} {
     return $run
 }
 
-proc check_layout::dummies {ext report} {
-    set rows [dict get $report rows]
-    if {[llength $rows] == 0} {
+# the rows and the ring net that marks their dummies
+proc check_layout::row_net {report} {
+    if {[llength [dict get $report rows]] == 0} {
         error "the report lists no row"
     }
     set ring [dict get $report ring]
     if {[llength $ring] == 0} {
-        error "the report names no ring, so dummies have no net to be tied to"
+        error "the report names no ring, so the ring net that marks dummies is unknown"
     }
-    set net [dict get $ring net]
+    return [dict get $ring net]
+}
+
+proc check_layout::dummies {ext report} {
+    set rows [dict get $report rows]
+    set net [row_net $report]
     set unit [ext_unit $ext]
     lassign [row_transistors $ext $report] members strays
 
@@ -754,14 +759,7 @@ proc check_layout::dummies {ext report} {
 
 proc check_layout::order {ext report} {
     set rows [dict get $report rows]
-    if {[llength $rows] == 0} {
-        error "the report lists no row"
-    }
-    set ring [dict get $report ring]
-    if {[llength $ring] == 0} {
-        error "the report names no ring, so the ring net that marks dummies is unknown"
-    }
-    set net [dict get $ring net]
+    set net [row_net $report]
     lassign [row_transistors $ext $report] members
 
     set problems {}

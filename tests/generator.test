@@ -135,14 +135,15 @@ test check-width {a finger width of 0.40 um is refused and named} -body {
     check_error pair [pair_params finger_width 0.40]
 } -match glob -result {finger_width: 0.40 um is below the 0.42 um*}
 
-test check-width-buses {a finger width too narrow for the buses is refused and named} -body {
-    check_error pair [pair_params finger_width 1.0]
-} -match glob -result {finger_width: 1.0 um leaves no room for the three buses*}
+test check-width-limit {a finger width of exactly 0.42 um is taken} -body {
+    dict get [keaprim::pair_check [pair_params finger_width 0.42]] finger_width_units
+} -result 84
 
-test check-width-bus-limit {the narrowest finger width that the buses allow is taken} -body {
-    set width [keaprim::tech::um [keaprim::pair_min_width]]
-    dict get [keaprim::pair_check [pair_params finger_width $width]] finger_width_units
-} -result [keaprim::pair_min_width]
+test reach-narrow {fingers narrower than the buses get stripes that reach past them} -body {
+    set narrow [keaprim::pair_reach [keaprim::tech::units 0.42]]
+    set wide [keaprim::pair_reach [keaprim::tech::units 4]]
+    list [expr {$narrow > 0}] $wide [expr {[keaprim::pair_track 84] >= [keaprim::pair_min_track]}]
+} -result {1 0 1}
 
 test check-device {an unknown device is refused and named} -body {
     check_error pair [pair_params device sky130_fd_pr__nfet_01v8]
@@ -260,6 +261,35 @@ test spice-junctions {pair junction areas and perimeters per net equal Magic's e
     }
     list [lsort [dict keys $drawn]] $differ
 } -result {{da db s} {}}
+
+# sizes by hand
+
+test size-ring {ring cells measure the inner box plus the ring and, for N+, the well} -body {
+    set sizes {}
+    foreach params {
+        {tap ptap width 2 height 2 ring_width 0.29}
+        {tap ntap width 6 height 4 ring_width 0.48}
+    } {
+        keaprim::reset
+        set report [keaprim::guardring_shapes ring [keaprim::guardring_check $params]]
+        lassign [dict get $report bbox] x1 y1 x2 y2
+        lappend sizes [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    set sizes
+} -result {{2.580 2.580} {7.320 5.320}}
+
+# A row of 4 and 6 fingers and two dummies is 2 end stripes of 0.285 um,
+# 12 gates of 0.35 um and 11 inner stripes of 0.28 um, 7.85 um in all. The
+# buses reach 0.07 um past it on each side, and clearance and ring add
+# 0.8 um on each side: 9.59 um. Across, 4 um of finger, a gate zone of
+# 0.205 + 0.085 + 0.15 um on each side, and 0.8 um on each side: 6.48 um.
+test size-pair {the one-row pair of 4 and 6 fingers measures as calculated by hand} -body {
+    keaprim::reset
+    set params [keaprim::pair_check [pair_params fingers_a 4 fingers_b 6]]
+    set report [keaprim::pair_shapes pair $params]
+    lassign [dict get $report bbox] x1 y1 x2 y2
+    format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+} -result {9.590 6.480}
 
 # configuration
 

@@ -37,22 +37,14 @@ namespace eval keaprim::tech {
 
     # rule values in um, each keyed by its name in the SKY130 rule manual
     variable rule {
-        difftap.1   0.15
         difftap.3   0.27
-        difftap.8   0.18
-        difftap.9   0.34
         difftap.10  0.18
-        difftap.11  0.13
         nwell.1     0.84
-        poly.1a     0.15
         poly.2      0.21
-        poly.4      0.075
-        poly.5      0.055
         poly.7      0.25
         poly.8      0.13
         licon.1     0.17
         licon.2     0.17
-        licon.5a    0.04
         licon.5c    0.06
         licon.7     0.12
         licon.8     0.05
@@ -61,25 +53,18 @@ namespace eval keaprim::tech {
         licon.14    0.19
         licon.9     0.11
         psdm.5a     0.125
-        li.1        0.17
         li.3        0.17
         li.5        0.08
         ct.1        0.17
         ct.2        0.19
-        m1.1        0.14
         m1.2        0.14
-        m1.4        0.03
         m1.5        0.06
         via.1a      0.15
-        via.2       0.17
         via.4a      0.055
         via.5a      0.085
-        m2.1        0.14
         m2.2        0.14
-        m2.4        0.055
         m2.5        0.085
         via2.1a     0.2
-        via2.2      0.2
         via2.4      0.04
         via2.4a     0.085
         m3.1        0.3
