@@ -2,6 +2,6 @@ generator pair
 device sky130_fd_pr__nfet_01v8_lvt
 finger_width 0.42
 length 0.35
-fingers_a 2
-fingers_b 2
+fingers_a 4
+fingers_b 4
 rows 1

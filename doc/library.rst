@@ -258,7 +258,7 @@ Cell                Generator  Width um  Height um
 ==================  =========  ========  =========
 pair_buffer         pair       11.450    15.780
 pair_converter      pair       10.190    11.780
-pair_minimum        pair       5.810     3.660
+pair_minimum        pair       8.330     3.660
 pair_pfet           pair       8.690     6.900
 pair_ratio          pair       9.590     6.480
 ring_ntap_medium    guardring  7.320     5.320
