@@ -1,7 +1,6 @@
 package provide keaprim 0.1
 
 namespace eval keaprim {
-    variable version 0.1
     variable home [file dirname [file normalize [info script]]]
     variable shapes {}
     variable labels {}
@@ -42,14 +41,11 @@ proc keaprim::port_label {net name x1 y1 x2 y2} {
     lappend labels [list $net [tech::layer $name] $x1 $y1 $x2 $y2]
 }
 
-proc keaprim::bbox {{layers {}}} {
+proc keaprim::bbox {} {
     variable shapes
     set box {}
     foreach shape $shapes {
         lassign $shape layer x1 y1 x2 y2
-        if {[llength $layers] && $layer ni $layers} {
-            continue
-        }
         if {$box eq {}} {
             set box [list $x1 $y1 $x2 $y2]
             continue

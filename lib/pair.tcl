@@ -403,7 +403,6 @@ proc keaprim::pair_shapes {cell p} {
         lappend drawn [pair_row $p $order $y0]
         incr y0 -$pitch
     }
-    set length [dict get [lindex $drawn 0] length]
     lassign [dict get [lindex $drawn 0] metal] mx1 mx2
 
     set labels {}
