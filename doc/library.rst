@@ -233,10 +233,15 @@ Check          Passes when
 =============  ==============================================================
 ring           on a grid of the ring's tap diffusion, a fill from outside
                never reaches the inside, and the metal 1 over the ring is
-               one connected piece that carries the ring's label
+               one connected piece that closes around it in the same way
+               and carries the ring's label
 dummies        every row holds as many transistors as the generator drew,
                and ends at both sides in the number of dummies that it
                reported, each with its gate on the bulk rail
+order          the fingers between the dummies follow the reported order,
+               with one gate net for each letter
+units          the ports of the extraction lie on the labels of the same
+               names, which proves that both files were read at one scale
 netlist        a ring on its own extracts to no device and to the ports of
                its subcircuit
 =============  ==============================================================

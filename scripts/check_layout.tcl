@@ -632,6 +632,12 @@ proc check_layout::ring {mag report} {
         if {!$labelled} {
             lappend problems "metal1 strap over the ring carries no metal1 label $net"
         }
+        set strap_gap [ring_open_at $strap $inner $outer]
+        if {[llength $strap_gap] > 0} {
+            lassign $strap_gap x y
+            lappend problems "metal1 strap open, it does not close around the ring at\
+                ([um [expr {$x * $unit}]], [um [expr {$y * $unit}]]) um"
+        }
     }
 
     if {[llength $problems] > 0} {

@@ -147,6 +147,10 @@ test check_layout-ring-16 {strap pieces that meet only at a corner are two piece
     check_layout_test::contains [check_layout_test::ring ring_strap_corner.mag] {{in 2 pieces}}
 } -result {FAIL 1}
 
+test check_layout-ring-17 {strap in one piece with a gap of one grid step fails} -body {
+    check_layout_test::contains [check_layout_test::ring ring_strap_open.mag] {{metal1 strap open}}
+} -result {FAIL 1}
+
 test check_layout-ring-10 {strap labelled with another net fails} -body {
     check_layout_test::contains [check_layout_test::ring ring_strap_unlabelled.mag] {{no metal1 label b}}
 } -result {FAIL 1}
