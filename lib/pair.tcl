@@ -195,9 +195,6 @@ proc keaprim::pair_check {params} {
     if {[dict get $p length_units] % 2} {
         error "length: [dict get $p length] um must be a multiple of 0.01 um"
     }
-    if {([dict get $p length_units] - [rule licon.1]) / 2 < [rule licon.8a]} {
-        error "length: [dict get $p length] um is too short to hold a gate contact"
-    }
     foreach key {fingers_a fingers_b} {
         set value [dict get $p $key]
         if {![string is integer -strict $value] || $value < 1} {

@@ -48,7 +48,6 @@ namespace eval keaprim::tech {
         licon.5c    0.06
         licon.7     0.12
         licon.8     0.05
-        licon.8a    0.08
         licon.11    0.055
         licon.14    0.19
         licon.9     0.11
