@@ -121,6 +121,24 @@ test order-score-both-ways {the better of two orders wins in either position} -b
         [join [keaprim::best_order [list $worse $good]] {}]
 } -result {AABBBBAA AABBBBAA}
 
+test tracks-every-width {the three buses keep met2.2 apart and a via 2 high at every finger width} -body {
+    set bad {}
+    set edge [keaprim::pair_edge]
+    set space [keaprim::tech::rule m2.2]
+    for {set width 84} {$width <= 2000} {incr width} {
+        set reach [keaprim::pair_reach $width]
+        set track [keaprim::pair_track $width]
+        set mid [expr {$width / 2 - $track / 2}]
+        set top [expr {$width + $reach - $edge}]
+        set bottom [expr {$edge - $reach}]
+        if {$top - 2 * $track - $mid < $space || $mid - $bottom - $track < $space
+                || $track < [keaprim::pair_min_track]} {
+            lappend bad $width
+        }
+    }
+    set bad
+} -result {}
+
 # bad parameters
 
 test check-length {a length of 0.30 um is refused and named} -body {
