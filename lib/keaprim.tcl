@@ -89,8 +89,8 @@ proc keaprim::paint_all {cell} {
     # Gates go down after diffusion and poly, so that Magic keeps the
     # low-threshold transistor types where they overlap.
     set order {
-        nwell ndiff pdiff psubdiff nsubdiff poly ndc pdc psc nsc pc
-        li mcon m1 via1 m2 via2 m3 nfetlvt pfetlvt
+        nwell ndiff pdiff psubdiff nsubdiff poly xhrpoly ndc pdc psc nsc pc xpc
+        li mcon m1 via1 m2 via2 m3 via3 mimcap mimcc m4 nfetlvt pfetlvt
     }
     foreach shape $shapes {
         if {[lindex $shape 0] ni $order} {

@@ -27,6 +27,12 @@ namespace eval keaprim::tech {
         m2              m2
         via2            via2
         m3              m3
+        via3            via3
+        m4              m4
+        resistor,body   xhrpoly
+        resistor,cont   xpc
+        mim,plate       mimcap
+        mim,cont        mimcc
     }
 
     # devices that the generators draw, with the limits that they enforce
