@@ -506,7 +506,7 @@ proc keaprim::pair_shapes {cell p} {
 
     set report_rows {}
     foreach row $drawn order $rows {
-        lappend report_rows [dict create \
+        lappend report_rows [dict create kind fet \
             y [um_box [list [dict get $row y0] [dict get $row y1]]] \
             order [join $order {}] fingers [llength [dict get $row fingers]] \
             dummies_left 1 dummies_right 1]

@@ -300,10 +300,13 @@ proc check_layout::read_report {path} {
         if {![string is list $row] || [llength $row] % 2} {
             error "$path: row $number is not a dict"
         }
-        foreach key {y order fingers dummies_left dummies_right} {
+        foreach key {kind y order fingers dummies_left dummies_right} {
             if {![dict exists $row $key]} {
                 error "$path: row $number has no key $key"
             }
+        }
+        if {[dict get $row kind] ni {fet resistor}} {
+            error "$path: row $number kind [dict get $row kind] is neither fet nor resistor"
         }
         set y [dict get $row y]
         if {[llength $y] != 2 || ![string is double -strict [lindex $y 0]]
@@ -322,7 +325,50 @@ proc check_layout::read_report {path} {
             error "$path: row $number order is not a string of finger letters"
         }
     }
+    if {[dict exists $report mim]} {
+        read_mim $path [dict get $report mim]
+    }
     return $report
+}
+
+proc check_layout::read_mim {path mim} {
+    if {![string is list $mim] || [llength $mim] % 2} {
+        error "$path: mim is not a dict"
+    }
+    foreach key {net grid origin pitch side} {
+        if {![dict exists $mim $key]} {
+            error "$path: mim has no key $key"
+        }
+    }
+    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $mim net]]} {
+        error "$path: mim net [dict get $mim net] is not a net name"
+    }
+    set grid [dict get $mim grid]
+    if {[llength $grid] < 3} {
+        error "$path: mim grid has [llength $grid] rows, a ring of dummies needs three at least"
+    }
+    set columns [string length [lindex $grid 0]]
+    foreach line $grid {
+        if {![regexp {^[A-Z]+$} $line] || [string length $line] != $columns} {
+            error "$path: mim grid row $line is not a string of $columns unit letters"
+        }
+    }
+    foreach key {origin pitch} {
+        set value [dict get $mim $key]
+        if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
+                || ![string is double -strict [lindex $value 1]]} {
+            error "$path: mim $key is not an x and y pair"
+        }
+    }
+    set side [dict get $mim side]
+    if {![string is double -strict $side] || $side <= 0} {
+        error "$path: mim side is not a positive length"
+    }
+    foreach step [dict get $mim pitch] {
+        if {$step < $side} {
+            error "$path: mim pitch $step is smaller than the unit side $side"
+        }
+    }
 }
 
 proc check_layout::read_subckt_ports {path cell} {
@@ -652,13 +698,32 @@ proc check_layout::row_name {number row} {
     return "row $number (y [um $low] to [um $high] um)"
 }
 
-proc check_layout::row_transistors {ext report} {
+proc check_layout::family {device} {
+    set kind [dict get $device kind]
+    set model [dict get $device model]
+    if {$kind eq "fet" || [string match *fet* $model]} {
+        return fet
+    }
+    if {$kind in {rsubckt resistor} || [string match *res* $model]} {
+        return resistor
+    }
+    if {$kind in {csubckt capacitor} || [string match *cap* $model]} {
+        return capacitor
+    }
+    return other
+}
+
+# Devices of each row, sorted by x, and the devices of a row kind that lie
+# in no row of that kind.
+proc check_layout::row_devices {ext report} {
     set unit [ext_unit $ext]
     set rows [dict get $report rows]
+    set kinds [lsort -unique [lmap row $rows {dict get $row kind}]]
     set members [lrepeat [llength $rows] {}]
     set strays {}
     foreach device [dict get $ext devices] {
-        if {[dict get $device kind] ne "fet" && ![string match *fet* [dict get $device model]]} {
+        set family [family $device]
+        if {$family ni $kinds && $family ne "fet"} {
             continue
         }
         set y [expr {[dict get $device y] * $unit}]
@@ -666,7 +731,8 @@ proc check_layout::row_transistors {ext report} {
         set number 0
         foreach row $rows {
             lassign [dict get $row y] low high
-            if {$y >= $low - $unit / 2.0 && $y + $unit <= $high + $unit / 2.0} {
+            if {[dict get $row kind] eq $family
+                    && $y >= $low - $unit / 2.0 && $y + $unit <= $high + $unit / 2.0} {
                 lset members $number [linsert [lindex $members $number] end $device]
                 set found 1
                 break
@@ -686,15 +752,29 @@ proc check_layout::row_transistors {ext report} {
     return [list $sorted $strays]
 }
 
-proc check_layout::tied_run {transistors net} {
+# A dummy transistor is tied off by its gate, a dummy resistor segment by
+# both of its ends.
+proc check_layout::tied {device net} {
+    if {[family $device] eq "resistor"} {
+        set ends [dict get $device terminals]
+        return [expr {[llength $ends] == 2 && [lindex $ends 0] eq $net && [lindex $ends 1] eq $net}]
+    }
+    return [expr {[dict get $device gate] eq $net}]
+}
+
+proc check_layout::tied_run {devices net} {
     set run 0
-    foreach transistor $transistors {
-        if {[dict get $transistor gate] ne $net} {
+    foreach device $devices {
+        if {![tied $device $net]} {
             break
         }
         incr run
     }
     return $run
+}
+
+proc check_layout::noun {row} {
+    return [dict get {fet transistors resistor segments} [dict get $row kind]]
 }
 
 # the rows and the ring net that marks their dummies
@@ -713,73 +793,81 @@ proc check_layout::dummies {ext report} {
     set rows [dict get $report rows]
     set net [row_net $report]
     set unit [ext_unit $ext]
-    lassign [row_transistors $ext $report] members strays
+    lassign [row_devices $ext $report] members strays
 
     set problems {}
     set summaries {}
     set number 0
-    foreach row $rows transistors $members {
+    foreach row $rows devices $members {
         incr number
         set name [row_name $number $row]
-        set count [llength $transistors]
+        set noun [noun $row]
+        set tie [dict get {fet "have their gate on" resistor "have both ends on"} [dict get $row kind]]
+        set count [llength $devices]
         if {$count == 0} {
-            lappend problems "$name holds no transistor"
+            lappend problems "$name holds no [string range $noun 0 end-1]"
             continue
         }
         set fingers [dict get $row fingers]
         set left [dict get $row dummies_left]
         set right [dict get $row dummies_right]
         if {$count != $fingers} {
-            lappend problems "$name has $count transistors, the report says $fingers"
+            lappend problems "$name has $count $noun, the report says $fingers"
         }
-        set left_run [tied_run $transistors $net]
-        set right_run [tied_run [lreverse $transistors] $net]
+        set left_run [tied_run $devices $net]
+        set right_run [tied_run [lreverse $devices] $net]
         if {$left_run == $count} {
             if {$left + $right != $count} {
-                lappend problems "$name has all $count gates on $net, the report says\
+                lappend problems "$name has all $count $noun tied to $net, the report says\
                     $left dummies left and $right right"
             }
         } else {
             foreach end {left right} run [list $left_run $right_run] reported [list $left $right] {
                 if {$run < $reported} {
-                    lappend problems "$name misses a dummy at the $end end: $run transistors\
-                        there have their gate on $net, the report says $reported"
+                    lappend problems "$name misses a dummy at the $end end: $run $noun\
+                        there $tie $net, the report says $reported"
                 } elseif {$run > $reported} {
-                    lappend problems "$name has $run transistors with their gate on $net at the\
+                    lappend problems "$name has $run $noun that $tie $net at the\
                         $end end, the report says $reported dummies"
                 }
             }
         }
-        lappend summaries "$name $count fingers, dummies $left left and $right right"
+        lappend summaries "$name $count [dict get {fet fingers resistor segments} [dict get $row kind]],\
+            dummies $left left and $right right"
     }
     if {[llength $strays] > 0} {
         set first [lindex $strays 0]
-        lappend problems "[llength $strays] transistors lie in no reported row, the first at\
+        set noun [dict get {fet transistors resistor "resistor segments"} [family $first]]
+        lappend problems "[llength $strays] $noun lie in no reported row, the first at\
             ([um [expr {[dict get $first x] * $unit}]], [um [expr {[dict get $first y] * $unit}]]) um"
     }
     if {[llength $problems] > 0} {
         return [list FAIL [join $problems {; }]]
     }
-    return [list pass "[join $summaries {; }], dummy gates on $net"]
+    return [list pass "[join $summaries {; }], dummies tied to $net"]
 }
 
 proc check_layout::order {ext report} {
     set rows [dict get $report rows]
     set net [row_net $report]
-    lassign [row_transistors $ext $report] members
+    lassign [row_devices $ext $report] members
 
     set problems {}
     set number 0
-    foreach row $rows transistors $members {
+    foreach row $rows devices $members {
         incr number
         set name [row_name $number $row]
         set order [dict get $row order]
         set left [dict get $row dummies_left]
         set right [dict get $row dummies_right]
-        set active [lrange $transistors $left end-$right]
+        set active [lrange $devices $left end-$right]
         if {[llength $active] != [string length $order]} {
-            lappend problems "$name has [llength $active] transistors between its dummies,\
+            lappend problems "$name has [llength $active] [noun $row] between its dummies,\
                 the order $order has [string length $order]"
+            continue
+        }
+        if {[dict get $row kind] eq "resistor"} {
+            lappend problems {*}[segment_order $name $order $active $net]
             continue
         }
         set gates [dict create]
@@ -801,7 +889,174 @@ proc check_layout::order {ext report} {
         return [list FAIL [join $problems {; }]]
     }
     set orders [lmap row $rows {dict get $row order}]
-    return [list pass "fingers follow [join $orders {, }] with one gate net per letter"]
+    return [list pass "devices follow [join $orders {, }], one gate net or one resistor per letter"]
+}
+
+# The segments of one letter must form one resistor, joined through their
+# ends in series or in parallel, that shares no net with another letter or
+# with the ring.
+proc check_layout::segment_order {name order segments net} {
+    set problems {}
+    set owner [dict create]
+    set groups [dict create]
+    set position 0
+    foreach letter [split $order ""] segment $segments {
+        incr position
+        set ends [dict get $segment terminals]
+        if {$net in $ends} {
+            lappend problems "$name segment $position ($letter) has an end on the ring net $net"
+            continue
+        }
+        foreach end $ends {
+            if {[dict exists $owner $end] && [dict get $owner $end] ne $letter} {
+                lappend problems "$name segment $position ($letter) shares net $end with\
+                    [dict get $owner $end]"
+            }
+            dict set owner $end $letter
+        }
+        dict lappend groups $letter $ends
+    }
+    dict for {letter ends} $groups {
+        set pieces [net_groups $ends]
+        if {[llength $pieces] > 1} {
+            lappend problems "$name segments of $letter form [llength $pieces] separate resistors"
+        }
+    }
+    return $problems
+}
+
+# groups of nets joined by the two-ended devices given as net lists
+proc check_layout::net_groups {devices} {
+    set group [dict create]
+    set next 0
+    foreach ends $devices {
+        set found [lsort -unique [lmap end $ends {
+            expr {[dict exists $group $end] ? [dict get $group $end] : [continue]}
+        }]]
+        set target [expr {[llength $found] > 0 ? [lindex $found 0] : [incr next]}]
+        dict for {end index} $group {
+            if {$index in $found} {
+                dict set group $end $target
+            }
+        }
+        foreach end $ends {
+            dict set group $end $target
+        }
+    }
+    return [lsort -unique [dict values $group]]
+}
+
+# Every unit of the reported grid holds one extracted capacitor: a dummy
+# with both plates on the dummy net, a unit of a capacitor on that
+# capacitor's own pair of nets.
+proc check_layout::mim {ext report} {
+    if {![dict exists $report mim]} {
+        error "the report has no mim pattern"
+    }
+    set mim [dict get $report mim]
+    set net [dict get $mim net]
+    set grid [dict get $mim grid]
+    lassign [dict get $mim origin] origin_x origin_y
+    lassign [dict get $mim pitch] pitch_x pitch_y
+    set side [dict get $mim side]
+    set unit [ext_unit $ext]
+    set lines [llength $grid]
+    set columns [string length [lindex $grid 0]]
+
+    set problems {}
+    for {set line 0} {$line < $lines} {incr line} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set edge [expr {$line == 0 || $line == $lines - 1 || $column == 0 || $column == $columns - 1}]
+            if {$edge && [string index [lindex $grid $line] $column] ne "D"} {
+                lappend problems "the reported grid has unit\
+                    [string index [lindex $grid $line] $column] on its outer ring"
+            }
+        }
+    }
+
+    set placed [dict create]
+    set strays 0
+    set first_stray {}
+    foreach device [dict get $ext devices] {
+        if {[family $device] ne "capacitor"} {
+            continue
+        }
+        set x [expr {[dict get $device x] * $unit}]
+        set y [expr {[dict get $device y] * $unit}]
+        set column [expr {int(floor(($x - $origin_x + $unit / 2.0) / $pitch_x))}]
+        set row [expr {int(floor(($y - $origin_y + $unit / 2.0) / $pitch_y))}]
+        set inside_x [expr {$x - $origin_x - $column * $pitch_x}]
+        set inside_y [expr {$y - $origin_y - $row * $pitch_y}]
+        if {$column < 0 || $column >= $columns || $row < 0 || $row >= $lines
+                || $inside_x > $side - $unit / 2.0 || $inside_y > $side - $unit / 2.0} {
+            incr strays
+            if {$first_stray eq {}} {
+                set first_stray "([um $x], [um $y]) um"
+            }
+            continue
+        }
+        dict lappend placed $column,$row $device
+    }
+    if {$strays > 0} {
+        lappend problems "$strays capacitors lie on no unit of the grid, the first at $first_stray"
+    }
+
+    set plates [dict create]
+    set owner [dict create]
+    set counts [dict create]
+    for {set row 0} {$row < $lines} {incr row} {
+        set letters [lindex $grid [expr {$lines - 1 - $row}]]
+        for {set column 0} {$column < $columns} {incr column} {
+            set letter [string index $letters $column]
+            set at "unit $letter at column [expr {$column + 1}], row [expr {$row + 1}] from the bottom"
+            set found [expr {[dict exists $placed $column,$row] ? [dict get $placed $column,$row] : {}}]
+            if {[llength $found] != 1} {
+                lappend problems "$at holds [llength $found] capacitors, not one"
+                continue
+            }
+            set device [lindex $found 0]
+            set ends [dict get $device terminals]
+            if {[llength $ends] != 1} {
+                lappend problems "$at has [llength $ends] bottom plate terminals, not one"
+                continue
+            }
+            set pair [list [dict get $device gate] [lindex $ends 0]]
+            dict incr counts $letter
+            if {$letter eq "D"} {
+                if {$pair ne [list $net $net]} {
+                    lappend problems "$at is not tied off, its plates are on [join $pair { and }]"
+                }
+                continue
+            }
+            if {$net in $pair || [lindex $pair 0] eq [lindex $pair 1]} {
+                lappend problems "$at has its plates on [join $pair { and }]"
+                continue
+            }
+            if {![dict exists $plates $letter]} {
+                dict set plates $letter $pair
+            } elseif {[dict get $plates $letter] ne $pair} {
+                lappend problems "$at has its plates on [join $pair { and }], earlier $letter units on\
+                    [join [dict get $plates $letter] { and }]"
+                continue
+            }
+            foreach plate $pair {
+                if {[dict exists $owner $plate] && [dict get $owner $plate] ne $letter} {
+                    lappend problems "$at shares net $plate with [dict get $owner $plate]"
+                }
+                dict set owner $plate $letter
+            }
+        }
+    }
+
+    if {[llength $problems] > 0} {
+        return [list FAIL [join $problems {; }]]
+    }
+    set summary {}
+    foreach letter [lsort [dict keys $counts]] {
+        lappend summary "[dict get $counts $letter] $letter"
+    }
+    return [list pass "$columns by $lines units ([join $summary {, }]), each on its letter's plates,\
+        dummies around the grid on $net"]
 }
 
 proc check_layout::netlist {ext subckt_ports} {
@@ -867,6 +1122,8 @@ proc check_layout::run {cell {build build}} {
     }
     if {[llength [dict get $report rows]] > 0} {
         lappend checks {dummies ext report} {order ext report}
+    } elseif {[dict exists $report mim]} {
+        lappend checks {mim ext report}
     } else {
         lappend checks {netlist ext spice}
     }

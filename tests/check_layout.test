@@ -39,6 +39,23 @@ proc check_layout_test::order {ext report args} {
     return [check_layout::order [check_layout::read_ext [case $ext]] [report $report {*}$args]]
 }
 
+proc check_layout_test::mim {ext args} {
+    set report [check_layout::read_report [case mim_case.tcl]]
+    set mim [dict get $report mim]
+    foreach {key value} $args {
+        dict set mim $key $value
+    }
+    dict set report mim $mim
+    return [check_layout::mim [check_layout::read_ext [case $ext]] $report]
+}
+
+proc check_layout_test::read_case {name} {
+    set in [open [case $name] r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 proc check_layout_test::netlist {ext {spice ring_case.spice} {cell ring_case}} {
     return [check_layout::netlist [check_layout::read_ext [case $ext]] \
                 [check_layout::read_subckt_ports [case $spice] $cell]]
@@ -258,7 +275,7 @@ test check_layout-dummies-13 {transistor outside every reported row fails} -body
 
 test check_layout-dummies-14 {reported row without a transistor fails} -body {
     set report [check_layout_test::report row_case.tcl]
-    dict lappend report rows {y {10.000 14.000} order AB fingers 4 dummies_left 1 dummies_right 1}
+    dict lappend report rows {kind fet y {10.000 14.000} order AB fingers 4 dummies_left 1 dummies_right 1}
     set ext [check_layout::read_ext [check_layout_test::case row_ok.ext]]
     check_layout_test::contains [check_layout::dummies $ext $report] \
         {{row 2 (y 10.000 to 14.000 um) holds no transistor}}
@@ -292,6 +309,117 @@ test check_layout-order-2 {swapped fingers pass the dummy check but fail the ord
 test check_layout-order-3 {order longer than the fingers between the dummies fails} -body {
     lindex [check_layout_test::order row_ok.ext row_case.tcl 0 order ABBAA] 0
 } -result FAIL
+
+# resistor rows
+
+test check_layout-resistor-1 {parallel segments between dummy segments pass both checks} -body {
+    list [lindex [check_layout_test::dummies res_parallel.ext res_case.tcl] 0] \
+        [lindex [check_layout_test::order res_parallel.ext res_case.tcl] 0]
+} -result {pass pass}
+
+test check_layout-resistor-2 {segments joined in series pass both checks} -body {
+    list [lindex [check_layout_test::dummies res_series.ext res_case.tcl] 0] \
+        [lindex [check_layout_test::order res_series.ext res_case.tcl] 0]
+} -result {pass pass}
+
+test check_layout-resistor-3 {dummy segment with one end off the ring net is not tied off} -body {
+    check_layout_test::contains [check_layout_test::dummies res_dummy_open.ext res_case.tcl] \
+        {{misses a dummy at the left end: 0 segments there have both ends on b} {right end}}
+} -result {FAIL 1 0}
+
+test check_layout-resistor-4 {segments of one letter that do not join fail the order} -body {
+    check_layout_test::contains [check_layout_test::order res_split.ext res_case.tcl] \
+        {{segments of A form 2 separate resistors}}
+} -result {FAIL 1}
+
+test check_layout-resistor-5 {segment sharing a net with another resistor fails the order} -body {
+    check_layout_test::contains [check_layout_test::order res_shared.ext res_case.tcl] \
+        {{segment 2 (B) shares net n1 with A}}
+} -result {FAIL 1}
+
+test check_layout-resistor-6 {active segment with an end on the ring fails the order} -body {
+    check_layout_test::contains [check_layout_test::order res_active_on_ring.ext res_case.tcl] \
+        {{segment 2 (B) has an end on the ring net b}}
+} -result {FAIL 1}
+
+test check_layout-resistor-7 {segment outside the row is a stray} -body {
+    check_layout_test::contains [check_layout_test::dummies res_stray.ext res_case.tcl] \
+        {{1 resistor segments lie in no reported row}}
+} -result {FAIL 1}
+
+test check_layout-resistor-8 {report with one segment more than drawn fails} -body {
+    check_layout_test::contains [check_layout_test::dummies res_parallel.ext res_case.tcl 0 fingers 7] \
+        {{has 6 segments, the report says 7}}
+} -result {FAIL 1}
+
+test check_layout-resistor-9 {resistor row over transistors holds no segment} -body {
+    check_layout_test::contains [check_layout_test::dummies row_ok.ext row_case.tcl 0 kind resistor] \
+        {{holds no segment} {6 transistors lie in no reported row}}
+} -result {FAIL 1 1}
+
+test check_layout-resistor-10 {row of an unknown kind cannot be read} -body {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] report_kind_[pid].tcl]
+    set out [open $path w]
+    puts $out [string map {"kind resistor" "kind capacitor"} [check_layout_test::read_case res_case.tcl]]
+    close $out
+    set status [catch {check_layout::read_report $path} message]
+    file delete $path
+    list $status $message
+} -match glob -result {1 {*row 1 kind capacitor is neither fet nor resistor}}
+
+test check_layout-resistor-11 {nets joined through two segments form one group} -body {
+    list [llength [check_layout::net_groups {{a x} {y b} {x y}}]] \
+        [llength [check_layout::net_groups {{x y} {a x} {y b}}]] \
+        [llength [check_layout::net_groups {{a x} {y b}}]]
+} -result {1 1 2}
+
+# MIM pattern
+
+test check_layout-mim-1 {units on their letters' plates inside a tied ring pass} -body {
+    lindex [check_layout_test::mim mim_ok.ext] 0
+} -result pass
+
+test check_layout-mim-2 {dummy with its bottom plate on a capacitor's net fails there} -body {
+    check_layout_test::contains [check_layout_test::mim mim_dummy_untied.ext] \
+        {{unit D at column 1, row 1 from the bottom is not tied off}}
+} -result {FAIL 1}
+
+test check_layout-mim-3 {missing dummy unit fails there} -body {
+    check_layout_test::contains [check_layout_test::mim mim_missing.ext] \
+        {{unit D at column 4, row 2 from the bottom holds 0 capacitors}}
+} -result {FAIL 1}
+
+test check_layout-mim-4 {unit of A on the plates of B fails} -body {
+    check_layout_test::contains [check_layout_test::mim mim_shared.ext] {{shares net top2 with A}}
+} -result {FAIL 1}
+
+test check_layout-mim-5 {capacitor off the grid is a stray} -body {
+    check_layout_test::contains [check_layout_test::mim mim_stray.ext] \
+        {{1 capacitors lie on no unit of the grid, the first at (17.000, 4.000) um}}
+} -result {FAIL 1}
+
+test check_layout-mim-6 {two capacitors on one unit fail} -body {
+    check_layout_test::contains [check_layout_test::mim mim_double.ext] \
+        {{unit A at column 2, row 2 from the bottom holds 2 capacitors}}
+} -result {FAIL 1}
+
+test check_layout-mim-7 {reported grid with a capacitor unit on its outer ring fails} -body {
+    check_layout_test::contains [check_layout_test::mim mim_ok.ext grid {DDDD ADBD DDDD}] \
+        {{the reported grid has unit A on its outer ring}}
+} -result {FAIL 1}
+
+test check_layout-mim-8 {reported grid of two rows cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {net dummy grid {DDDD DDDD} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -match glob -result {*a ring of dummies needs three at least}
+
+test check_layout-mim-9 {reported pitch below the unit side cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {net dummy grid {DDD DAD DDD} origin {0 0} pitch {1.5 4} side 2}
+} -returnCodes error -match glob -result {*pitch 1.5 is smaller than the unit side 2}
+
+test check_layout-mim-10 {report without a mim pattern cannot run the check} -body {
+    check_layout::mim [check_layout::read_ext [check_layout_test::case mim_ok.ext]] \
+        [check_layout::read_report [check_layout_test::case ring_case.tcl]]
+} -returnCodes error -result {the report has no mim pattern}
 
 # ring-only netlist
 
