@@ -232,26 +232,26 @@ proc keaprim::pair_min_track {} {
     return [tech::drawn_contact via2]
 }
 
-# height of the three buses at their narrowest
-proc keaprim::pair_min_stack {} {
-    return [expr {3 * [pair_min_track] + 2 * [rule m2.2] + 2 * [pair_edge]}]
+# height of a stack of bus tracks at their narrowest, three for a pair
+proc keaprim::pair_min_stack {{tracks 3}} {
+    return [expr {$tracks * [pair_min_track] + ($tracks - 1) * [rule m2.2] + 2 * [pair_edge]}]
 }
 
 # Fingers narrower than the bus stack get metal 1 stripes that reach beyond
 # the diffusion on both sides, far enough for the buses to fit over them.
-proc keaprim::pair_reach {width} {
-    return [expr {max(0, ([pair_min_stack] - $width + 1) / 2)}]
+proc keaprim::pair_reach {width {tracks 3}} {
+    return [expr {max(0, ([pair_min_stack $tracks] - $width + 1) / 2)}]
 }
 
-proc keaprim::pair_track {width} {
-    set span [expr {$width + 2 * [pair_reach $width]}]
-    set track [expr {($span - 2 * [pair_edge] - 2 * [rule m2.2]) / 3}]
+proc keaprim::pair_track {width {tracks 3}} {
+    set span [expr {$width + 2 * [pair_reach $width $tracks]}]
+    set track [expr {($span - 2 * [pair_edge] - ($tracks - 1) * [rule m2.2]) / $tracks}]
     return [expr {min($track, [units 1.0])}]
 }
 
-proc keaprim::pair_gate_gap {polarity width} {
+proc keaprim::pair_gate_gap {polarity width {tracks 3}} {
     # the gate bus must clear the stripe metal by met1.2
-    set metal [expr {[pair_reach $width] + [rule m1.2] + [pair_gate_bus] / 2 - [rule licon.1] / 2}]
+    set metal [expr {[pair_reach $width $tracks] + [rule m1.2] + [pair_gate_bus] / 2 - [rule licon.1] / 2}]
     set local [expr {[rule li.3] + [rule li.5] - [rule licon.5c]}]
     set diffusion [rule licon.14]
     if {$polarity eq "pfet"} {
@@ -266,8 +266,71 @@ proc keaprim::pair_gate_bus {} {
 }
 
 # the zone above or below the diffusion that holds gate contacts and bus
-proc keaprim::pair_zone {polarity width} {
-    return [expr {[pair_gate_gap $polarity $width] + [rule licon.1] / 2 + [pair_gate_bus] / 2}]
+proc keaprim::pair_zone {polarity width {tracks 3}} {
+    return [expr {[pair_gate_gap $polarity $width $tracks] + [rule licon.1] / 2 + [pair_gate_bus] / 2}]
+}
+
+# Contact column, local interconnect, mcon and a metal 1 stripe over each
+# diffusion stripe from y0 to y1. The metal reaches past the diffusion by
+# reach on both sides.
+proc keaprim::stripe_columns {pol stripes y0 y1 reach} {
+    set cut [rule licon.1]
+    set enclose [rule licon.5c]
+    set li_over [expr {[rule li.5] - $enclose}]
+    set metal_side [expr {([tech::drawn_contact via1] - $cut) / 2}]
+    foreach stripe $stripes {
+        set cx1 [dict get $stripe cut]
+        set cx2 [expr {$cx1 + $cut}]
+        rect $pol,diffcont $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
+        rect li $cx1 [expr {$y0 - $li_over}] $cx2 [expr {$y1 + $li_over}]
+        rect mcon $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
+        rect m1 [expr {$cx1 - $metal_side}] [expr {$y0 - $reach}] [expr {$cx2 + $metal_side}] [expr {$y1 + $reach}]
+    }
+}
+
+# a via 1 where each stripe crosses the bus track of its net, if it has one
+proc keaprim::stripe_vias {stripes tracks} {
+    set cut [rule licon.1]
+    set metal_side [expr {([tech::drawn_contact via1] - $cut) / 2}]
+    foreach stripe $stripes {
+        if {![dict exists $tracks [dict get $stripe net]]} {
+            continue
+        }
+        set cx1 [dict get $stripe cut]
+        lassign [dict get $tracks [dict get $stripe net]] t1 t2
+        rect via1 [expr {$cx1 - $metal_side}] $t1 [expr {$cx1 + $cut + $metal_side}] $t2
+    }
+}
+
+# One gate of length L from x = gx1 across the diffusion from y0 to y1, with
+# its contact gap beyond the edge on the given side (above or below). The
+# mcon up to a metal 1 gate bus is left out for a dummy. Returns the contact.
+proc keaprim::gate_finger {pol gx1 L y0 y1 side gap contacted} {
+    set cut [rule licon.1]
+    set cap [rule poly.8]
+    set head [rule licon.8]
+    set pad [rule li.5]
+    set gx2 [expr {$gx1 + $L}]
+    set px1 [expr {$gx1 + ($L - $cut) / 2}]
+    set px2 [expr {$px1 + $cut}]
+    if {$side eq "below"} {
+        set py1 [expr {$y0 - $gap - $cut}]
+        set py2 [expr {$y0 - $gap}]
+        rect poly $gx1 [expr {$py1 - $head}] $gx2 $y0
+        rect poly $gx1 $y1 $gx2 [expr {$y1 + $cap}]
+    } else {
+        set py1 [expr {$y1 + $gap}]
+        set py2 [expr {$py1 + $cut}]
+        rect poly $gx1 [expr {$y0 - $cap}] $gx2 $y0
+        rect poly $gx1 $y1 $gx2 [expr {$py2 + $head}]
+    }
+    rect $pol,gate $gx1 $y0 $gx2 $y1
+    rect polycont $px1 $py1 $px2 $py2
+    rect li [expr {$px1 - $pad}] $py1 [expr {$px2 + $pad}] $py2
+    if {$contacted} {
+        rect mcon $px1 $py1 $px2 $py2
+    }
+    return [list $px1 $py1 $px2 $py2]
 }
 
 # One row of fingers, dummies at both ends, with its diffusion starting at
@@ -306,18 +369,9 @@ proc keaprim::pair_row {p order y0} {
 
     # diffusion and contact columns
     rect $pol,diff 0 $y0 $length $y1
-    set enclose [rule licon.5c]
-    set li_over [expr {[rule li.5] - $enclose}]
     set metal_side [expr {([tech::drawn_contact via1] - $cut) / 2}]
     set reach [pair_reach $W]
-    foreach stripe $stripes {
-        set cx1 [dict get $stripe cut]
-        set cx2 [expr {$cx1 + $cut}]
-        rect $pol,diffcont $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
-        rect li $cx1 [expr {$y0 - $li_over}] $cx2 [expr {$y1 + $li_over}]
-        rect mcon $cx1 [expr {$y0 + $enclose}] $cx2 [expr {$y1 - $enclose}]
-        rect m1 [expr {$cx1 - $metal_side}] [expr {$y0 - $reach}] [expr {$cx2 + $metal_side}] [expr {$y1 + $reach}]
-    }
+    stripe_columns $pol $stripes $y0 $y1 $reach
 
     # buses over the fingers: da on top, s in the middle, db below
     set track [pair_track $W]
@@ -329,42 +383,16 @@ proc keaprim::pair_row {p order y0} {
         da [list [expr {$top - $track}] $top] \
         s  [list $mid [expr {$mid + $track}]] \
         db [list $bottom [expr {$bottom + $track}]]]
-    foreach stripe $stripes {
-        set cx1 [dict get $stripe cut]
-        lassign [dict get $tracks [dict get $stripe net]] t1 t2
-        rect via1 [expr {$cx1 - $metal_side}] $t1 [expr {$cx1 + $cut + $metal_side}] $t2
-    }
+    stripe_vias $stripes $tracks
 
     # gates and their contacts
     set gap [pair_gate_gap $pol $W]
-    set cap [rule poly.8]
-    set head [rule licon.8]
-    set pad [rule li.5]
     set pads {}
     for {set k 0} {$k < $count} {incr k} {
-        set gx1 [expr {$end + $k * $pitch}]
-        set gx2 [expr {$gx1 + $L}]
-        set px1 [expr {$gx1 + ($L - $cut) / 2}]
-        set px2 [expr {$px1 + $cut}]
         set letter [lindex $fingers $k]
-        if {$letter eq "B"} {
-            set py1 [expr {$y0 - $gap - $cut}]
-            set py2 [expr {$y0 - $gap}]
-            rect poly $gx1 [expr {$py1 - $head}] $gx2 $y0
-            rect poly $gx1 $y1 $gx2 [expr {$y1 + $cap}]
-        } else {
-            set py1 [expr {$y1 + $gap}]
-            set py2 [expr {$py1 + $cut}]
-            rect poly $gx1 [expr {$y0 - $cap}] $gx2 $y0
-            rect poly $gx1 $y1 $gx2 [expr {$py2 + $head}]
-        }
-        rect $pol,gate $gx1 $y0 $gx2 $y1
-        rect polycont $px1 $py1 $px2 $py2
-        rect li [expr {$px1 - $pad}] $py1 [expr {$px2 + $pad}] $py2
-        if {$letter ne "D"} {
-            rect mcon $px1 $py1 $px2 $py2
-        }
-        lappend pads [list $letter $px1 $py1 $px2 $py2]
+        set side [expr {$letter eq "B" ? "below" : "above"}]
+        set contact [gate_finger $pol [expr {$end + $k * $pitch}] $L $y0 $y1 $side $gap [expr {$letter ne "D"}]]
+        lappend pads [list $letter {*}$contact]
     }
 
     set bus [pair_gate_bus]
@@ -475,24 +503,7 @@ proc keaprim::pair_shapes {cell p} {
         }
     }
 
-    # guard ring, with dummy gates wired to it
-    set clearance [expr {max([units 0.3], [rule difftap.3])}]
-    lassign [bbox] x1 y1 x2 y2
-    set inner [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
-                   [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
-    set ring [ring_shapes [dict get $p tap] $inner [dict get $p ring_width_units] b]
-    foreach row $drawn {
-        set pads [dict get $row pads]
-        lassign [lindex $pads 0] letter px1 py1 px2 py2
-        rect li [lindex $inner 0] $py1 $px2 $py2
-        lassign [lindex $pads end] letter px1 py1 px2 py2
-        rect li $px1 $py1 [lindex $inner 2] $py2
-    }
-    if {[dict get $p polarity] eq "pfet"} {
-        set grow [rule difftap.10]
-        lassign [dict get $ring outer] ox1 oy1 ox2 oy2
-        rect nwell [expr {$ox1 - $grow}] [expr {$oy1 - $grow}] [expr {$ox2 + $grow}] [expr {$oy2 + $grow}]
-    }
+    set ring [fet_ring $p $drawn]
 
     # ports
     set ports [dict create]
@@ -513,6 +524,30 @@ proc keaprim::pair_shapes {cell p} {
     }
     return [dict create generator pair cell $cell bbox [um_box [bbox]] ports $ports \
                 ring [ring_report $ring] rows $report_rows]
+}
+
+# Guard ring around all that is drawn so far, with the outermost gate
+# contacts of every row, the dummies, tied to it in local interconnect. A
+# pFET ring gets a well over the whole cell.
+proc keaprim::fet_ring {p rows} {
+    set clearance [expr {max([units 0.3], [rule difftap.3])}]
+    lassign [bbox] x1 y1 x2 y2
+    set inner [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
+                   [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
+    set ring [ring_shapes [dict get $p tap] $inner [dict get $p ring_width_units] b]
+    foreach row $rows {
+        set pads [dict get $row pads]
+        lassign [lindex $pads 0] letter px1 py1 px2 py2
+        rect li [lindex $inner 0] $py1 $px2 $py2
+        lassign [lindex $pads end] letter px1 py1 px2 py2
+        rect li $px1 $py1 [lindex $inner 2] $py2
+    }
+    if {[dict get $p polarity] eq "pfet"} {
+        set grow [rule difftap.10]
+        lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+        rect nwell [expr {$ox1 - $grow}] [expr {$oy1 - $grow}] [expr {$ox2 + $grow}] [expr {$oy2 + $grow}]
+    }
+    return $ring
 }
 
 # Subcircuit from the parameters: one instance per finger, dummies included,
