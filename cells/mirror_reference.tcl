@@ -1,0 +1,9 @@
+generator mirror
+device sky130_fd_pr__nfet_01v8_lvt
+finger_width 1
+length 1
+unit_fingers 2
+reference 1
+outputs {4 2}
+cascode 0
+ring_width 0.5
