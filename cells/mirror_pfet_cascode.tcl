@@ -1,0 +1,10 @@
+generator mirror
+device sky130_fd_pr__pfet_01v8_lvt
+finger_width 8
+length 1
+unit_fingers 2
+reference 2
+outputs {2 4}
+cascode 1
+cascode_length 0.5
+ring_width 0.5
