@@ -1,0 +1,6 @@
+generator mirror
+finger_width 4
+length 1
+reference 2
+outputs {4}
+cascode 2

@@ -1,0 +1,594 @@
+package require tcltest 2
+namespace import tcltest::*
+
+namespace eval mirror_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $root build tests]
+    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    variable models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+lappend auto_path [file join $mirror_test::root lib]
+package require keaprim
+file mkdir $mirror_test::scratch
+
+testConstraint magic [expr {[auto_execok magic] ne ""}]
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+proc mirror_test::params {args} {
+    return [dict merge {
+        device sky130_fd_pr__nfet_01v8_lvt finger_width 4 length 1 unit_fingers 2
+        reference 2 outputs {2} cascode 0 cascode_length 0.5 ring_width 0.5
+    } $args]
+}
+
+proc mirror_test::check_error {params} {
+    catch {keaprim::mirror_check $params} message
+    return $message
+}
+
+proc mirror_test::read_file {path} {
+    set in [open $path rb]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc mirror_test::write_file {path text} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+proc mirror_test::fresh_folder {name} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    return $folder
+}
+
+# parameters of a library cell, without the generator key
+proc mirror_test::cell_params {cell} {
+    variable root
+    set params [read_file [file join $root cells $cell.tcl]]
+    dict unset params generator
+    return $params
+}
+
+proc mirror_test::library_cells {} {
+    variable root
+    return [lsort [lmap path [glob -directory [file join $root cells] mirror_*.tcl] {
+        file rootname [file tail $path]
+    }]]
+}
+
+proc mirror_test::letters {order} {
+    return [join [lmap branch $order {string index RABCDEFGH $branch}] {}]
+}
+
+# Runs a script of scripts/ in magic with the given environment; returns
+# the exit status and what went to stderr.
+proc mirror_test::magic_run {script settings} {
+    variable root
+    variable magicrc
+    variable scratch
+    foreach {key value} $settings {
+        set ::env($key) $value
+    }
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root scripts $script] \
+            2> [file join $scratch mirror_stderr.txt] > /dev/null
+    }]
+    foreach {key value} $settings {
+        unset ::env($key)
+    }
+    return [list $status [string trim [read_file [file join $scratch mirror_stderr.txt]]]]
+}
+
+proc mirror_test::build {cells cell folder} {
+    return [magic_run build_cell.tcl [list CELL $cell CELLS $cells BUILD $folder]]
+}
+
+# Per-net sums of drain and source area (um2) and perimeter (um) of the
+# subcircuit text.
+proc mirror_test::written_junctions {text} {
+    set sums [dict create]
+    foreach line [split $text \n] {
+        if {![string match X* $line]} {
+            continue
+        }
+        set fields [split $line]
+        set values [dict create]
+        foreach pair [lrange $fields 6 end] {
+            lassign [split $pair =] key value
+            dict set values $key $value
+        }
+        foreach {net area perimeter} [list [lindex $fields 1] ad pd [lindex $fields 3] as ps] {
+            lassign [expr {[dict exists $sums $net] ? [dict get $sums $net] : {0 0}}] a p
+            dict set sums $net [list [expr {$a + [dict get $values $area]}] \
+                                    [expr {$p + [dict get $values $perimeter]}]]
+        }
+    }
+    return $sums
+}
+
+# Per-node area (um2) and perimeter (um) of the first resistance class with
+# the given sheet value in a flat Magic extraction, nodes without it left out.
+proc mirror_test::extracted_junctions {text sheet} {
+    set class -1
+    set sums [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^resistclasses (.*)$} $line -> sheets]} {
+            set class [lsearch -exact $sheets $sheet]
+        }
+        # the substrate node, b of an nFET mirror, has a line of its own
+        if {![regexp {^(?:node|substrate) "([^"]+)" \S+ \S+ \S+ \S+ \S+ (.*)$} $line -> net classes]} {
+            continue
+        }
+        if {$class < 0} {
+            error "no resistance class $sheet before the first node"
+        }
+        lassign [lrange $classes [expr {2 * $class}] [expr {2 * $class + 1}]] area perimeter
+        if {$area > 0} {
+            # internal units are 5 nm
+            dict set sums $net [list [expr {$area * 25e-6}] [expr {$perimeter * 0.005}]]
+        }
+    }
+    return $sums
+}
+
+# Compares written and extracted sums. Ports are matched by name; inner
+# nets carry no label, so their sums are compared as a sorted list with the
+# unnamed extracted nodes.
+proc mirror_test::junction_differences {written drawn ports} {
+    set differ {}
+    set pairs {}
+    set inner_written {}
+    set inner_drawn {}
+    dict for {net sums} $written {
+        if {$net in $ports} {
+            if {![dict exists $drawn $net]} {
+                lappend differ "$net not extracted"
+                continue
+            }
+            lappend pairs [list $net $sums [dict get $drawn $net]]
+        } else {
+            lappend inner_written $sums
+        }
+    }
+    dict for {net sums} $drawn {
+        if {$net ni $ports} {
+            lappend inner_drawn $sums
+        }
+    }
+    set inner_written [lsort -real -index 0 $inner_written]
+    set inner_drawn [lsort -real -index 0 $inner_drawn]
+    if {[llength $inner_written] != [llength $inner_drawn]} {
+        lappend differ "[llength $inner_written] inner nets written, [llength $inner_drawn] extracted"
+    } else {
+        foreach a $inner_written b $inner_drawn {
+            lappend pairs [list inner $a $b]
+        }
+    }
+    foreach pair $pairs {
+        lassign $pair net a b
+        foreach x $a y $b {
+            if {abs($x - $y) > 1e-6 * max(1.0, abs($y))} {
+                lappend differ "$net $x $y"
+            }
+        }
+    }
+    return $differ
+}
+
+# Runs an ngspice deck, with the files that it includes, in a folder of
+# its own and returns its output.
+proc mirror_test::ngspice_run {name deck {files {}}} {
+    set folder [fresh_folder $name]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set num_threads=1\nset rndseed=1\n"
+    write_file [file join $folder deck.cir] $deck
+    dict for {file text} $files {
+        write_file [file join $folder $file] $text
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.cir 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: [join [lrange [split $output \n] end-5 end] { / }]"
+    }
+    return $output
+}
+
+# Values of lines "name = number" in a run's output; a missing or garbled
+# value is an error.
+proc mirror_test::measures {output names} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\\s*\$" $output -> value]} {
+            error "no measurement $name"
+        }
+        if {![string is double -strict $value]} {
+            error "measurement $name is garbled: $value"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Deck holding every output at the voltage of in, with vcas from a source
+# when the mirror is cascoded. Prints each output's current over the
+# reference current.
+proc mirror_test::ratio_deck {cell params current} {
+    variable models
+    set p [keaprim::mirror_check $params]
+    set ports [keaprim::mirror_ports $p]
+    set outputs [lsearch -all -inline $ports out*]
+    set lines [list "* current ratio of $cell" ".lib $models tt" ".include $cell.spice" ".temp 27"]
+    lappend lines "Iref 0 in $current" "Vs s 0 0" "Vb b 0 0"
+    if {"vcas" in $ports} {
+        lappend lines "Vcas vcas 0 1.0"
+    }
+    foreach port $outputs {
+        lappend lines "E$port hold_$port 0 in 0 1" "V$port hold_$port $port 0"
+    }
+    lappend lines "X1 [join $ports] $cell" ".control" "op"
+    foreach port $outputs {
+        lappend lines "let ratio_$port = i(V$port) / $current" "echo \"$port = \$&ratio_$port\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Deck of one unit of a cell, diode-connected through its cascode where it
+# has one, with vcas 1 V from the source rail. Prints the mirror device's
+# gate-source voltage, threshold and overdrive, and the cascode's overdrive.
+proc mirror_test::unit_deck {cell params current} {
+    variable models
+    set p [keaprim::mirror_check $params]
+    set model [dict get $p device]
+    set w [dict get $p finger_width]
+    set pfet [expr {[dict get $p polarity] eq "pfet"}]
+    set rail [expr {$pfet ? "vdd" : "0"}]
+    set lines [list "* one unit of $cell" ".lib $models tt" ".temp 27"]
+    if {$pfet} {
+        lappend lines "Vdd vdd 0 1.5" "Iref in 0 $current" "Vcas vcas 0 0.5"
+    } else {
+        lappend lines "Iref 0 in $current" "Vcas vcas 0 1.0"
+    }
+    set drain [expr {[dict get $p cascode] ? "inner" : "in"}]
+    for {set k 1} {$k <= [dict get $p unit_fingers]} {incr k} {
+        lappend lines "Xm$k $drain in $rail $rail $model w=$w l=[dict get $p length]"
+        if {[dict get $p cascode]} {
+            lappend lines "Xc$k in vcas inner $rail $model w=$w l=[dict get $p cascode_length]"
+        }
+    }
+    lappend lines ".control" "op"
+    set gate [expr {$pfet ? "v(vdd) - v(in)" : "v(in)"}]
+    set cascode [expr {$pfet ? "v(inner) - v(vcas)" : "v(vcas) - v(inner)"}]
+    set inner [expr {$pfet ? "v(vdd) - v(inner)" : "v(inner)"}]
+    lappend lines "let gate = $gate" \
+        "let threshold = abs(@m.xm1.m$model\[vth\])" \
+        "let overdrive = gate - threshold" \
+        "echo \"gate = \$&gate\"" "echo \"threshold = \$&threshold\"" "echo \"overdrive = \$&overdrive\""
+    if {[dict get $p cascode]} {
+        lappend lines "let cascode = $cascode - abs(@m.xc1.m$model\[vth\])" \
+            "let inner = $inner" \
+            "echo \"cascode = \$&cascode\"" "echo \"inner = \$&inner\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# order
+
+test mirror-order-library {the library cells' rows read the same both ways and hold every unit} -body {
+    set result {}
+    foreach cell [mirror_test::library_cells] {
+        set p [keaprim::mirror_check [mirror_test::cell_params $cell]]
+        set order [dict get $p order]
+        set counts {}
+        foreach branch [dict get $p branches] index [lsearch -all [dict get $p branches] *] {
+            lappend counts [expr {[llength [lsearch -all $order $index]] == [dict get $branch count]}]
+        }
+        lappend result $cell [expr {$order eq [lreverse $order]}] [lsort -unique $counts]
+    }
+    set result
+} -result {mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail 1 1}
+
+test mirror-order-cells {the library cells' unit orders, as the reference lists them} -body {
+    lmap cell [mirror_test::library_cells] {
+        mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
+    }
+} -result {AAAAARRAAAAA BBARRABB ABARABA BBABBABBBABBABBBARARABBBABBABBBABBABB}
+
+test mirror-order-centre-odd {the odd branch takes the centre, in whichever place it is listed} -body {
+    lmap counts {{2 11 24} {3 4 2} {2 4 5} {4 1}} {
+        set order [keaprim::mirror_order $counts]
+        lindex $order [expr {[llength $order] / 2}]
+    }
+} -result {1 0 2 1}
+
+test mirror-order-reference-centre {with even counts the reference is next to the centre} -body {
+    lmap counts {{2 10} {2 4 6} {4 2 2}} {
+        set order [keaprim::mirror_order $counts]
+        lindex $order [expr {[llength $order] / 2}]
+    }
+} -result {0 0 0}
+
+test mirror-pick-both-ways {the branch furthest behind its share wins in either place} -body {
+    list [keaprim::mirror_pick {0 1} {3 3}] [keaprim::mirror_pick {1 0} {3 3}] \
+        [keaprim::mirror_pick {1 1} {2 5}] [keaprim::mirror_pick {1 1} {5 2}]
+} -result {0 1 1 0}
+
+test mirror-pick-tie {equal shares go to the earlier branch} -body {
+    list [keaprim::mirror_pick {0 0} {2 5}] [keaprim::mirror_pick {1 2} {2 4}] \
+        [keaprim::mirror_pick {0 0 0} {0 1 1}]
+} -result {0 0 1}
+
+test mirror-pick-done {a branch whose half is placed is passed over, and none left gives -1} -body {
+    list [keaprim::mirror_pick {1 0} {1 3}] [keaprim::mirror_pick {0 1} {3 1}] \
+        [keaprim::mirror_pick {1 3} {1 3}]
+} -result {1 0 -1}
+
+test mirror-order-two-odd {two odd counts are refused and outputs named, either way round} -body {
+    list [catch {keaprim::mirror_order {1 3}} first] $first \
+        [catch {keaprim::mirror_order {2 5 3}} second] $second
+} -match glob -result {1 {outputs: the reference 1 and out1 3 units are two odd counts*} 1 {outputs: out1 5 and out2 3 units*}}
+
+# bad parameters
+
+test mirror-check-two-odd {the check refuses two odd counts and names outputs} -body {
+    mirror_test::check_error [mirror_test::params reference 1 outputs {4 3}]
+} -match glob -result {outputs: the reference 1 and out2 3 units are two odd counts*}
+
+test mirror-check-device {an unknown device is refused and named} -body {
+    mirror_test::check_error [mirror_test::params device sky130_fd_pr__nfet_01v8]
+} -match glob -result {device: sky130_fd_pr__nfet_01v8 is not one of*}
+
+test mirror-check-width {a finger width of 0.415 um is refused and 0.42 um taken} -body {
+    list [mirror_test::check_error [mirror_test::params finger_width 0.415]] \
+        [dict get [keaprim::mirror_check [mirror_test::params finger_width 0.42]] finger_width_units]
+} -match glob -result {{finger_width: 0.415 um is below the 0.42 um*} 84}
+
+test mirror-check-length {a length of 0.34 um is refused and 0.35 um taken} -body {
+    list [mirror_test::check_error [mirror_test::params length 0.34]] \
+        [dict get [keaprim::mirror_check [mirror_test::params length 0.35]] length_units]
+} -match glob -result {{length: 0.34 um is below the 0.35 um*} 70}
+
+test mirror-check-cascode-length {a cascode length of 0.34 um is refused and named} -body {
+    mirror_test::check_error [mirror_test::params cascode 1 cascode_length 0.34]
+} -match glob -result {cascode_length: 0.34 um is below the 0.35 um*}
+
+test mirror-check-length-grid {a length between 0.01 um steps is refused and named} -body {
+    list [mirror_test::check_error [mirror_test::params length 0.355]] \
+        [mirror_test::check_error [mirror_test::params cascode_length 0.3525]]
+} -match glob -result {{length: 0.355 um must be a multiple of 0.01 um} {cascode_length: 0.3525 um is off the 5 nm grid}}
+
+test mirror-check-number {a length that is no number is refused and named} -body {
+    mirror_test::check_error [mirror_test::params length 1u]
+} -result {length: 1u is not a number}
+
+test mirror-check-unit-fingers {odd, zero and garbled finger counts of a unit are refused and named} -body {
+    lmap fingers {3 0 two} {
+        mirror_test::check_error [mirror_test::params unit_fingers $fingers]
+    }
+} -match glob -result {{unit_fingers: 3 is not an even*} {unit_fingers: 0 is not an even*} {unit_fingers: two is not an even*}}
+
+test mirror-check-reference {a reference of no units is refused and named} -body {
+    mirror_test::check_error [mirror_test::params reference 0]
+} -match glob -result {reference: 0 is not a unit count*}
+
+test mirror-check-outputs {an empty output list and a garbled count are refused and named} -body {
+    list [mirror_test::check_error [mirror_test::params outputs {}]] \
+        [mirror_test::check_error [mirror_test::params outputs {2 x}]]
+} -match glob -result {{outputs: * is not a list of 1 to 8 unit counts} {outputs: x is not a unit count*}}
+
+test mirror-check-output-count {eight outputs are taken and nine refused} -body {
+    list [llength [dict get [keaprim::mirror_check [mirror_test::params outputs {2 2 2 2 2 2 2 2}]] branches]] \
+        [mirror_test::check_error [mirror_test::params outputs {2 2 2 2 2 2 2 2 2}]]
+} -match glob -result {9 {outputs: 2 2 2 2 2 2 2 2 2 is not a list of 1 to 8*}}
+
+test mirror-check-units {64 units in one row are taken and 66 refused} -body {
+    list [llength [dict get [keaprim::mirror_check [mirror_test::params reference 2 outputs {30 32}]] order]] \
+        [mirror_test::check_error [mirror_test::params reference 2 outputs {32 32}]]
+} -match glob -result {64 {outputs: 66 units in all, more than the 64*}}
+
+test mirror-check-cascode {a cascode flag other than 0 or 1 is refused and named} -body {
+    mirror_test::check_error [mirror_test::params cascode yes]
+} -result {cascode: yes is neither 0 nor 1}
+
+test mirror-check-ring-width {an N+ ring too narrow for its well is refused and named} -body {
+    mirror_test::check_error [mirror_test::params device sky130_fd_pr__pfet_01v8_lvt ring_width 0.47]
+} -match glob -result {ring_width: 0.47 um is narrower than the 0.48 um*}
+
+test mirror-check-unknown-key {an unknown parameter is refused and named} -body {
+    mirror_test::check_error [mirror_test::params fingers 4]
+} -result {fingers: not a parameter of mirror}
+
+foreach {case parameter} {
+    bad_mirror_two_odd outputs bad_mirror_unit_fingers unit_fingers
+    bad_mirror_cascode_length cascode_length bad_mirror_cascode cascode
+    bad_mirror_reference reference
+} {
+    test mirror-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
+        set folder [mirror_test::fresh_folder $case]
+        lassign [mirror_test::build [file join $mirror_test::root tests cases] $case $folder] status message
+        set named [lsearch -glob [split $message \n] "$case: $parameter: *"]
+        list $status [expr {$named >= 0}] [file exists $folder]
+    } -result {1 1 0}
+}
+
+# geometry
+
+test mirror-tracks-every-width {bus tracks keep met2.2 apart, a via 2 high and on the stripe metal} -body {
+    set bad {}
+    set space [keaprim::tech::rule m2.2]
+    foreach count {3 4 5 6 8 12} {
+        set nets {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend nets net$k
+        }
+        for {set width 84} {$width <= 2000} {incr width} {
+            set reach [keaprim::pair_reach $width $count]
+            set tracks [keaprim::mirror_tracks $nets 0 $width $reach $width]
+            foreach net $nets {
+                lassign [dict get $tracks $net] t1 t2
+                if {$t2 - $t1 < [keaprim::pair_min_track] || $t1 < -$reach || $t2 > $width + $reach} {
+                    lappend bad $count/$width/$net
+                }
+            }
+            foreach upper [lrange $nets 0 end-1] lower [lrange $nets 1 end] {
+                if {[lindex [dict get $tracks $upper] 0] - [lindex [dict get $tracks $lower] 1] < $space} {
+                    lappend bad $count/$width/$upper/$lower
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test mirror-gates-line-up {the fingers of both rows have their gates centred at the same places} -body {
+    set p [keaprim::mirror_check [mirror_test::params reference 2 outputs {3 4} cascode 1 length 1 cascode_length 0.35]]
+    expr {[dict get [keaprim::mirror_plan $p mirror] centres] eq [dict get [keaprim::mirror_plan $p cascode] centres]}
+} -result 1
+
+test mirror-cascode-breaks {the cascode diffusion breaks wherever the branch changes, the bottom row never} -body {
+    set p [keaprim::mirror_check [mirror_test::cell_params mirror_pfet_cascode]]
+    list [llength [dict get [keaprim::mirror_plan $p mirror] pieces]] \
+        [llength [dict get [keaprim::mirror_plan $p cascode] pieces]]
+} -result {1 5}
+
+# A mirror of W = 4 um, L = 1 um, reference 2 and one output of 2 units is
+# one row of 10 fingers (8 and 2 dummies): 2 end stripes of 0.285 um, 10
+# gates of 1 um and 9 inner stripes of 0.28 um, 13.09 um of diffusion. The
+# stripe metal starts 0.015 um inside it and the buses reach 0.085 um past
+# the metal, to x = -0.07 and 13.16 um. The metal 2 strap of in lies 0.14 um
+# further left and is 0.3 um wide, and the gate bus reaches 0.06 um past it,
+# to x = -0.57 um. Clearance of 0.3 um and the ring of 0.5 um on both sides
+# give 13.73 + 1.6 = 15.33 um. Across, the 4 um fingers, 0.13 um of poly end
+# cap above, and below the gate bus centred 0.205 + 0.085 um under the
+# diffusion, 0.15 um high, with the strap 0.06 um beyond it: 0.5 um. With
+# 1.6 um of clearance and ring, 4 + 0.13 + 0.5 + 1.6 = 6.23 um.
+test mirror-size {a small mirror measures as calculated by hand} -body {
+    keaprim::reset
+    set report [keaprim::mirror_shapes small [keaprim::mirror_check [mirror_test::params]]]
+    lassign [dict get $report bbox] x1 y1 x2 y2
+    list [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]] [dict get [lindex [dict get $report rows] 0] order]
+} -result {{15.330 6.230} AARRRRAA}
+
+test mirror-report-rows {both rows of a cascoded mirror are reported with their dummies} -body {
+    keaprim::reset
+    set report [keaprim::mirror_shapes tail [keaprim::mirror_check [mirror_test::cell_params mirror_pfet_cascode]]]
+    lmap row [dict get $report rows] {
+        list [dict get $row kind] [dict get $row fingers] [dict get $row dummies_left] [dict get $row dummies_right]
+    }
+} -result {{fet 18 1 1} {fet 18 1 1}}
+
+# subcircuit
+
+test mirror-spice-ports {the subcircuit's ports are in, the outputs, vcas when cascoded, s and b} -body {
+    list [dict get [keaprim::mirror_spice m [keaprim::mirror_check [mirror_test::params outputs {2 4}]]] ports] \
+        [dict get [keaprim::mirror_spice m [keaprim::mirror_check [mirror_test::params cascode 1]]] ports]
+} -result {{in out1 out2 s b} {in out1 vcas s b}}
+
+test mirror-spice-count {a cascoded mirror has one instance per finger of both rows} -body {
+    set p [keaprim::mirror_check [mirror_test::cell_params mirror_tail]]
+    set devices [dict get [keaprim::mirror_spice mirror_tail $p] devices]
+    list [llength $devices] [llength [lsearch -all -glob [lmap d $devices {dict get $d name}] Xdummy_*]]
+} -result {152 4}
+
+test mirror-spice-no-shorted-device {no device of a written mirror subcircuit has its source and drain on one net} -body {
+    set shorted {}
+    foreach cell [mirror_test::library_cells] {
+        set p [keaprim::mirror_check [mirror_test::cell_params $cell]]
+        set text [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
+        foreach line [split $text \n] {
+            if {[string match X* $line] && [lindex $line 1] eq [lindex $line 3]} {
+                lappend shorted "$cell [lindex $line 0]"
+            }
+        }
+    }
+    set shorted
+} -result {}
+
+foreach {cell sheet} {mirror_tail 120000 mirror_pfet_cascode 197000} {
+    test mirror-spice-junctions-$cell "$cell junction areas and perimeters per net equal Magic's extraction" -constraints magic -body {
+        set folder [mirror_test::fresh_folder junctions_$cell]
+        mirror_test::build [file join $mirror_test::root cells] $cell $folder
+        mirror_test::magic_run flatten.tcl [list CELL $cell BUILD $folder]
+        set written [mirror_test::written_junctions [mirror_test::read_file [file join $folder spice $cell.spice]]]
+        set drawn [mirror_test::extracted_junctions \
+                       [mirror_test::read_file [file join $folder check $cell ${cell}_flat.ext]] $sheet]
+        set ports [keaprim::mirror_ports [keaprim::mirror_check [mirror_test::cell_params $cell]]]
+        list [dict size $written] [mirror_test::junction_differences $written $drawn $ports]
+    } -result {8 {}}
+}
+
+test mirror-junctions-missing {a port net missing from the extraction is reported} -body {
+    mirror_test::junction_differences {s {1.0 2.0} in {1.0 2.0}} {s {1.0 2.0}} {in s b}
+} -result {{in not extracted}}
+
+test mirror-junctions-inner {inner nets compare as sorted lists, and a difference or a missing one shows} -body {
+    list [mirror_test::junction_differences {x {2.0 4.0} y {1.0 3.0}} {a_1# {1.0 3.0} a_2# {2.0 4.0}} {}] \
+        [mirror_test::junction_differences {x {2.0 4.0} y {1.0 3.0}} {a_1# {1.0 3.0} a_2# {2.5 4.0}} {}] \
+        [mirror_test::junction_differences {x {2.0 4.0} y {1.0 3.0}} {a_1# {1.0 3.0}} {}]
+} -result {{} {{inner 2.0 2.5}} {{2 inner nets written, 1 extracted}}}
+
+test mirror-junctions-no-class {an extraction without the resistance class is refused} -body {
+    list [catch {mirror_test::extracted_junctions "resistclasses 1 2\nnode \"s\" 1 0 0 0 m1 5 6 7 8" 120000} message] $message
+} -result {1 {no resistance class 120000 before the first node}}
+
+# simulation
+
+test mirror-measures-missing {a measurement missing from a run's output fails} -body {
+    list [catch {mirror_test::measures "out1 = 5.5\n" {out1 out2}} message] $message
+} -result {1 {no measurement out2}}
+
+test mirror-measures-garbled {a garbled measurement fails} -body {
+    list [catch {mirror_test::measures "out1 = \$&ratio_out1\n" {out1}} message] $message
+} -result {1 {measurement out1 is garbled: $&ratio_out1}}
+
+# One unit of each cell at its unit current: 100 uA in mirror_tail, 10 uA
+# in mirror_reference and 20 uA in mirror_pfet. The overdrive of the mirror
+# device must lie within 25 mV of 0.2 V.
+foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 20u} {
+    test mirror-unit-overdrive-$cell "one unit of $cell has an overdrive near 0.2 V" -constraints ngspice -body {
+        set params [mirror_test::cell_params $cell]
+        set output [mirror_test::ngspice_run unit_$cell [mirror_test::unit_deck $cell $params $current]]
+        set names {gate threshold overdrive}
+        if {[dict get $params cascode]} {
+            lappend names cascode inner
+        }
+        set values [mirror_test::measures $output $names]
+        puts [outputChannel] "$cell unit at $current: $values"
+        expr {abs([dict get $values overdrive] - 0.2) <= 0.025}
+    } -result 1
+}
+
+# Each output held at the voltage of in must carry its unit count over the
+# reference's times the reference current, within 2 %.
+foreach {cell current} {mirror_tail 200u mirror_reference 10u} {
+    test mirror-ratio-$cell "$cell's output currents follow the unit counts within 2 %" -constraints ngspice -body {
+        set params [mirror_test::cell_params $cell]
+        set p [keaprim::mirror_check $params]
+        set subcircuit [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
+        set output [mirror_test::ngspice_run ratio_$cell [mirror_test::ratio_deck $cell $params $current] \
+                        [list $cell.spice $subcircuit]]
+        set outputs [lrange [dict get $p branches] 1 end]
+        set values [mirror_test::measures $output [lmap branch $outputs {dict get $branch port}]]
+        set off {}
+        foreach branch $outputs {
+            set expected [expr {double([dict get $branch count]) / [dict get $p reference]}]
+            set ratio [dict get $values [dict get $branch port]]
+            if {abs($ratio / $expected - 1) > 0.02} {
+                lappend off "[dict get $branch port] $ratio against $expected"
+            }
+        }
+        puts [outputChannel] "$cell ratios: $values"
+        set off
+    } -result {}
+}
+
+cleanupTests
