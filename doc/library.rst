@@ -222,6 +222,215 @@ which is the case of a ring on its own. ``make check`` therefore holds the
 extracted ring to its subcircuit, and ``signoff/pending`` carries the tool
 row.
 
+mirror
+------
+
+``mirror`` draws a current mirror of unit transistors in one
+common-centroid row, with an optional cascode row above it in the same
+order, a dummy finger at both ends of every row and its own guard ring. It
+draws its rows with the stripe, contact, bus, gate and ring procs of
+``pair``.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Limits
+   * - ``device``
+     - ``sky130_fd_pr__nfet_01v8_lvt``
+     - this or ``sky130_fd_pr__pfet_01v8_lvt``
+   * - ``finger_width``
+     - 4
+     - at least 0.42
+   * - ``length``
+     - 1
+     - L of the mirror devices, at least 0.35, a multiple of 0.01
+   * - ``unit_fingers``
+     - 2
+     - fingers of one unit, even, at least 2
+   * - ``reference``
+     - 2
+     - units of the reference branch, at least 1
+   * - ``outputs``
+     - ``{2}``
+     - a list of 1 to 8 unit counts, each at least 1, one for each output
+   * - ``cascode``
+     - 0
+     - 0 or 1
+   * - ``cascode_length``
+     - 0.5
+     - L of the cascode devices, as for ``length``
+   * - ``ring_width``
+     - 0.5
+     - as for ``pair``
+
+The reference and the outputs together may hold 64 units at most, and at
+most one of them may have an odd count. The nFET mirror sits in a P+
+substrate ring, and the pFET mirror in an N-well that also holds its N+
+ring, as for ``pair``.
+
+Ports
+~~~~~
+
+==========  ===============================================================
+Port        Drawn as
+==========  ===============================================================
+``in``      drain bus of the reference, metal 2, in the bottom row without
+            cascode and in the cascode row with it. It reaches a metal 2
+            strap at the far left that joins the gate bus of the bottom row.
+``outN``    drain bus of output N, metal 2, in the same row as ``in``
+``vcas``    gate bus above the cascode row, metal 1, only when ``cascode``
+            is 1
+``s``       source bus of the bottom row, metal 2
+``b``       guard ring strap, metal 1
+==========  ===============================================================
+
+The subcircuit's port order is ``in out1 ... outN vcas s b``, without
+``vcas`` when ``cascode`` is 0. Without cascode the reference is
+diode-connected, its drains and all gates being ``in``. With cascode, each
+branch's bottom drains go to an inner net of that branch (``inner_in``,
+``inner_out1`` and so on), which is the source of its cascode units, and
+the bottom gates are tied to ``in``, the drain of the reference cascode.
+This is a low-voltage cascode mirror whose cascode gate ``vcas`` is driven
+from outside.
+
+Arrangement
+~~~~~~~~~~~
+
+A unit is ``unit_fingers`` fingers of one branch that share diffusion as
+source, drain, source and so on, ending on a source. Any two units can
+therefore share their end stripes, and a drain stripe is never shared
+between branches. The bottom row holds the mirror devices and the row
+above it the cascode devices, each finger straight above the finger that
+it cascodes.
+
+Neighbouring cascode units of two branches have different sources, so the
+cascode diffusion breaks wherever the branch changes. The break is two end
+stripes of 0.285 um with 0.27 um of space between them (difftap.3). The
+bottom row keeps one diffusion, and its source stripe at the same place is
+as wide as the break, so that the gates of both rows line up. Runs of units
+of one branch share diffusion in both rows. Where ``length`` and
+``cascode_length`` differ, both rows keep the gate centres, and the row of
+the shorter devices gets wider stripes.
+
+Each row ends at both sides in one dummy finger with its gate on ``b``. The
+dummy shares its inner stripe with the end unit, and its outer stripe is
+tied to its gate contact and through it to the ring, so no dummy has its
+source and drain on one net (finding R17 of the design review).
+
+Every stripe carries a contact column and a metal 1 stripe, and the row's
+metal 2 buses run over the fingers, one for each net of the row. The bottom
+row has one bus for each branch's drain net and one for ``s``, and the
+cascode row one for each inner net and one for each port. The buses are
+spread evenly over the stripe metal. Where the fingers are too narrow for
+them, the stripe metal reaches past the diffusion as in ``pair``. Each
+inner net leaves both rows on its buses and joins on a metal 3 strap beside
+the rows, the straps of the reference and of even outputs on the left and
+those of odd outputs on the right. The gates of the bottom row are
+contacted below it and those of the cascode row above it, each row with a
+metal 1 gate bus. The rows lie 0.56 um apart, enough for both poly end caps
+and the poly space (poly.8, poly.2).
+
+Unit order
+~~~~~~~~~~
+
+The row reads the same from both ends, so that every branch has its
+centroid in the middle of the row. Each branch's units are split into two
+halves. The half to the right of the centre is filled place by place,
+outward from the centre, and each place goes to the branch that has placed
+the smallest fraction of its half so far. A tie goes to the branch listed
+first, in the order reference, ``out1``, ``out2`` and so on. The left half
+is the mirror image of the right half. A branch with an odd count puts its
+odd unit in the centre, between the halves, which is why only one branch
+may have an odd count. Because the first place is a tie of all branches,
+the reference lands next to the centre. Apart from ties, the rule gives the
+same order whichever way the branches are listed.
+
+The table gives the unit orders of the library cells with one letter for
+each unit. R is the reference, and A and B are ``out1`` and ``out2``. Each
+unit is two fingers, so the orders in the report and in ``make check`` show
+every letter twice.
+
+=======================  =========================  ========================================
+Cell                     Units R, A, B              Unit order
+=======================  =========================  ========================================
+``mirror_reference``     1, 4, 2                    ``ABARABA``
+``mirror_pfet``          2, 10                      ``AAAAARRAAAAA``
+``mirror_pfet_cascode``  2, 2, 4                    ``BBARRABB``
+``mirror_tail``          2, 11, 24                  ``BBABBABBBABBABBBARARABBBABBABBBABBABB``
+=======================  =========================  ========================================
+
+Unit size
+~~~~~~~~~
+
+The finger widths of the library cells were chosen from an ngspice
+operating point of one unit at the tt corner and 27 C, diode-connected at
+the unit current and, for ``mirror_tail``, through its cascode with
+``vcas`` at 1.0 V. The tests ``mirror-unit-overdrive-CELL`` run these
+points and require an overdrive within 25 mV of 0.2 V.
+
+======================  ============  ============  ==========  ==========  =========
+Cell                    Unit current  Finger width  Gate        Threshold   Overdrive
+                        uA            um            V           V           V
+======================  ============  ============  ==========  ==========  =========
+``mirror_tail``         100           8             0.694       0.483       0.211
+``mirror_reference``    10            1             0.686       0.494       0.192
+``mirror_pfet``         20            8             0.673       0.472       0.200
+======================  ============  ============  ==========  ==========  =========
+
+All three have L = 1 um. The cascode of ``mirror_tail`` is 0.5 um long. In
+the same run its overdrive is 0.132 V and the inner net sits at 0.300 V. A
+cascode shorter than the mirror device has the smaller overdrive at the
+same width, which leaves more of the tail's drain voltage to the mirror
+device. ``mirror_tail`` carries the converter tail of
+1.1 mA on ``out1`` and the buffer tail of 2.4 mA on ``out2`` from 200 uA on
+``in``. ``mirror_reference`` takes the 10 uA reference and gives 40 uA to
+the pFET mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the
+40 uA into 200 uA.
+
+Subcircuit
+~~~~~~~~~~
+
+The subcircuit has one instance for every finger of both rows, dummies
+included. Instances are named by branch and a count along the row, for
+example ``Xout1_3`` in the bottom row, ``Xcascode_out1_3`` in the cascode
+row and ``Xdummy_1``. Areas and perimeters of the stripes are shared out as
+for ``pair``. An end stripe at a cascode break belongs to one finger only.
+A dummy's drain is the stripe that it shares with its row and its source
+the outer stripe on ``b``.
+
+The test ``mirror-spice-no-shorted-device`` holds every library mirror
+free of devices with source and drain on one net. The tests
+``mirror-spice-junctions-mirror_tail`` and
+``mirror-spice-junctions-mirror_pfet_cascode`` hold the per-net sums of
+area and perimeter to Magic's extraction of the drawn cell. The inner nets
+carry no label, so their sums are compared with the unnamed extracted nets
+as a sorted list. The tests ``mirror-ratio-mirror_tail`` and
+``mirror-ratio-mirror_reference`` simulate the subcircuit with every output
+held at the voltage of ``in`` and require each output current to follow
+the unit counts within 2 %.
+
+Rules relied on
+~~~~~~~~~~~~~~~
+
+=================  ==========================================================
+Rule               Use
+=================  ==========================================================
+licon.1, licon.11  a stripe between gates is 0.28 um, as in ``pair``
+licon.5c, poly.7   an end stripe, at a row end or a cascode break, is
+                   0.285 um
+difftap.3          the diffusion space at a cascode break
+poly.8, poly.2     the space of 0.56 um between the rows
+m2.2, m2.5         bus spacing, bus ends and the ``in`` strap
+via2.1a, via2.4,   the vias and metal 3 straps of the inner nets, as for the
+m3.1, m3.2, m3.4   two-row ``pair``
+difftap.10         well around an N+ ring
+=================  ==========================================================
+
 Own layout checks
 -----------------
 
@@ -258,15 +467,19 @@ The cells and their drawn sizes, as printed by ``make`` at this revision.
 takes, and ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, so that DRC and LVS see the limits of the tables above.
 
-==================  =========  ========  =========
-Cell                Generator  Width um  Height um
-==================  =========  ========  =========
-pair_buffer         pair       11.450    15.780
-pair_converter      pair       10.190    11.780
-pair_minimum        pair       8.330     3.660
-pair_pfet           pair       8.690     6.900
-pair_ratio          pair       9.590     6.480
-ring_ntap_medium    guardring  7.320     5.320
-ring_ptap_large     guardring  15.400    9.400
-ring_ptap_small     guardring  2.580     2.580
-==================  =========  ========  =========
+=====================  =========  ========  =========
+Cell                   Generator  Width um  Height um
+=====================  =========  ========  =========
+mirror_pfet            mirror     36.170    10.620
+mirror_pfet_cascode    mirror     27.660    19.520
+mirror_reference       mirror     23.010    3.700
+mirror_tail            mirror     103.020   19.500
+pair_buffer            pair       11.450    15.780
+pair_converter         pair       10.190    11.780
+pair_minimum           pair       8.330     3.660
+pair_pfet              pair       8.690     6.900
+pair_ratio             pair       9.590     6.480
+ring_ntap_medium       guardring  7.320     5.320
+ring_ptap_large        guardring  15.400    9.400
+ring_ptap_small        guardring  2.580     2.580
+=====================  =========  ========  =========

@@ -443,7 +443,7 @@ proc keaprim::mirror_shapes {cell p} {
     lassign [dict get $bottom gate_bus] gx1 g1 gx2 g2
     rect m1 [expr {$x - [rule m1.5]}] $g1 $gx1 $g2
     rect via1 $x $g1 [expr {$x + $strap}] $g2
-    lassign [lrange [dict get $labels in] 1 end] lx1 t1 lx2 t2
+    lassign [dict get $labels in] layer lx1 t1 lx2 t2
     rect m2 $x $t1 $bx1 $t2
     rect m2 $x [expr {$g1 - [rule m1.5]}] [expr {$x + $strap}] $t2
     if {$cascode} {

@@ -420,6 +420,21 @@ foreach {case parameter} {
     } -result {1 1 0}
 }
 
+test mirror-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
+    set first [mirror_test::fresh_folder mirror_first]
+    set second [mirror_test::fresh_folder mirror_second]
+    set cells [file join $mirror_test::root cells]
+    lassign [mirror_test::build $cells mirror_tail $first] status_first
+    lassign [mirror_test::build $cells mirror_tail $second] status_second
+    set differ {}
+    foreach kind {mag/mirror_tail.mag spice/mirror_tail.spice report/mirror_tail.tcl} {
+        if {[mirror_test::read_file [file join $first $kind]] ne [mirror_test::read_file [file join $second $kind]]} {
+            lappend differ $kind
+        }
+    }
+    list $status_first $status_second $differ
+} -result {0 0 {}}
+
 # geometry
 
 test mirror-tracks-every-width {bus tracks keep met2.2 apart, a via 2 high and on the stripe metal} -body {
