@@ -297,7 +297,7 @@ test mirror-order-library {the library cells' rows read the same both ways and h
     set result
 } -result {mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail 1 1}
 
-test mirror-order-cells {the library cells' unit orders, as the reference lists them} -body {
+test mirror-order-cells {the library cells' unit orders, as the library reference lists them} -body {
     lmap cell [mirror_test::library_cells] {
         mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
     }
@@ -390,10 +390,10 @@ test mirror-check-output-count {eight outputs are taken and nine refused} -body 
         [mirror_test::check_error [mirror_test::params outputs {2 2 2 2 2 2 2 2 2}]]
 } -match glob -result {9 {outputs: 2 2 2 2 2 2 2 2 2 is not a list of 1 to 8*}}
 
-test mirror-check-units {64 units in one row are taken and 66 refused} -body {
+test mirror-check-units {64 units in one row are taken and 65 refused} -body {
     list [llength [dict get [keaprim::mirror_check [mirror_test::params reference 2 outputs {30 32}]] order]] \
-        [mirror_test::check_error [mirror_test::params reference 2 outputs {32 32}]]
-} -match glob -result {64 {outputs: 66 units in all, more than the 64*}}
+        [mirror_test::check_error [mirror_test::params reference 2 outputs {31 32}]]
+} -match glob -result {64 {outputs: 65 units in all, more than the 64*}}
 
 test mirror-check-cascode {a cascode flag other than 0 or 1 is refused and named} -body {
     mirror_test::check_error [mirror_test::params cascode yes]
