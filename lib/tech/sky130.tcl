@@ -41,15 +41,39 @@ namespace eval keaprim::tech {
         sky130_fd_pr__pfet_01v8_lvt {polarity pfet tap ntap min_l 0.35 min_w 0.42}
     }
 
+    # Precision poly resistor. Magic extracts a segment under the fixed-width
+    # name of its width, with l the drawn body plus 0.16 um, so the body is
+    # drawn that much shorter than l. The kit's device generator puts
+    # segments 0.48 um apart and does not go below l of 0.5 um.
+    variable resistor {
+        sky130_fd_pr__res_high_po {
+            widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+            min_l 0.5 body_trim 0.16 spacing 0.48 tap ptap
+        }
+    }
+
+    # res_high_po model terms at tt, from the kit's combined models, and the
+    # temperature of the specification's tt corner, at which values are given
+    variable resistor_model {
+        sky130_fd_pr__res_high_po {
+            rhead 345.8312 head_w 0.1558 rsh 325.0 dw -0.001
+            narrow 0.0672 narrow_below 0.69 dl 0.247
+            tc1 0.514e-3 tc2 0.122e-5 tnom 30 temp 27
+            mm_head 0.063 mm_body 0.0206
+        }
+    }
+
     # rule values in um, each keyed by its name in the SKY130 rule manual
     variable rule {
         difftap.3   0.27
         difftap.10  0.18
         nwell.1     0.84
         poly.2      0.21
+        poly.9      0.48
         poly.7      0.25
         poly.8      0.13
         licon.1     0.17
+        licon.1c    2.0
         licon.2     0.17
         licon.5c    0.06
         licon.7     0.12
@@ -114,6 +138,22 @@ namespace eval keaprim::tech {
             error "unknown device $name"
         }
         return [dict get $device $name $field]
+    }
+
+    proc resistor {name field} {
+        variable resistor
+        if {![dict exists $resistor $name]} {
+            error "unknown resistor $name"
+        }
+        return [dict get $resistor $name $field]
+    }
+
+    proc resistor_model {name} {
+        variable resistor_model
+        if {![dict exists $resistor_model $name]} {
+            error "no model terms for resistor $name"
+        }
+        return [dict get $resistor_model $name]
     }
 
     proc devices {} {

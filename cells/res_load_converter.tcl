@@ -1,0 +1,7 @@
+generator resarray
+width 1.41
+segment_length 10.52
+segments 6
+resistors 2
+connection parallel
+ring_width 0.5
