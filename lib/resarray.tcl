@@ -98,7 +98,8 @@ proc keaprim::resarray_check {params} {
     if {![string is double -strict $length]} {
         error "segment_length: $length is not a number"
     }
-    set min [tech::resistor $model min_l]
+    set trim [tech::resistor $model body_trim]
+    set min [expr {max([tech::resistor $model min_l], [tech::um [rule p+poly.1a]] + $trim)}]
     if {$length < $min - 1e-9} {
         error "segment_length: $length um is below the $min um that $model allows"
     }

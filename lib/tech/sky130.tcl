@@ -44,7 +44,8 @@ namespace eval keaprim::tech {
     # Precision poly resistor. Magic extracts a segment under the fixed-width
     # name of its width, with l the drawn body plus 0.16 um, so the body is
     # drawn that much shorter than l. The kit's device generator puts
-    # segments 0.48 um apart and does not go below l of 0.5 um.
+    # segments 0.48 um apart and does not go below l of 0.5 um, where the
+    # body would still be narrower than p+poly.1a allows.
     variable resistor {
         sky130_fd_pr__res_high_po {
             widths {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -70,6 +71,7 @@ namespace eval keaprim::tech {
         nwell.1     0.84
         poly.2      0.21
         poly.9      0.48
+        p+poly.1a   0.35
         poly.7      0.25
         poly.8      0.13
         licon.1     0.17
