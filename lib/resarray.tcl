@@ -218,6 +218,14 @@ proc keaprim::resarray_spans {ends side} {
     return [dict create tracks [llength $tracks] nets $placed]
 }
 
+# tracks of both ends, as many at each end as the busier end needs
+proc keaprim::resarray_layout {ends} {
+    set top [resarray_spans $ends 0]
+    set bottom [resarray_spans $ends 1]
+    set tracks [expr {max([dict get $top tracks], [dict get $bottom tracks])}]
+    return [dict create top $top bottom $bottom tracks $tracks]
+}
+
 proc keaprim::resarray_shapes {cell p} {
     variable resarray_model
     set W [dict get $p width_units]
@@ -231,8 +239,8 @@ proc keaprim::resarray_shapes {cell p} {
     set count [llength $ends]
 
     # segments: body, contact ends, mcon and metal 1 pads
-    set sides [dict create top [resarray_spans $ends 0] bottom [resarray_spans $ends 1]]
-    set tracks [expr {max([dict get $sides top tracks], [dict get $sides bottom tracks])}]
+    set sides [resarray_layout $ends]
+    set tracks [dict get $sides tracks]
     set track [resarray_track $tracks]
     set stack [expr {$tracks * $track + ($tracks - 1) * $space}]
     set offset [expr {max($edge, ($end - $stack) / 2)}]

@@ -1,0 +1,6 @@
+generator resarray
+width 1.41
+segment_length 4
+segments 4
+resistors 2
+connection star
