@@ -222,6 +222,200 @@ which is the case of a ring on its own. ``make check`` therefore holds the
 extracted ring to its subcircuit, and ``signoff/pending`` carries the tool
 row.
 
+resarray
+--------
+
+``resarray`` draws precision poly resistors, sky130_fd_pr__res_high_po, as
+a row of equal vertical segments in its own P+ guard ring. Several resistors
+of the same number of segments share the row, interleaved so that they have
+one centroid, with a dummy segment at each end. The segments of one resistor
+are joined in parallel or in series.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Limits
+   * - ``width``
+     - 1.41
+     - one of 0.35, 0.69, 1.41, 2.85 and 5.73, the widths that the kit
+       extracts
+   * - ``segment_length``
+     - 4
+     - at least 0.51, on the 5 nm grid
+   * - ``segments``
+     - 4
+     - segments of each resistor, at least 1, even when there are two or
+       more resistors
+   * - ``resistors``
+     - 2
+     - 1 to 26
+   * - ``connection``
+     - ``parallel``
+     - ``parallel`` or ``series``
+   * - ``ring_width``
+     - 0.5
+     - as for ``pair``, at least 0.29 for the P+ ring
+
+``segment_length`` is the length ``l`` of the kit model, which counts
+0.08 um of each contact end into the resistor. The drawn body (Magic's
+``xhrpoly``) is therefore 0.16 um shorter, and Magic's extraction adds the
+0.16 um back. The shortest segment has a body of 0.35 um, the narrowest
+that p+poly.1a allows in either direction. The kit's device generator takes
+l down to 0.5 um, whose body of 0.34 um would fail that rule.
+
+Ports
+~~~~~
+
+=============  ===============================================================
+Port           Shape
+=============  ===============================================================
+``pk``         end of resistor k at the top of its first segment, metal 2
+``nk``         other end of resistor k, metal 2, at the bottom in parallel and
+               at the top of its last segment in series with an even segment
+               count
+``b``          guard ring strap, metal 1
+=============  ===============================================================
+
+The subcircuit's port order is ``p1 n1 p2 n2 ... b``. Every segment's third
+terminal is ``b``, the substrate under the row, which the ring ties.
+
+Arrangement
+~~~~~~~~~~~
+
+Each segment is a body of the given width with a contact end of 2.16 um at
+the top and at the bottom (one 2 um contact slot, licon.1c, and 0.08 um
+beyond it at both ends, li.5). Segments stand 0.48 um apart, the spacing of
+the kit's device generator. Every contact end carries mcon and a metal 1 pad
+as wide as the segment.
+
+Each net at an end gets a metal 2 track that runs from the first segment it
+joins to the last, with a via 1 as wide as the pad at every segment of the
+net. Tracks that do not overlap share a height, and each span takes the
+first free height counted from the body. Both ends get as many heights as
+the busier one needs, split evenly over the contact end up to 1 um each.
+When the tracks need more room than the contact end, at their narrowest of
+one drawn via 1 (0.26 um) with 0.14 um between them (m2.2), the pads reach
+beyond the contact ends. The dummy segments carry the same pads, tied to
+the ring in metal 1 at both ends.
+
+In parallel, all segments of resistor k run from the ``pk`` bus at the top
+to the ``nk`` bus at the bottom. In series, the segments of resistor k are
+joined in x order, first at the bottom, then at the top and so on, so that
+the resistor winds along the row from ``pk`` at the top of its first
+segment. The subcircuit names the joins ``join_k_j``, join j lying between
+segments j and j + 1.
+
+Segment order
+~~~~~~~~~~~~~
+
+The first half of the row takes the resistors in turn, A, B, C, A, B, C and
+so on, and the second half is its mirror image. The row therefore reads the
+same from both ends, every resistor has its centroid in the middle of the
+row, and within either half each resistor appears once in every group of as
+many neighbouring segments as there are resistors. Because every resistor
+has the same number of segments, the rule is fixed and picks nothing. A
+mirrored row needs an even segment count for every resistor but one, so
+with two or more resistors an odd ``segments`` is refused. One resistor
+takes any count.
+
+The orders of the library cells, without the dummies at both ends:
+
+==================  ========================
+Cell                Order
+==================  ========================
+res_load_converter  ``ABABABBABABA``
+res_load_buffer     ``ABABABABABBABABABABA``
+res_bias            ``AAAA``
+==================  ========================
+
+Subcircuit
+~~~~~~~~~~
+
+The subcircuit has one instance for every segment, dummies included, named
+``XA1``, ``XB1`` and so on and ``XD1``, ``XD2`` for the dummies. It uses the
+fixed-width name that Magic's extraction gives a segment, for example
+``sky130_fd_pr__res_high_po_1p41``, with ``l`` as the only parameter, and
+the same name and ``l`` come out of ``signoff extract``. The kit defines
+each fixed-width name as ``sky130_fd_pr__res_high_po`` of that width. A
+dummy has both ends and its substrate on ``b``.
+
+Value and sigma
+~~~~~~~~~~~~~~~
+
+The kit model puts one head resistance in series with the body of each
+instance. With the tt parameters of the kit (rsh = 325 ohm/sq and no poly
+bias) and the narrowing of segments under 0.69 um, a segment of width w and
+length l in um has
+
+.. code-block:: none
+
+   weff  = w - 0.001 - 0.0672 * max(0.69 - w, 0)
+   head  = 345.8312 / (weff + 0.1558)
+   body  = 325 * (l + 0.247) / weff * (1 + 0.514e-3 * dt + 0.122e-5 * dt^2)
+   value = head + body
+
+where dt is the temperature less the model's 30 C. Values are given at
+27 C, the temperature of the specification's tt corner, where the body is
+0.15 % below its 30 C value. N segments give N times the segment's value in
+series and its N-th part in parallel, with N heads in either case.
+
+The kit scales both mismatch terms with the drawn width and length, not
+with the effective sizes of the head and body. The relative sigma of one
+segment is
+
+.. code-block:: none
+
+   sigma = sqrt((6.3 % / sqrt(w) * head / value)^2
+                + (2.06 % / sqrt(w * l) * body / value)^2)
+
+from sw_mm_sky130_fd_pr__res_generic_po_head and
+sw_mm_sky130_fd_pr__res_high_po, and a resistor of N segments, in series or
+in parallel, has that sigma over the square root of N. The report gives
+each resistor's ports, segment count, value in ohm and sigma in %.
+
+The library cells, as computed by ``make`` at this revision:
+
+==================  ===========  ========  ========  ======  ============  ========
+Cell                Connection   Segments  w um      l um    Value ohm     Sigma %
+==================  ===========  ========  ========  ======  ============  ========
+res_load_converter  parallel     6         1.41      10.52   450.12 (x2)   0.268
+res_load_buffer     parallel     10        1.41      5.31    150.08 (x2)   0.320
+res_bias            series       4         0.35      4.06    20011.12      1.063
+==================  ===========  ========  ========  ======  ============  ========
+
+The loads use 1.41 um segments, and each holds its sigma to 0.4 % or less
+by its segment count. Four segments would give the 450 ohm load 0.440 %,
+and five cannot be mirrored, so it has six. Eight segments would give the
+150 ohm load 0.427 %, so it has ten. The bias resistor is not a load and
+uses the narrowest width.
+
+The test ``ngspice-segment-CELL`` runs one ``sky130_fd_pr__res_high_po`` of
+each cell's segment size on its own, and ``ngspice-ports-CELL`` each
+resistor of the cell's subcircuit between its ports. Both agree with the
+table within 0.01 %. The test ``ngspice-mismatch`` runs 200 copies of
+``res_load_buffer`` in the kit's ``tt_mm`` section with a fixed seed and
+measures 0.331 % between ``p1`` and ``n1``, 3 % above the reported sigma.
+
+Rules relied on
+~~~~~~~~~~~~~~~
+
+==================  =========================================================
+Rule                Use
+==================  =========================================================
+licon.1c, li.5      a contact end is 2.16 um, one 2 um slot and 0.08 um at
+                    each end
+p+poly.1a           the body is at least 0.35 um long
+poly.9              the ring's tap lies 0.48 um from the segments
+m1.5                mcon lies 0.06 um inside the pad
+via.4a, via.5a      the pad reaches 0.03 um past the outer tracks
+m2.2, m2.5          track spacing, and tracks reach 0.03 um past the end vias
+==================  =========================================================
+
 Own layout checks
 -----------------
 
@@ -266,6 +460,9 @@ pair_converter      pair       10.190    11.780
 pair_minimum        pair       8.330     3.660
 pair_pfet           pair       8.690     6.900
 pair_ratio          pair       9.590     6.480
+res_bias            resarray   6.460     10.180
+res_load_buffer     resarray   43.060    11.430
+res_load_converter  resarray   27.940    16.640
 ring_ntap_medium    guardring  7.320     5.320
 ring_ptap_large     guardring  15.400    9.400
 ring_ptap_small     guardring  2.580     2.580
