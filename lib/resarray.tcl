@@ -141,7 +141,8 @@ proc keaprim::resarray_segment {p} {
     set heat [expr {1 + [dict get $m tc1] * $rise + [dict get $m tc2] * $rise * $rise}]
     set body [expr {[dict get $m rsh] * ($l + [dict get $m dl]) / $weff * $heat}]
     set value [expr {$head + $body}]
-    # the model scales both mismatch terms by the drawn width and length
+    # The kit scales both mismatch terms by the drawn width and length, not
+    # by the effective sizes of the head and the body.
     set head_sigma [expr {[dict get $m mm_head] / sqrt($w) * $head / $value}]
     set body_sigma [expr {[dict get $m mm_body] / sqrt($w * $l) * $body / $value}]
     return [dict create head $head body $body value $value \
@@ -183,8 +184,8 @@ proc keaprim::resarray_track {tracks} {
     return [expr {max($track, [tech::drawn_contact via1])}]
 }
 
-# Tracks of one end: every net that reaches that end gets a metal 2 track
-# from its first segment to its last. Spans are packed onto the fewest
+# Every net that reaches one end gets a metal 2 track there, from its first
+# segment to its last. Spans are packed onto the fewest
 # tracks, first the one nearest the body, in order of their left end.
 proc keaprim::resarray_spans {ends side} {
     set spans [dict create]
@@ -238,7 +239,7 @@ proc keaprim::resarray_shapes {cell p} {
     set ends [resarray_nets $p]
     set count [llength $ends]
 
-    # segments: body, contact ends, mcon and metal 1 pads
+    # bodies, contact ends, mcon and pads
     set sides [resarray_layout $ends]
     set tracks [dict get $sides tracks]
     set track [resarray_track $tracks]
