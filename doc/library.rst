@@ -271,15 +271,18 @@ l down to 0.5 um, whose body of 0.34 um would fail that rule.
 Ports
 ~~~~~
 
-=============  ===============================================================
-Port           Shape
-=============  ===============================================================
-``pk``         end of resistor k at the top of its first segment, metal 2
-``nk``         other end of resistor k, metal 2, at the bottom in parallel and
-               at the top of its last segment in series with an even segment
-               count
-``b``          guard ring strap, metal 1
-=============  ===============================================================
+======  ====================================================================
+Port    Shape
+======  ====================================================================
+``pk``  first end of resistor k on metal 2, in parallel the bus over the top
+        ends of its segments, in series a track over the top of its first
+        segment
+``nk``  other end of resistor k on metal 2, in parallel the bus over the
+        bottom ends, in series a track over the free end of its last
+        segment, which is at the top for an even segment count and at the
+        bottom for an odd one
+``b``   guard ring strap, metal 1
+======  ====================================================================
 
 The subcircuit's port order is ``p1 n1 p2 n2 ... b``. Every segment's third
 terminal is ``b``, the substrate under the row, which the ring ties.
