@@ -5,12 +5,13 @@ This table is the project's record of the design review of the plan and of
 review cases found later. Each row names the failing case, its severity, the
 fix or the reason for none, and the test or run that covers the case, or the
 later part of the project that will. Corners are written as process, resistor
-corner and temperature, where hot stands for 65 C and cold for 0 C. At this
-point only the library core is being built, that is the ``pair`` and
-``guardring`` generators, the own layout checks for ring continuity and
-dummies, and signoff's DRC, LVS and extraction of the library cells. None of
-the findings below is covered by that part, so the coverage column names the
-later part that is to cover each of them.
+corner and temperature, where hot stands for 65 C and cold for 0 C. The
+library is built so far, that is the ``pair``, ``guardring``, ``mirror``,
+``resarray`` and ``mimarray`` generators, the own layout checks of rings,
+dummies, finger and segment order and the MIM unit pattern, and signoff's
+DRC, LVS and extraction of the library cells. The findings that the library
+covers name their tests. The others name the later part that is to cover
+them.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -101,9 +102,12 @@ later part that is to cover each of them.
      - The device note in the plan's section on process and devices is
        corrected to one head of 345.8 ohm um / (w + 0.156 um) in series with
        each resistor.
-     - Not built yet. A test of the resistor array's value against an ngspice
-       run of a single resistor is to cover it, in the issue of the mirror,
-       resistor and MIM generators.
+     - The test ``resarray-ngspice-segment-CELL`` runs one kit resistor of
+       each library cell's segment size in ngspice and holds it to the
+       generator's segment value within 1 %, and
+       ``resarray-ngspice-ports-CELL`` holds every resistor of the written
+       subcircuit, measured between its ports, to the reported value within
+       1 %.
    * - R8
      - Head mismatch was left out of the mismatch budget, and a single-segment
        load R4 at the widest width has a sigma near 1.1 %, so the difference
@@ -112,10 +116,14 @@ later part that is to cover each of them.
      - minor
      - Each load is made of at least four parallel interdigitated segments,
        and the budget includes the head term.
-     - Not built yet. The 40-sample Monte Carlo rows in the issue of the
-       balun layout are to cover it, together with the resistor arrays'
-       parameter sets for loads built as the fix requires, in the issue of
-       the mirror, resistor and MIM generators.
+     - Partly covered. The load cells ``res_load_converter`` and
+       ``res_load_buffer`` are built of six and ten parallel interdigitated
+       segments, and the test ``resarray-value-library`` holds their sigma,
+       head term included, to 0.4 % or less. The test
+       ``resarray-ngspice-mismatch`` compares the reported sigma of one
+       buffer load with a fixed-seed Monte Carlo of the kit's mismatch. The
+       40-sample Monte Carlo rows of the balun are to cover the rest, in the
+       issue of the balun layout.
    * - R9
      - Device values read from an ngspice operating point can be wrong,
        because BSIM4 ``cbs`` is an intrinsic transcapacitance and not the
@@ -150,6 +158,62 @@ later part that is to cover each of them.
      - Not built yet. The ``op`` bench in the issue of the balun schematic
        and the ``bias`` bench in the issue of the bias tree are to cover it,
        at every corner.
+   * - R12
+     - A load R4 of 165 ohm in four segments 1.41 um wide has segments
+       short enough that the head is a third of each, so its sigma is near
+       1.0 % and R4 - R5 reaches 3.5 % at 2.5 sigma, which fails the
+       40-sample magnitude row again.
+     - serious
+     - Each load is held to a sigma of 0.4 % or less by its segment count,
+       and widths of 0.69 and 0.35 um are not used for loads.
+     - Partly covered, by the same tests as R8. The resistor array reports
+       each resistor's sigma from the kit's head and body mismatch terms,
+       and the load cells are built to that limit.
+   * - R13
+     - With the buffer AC-coupled the tails alone draw 3.64 to 3.78 mA, so
+       0.07 mA is left at ss, cold once the bias share is counted, and no
+       current can buy back the coupling's gain.
+     - serious
+     - Gain is bought with gm per current and with less capacitance, and
+       the study lists the supply current at each corner with tails and
+       references apart.
+     - Not built yet. The ``op`` bench at six points and the study's current
+       table are to cover it.
+   * - R14
+     - Buffer gates biased at 1.45 V leave the buffer tail drain at 0.53 V at
+       ss, high R, below the 0.55 V headroom budget.
+     - serious
+     - The buffer gates are biased from vdd through resistors.
+     - Not built yet. The headroom table of the coupling study is to cover
+       it.
+   * - R15
+     - A vcm replica that tracks the pair's gate-source voltage needs 1.46 V
+       at ss, high R, cold, where no current source above vcm stays
+       saturated.
+     - serious
+     - vcm is a fixed small drop below vdd, made by a resistor that a mirror
+       branch feeds and decoupled by CD.
+     - Not built yet. The ramp check of the ``op`` bench is to cover it.
+   * - R16
+     - R4 of 165 ohm is 188 ohm at ss, high R, hot, so 500 fF alone puts the
+       output pole at 1.69 GHz, under the 1.8 GHz that R6 gave each pole.
+     - minor
+     - The two poles are budgeted jointly, so that their product gives 3 dB
+       at 1.15 GHz or higher.
+     - Not built yet. The ``bandwidth`` row of the ``ac`` bench at ss, high
+       R, hot is to cover it.
+   * - R17
+     - For a device whose source and drain are one net, Magic's ext2spice
+       gives the terminal without an area of its own the whole diffusion
+       area of that net, so dummies shorted to a drain or source multiply
+       that net's junction area in the extracted netlist.
+     - serious
+     - A dummy's outer stripe goes to the bulk rail, so that no device of a
+       library cell has its source and drain on one net.
+     - Partly covered. ``mirror`` draws its dummies so, and the test
+       ``mirror-spice-no-shorted-device`` holds every mirror subcircuit to
+       it. ``pair`` still shorts its dummies, and its repair is the issue of
+       the library repairs.
 
 Second review of the plan
 -------------------------

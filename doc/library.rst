@@ -641,16 +641,27 @@ ring           on a grid of the ring's tap diffusion, a fill from outside
                never reaches the inside, and the metal 1 over the ring is
                one connected piece that closes around it in the same way
                and carries the ring's label
-dummies        every row holds as many transistors as the generator drew,
-               and ends at both sides in the number of dummies that it
-               reported, each with its gate on the bulk rail
-order          the fingers between the dummies follow the reported order,
-               with one gate net for each letter
+dummies        every row holds as many devices of its kind as the
+               generator drew, and ends at both sides in the number of
+               dummies that it reported, a transistor with its gate on the
+               bulk rail, a resistor segment with both ends on it
+order          the devices between the dummies follow the reported order.
+               Transistors have one gate net for each letter. The segments
+               of one letter join into one resistor, in series or in
+               parallel, that shares no net with another letter or the ring
+mim            every unit of the reported MIM grid holds one extracted
+               capacitor, the outer ring holds only dummies with both plates
+               on the dummy net, and the units of each capacitor share one
+               pair of plate nets of their own
 units          the ports of the extraction lie on the labels of the same
                names, which proves that both files were read at one scale
 netlist        a ring on its own extracts to no device and to the ports of
                its subcircuit
 =============  ==============================================================
+
+A row of the report names its kind, ``fet`` or ``resistor``. The dummy and
+order checks run on cells with rows, the MIM check on cells that report a
+MIM grid, and the netlist check on the rest.
 
 The deliberate test bug ``tests/faults/guard_ring_gap.patch`` leaves out one
 side of every ring. The ring check must report the ring open, and signoff

@@ -117,7 +117,7 @@ proc off_by {value reference} {
 
 # segment order
 
-test order-mirror {every order reads the same from both ends and holds each resistor's segments} -body {
+test resarray-order-mirror {every order reads the same from both ends and holds each resistor's segments} -body {
     set bad {}
     foreach {segments resistors} {1 1 3 1 2 2 4 2 6 2 10 2 2 3 4 3 2 4 8 5} {
         set order [keaprim::resarray_order $segments $resistors]
@@ -136,13 +136,13 @@ test order-mirror {every order reads the same from both ends and holds each resi
     set bad
 } -result {}
 
-test order-turns {the first half takes the resistors in turn} -body {
+test resarray-order-turns {the first half takes the resistors in turn} -body {
     list [resarray_text [resarray_params segments 4 resistors 2]] \
         [resarray_text [resarray_params segments 2 resistors 3]] \
         [resarray_text [resarray_params segments 3 resistors 1]]
 } -result {ABABBABA ABCCBA AAA}
 
-test order-library {the library cells' orders} -body {
+test resarray-order-library {the library cells' orders} -body {
     set out {}
     dict for {cell params} [resarray_cells] {
         lappend out $cell [resarray_text $params]
@@ -150,29 +150,29 @@ test order-library {the library cells' orders} -body {
     set out
 } -result {res_bias AAAA res_load_buffer ABABABABABBABABABABA res_load_converter ABABABBABABA}
 
-test order-two-odd {two resistors of three segments each are refused and segments named} -body {
+test resarray-order-two-odd {two resistors of three segments each are refused and segments named} -body {
     resarray_error [resarray_params segments 3 resistors 2]
 } -match glob -result {segments: 3 segments per resistor cannot be mirrored for 2 resistors*}
 
-test order-one-odd {one resistor of three segments is taken} -body {
+test resarray-order-one-odd {one resistor of three segments is taken} -body {
     dict get [keaprim::resarray_check [resarray_params segments 3 resistors 1]] order
 } -result {A A A}
 
 # nets
 
-test nets-parallel {in parallel every segment runs from its pk at the top to its nk at the bottom} -body {
+test resarray-nets-parallel {in parallel every segment runs from its pk at the top to its nk at the bottom} -body {
     keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 2 resistors 2]]
 } -result {{b b} {p1 n1} {p2 n2} {p2 n2} {p1 n1} {b b}}
 
-test nets-series-even {four segments in series wind from p1 and end at the top} -body {
+test resarray-nets-series-even {four segments in series wind from p1 and end at the top} -body {
     keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 4 resistors 1 connection series]]
 } -result {{b b} {p1 join_1_1} {join_1_2 join_1_1} {join_1_2 join_1_3} {n1 join_1_3} {b b}}
 
-test nets-series-odd {three segments in series end at the bottom} -body {
+test resarray-nets-series-odd {three segments in series end at the bottom} -body {
     keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 3 resistors 1 connection series]]
 } -result {{b b} {p1 join_1_1} {join_1_2 join_1_1} {join_1_2 n1} {b b}}
 
-test nets-series-single {one segment in series runs from p1 to n1} -body {
+test resarray-nets-series-single {one segment in series runs from p1 to n1} -body {
     keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 1 resistors 1 connection series]]
 } -result {{b b} {p1 n1} {b b}}
 
@@ -180,19 +180,19 @@ test nets-series-single {one segment in series runs from p1 to n1} -body {
 
 # Segment 3 is free on track 0 and on track 1, and takes the first. With the
 # spans of the first two swapped, track 0 is busy and segment 3 takes track 1.
-test tracks-first-free {a span takes the first track that is free, whichever track that is} -body {
+test resarray-tracks-first-free {a span takes the first track that is free, whichever track that is} -body {
     set first [keaprim::resarray_spans {{b b} {x x} {y y} {x x} {z z} {b b}} 0]
     set second [keaprim::resarray_spans {{b b} {x x} {y y} {y y} {z z} {x x} {b b}} 0]
     list [dict get $first tracks] [dict get $first nets z] [dict get $second tracks] [dict get $second nets z]
 } -result {2 {0 4 4} 2 {1 4 4}}
 
-test tracks-both-ends {the ends share the larger track count, whichever end has it} -body {
+test resarray-tracks-both-ends {the ends share the larger track count, whichever end has it} -body {
     set top [keaprim::resarray_layout {{b b} {x u} {y u} {x w} {y w} {b b}}]
     set bottom [keaprim::resarray_layout {{b b} {u x} {u y} {w x} {w y} {b b}}]
     list [dict get $top tracks] [dict get $bottom tracks]
 } -result {2 2}
 
-test tracks-height {tracks share the end's height down to a drawn via 1} -body {
+test resarray-tracks-height {tracks share the end's height down to a drawn via 1} -body {
     lmap count {1 2 5 6} {format %.3f [keaprim::tech::um [keaprim::resarray_track $count]]}
 } -result {1.000 0.980 0.305 0.260}
 
@@ -205,7 +205,7 @@ test tracks-height {tracks share the end's height down to a drawn via 1} -body {
 # Sigma: head 6.3 % / sqrt(1.41) * 221.007 / 1500.82 = 0.7813 %, body
 # 2.06 % / sqrt(1.41 * 5.31) * 1279.82 / 1500.82 = 0.6420 %, together
 # 1.0112 %, over sqrt(10): 0.320 %.
-test value-by-hand {a 150 ohm load of ten 1.41 um segments has the hand-calculated value and sigma} -body {
+test resarray-value-by-hand {a 150 ohm load of ten 1.41 um segments has the hand-calculated value and sigma} -body {
     set p [keaprim::resarray_check [resarray_params segments 10 segment_length 5.31]]
     set segment [keaprim::resarray_segment $p]
     set load [lindex [keaprim::resarray_values $p] 0]
@@ -216,11 +216,11 @@ test value-by-hand {a 150 ohm load of ten 1.41 um segments has the hand-calculat
 # A 0.35 um segment is narrowed by 0.0672 * (0.69 - 0.35) = 0.02285 um:
 # weff = 0.35 - 0.001 - 0.02285 = 0.32615 um, head = 345.8312 / 0.48195
 # = 717.56 ohm.
-test value-narrow {a 0.35 um segment has the narrowed head of the kit model} -body {
+test resarray-value-narrow {a 0.35 um segment has the narrowed head of the kit model} -body {
     format %.2f [dict get [keaprim::resarray_segment [resarray_params width 0.35]] head]
 } -result 717.56
 
-test value-series {segments in series add up, and in parallel divide} -body {
+test resarray-value-series {segments in series add up, and in parallel divide} -body {
     set series [keaprim::resarray_check [resarray_params connection series resistors 1]]
     set parallel [keaprim::resarray_check [resarray_params connection parallel resistors 1]]
     set segment [dict get [keaprim::resarray_segment $series] value]
@@ -228,7 +228,7 @@ test value-series {segments in series add up, and in parallel divide} -body {
         [expr {abs([dict get [lindex [keaprim::resarray_values $parallel] 0] value] - $segment / 4) < 0.01}]
 } -result {1 1}
 
-test value-library {the library cells meet their targets within 1 % and the loads hold 0.4 %} -body {
+test resarray-value-library {the library cells meet their targets within 1 % and the loads hold 0.4 %} -body {
     set out {}
     foreach {cell target} {res_load_converter 450 res_load_buffer 150 res_bias 20000} {
         set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
@@ -243,7 +243,7 @@ test value-library {the library cells meet their targets within 1 % and the load
 
 # subcircuit
 
-test spice-library {one instance per segment, dummies on b, fixed-width name, l only} -body {
+test resarray-spice-library {one instance per segment, dummies on b, fixed-width name, l only} -body {
     set out {}
     dict for {cell params} [resarray_cells] {
         set p [keaprim::resarray_check $params]
@@ -258,14 +258,14 @@ test spice-library {one instance per segment, dummies on b, fixed-width name, l 
     set out
 } -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.31}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 10.52}}} {b {b b b}}}
 
-test spice-no-multiplier {no instance carries m=} -body {
+test resarray-spice-no-multiplier {no instance carries m=} -body {
     set text [keaprim::spice::text [keaprim::resarray_spice cell [keaprim::resarray_check [resarray_params]]]]
     regexp { m=} $text
 } -result 0
 
 # report
 
-test report-row {the row reports its letters, its segment count and one dummy at each end} -body {
+test resarray-report-row {the row reports its letters, its segment count and one dummy at each end} -body {
     keaprim::reset
     set p [keaprim::resarray_check [resarray_params segments 2 resistors 2 segment_length 1]]
     set report [keaprim::resarray_shapes cell $p]
@@ -276,55 +276,55 @@ test report-row {the row reports its letters, its segment count and one dummy at
 
 # bad parameters
 
-test check-width {a width the kit does not extract is refused and named} -body {
+test resarray-check-width {a width the kit does not extract is refused and named} -body {
     resarray_error [resarray_params width 1.0]
 } -match glob -result {width: 1.0 is not one of the widths 0.35, 0.69, 1.41, 2.85, 5.73 um*}
 
-test check-width-text {a width that is no number is refused and named} -body {
+test resarray-check-width-text {a width that is no number is refused and named} -body {
     resarray_error [resarray_params width wide]
 } -match glob -result {width: wide is not one of*}
 
-test check-width-form {a kit width written with a trailing zero is taken as that width} -body {
+test resarray-check-width-form {a kit width written with a trailing zero is taken as that width} -body {
     dict get [keaprim::resarray_check [resarray_params width 0.690]] device
 } -result sky130_fd_pr__res_high_po_0p69
 
-test check-zero-segments {zero segments are refused and named} -body {
+test resarray-check-zero-segments {zero segments are refused and named} -body {
     resarray_error [resarray_params segments 0]
 } -match glob -result {segments: 0 is not a count of one or more}
 
-test check-zero-resistors {zero resistors are refused and named} -body {
+test resarray-check-zero-resistors {zero resistors are refused and named} -body {
     resarray_error [resarray_params resistors 0]
 } -match glob -result {resistors: 0 is not a count of one or more}
 
-test check-many-resistors {more resistors than letters are refused and named} -body {
+test resarray-check-many-resistors {more resistors than letters are refused and named} -body {
     resarray_error [resarray_params resistors 27 segments 2]
 } -match glob -result {resistors: 27 resistors, more than the 26*}
 
-test check-connection {a connection other than series or parallel is refused and named} -body {
+test resarray-check-connection {a connection other than series or parallel is refused and named} -body {
     resarray_error [resarray_params connection star]
 } -match glob -result {connection: star is neither series nor parallel}
 
-test check-length-grid {a segment length off the 5 nm grid is refused and named} -body {
+test resarray-check-length-grid {a segment length off the 5 nm grid is refused and named} -body {
     resarray_error [resarray_params segment_length 4.0025]
 } -match glob -result {segment_length: 4.0025 um is off the 5 nm grid}
 
-test check-length-short {a segment length just below 0.51 um is refused and named} -body {
+test resarray-check-length-short {a segment length just below 0.51 um is refused and named} -body {
     resarray_error [resarray_params segment_length 0.505]
 } -match glob -result {segment_length: 0.505 um is below the 0.51 um*}
 
-test check-length-limit {a segment length of exactly 0.51 um is taken} -body {
+test resarray-check-length-limit {a segment length of exactly 0.51 um is taken} -body {
     dict get [keaprim::resarray_check [resarray_params segment_length 0.51]] length_units
 } -result 102
 
-test check-length-text {a segment length that is no number is refused and named} -body {
+test resarray-check-length-text {a segment length that is no number is refused and named} -body {
     resarray_error [resarray_params segment_length long]
 } -match glob -result {segment_length: long is not a number}
 
-test check-ring-width {a P+ ring narrower than its contact is refused and named} -body {
+test resarray-check-ring-width {a P+ ring narrower than its contact is refused and named} -body {
     resarray_error [resarray_params ring_width 0.28]
 } -match glob -result {ring_width: 0.28 um is narrower than the 0.29 um*}
 
-test check-unknown-key {an unknown parameter is refused and named} -body {
+test resarray-check-unknown-key {an unknown parameter is refused and named} -body {
     resarray_error [resarray_params fingers 4]
 } -match glob -result {fingers: not a parameter of resarray}
 
@@ -333,7 +333,7 @@ foreach {case parameter} {
     bad_res_length_grid segment_length bad_res_length_short segment_length
     bad_res_odd_segments segments
 } {
-    test build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
+    test resarray-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
         set folder [fresh $case]
         lassign [magic_build [file join $root tests cases] $case $folder] status message
         set named [lsearch -glob [split $message \n] "$case: $parameter: *"]
@@ -348,7 +348,7 @@ foreach {case parameter} {
 # 2.16 um contact ends, and the row is 1.00 - 0.16 + 2 * 2.16 = 5.16 um
 # high. Clearance 0.48 um and ring 0.5 um add 0.98 um on each side:
 # 4.80 by 7.12 um.
-test size-series {two 0.35 um segments in series measure as calculated by hand} -body {
+test resarray-size-series {two 0.35 um segments in series measure as calculated by hand} -body {
     keaprim::reset
     set p [keaprim::resarray_check [resarray_params width 0.35 segment_length 1 segments 2 resistors 1 connection series]]
     lassign [dict get [keaprim::resarray_shapes cell $p] bbox] x1 y1 x2 y2
@@ -360,14 +360,14 @@ test size-series {two 0.35 um segments in series measure as calculated by hand} 
 # nested buses at each end need 6 * 0.26 + 5 * 0.14 = 2.26 um and 0.03 um
 # of pad beyond each outer via, 2.32 um, so the pads reach 0.16 um past the
 # contact ends. Height 0.51 - 0.16 + 2 * 2.32 + 2 * 0.98 = 6.95 um.
-test size-many-tracks {six parallel resistors, whose buses outgrow the contact ends, measure as calculated by hand} -body {
+test resarray-size-many-tracks {six parallel resistors, whose buses outgrow the contact ends, measure as calculated by hand} -body {
     keaprim::reset
     set p [keaprim::resarray_check [resarray_params width 0.35 segment_length 0.51 segments 2 resistors 6]]
     lassign [dict get [keaprim::resarray_shapes cell $p] bbox] x1 y1 x2 y2
     format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 } -result {13.100 6.950}
 
-test build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
+test resarray-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
     set first [fresh res_first]
     set second [fresh res_second]
     lassign [magic_build [file join $root cells] res_load_buffer $first] status_first
@@ -385,22 +385,22 @@ test build-repeatable {the same parameters give byte-identical files} -constrain
 
 # The deck reader must fail on a broken deck, a missing value and a value
 # that is no number, rather than pass with what it has.
-test ngspice-reader-garbled {a deck that ngspice cannot read fails the reader} -constraints ngspice -body {
+test resarray-ngspice-reader-garbled {a deck that ngspice cannot read fails the reader} -constraints ngspice -body {
     set deck "garbled\nR1 a 0 1k\nQ9 a b\nV1 a 0 dc 1\n.control\nop\necho \"value x 5\"\n.endc\n.end\n"
     list [catch {ngspice_values reader_garbled $deck x} message] [string match "ngspice reader_garbled failed*" $message]
 } -result {1 1}
 
-test ngspice-reader-missing {a value that the deck does not echo fails the reader} -constraints ngspice -body {
+test resarray-ngspice-reader-missing {a value that the deck does not echo fails the reader} -constraints ngspice -body {
     set deck "missing\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nop\necho \"value x 5\"\n.endc\n.end\n"
     list [catch {ngspice_values reader_missing $deck {x y}} message] $message
 } -result {1 {ngspice reader_missing: no value y}}
 
-test ngspice-reader-number {a value that is no number fails the reader} -constraints ngspice -body {
+test resarray-ngspice-reader-number {a value that is no number fails the reader} -constraints ngspice -body {
     set deck "number\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nop\necho \"value x nan5\"\n.endc\n.end\n"
     list [catch {ngspice_values reader_number $deck x} message] $message
 } -result {1 {ngspice reader_number: value x is nan5}}
 
-test ngspice-reader-good {a deck that runs gives its values} -constraints ngspice -body {
+test resarray-ngspice-reader-good {a deck that runs gives its values} -constraints ngspice -body {
     set deck "good\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nop\nlet r = -1/i(V1)\necho \"value r \$&r\"\n.endc\n.end\n"
     dict get [ngspice_values reader_good $deck r] r
 } -result 1000
@@ -408,7 +408,7 @@ test ngspice-reader-good {a deck that runs gives its values} -constraints ngspic
 # Finding R7: one kit resistor of a library cell's width and length, on its
 # own, against the generator's value of one segment.
 dict for {cell params} [resarray_cells] {
-    test ngspice-segment-$cell "one kit resistor of $cell's segment size equals the generator's segment value within 1 %" -constraints ngspice -body {
+    test resarray-ngspice-segment-$cell "one kit resistor of $cell's segment size equals the generator's segment value within 1 %" -constraints ngspice -body {
         set p [keaprim::resarray_check $params]
         set deck [deck_head "one segment of $cell"]
         append deck "X1 a 0 0 sky130_fd_pr__res_high_po w=[dict get $p width] l=[dict get $p segment_length]\n"
@@ -420,7 +420,7 @@ dict for {cell params} [resarray_cells] {
 }
 
 dict for {cell params} [resarray_cells] {
-    test ngspice-ports-$cell "each resistor of $cell between its ports equals its reported value within 1 %" -constraints ngspice -body {
+    test resarray-ngspice-ports-$cell "each resistor of $cell between its ports equals its reported value within 1 %" -constraints ngspice -body {
         set p [keaprim::resarray_check $params]
         set netlist [keaprim::resarray_spice $cell $p]
         set deck [deck_head "resistors of $cell"]
@@ -450,7 +450,7 @@ dict for {cell params} [resarray_cells] {
 
 # Two hundred copies of res_load_buffer in one tt_mm run, each segment with
 # its own mismatch draw, and the sigma of load p1-n1 over the copies.
-test ngspice-mismatch {the Monte Carlo sigma of a res_load_buffer load is within 20 % of the reported sigma} -constraints ngspice -body {
+test resarray-ngspice-mismatch {the Monte Carlo sigma of a res_load_buffer load is within 20 % of the reported sigma} -constraints ngspice -body {
     set cell res_load_buffer
     set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
     set copies 200
