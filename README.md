@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library core is built so far: the common-centroid `pair` and the `guardring`. The reference manual is `doc/library.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library is built so far: the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The reference manual is `doc/library.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -11,6 +11,7 @@ The library core is built so far: the common-centroid `pair` and the `guardring`
 | Magic 8.3 with the sky130A set-up under `$PDK_ROOT` (default `/opt/pdk`) | drawing, flattening and extraction |
 | tclsh 8.6 with tcllib | checks, tables and tests |
 | GNU make | the build |
+| ngspice with the kit's models under `$PDK_ROOT/sky130A/libs.tech/combined` | the tests of resistor values, MIM capacitance and mirror ratios |
 | `signoff` | DRC, LVS, extraction and the specification |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the project until the balun is built.
