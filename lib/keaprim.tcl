@@ -10,6 +10,7 @@ source [file join $keaprim::home tech sky130.tcl]
 source [file join $keaprim::home spice.tcl]
 source [file join $keaprim::home guardring.tcl]
 source [file join $keaprim::home pair.tcl]
+source [file join $keaprim::home mimarray.tcl]
 
 namespace eval keaprim {
     namespace import ::keaprim::tech::units ::keaprim::tech::rule

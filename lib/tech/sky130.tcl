@@ -41,6 +41,13 @@ namespace eval keaprim::tech {
         sky130_fd_pr__pfet_01v8_lvt {polarity pfet tap ntap min_l 0.35 min_w 0.42}
     }
 
+    # capacitors that the generators draw: the nominal area capacitance in
+    # fF per um2 and the growth of each side in um (the kit model's ca and
+    # dw), and the largest plate side in um
+    variable capacitor {
+        sky130_fd_pr__cap_mim_m3_1 {area_fF 2.0 grow 0.15 max_side 30}
+    }
+
     # rule values in um, each keyed by its name in the SKY130 rule manual
     variable rule {
         difftap.3   0.27
@@ -75,6 +82,20 @@ namespace eval keaprim::tech {
         m3.1        0.3
         m3.2        0.3
         m3.4        0.065
+        via3.1      0.2
+        via3.4      0.06
+        m4.1        0.3
+        m4.2        0.3
+        m4.3        0.065
+        m4.5a       0.4
+        capm.1      1.0
+        capm.2a     0.84
+        capm.2b     1.2
+        capm.3      0.14
+        capm.4      0.14
+        capm.5      0.14
+        capm.8      0.14
+        capm.11     1.34
     }
 
     proc units {um} {
@@ -114,6 +135,14 @@ namespace eval keaprim::tech {
             error "unknown device $name"
         }
         return [dict get $device $name $field]
+    }
+
+    proc capacitor {name field} {
+        variable capacitor
+        if {![dict exists $capacitor $name]} {
+            error "unknown capacitor $name"
+        }
+        return [dict get $capacitor $name $field]
     }
 
     proc devices {} {

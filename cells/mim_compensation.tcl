@@ -1,0 +1,4 @@
+generator mimarray
+unit_side 2.35
+units {4 4}
+columns 4

@@ -1,0 +1,4 @@
+generator mimarray
+unit_side 4.85
+units {40}
+columns 8
