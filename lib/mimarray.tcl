@@ -170,10 +170,6 @@ proc keaprim::mim_pattern {counts columns} {
         error "units: [join [lmap index $odd {lindex $counts $index}] { and }] are odd counts,\
             and only one capacitor can take the centre cell"
     }
-    if {[llength $odd] == 1 && ($rows % 2 == 0 || $columns % 2 == 0)} {
-        error "units: [lindex $counts [lindex $odd 0]] is an odd count, and $rows rows of\
-            $columns columns have no centre cell"
-    }
 
     set groups [mim_groups $rows $columns]
     lassign [mim_plan $counts $groups $rows $columns] plan left right

@@ -1,0 +1,4 @@
+generator mimarray
+unit_side 2
+units {}
+columns 4

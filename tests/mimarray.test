@@ -1,0 +1,487 @@
+package require tcltest 2
+namespace import tcltest::*
+
+namespace eval mimarray_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $root build tests]
+    variable cases [file join $root tests cases]
+    variable cells [file join $root cells]
+}
+lappend auto_path [file join $mimarray_test::root lib]
+package require keaprim
+
+file mkdir $mimarray_test::scratch
+testConstraint magic [expr {[auto_execok magic] ne ""}]
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+proc mimarray_test::contents {path} {
+    set in [open $path rb]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc mimarray_test::cell_params {cell} {
+    variable cells
+    set params [contents [file join $cells $cell.tcl]]
+    dict unset params generator
+    return $params
+}
+
+proc mimarray_test::library_cells {} {
+    variable cells
+    set names {}
+    foreach path [lsort [glob -directory $cells *.tcl]] {
+        if {[dict get [contents $path] generator] eq "mimarray"} {
+            lappend names [file rootname [file tail $path]]
+        }
+    }
+    return $names
+}
+
+proc mimarray_test::check_error {params} {
+    catch {keaprim::mimarray_check $params} message
+    return $message
+}
+
+proc mimarray_test::grid {counts columns} {
+    set pattern [keaprim::mim_pattern $counts $columns]
+    return [lmap row [lreverse [dict get $pattern grid]] {join [lmap index $row {
+        lindex {A B C} $index
+    }] {}}]
+}
+
+# Sums of column and row index per capacitor, against the count times the
+# centre, in half cells so that the sums stay integers.
+proc mimarray_test::off_centre {pattern} {
+    set rows [dict get $pattern rows]
+    set columns [llength [lindex [dict get $pattern grid] 0]]
+    set sums [dict create]
+    set row 0
+    foreach cells [dict get $pattern grid] {
+        set column 0
+        foreach index $cells {
+            dict update sums $index sum {
+                lassign [expr {[info exists sum] ? $sum : {0 0 0}}] x y n
+                set sum [list [expr {$x + 2 * $column - ($columns - 1)}] \
+                             [expr {$y + 2 * $row - ($rows - 1)}] [incr n]]
+            }
+            incr column
+        }
+        incr row
+    }
+    set off {}
+    dict for {index sum} $sums {
+        lassign $sum x y
+        if {$x != 0 || $y != 0} {
+            lappend off "capacitor $index by $x $y half cells"
+        }
+    }
+    return $off
+}
+
+proc mimarray_test::rotation_faults {pattern} {
+    set grid [dict get $pattern grid]
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    set faults {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set image [lindex $grid [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
+            if {[lindex $grid $row $column] ne $image} {
+                lappend faults "$row $column"
+            }
+        }
+    }
+    return $faults
+}
+
+proc mimarray_test::crowded_rows {pattern} {
+    set crowded {}
+    set number 0
+    foreach row [dict get $pattern grid] {
+        if {[llength [lsort -unique $row]] > 2} {
+            lappend crowded $number
+        }
+        incr number
+    }
+    return $crowded
+}
+
+proc mimarray_test::fresh {name} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    return $folder
+}
+
+proc mimarray_test::build {cells cell folder} {
+    global env
+    variable root
+    variable scratch
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set env(CELL) $cell
+    set env(CELLS) $cells
+    set env(BUILD) $folder
+    set stderr [file join $scratch mimarray_stderr.txt]
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root scripts build_cell.tcl] \
+            2> $stderr > /dev/null
+    }]
+    unset env(CELL) env(CELLS) env(BUILD)
+    return [list $status [string trim [contents $stderr]]]
+}
+
+# pattern
+
+test mim-pattern-compensation {two capacitors of four units interleave as a checkerboard} -body {
+    mimarray_test::grid {4 4} 4
+} -result {BABA ABAB}
+
+test mim-pattern-checkerboard-rows {row groups start alternately, so four rows stay a checkerboard} -body {
+    mimarray_test::grid {8 8} 4
+} -result {BABA ABAB BABA ABAB}
+
+test mim-pattern-odd-centre {an odd count takes the centre cell of an odd grid} -body {
+    mimarray_test::grid {3 2 4} 3
+} -result {CBC AAA CBC}
+
+test mim-pattern-three-unequal {three unequal counts: the largest spreads, the smallest fills the middle band} -body {
+    mimarray_test::grid {2 4 6} 4
+} -result {CBCB CAAC BCBC}
+
+test mim-pattern-library {every library cell has each centroid at the grid centre, a symmetric grid and at most two capacitors in a row} -body {
+    set faults {}
+    foreach cell [mimarray_test::library_cells] {
+        set params [keaprim::mimarray_check [mimarray_test::cell_params $cell]]
+        set pattern [dict get $params pattern]
+        foreach {kind list} [list centroid [mimarray_test::off_centre $pattern] \
+                                 rotation [mimarray_test::rotation_faults $pattern] \
+                                 rows [mimarray_test::crowded_rows $pattern]] {
+            if {[llength $list] > 0} {
+                lappend faults "$cell $kind $list"
+            }
+        }
+    }
+    list [llength [mimarray_test::library_cells]] $faults
+} -result {3 {}}
+
+test mim-pattern-sweep {every pattern that is taken has its centroids at the centre and routes without crossing} -body {
+    set faults {}
+    set taken 0
+    foreach counts {
+        {1} {2} {4} {9} {1 2} {2 2} {2 6} {6 2} {3 6} {5 4} {1 1 2} {2 2 2} {1 2 6} {6 2 1}
+        {3 2 4} {4 2 3} {2 4 6} {6 4 2} {4 6 2} {2 2 12} {12 2 2} {5 2 2} {2 5 2} {2 2 5} {4 4 4}
+        {8 2 6} {2 8 6} {6 8 2}
+    } {
+        set total [tcl::mathop::+ {*}$counts]
+        for {set columns 1} {$columns <= $total} {incr columns} {
+            if {$total % $columns} {
+                continue
+            }
+            set params [list unit_side 1 units $counts columns $columns]
+            if {[catch {keaprim::mimarray_check $params} p]} {
+                continue
+            }
+            incr taken
+            set pattern [dict get $p pattern]
+            foreach {kind list} [list centroid [mimarray_test::off_centre $pattern] \
+                                     rotation [mimarray_test::rotation_faults $pattern] \
+                                     rows [mimarray_test::crowded_rows $pattern]] {
+                if {[llength $list] > 0} {
+                    lappend faults "$counts/$columns $kind $list"
+                }
+            }
+            keaprim::reset
+            if {[catch {keaprim::mimarray_shapes sweep $p} message]} {
+                lappend faults "$counts/$columns $message"
+            }
+        }
+    }
+    list [expr {$taken > 40}] $faults
+} -result {1 {}}
+
+test mim-interleave-both-orders {the larger count takes the outer cells whichever capacitor is listed first} -body {
+    list [keaprim::mim_interleave {0 1 1 2} {0 1}] [keaprim::mim_interleave {0 1 1 2} {1 0}] \
+        [keaprim::mim_interleave {0 2 1 1} {0 1}] [keaprim::mim_interleave {0 2 1 1} {1 0}]
+} -result {{1 0 1} {1 0 1} {0 1 0} {0 1 0}}
+
+test mim-interleave-tie {equal counts tie, and the tie goes to the first of the preference} -body {
+    list [keaprim::mim_interleave {0 2 1 2} {0 1}] [keaprim::mim_interleave {0 2 1 2} {1 0}]
+} -result {{0 1 0 1} {1 0 1 0}}
+
+test mim-roles-both-orders {the largest count spreads and the smaller of the others is inner, in any order} -body {
+    list [keaprim::mim_roles {6 2 4}] [keaprim::mim_roles {4 2 6}] \
+        [keaprim::mim_roles {2 6 4}] [keaprim::mim_roles {4 6 2}]
+} -result {{0 1 2} {2 1 0} {1 0 2} {1 2 0}}
+
+test mim-roles-odd-inner {an odd count is inner even when it is the larger of the two} -body {
+    list [keaprim::mim_roles {8 5 2}] [keaprim::mim_roles {8 2 5}]
+} -result {{0 1 2} {0 2 1}}
+
+# Five rows of two columns make groups of 2, 2 and 1 pairs. A boundary after
+# the first group leaves the outer capacitor 2 pairs of room and the inner
+# one 3, a boundary after the second 4 and 1. Counts 4, 2 and 4 give the
+# spread capacitor A 2 pairs, the inner B 1 and the outer C 2, scored
+# |1 x 2 - 2 x 3| = 4 and |1 x 4 - 2 x 1| = 2, so the later boundary wins.
+# Counts 6, 2 and 2 give B 1 pair and C 1, scored |1 x 2 - 1 x 3| = 1 and
+# |1 x 4 - 1 x 1| = 3, so the first one wins.
+test mim-band-both-orders {the band boundary with the lower score wins whether it comes first or last} -body {
+    set later [lindex [keaprim::mim_plan {4 2 4} [keaprim::mim_groups 5 2] 5 2] 0]
+    set first [lindex [keaprim::mim_plan {6 2 2} [keaprim::mim_groups 5 2] 5 2] 0]
+    list $later $first
+} -result {{{2 1 0 1} {2 1 0 1} {1 1 0 0}} {{2 1 0 1} {1 1 0 1} {1 0 0 1}}}
+
+test mim-spread-rounding {shares follow the running total, rounded half up} -body {
+    list [keaprim::mim_spread 3 {2 2 2}] [keaprim::mim_spread 1 {1 1}] [keaprim::mim_spread 5 {4 4 1}]
+} -result {{1 1 1} {1 0} {2 2 1}}
+
+test mim-refuse-two-odd {two odd counts are refused, since only one cell is the centre} -body {
+    mimarray_test::check_error {unit_side 1 units {3 3 3} columns 3}
+} -match glob -result {units: 3 and 3 and 3 are odd counts*}
+
+test mim-refuse-not-filling {a count that does not fill the rows is refused} -body {
+    mimarray_test::check_error {unit_side 1 units {4 4} columns 3}
+} -result {columns: 8 units do not fill rows of 3 columns}
+
+test mim-refuse-three-in-two-rows {three capacitors in two rows are refused} -body {
+    mimarray_test::check_error {unit_side 1 units {2 2 4} columns 4}
+} -match glob -result {columns: three capacitors need three rows or more*}
+
+# In three rows of seven columns the middle row holds 3 pairs and the
+# centre, but the odd count of 9 must be the inner capacitor and needs 4.
+test mim-refuse-no-band {an inner capacitor too large for the middle band is refused} -body {
+    mimarray_test::check_error {unit_side 1 units {10 9 2} columns 7}
+} -match glob -result {columns: 3 rows of 7 columns leave no band of rows for capacitor 2*}
+
+# bad parameters
+
+test mim-check-side {a unit side of 0.99 um is refused and named} -body {
+    mimarray_test::check_error {unit_side 0.99}
+} -result {unit_side: 0.99 um is below the 1.0 um of rule capm.1}
+
+test mim-check-side-limit {a unit side of exactly 1 um is taken} -body {
+    dict get [keaprim::mimarray_check {unit_side 1}] side_units
+} -result 200
+
+test mim-check-side-large {a unit side of 30.01 um is refused and named} -body {
+    mimarray_test::check_error {unit_side 30.01}
+} -match glob -result {unit_side: 30.01 um is above the 30 um*}
+
+test mim-check-side-grid {a unit side off the 5 nm grid is refused and named} -body {
+    mimarray_test::check_error {unit_side 1.0025}
+} -result {unit_side: 1.0025 um is off the 5 nm grid}
+
+test mim-check-side-centre {a unit side of an odd number of grid steps is refused and named} -body {
+    mimarray_test::check_error {unit_side 1.005}
+} -result {unit_side: 1.005 um must be a multiple of 0.01 um}
+
+test mim-check-side-garbled {a unit side that is no number is refused and named} -body {
+    mimarray_test::check_error {unit_side 1um}
+} -result {unit_side: 1um is not a number}
+
+test mim-check-zero {a zero count is refused and named} -body {
+    mimarray_test::check_error {units {4 0}}
+} -result {units: 0 is not a unit count of one or more}
+
+test mim-check-empty {an empty list of counts is refused and named} -body {
+    mimarray_test::check_error {units {}}
+} -result {units: the list of unit counts is empty}
+
+test mim-check-four {four capacitors are refused and named} -body {
+    mimarray_test::check_error {units {2 2 2 2}}
+} -match glob -result {units: 4 capacitors, more than the 3*}
+
+test mim-check-columns {a column count of zero is refused and named} -body {
+    mimarray_test::check_error {columns 0}
+} -result {columns: 0 is not a column count of one or more}
+
+test mim-check-unknown {an unknown key is refused and named} -body {
+    mimarray_test::check_error {unit_sides 2}
+} -result {unit_sides: not a parameter of mimarray}
+
+foreach {case parameter} {
+    bad_mim_small_side unit_side bad_mim_off_grid unit_side bad_mim_zero_count units
+    bad_mim_empty units bad_mim_unknown_key unit_count bad_mim_two_odd units
+} {
+    test mim-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
+        set folder [mimarray_test::fresh $case]
+        lassign [mimarray_test::build $mimarray_test::cases $case $folder] status message
+        set named [lsearch -glob [split $message \n] "$case: $parameter: *"]
+        list $status [expr {$named >= 0}] [file exists $folder]
+    } -result {1 1 0}
+}
+
+# sizes by hand
+
+# One unit side of 1 um and two capacitors of two units in two columns make
+# a grid of four by four units with the dummies. The pitch across is 1 um of
+# plate, 0.14 um of metal 3 on each side and 1.2 um between (capm.2b),
+# 2.48 um. Up the page it is 1 um of plate, 0.405 um of margin on each side
+# (0.14 + 0.2 + 0.065 for a via 2) and a channel of 1.7 um (0.4 + 0.3 +
+# 0.3 + 0.3 + 0.4), 3.51 um. Left of the plates lies the metal 3 margin of
+# 0.14 um, the top plate spine of A from -0.94 to -0.44 um, and the dummy
+# ring from -1.84 to -1.34 um, held 1.34 um from the plates (capm.11).
+# Right of the last plate at 3 x 2.48 + 1 = 8.44 um come 0.14 um of margin,
+# 0.3 um of space, the spine of B, then the bottom plate spines of A and B,
+# each 0.5 um wide and 0.3 um apart, ending at 10.98 um, and the ring from
+# 11.28 to 11.78 um. The ring's bottom side lies from -1.84 to -1.34 um,
+# its top side from 3 x 3.51 + 1 + 1.34 = 12.87 to 13.37 um.
+test mim-size {a two by two array of 1 um units measures as calculated by hand} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check {unit_side 1 units {2 2} columns 2}]
+    set report [keaprim::mimarray_shapes size $p]
+    list [dict get $report bbox] [dict get $report mim pitch]
+} -result {{-1.840 -1.840 11.780 13.370} {2.480 3.510}}
+
+test mim-report {the report names the dummy net, the grid, the pitch and every capacitor} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check [mimarray_test::cell_params mim_minimum]]
+    set mim [dict get [keaprim::mimarray_shapes mim_minimum $p] mim]
+    list [dict get $mim dummy] [dict get $mim grid] [dict get $mim origin] \
+        [dict get $mim capacitors C]
+} -result {dummy {DDDDD DCBCD DAAAD DCBCD DDDDD} {0.000 0.000} {top top3 bottom bottom3 units 4 capacitance_fF 10.580}}
+
+test mim-spice {the subcircuit holds one instance per unit, dummies on the dummy net, top plate first} -body {
+    set p [keaprim::mimarray_check [mimarray_test::cell_params mim_minimum]]
+    set netlist [keaprim::mimarray_spice mim_minimum $p]
+    set nets [dict create]
+    foreach device [dict get $netlist devices] {
+        dict incr nets [join [dict get $device nets]]
+    }
+    list [dict get $netlist ports] [lsort -stride 2 [dict get $nets]] \
+        [dict get [lindex [dict get $netlist devices] 0] params]
+} -result {{top1 bottom1 top2 bottom2 top3 bottom3 dummy} {{dummy dummy} 16 {top1 bottom1} 3 {top2 bottom2} 2 {top3 bottom3} 4} {w 1 l 1}}
+
+test mim-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
+    set first [mimarray_test::fresh mim_first]
+    set second [mimarray_test::fresh mim_second]
+    lassign [mimarray_test::build $mimarray_test::cells mim_minimum $first] status_first
+    lassign [mimarray_test::build $mimarray_test::cells mim_minimum $second] status_second
+    set differ {}
+    foreach kind {mag/mim_minimum.mag spice/mim_minimum.spice report/mim_minimum.tcl} {
+        if {[mimarray_test::contents [file join $first $kind]] ne [mimarray_test::contents [file join $second $kind]]} {
+            lappend differ $kind
+        }
+    }
+    list $status_first $status_second $differ
+} -result {0 0 {}}
+
+# capacitance in ngspice
+
+# An AC analysis at 1 MHz of a cell's subcircuit, with every top plate
+# driven by 1 V and every other port grounded. Returns the ngspice log.
+proc mimarray_test::simulate {cell p} {
+    global env
+    set netlist [keaprim::mimarray_spice $cell $p]
+    set folder [fresh mimarray_ngspice_$cell]
+    file mkdir $folder
+    keaprim::spice::write [file join $folder $cell.spice] $netlist
+
+    set nodes {}
+    set sources {}
+    set control {}
+    for {set index 1} {$index <= [llength [dict get $p units]]} {incr index} {
+        lappend nodes t$index 0
+        lappend sources "vtop$index t$index 0 dc 0 ac 1"
+        lappend control "let c$index = -imag(i(vtop$index)) / (2 * pi * 1e6)" \
+            "echo capacitance $index \$&c$index"
+    }
+    lappend nodes 0
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set deck [join [list "$cell capacitance" ".lib $library tt" ".include $cell.spice" \
+                        "xarray [join $nodes] $cell" {*}$sources ".control" "set num_threads=1" \
+                        "ac lin 1 1meg 1meg" {*}$control ".endc" ".end"] \n]
+    set out [open [file join $folder deck.spice] w]
+    puts $out $deck
+    close $out
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set num_threads=1"
+    close $out
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.spice 2>@1} log]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $cell: [lindex [split [string trim $log] \n] end]"
+    }
+    return $log
+}
+
+# the capacitance of each of count capacitors in fF, from the log
+proc mimarray_test::capacitances {cell count log} {
+    if {[regexp -nocase -line {^.*error.*$} $log line]} {
+        error "ngspice reported on $cell: $line"
+    }
+    set values {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![regexp -line "^capacitance $index (\\S+)\$" $log -> value]
+                || ![string is double -strict $value]} {
+            error "ngspice gave no capacitance $index for $cell"
+        }
+        lappend values [expr {$value * 1e15}]
+    }
+    return $values
+}
+
+proc mimarray_test::measure {cell} {
+    set p [keaprim::mimarray_check [cell_params $cell]]
+    set count [llength [dict get $p units]]
+    return [capacitances $cell $count [simulate $cell $p]]
+}
+
+proc mimarray_test::hand_faults {cell expected} {
+    set faults {}
+    foreach value [measure $cell] hand $expected {
+        if {abs($value - $hand) > 0.01 * $hand} {
+            lappend faults "[format %.3f $value] fF against [format %.3f $hand] fF"
+        }
+    }
+    return $faults
+}
+
+# By hand, 2 fF/um2 x (2.35 + 0.15 um)^2 = 12.5 fF a unit, and four units
+# make 50 fF for CF and for CB.
+test mim-ngspice-compensation {both capacitors of mim_compensation are 50 fF within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_compensation {50.0 50.0}
+} -result {}
+
+# 2 fF/um2 x (4.85 + 0.15 um)^2 = 50 fF a unit, 40 units make 2000 fF.
+test mim-ngspice-decoupling {mim_decoupling is 2 pF within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_decoupling {2000.0}
+} -result {}
+
+# 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit, so 3, 2 and 4 units make
+# 7.935, 5.29 and 10.58 fF.
+test mim-ngspice-minimum {the three capacitors of mim_minimum match the hand values within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_minimum {7.935 5.29 10.58}
+} -result {}
+
+test mim-ngspice-report {the report's nominal values are those of the hand formula} -body {
+    set faults {}
+    foreach cell [mimarray_test::library_cells] {
+        keaprim::reset
+        set p [keaprim::mimarray_check [mimarray_test::cell_params $cell]]
+        set side [dict get $p unit_side]
+        dict for {letter capacitor} [dict get [keaprim::mimarray_shapes $cell $p] mim capacitors] {
+            set hand [expr {2.0 * ($side + 0.15) ** 2 * [dict get $capacitor units]}]
+            if {abs([dict get $capacitor capacitance_fF] - $hand) > 0.001} {
+                lappend faults "$cell $letter"
+            }
+        }
+    }
+    set faults
+} -result {}
+
+test mim-ngspice-missing {a log without the second capacitance fails the measurement} -body {
+    list [catch {mimarray_test::capacitances cell 2 "capacitance 1 5.29E-15\n"} message] $message
+} -result {1 {ngspice gave no capacitance 2 for cell}}
+
+test mim-ngspice-garbled {a garbled value or an error line in the log fails the measurement} -body {
+    list [catch {mimarray_test::capacitances cell 1 "capacitance 1 5.29E-1x\n"} first] $first \
+        [catch {mimarray_test::capacitances cell 1 "Error: no such vector c1\ncapacitance 1 5E-15\n"} second] \
+        $second
+} -result {1 {ngspice gave no capacitance 1 for cell} 1 {ngspice reported on cell: Error: no such vector c1}}
+
+cleanupTests
