@@ -222,6 +222,228 @@ which is the case of a ring on its own. ``make check`` therefore holds the
 extracted ring to its subcircuit, and ``signoff/pending`` carries the tool
 row.
 
+mimarray
+--------
+
+``mimarray`` draws a grid of square unit capacitors of the kit's
+``sky130_fd_pr__cap_mim_m3_1`` and shares the units out among up to three
+capacitors in a common-centroid pattern. A ring of dummy units of the same
+size surrounds the grid. Each unit is a plate of the MIM layer over its own
+island of metal 3. The metal 3 island is the bottom plate, and the MIM plate
+is the top plate, contacted up to metal 4 over almost its whole area.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Limits
+   * - ``unit_side``
+     - 2.35
+     - side of a unit's MIM plate in um, 1 (capm.1) to 30, a multiple of
+       0.01
+   * - ``units``
+     - ``{4 4}``
+     - one unit count per capacitor, each one or more, at most three
+       capacitors, at most one odd count
+   * - ``columns``
+     - 4
+     - columns of the active grid, which must divide the total unit count
+
+The rows of the active grid follow from the total count and ``columns``.
+A count that does not fill the grid is refused rather than padded.
+
+Ports
+~~~~~
+
+=================  ========================================================
+Port               Drawn as
+=================  ========================================================
+``top<k>``         top plate of capacitor k, a metal 4 spine beside the grid
+``bottom<k>``      bottom plate of capacitor k, a metal 1 spine right of the
+                   grid
+``dummy``          both plates of every dummy unit, the bottom side of the
+                   metal 3 ring around the array
+=================  ========================================================
+
+Capacitor 1 is lettered A in the pattern, capacitor 2 B and capacitor 3 C.
+The subcircuit's port order is ``top1 bottom1 top2 bottom2 ... dummy``.
+
+Bottom plate
+~~~~~~~~~~~~
+
+The bottom plate is the metal 3 island under the MIM plate. It lies nearest
+the substrate and, with its margin, its via 2 and its metal 2 and metal 1
+wiring, it carries the larger parasitic capacitance to the substrate. The
+bottom plate must therefore go to the node of lower impedance, where that
+capacitance does least harm. In the balun, CB and CD have their bottom plate
+on ``vss``. CF has its bottom plate on ``in``, the driven side, and not on
+``op1``. A coupling capacitor has its bottom plate on the buffer-gate side,
+as the architecture's section "Starting point and budgets" explains.
+
+Capacitance
+~~~~~~~~~~~
+
+The kit model gives a unit of side w the capacitance
+c = ca (w + dw)^2, with ca = 2 fF/um2 and dw = 0.15 um at nominal, so a
+capacitor of n units has n ca (w + dw)^2. The report holds this value for
+each capacitor. The tests ``mim-ngspice-compensation``,
+``mim-ngspice-decoupling`` and ``mim-ngspice-minimum`` hold an AC run of
+each library cell's subcircuit to it within 1 %.
+
+Arrangement
+~~~~~~~~~~~
+
+A cell and its image under a rotation of 180 degrees about the grid centre
+always belong to the same capacitor, so that every capacitor's centroid
+lies at the centre. The cells are handled in row groups, from the outer rows
+inwards. A group is a row with its image row, or the middle row of an odd
+grid, whose left half mirrors its right half. A capacitor with an odd count
+takes the centre cell. Only one count may be odd, and one odd count makes
+the total odd, so the grid then has a centre cell.
+
+The pairs of cells of each capacitor are shared out over the groups in
+proportion to the groups' sizes, and within a row each cell goes to the
+capacitor whose placed count lags its even share most. A tie goes to the
+capacitor with the lower number in the first group and to the higher in
+the next, alternately, so that two capacitors of equal count form a
+checkerboard.
+
+Every row holds at most two capacitors, because the top plates of a row can
+reach only the metal 4 tracks of the channels just above and below it. With
+three capacitors, the one with most units is spread over every group. Of
+the other two, the one with the odd count, or else the smaller one, fills a
+band of groups around the middle row, and the last one the groups outside
+that band. The band's edge is put where the two fill the same share of
+their groups, which spreads the third most evenly. Counts that leave no such
+band, and three capacitors in fewer than three rows, are refused with a
+message that names ``columns``.
+
+The library cells, top row first, D for a dummy:
+
+``mim_compensation``, CF and CB of four units each::
+
+    D D D D D D
+    D B A B A D
+    D A B A B D
+    D D D D D D
+
+``mim_minimum``, 3, 2 and 4 units::
+
+    D D D D D
+    D C B C D
+    D A A A D
+    D C B C D
+    D D D D D
+
+``mim_decoupling`` holds capacitor A in all 40 cells of five rows of
+eight columns inside its ring.
+
+The nominal values that the report gives:
+
+==================  =========  ========  ======================
+Cell                Unit side  Units     Capacitance fF
+==================  =========  ========  ======================
+mim_compensation    2.35       4, 4      50.000, 50.000
+mim_decoupling      4.85       40        2000.000
+mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
+==================  =========  ========  ======================
+
+Wiring
+~~~~~~
+
+Units sit at one pitch across and one up the page, dummies included.
+Across, the plates are 1.48 um apart, because the metal 3 islands surround
+the plate by 0.14 um (capm.3) and stand 1.2 um apart (capm.2b). A plate then
+lies 1.34 um from the next island. Up the page each island reaches 0.405 um
+beyond the plate, room for a via 2 at 0.14 um from the plate (capm.8), and a
+channel of 1.7 um lies between the islands of two rows. The channel holds
+four tracks 0.3 um wide::
+
+    island of the row above
+    D  metal 2, bottom plates of the row above
+    C  metal 4, top plates of the row above
+    B  metal 4, top plates of the row below
+    A  metal 2, bottom plates of the row below
+    island of the row below
+
+With one or two capacitors, the top plates of the lower-numbered
+capacitor of a row leave towards the middle of the grid, up in the lower
+half and in the middle row and down in the upper half, and those of the
+other capacitor leave the other way. Each unit's bottom plate leaves
+opposite to its top plate. A top plate reaches its track with a metal 4
+stub on the plate's centre line, and a bottom plate with a via 2 in the
+island's margin and a metal 2 stub. Every unit therefore carries the same
+two stubs, whatever its capacitor.
+
+Every track runs across the whole active grid to the spine of its net.
+Top plate spines are metal 4, capacitor A's left of the grid and B's right
+of it. With three capacitors the inner and outer ones both have their
+spine on the left, the inner one nearest the grid, and the spread one on
+the right. The inner capacitor always leaves its rows towards the middle
+and the outer one away from it, whatever their numbers, and the spread one
+leaves each row opposite to the other capacitor there, or towards the middle
+in a row of its own. The outer capacitor's tracks thus never enter the
+channels that the inner spine spans, and the two spines do not cross. The
+bottom plate spines are metal 1, right of the top plate spines, and each
+track reaches its own spine through a via 1. The top plates are thus
+joined on metal 4 and the bottom plates on metal 3, metal 2 and metal 1
+only.
+
+Each dummy joins its plates with a via 3 in its island's margin under a
+metal 4 stub, and a metal 3 strip leads from its island outwards, down from
+the bottom row, up from the top row and sideways from the end columns, to
+a metal 3 ring around the array. The ring keeps 1.34 um from every plate.
+
+Subcircuit and report
+~~~~~~~~~~~~~~~~~~~~~
+
+The subcircuit has one ``sky130_fd_pr__cap_mim_m3_1`` instance with ``w``
+and ``l`` for every unit, dummies included, top plate first, as Magic
+extracts it. A dummy's instance has both plates on ``dummy``.
+
+Besides the keys of every generator, with ``ring`` and ``rows`` empty, the
+report holds a ``mim`` dict.
+
+==================  ======================================================
+Key                 Value
+==================  ======================================================
+``dummy``           the dummy net's name
+``grid``            the rows of the full grid, top row first, one letter a
+                    unit, D for a dummy
+``origin``          lower-left corner of the bottom-left unit's plate, um
+``pitch``           unit pitch across and up the page, um
+``side``            plate side, um
+``capacitors``      for each letter, the ``top`` and ``bottom`` ports, the
+                    unit count ``units`` and the nominal value
+                    ``capacitance_fF`` at tt
+==================  ======================================================
+
+Rules relied on
+~~~~~~~~~~~~~~~
+
+======================  ====================================================
+Rule                    Use
+======================  ====================================================
+capm.1                  the smallest unit side, 1 um
+capm.2a, capm.2b,       plate pitch across: islands 0.14 um around the plate
+capm.3                  and 1.2 um apart, plates at least 0.84 um apart
+capm.11                 other metal 3 stays 1.34 um from a plate, the value
+                        that Magic's full rules hold, which places the ring
+capm.4, via3.4          the MIM contact lies 0.08 um inside the plate
+m4.3                    the metal 4 pad lies 0.075 um inside the plate
+capm.8, via2.1a, m3.4   a via 2 at 0.14 um from the plate, inside the island
+                        margin of 0.405 um
+capm.5, via3.1          a dummy's via 3 at 0.14 um from its plate
+via2.4a                 the metal 2 stub reaches 0.045 um past its via 2
+m4.1, m4.2, m4.5a       tracks 0.3 um wide and apart, the metal 4 tracks
+                        0.4 um from the islands, since a dummy's stub on a
+                        plate wider than 3 um ends at the island's edge
+======================  ====================================================
+
 Own layout checks
 -----------------
 
@@ -255,12 +477,16 @@ Library cells
 
 The cells and their drawn sizes, as printed by ``make`` at this revision.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
-takes, and ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
-width of their tap, so that DRC and LVS see the limits of the tables above.
+takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
+width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
+and LVS see the limits of the tables above.
 
 ==================  =========  ========  =========
 Cell                Generator  Width um  Height um
 ==================  =========  ========  =========
+mim_compensation    mimarray   26.680    20.610
+mim_decoupling      mimarray   65.500    52.690
+mim_minimum         mimarray   17.600    18.720
 pair_buffer         pair       11.450    15.780
 pair_converter      pair       10.190    11.780
 pair_minimum        pair       8.330     3.660

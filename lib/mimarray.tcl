@@ -208,6 +208,9 @@ proc keaprim::mim_pattern {counts columns} {
     # it. An inner capacitor always turns inwards and an outer one outwards,
     # so that their tracks never share a channel and the two spines on the
     # left nest without crossing.
+    if {[llength $counts] == 3} {
+        lassign [mim_roles $counts] spread inner outer
+    }
     set up {}
     set down {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -216,7 +219,6 @@ proc keaprim::mim_pattern {counts columns} {
         set outward [expr {$inward eq "up" ? "down" : "up"}]
         set ways [dict create up {} down {}]
         if {[llength $counts] == 3} {
-            lassign [mim_roles $counts] spread inner outer
             if {$inner in $present} {
                 dict set ways $inward $inner
                 if {$spread in $present} {
@@ -235,9 +237,6 @@ proc keaprim::mim_pattern {counts columns} {
             if {[llength $present] == 2} {
                 dict set ways $outward [lindex $present 1]
             }
-        }
-        if {[llength $present] > 2} {
-            error "columns: row $row holds [llength $present] capacitors"
         }
         lappend up [dict get $ways up]
         lappend down [dict get $ways down]
@@ -489,28 +488,6 @@ proc keaprim::mimarray_shapes {cell p} {
     set ring_bottom [expr {-$clearance}]
     set ring_top [expr {($rows + 1) * $pitch_y + $side + $clearance}]
 
-    # The left spines nest: an outer spine's tracks must stay out of the
-    # channels that an inner spine spans.
-    set spans [dict create]
-    foreach track $tracks {
-        set key [dict get $track plate],[dict get $track capacitor]
-        dict lappend spans $key [dict get $track channel]
-    }
-    set left [dict get $pattern left]
-    for {set inner 0} {$inner < [llength $left]} {incr inner} {
-        set channels [dict get $spans top,[lindex $left $inner]]
-        set low [tcl::mathfunc::min {*}$channels]
-        set high [tcl::mathfunc::max {*}$channels]
-        foreach outer [lrange $left [expr {$inner + 1}] end] {
-            foreach channel [dict get $spans top,$outer] {
-                if {$channel >= $low && $channel <= $high} {
-                    error "units: the top plate tracks of capacitors [expr {[lindex $left $inner] + 1}]\
-                        and [expr {$outer + 1}] would cross in channel $channel"
-                }
-            }
-        }
-    }
-
     # units
     set first_active [expr {$pitch_x + $side / 2 - [mim_stub] / 2}]
     set last_active [expr {$columns * $pitch_x + $side / 2 + [mim_stub] / 2}]
@@ -565,7 +542,6 @@ proc keaprim::mimarray_shapes {cell p} {
         dict lappend extents $key $y1 $y2
     }
     set ports [dict create]
-    set netlist_ports {}
     for {set capacitor 0} {$capacitor < [llength $counts]} {incr capacitor} {
         foreach plate {top bottom} layer {m4 m1} {
             set key $plate,$capacitor
