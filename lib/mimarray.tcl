@@ -19,6 +19,9 @@ proc keaprim::mim_round {numerator denominator} {
 # total is rounded, so that no bin is more than one off its exact share.
 proc keaprim::mim_spread {amount capacities} {
     set total [tcl::mathop::+ 0 {*}$capacities]
+    if {$total == 0} {
+        return [lmap capacity $capacities {expr {0}}]
+    }
     set shares {}
     set before 0
     set placed 0

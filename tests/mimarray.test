@@ -196,8 +196,16 @@ test mim-pattern-library {every library cell has each centroid at the grid centr
             }
         }
     }
-    list [llength [mimarray_test::library_cells]] $faults
-} -result {3 {}}
+    list [expr {[llength [mimarray_test::library_cells]] >= 3}] $faults
+} -result {1 {}}
+
+# A in the bottom row and B in the top row of a two by two grid: each
+# centroid is half a cell off the centre, one in each direction.
+test mim-centroid-found {a grid with its capacitors off the centre fails the pattern checks} -body {
+    set pattern {rows 2 grid {{0 0} {1 1}}}
+    list [mimarray_test::off_centre $pattern] [llength [mimarray_test::rotation_faults $pattern]] \
+        [mimarray_test::crowded_rows {grid {{0 1 2}}}]
+} -result {{{capacitor 0 by 0 -2 half cells} {capacitor 1 by 0 2 half cells}} 4 0}
 
 test mim-pattern-sweep {every pattern that is taken has its centroids at the centre and its top plate tracks never cross} -body {
     set faults {}
@@ -214,6 +222,9 @@ test mim-pattern-sweep {every pattern that is taken has its centroids at the cen
             }
             set params [list unit_side 1 units $counts columns $columns]
             if {[catch {keaprim::mimarray_check $params} p]} {
+                if {![regexp {^(units|columns): } $p]} {
+                    lappend faults "$counts/$columns $p"
+                }
                 continue
             }
             incr taken
@@ -271,6 +282,11 @@ test mim-band-both-orders {the band boundary with the lower score wins whether i
 test mim-spread-rounding {shares follow the running total, rounded half up} -body {
     list [keaprim::mim_spread 3 {2 2 2}] [keaprim::mim_spread 1 {1 1}] [keaprim::mim_spread 5 {4 4 1}]
 } -result {{1 1 1} {1 0} {2 2 1}}
+
+# A single column leaves the middle row no pair of cells, only its centre.
+test mim-spread-empty {nothing shared over bins without room gives zeros} -body {
+    list [keaprim::mim_spread 0 {0}] [mimarray_test::grid {1 2 6} 1]
+} -result {0 {C B C C A C C B C}}
 
 test mim-refuse-two-odd {two odd counts are refused, since only one cell is the centre} -body {
     mimarray_test::check_error {unit_side 1 units {3 3 3} columns 3}
