@@ -97,7 +97,8 @@ proc keaprim::mim_roles {counts} {
     return [list $spread $second $first]
 }
 
-# Pairs of each capacitor in each group: a list with one dict per group.
+# Returns the pairs of each capacitor in each group, one dict per group, and
+# the capacitors whose top plate spines lie left and right of the grid.
 proc keaprim::mim_plan {counts groups rows columns} {
     set pairs [lmap count $counts {expr {$count / 2}}]
     set capacities [lmap group $groups {dict get $group pairs}]
