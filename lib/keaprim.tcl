@@ -79,6 +79,26 @@ proc keaprim::merge_params {generator params} {
     return [dict merge $defaults $params]
 }
 
+# Each length in keys against its device limit, on the 5 nm grid, with its
+# value in internal units stored under KEY_units.
+proc keaprim::device_sizes {p device keys limits} {
+    foreach key $keys limit $limits {
+        set value [dict get $p $key]
+        if {![string is double -strict $value]} {
+            error "$key: $value is not a number"
+        }
+        set min [tech::device $device $limit]
+        if {$value < $min - 1e-9} {
+            error "$key: $value um is below the $min um that $device allows"
+        }
+        if {[catch {units $value} size]} {
+            error "$key: $size"
+        }
+        dict set p ${key}_units $size
+    }
+    return $p
+}
+
 # painting, inside magic
 
 proc keaprim::paint_all {cell} {

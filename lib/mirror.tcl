@@ -81,20 +81,7 @@ proc keaprim::mirror_check {params} {
         error "device: $device is not one of [join [tech::devices] {, }]"
     }
 
-    foreach key {length cascode_length finger_width} limit {min_l min_l min_w} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "$key: $value is not a number"
-        }
-        set min [tech::device $device $limit]
-        if {$value < $min - 1e-9} {
-            error "$key: $value um is below the $min um that $device allows"
-        }
-        if {[catch {units $value} size]} {
-            error "$key: $size"
-        }
-        dict set p ${key}_units $size
-    }
+    set p [device_sizes $p $device {length cascode_length finger_width} {min_l min_l min_w}]
     foreach key {length cascode_length} {
         if {[dict get $p ${key}_units] % 2} {
             error "$key: [dict get $p $key] um must be a multiple of 0.01 um"

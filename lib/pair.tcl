@@ -178,20 +178,7 @@ proc keaprim::pair_check {params} {
         error "device: $device is not one of [join [tech::devices] {, }]"
     }
 
-    foreach key {length finger_width} limit {min_l min_w} {
-        set value [dict get $p $key]
-        if {![string is double -strict $value]} {
-            error "$key: $value is not a number"
-        }
-        set min [tech::device $device $limit]
-        if {$value < $min - 1e-9} {
-            error "$key: $value um is below the $min um that $device allows"
-        }
-        if {[catch {units $value} size]} {
-            error "$key: $size"
-        }
-        dict set p ${key}_units $size
-    }
+    set p [device_sizes $p $device {length finger_width} {min_l min_w}]
     if {[dict get $p length_units] % 2} {
         error "length: [dict get $p length] um must be a multiple of 0.01 um"
     }
