@@ -117,7 +117,7 @@ proc keaprim::ring_shapes {tap inner width net} {
             rect $layer {*}$side
         }
     }
-    port_label $net m1 {*}[lindex $sides 0]
+    dict set ring port [port_label $net m1 {*}[lindex $sides 0]]
     return $ring
 }
 
@@ -132,7 +132,7 @@ proc keaprim::guardring_shapes {cell p} {
     set ring [ring_shapes [dict get $p tap] $inner [dict get $p ring_width_units] [dict get $p net]]
     set net [dict get $p net]
     return [dict create generator guardring cell $cell bbox [um_box [bbox]] \
-                ports [dict create $net [dict create layer m1 box [um_box [lindex [ring_sides $ring] 0]]]] \
+                ports [dict create $net [dict get $ring port]] \
                 ring [ring_report $ring] rows {}]
 }
 

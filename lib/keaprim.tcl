@@ -39,9 +39,11 @@ proc keaprim::rect {name x1 y1 x2 y2} {
     lappend shapes [list [tech::layer $name] $x1 $y1 $x2 $y2]
 }
 
+# returns the port's layer and box for the report
 proc keaprim::port_label {net name x1 y1 x2 y2} {
     variable labels
     lappend labels [list $net [tech::layer $name] $x1 $y1 $x2 $y2]
+    return [dict create layer $name box [um_box [list $x1 $y1 $x2 $y2]]]
 }
 
 proc keaprim::bbox {} {

@@ -554,8 +554,7 @@ proc keaprim::mimarray_shapes {cell p} {
             set box [list $s1 [tcl::mathfunc::min {*}$ys] $s2 [tcl::mathfunc::max {*}$ys]]
             rect $layer {*}$box
             set net $plate[expr {$capacitor + 1}]
-            port_label $net $layer {*}$box
-            dict set ports $net [dict create layer $layer box [um_box $box]]
+            dict set ports $net [port_label $net $layer {*}$box]
         }
     }
 
@@ -568,8 +567,7 @@ proc keaprim::mimarray_shapes {cell p} {
     foreach box $sides {
         rect m3 {*}$box
     }
-    port_label $mim_dummy m3 {*}[lindex $sides 0]
-    dict set ports $mim_dummy [dict create layer m3 box [um_box [lindex $sides 0]]]
+    dict set ports $mim_dummy [port_label $mim_dummy m3 {*}[lindex $sides 0]]
 
     # report
     set grid {}

@@ -495,12 +495,9 @@ proc keaprim::pair_shapes {cell p} {
     # ports
     set ports [dict create]
     foreach net {da db ga gb s} {
-        lassign [dict get $labels $net] layer lx1 ly1 lx2 ly2
-        port_label $net $layer $lx1 $ly1 $lx2 $ly2
-        dict set ports $net [dict create layer $layer box [um_box [list $lx1 $ly1 $lx2 $ly2]]]
+        dict set ports $net [port_label $net {*}[dict get $labels $net]]
     }
-    lassign [lindex [ring_sides $ring] 0] rx1 ry1 rx2 ry2
-    dict set ports b [dict create layer m1 box [um_box [list $rx1 $ry1 $rx2 $ry2]]]
+    dict set ports b [dict get $ring port]
 
     set report_rows {}
     foreach row $drawn order $rows {

@@ -302,13 +302,10 @@ proc keaprim::resarray_shapes {cell p} {
     set ports [dict create]
     for {set k 1} {$k <= [dict get $p resistors]} {incr k} {
         foreach net [list p$k n$k] {
-            set box [dict get $labels $net]
-            port_label $net m2 {*}$box
-            dict set ports $net [dict create layer m2 box [um_box $box]]
+            dict set ports $net [port_label $net m2 {*}[dict get $labels $net]]
         }
     }
-    lassign [lindex [ring_sides $ring] 0] rx1 ry1 rx2 ry2
-    dict set ports b [dict create layer m1 box [um_box [list $rx1 $ry1 $rx2 $ry2]]]
+    dict set ports b [dict get $ring port]
 
     set row [dict create kind resistor y [um_box [list -$end [expr {$body + $end}]]] \
                  order [join [dict get $p order] {}] fingers $count \
