@@ -155,20 +155,25 @@ namespace eval keaprim::tech {
         return [dict get $layer $name]
     }
 
-    proc device {name field} {
-        variable device
-        if {![dict exists $device $name]} {
-            error "unknown device $name"
+    # one field of an entry of the device, resistor or capacitor table
+    proc entry {table kind name field} {
+        variable $table
+        if {![dict exists [set $table] $name]} {
+            error "unknown $kind $name"
         }
-        return [dict get $device $name $field]
+        return [dict get [set $table] $name $field]
+    }
+
+    proc device {name field} {
+        return [entry device device $name $field]
     }
 
     proc resistor {name field} {
-        variable resistor
-        if {![dict exists $resistor $name]} {
-            error "unknown resistor $name"
-        }
-        return [dict get $resistor $name $field]
+        return [entry resistor resistor $name $field]
+    }
+
+    proc capacitor {name field} {
+        return [entry capacitor capacitor $name $field]
     }
 
     proc resistor_model {name} {
@@ -177,14 +182,6 @@ namespace eval keaprim::tech {
             error "no model terms for resistor $name"
         }
         return [dict get $resistor_model $name]
-    }
-
-    proc capacitor {name field} {
-        variable capacitor
-        if {![dict exists $capacitor $name]} {
-            error "unknown capacitor $name"
-        }
-        return [dict get $capacitor $name $field]
     }
 
     proc devices {} {
