@@ -49,6 +49,20 @@ proc check_layout_test::mim {ext args} {
     return [check_layout::mim [check_layout::read_ext [case $ext]] $report]
 }
 
+# the MIM case with the A unit's corner moved to another x, in ext units
+proc check_layout_test::mim_moved {x} {
+    set text [string map [list "cap_mim_m3_1 800 800 801 801" \
+                              "cap_mim_m3_1 $x 800 [expr {$x + 1}] 801"] [read_case mim_ok.ext]]
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mim_moved_[pid].ext]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    set report [check_layout::read_report [case mim_case.tcl]]
+    set result [check_layout::mim [check_layout::read_ext $path] $report]
+    file delete $path
+    return $result
+}
+
 proc check_layout_test::read_case {name} {
     set in [open [case $name] r]
     set text [read $in]
@@ -397,6 +411,22 @@ test check_layout-mim-5 {capacitor off the grid is a stray} -body {
     check_layout_test::contains [check_layout_test::mim mim_stray.ext] \
         {{1 capacitors lie on no unit of the grid, the first at (17.000, 4.000) um}}
 } -result {FAIL 1}
+
+# The A unit's plate corner sits at x = 800 in the case (4 um). Moved 399
+# grid units (1.995 um) it still lies on that unit's 2 um plate; moved 401
+# (2.005 um) it lies in the gap beside it.
+test check_layout-mim-11 {capacitor corner one grid step inside its plate is placed} -body {
+    lindex [check_layout_test::mim_moved 1199] 0
+} -result pass
+
+test check_layout-mim-12 {capacitor corner one grid step past its plate is a stray} -body {
+    check_layout_test::contains [check_layout_test::mim_moved 1201] \
+        {{1 capacitors lie on no unit of the grid} {unit A at column 2, row 2 from the bottom holds 0 capacitors}}
+} -result {FAIL 1 1}
+
+test check_layout-mim-13 {reported pattern without a unit side cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {net dummy grid {DDD DAD DDD} origin {0 0} pitch {4 4}}
+} -returnCodes error -match glob -result {*mim has no key side}
 
 test check_layout-mim-6 {two capacitors on one unit fail} -body {
     check_layout_test::contains [check_layout_test::mim mim_double.ext] \
