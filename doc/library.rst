@@ -865,8 +865,10 @@ ring           on a grid of the ring's tap diffusion, a fill from outside
                and carries the ring's label
 dummies        every row holds as many devices of its kind as the
                generator drew, and ends at both sides in the number of
-               dummies that it reported, a transistor with its gate on the
-               bulk rail, a resistor segment with both ends on it
+               dummies that it reported. A dummy transistor has its gate
+               and bulk on the bulk rail and each diffusion terminal on a
+               port of the cell. A dummy resistor segment has both ends on
+               the bulk rail
 order          the devices between the dummies follow the reported order.
                Transistors have one gate net for each letter. The segments
                of one letter join into one resistor, in series or in
@@ -883,7 +885,18 @@ netlist        a ring on its own extracts to no device and to the ports of
 
 A row of the report names its kind, ``fet`` or ``resistor``. The dummy and
 order checks run on cells with rows, the MIM check on cells that report a
-MIM grid, and the netlist check on the rest.
+MIM grid, and the netlist check on the rest. The script keeps its readers of
+the ``.mag``, ``.ext`` and report files in ``scripts/check/read.tcl`` and
+the ring, row and MIM checks in files of their own beside it.
+
+A dummy's diffusion terminal that has lost its contact floats on a net of
+its own, which is no port, so the dummy check fails. The end dummies of a
+cascode row are the one exception to the port rule, because they share a
+stripe with the cascode's source, an internal net of the cell. Such a net
+passes when fingers of another row reach it as well. When the ring's label
+has come off the ring, the ring net has no port in the extraction, or its
+port reaches no device of the rows. The dummy check then says so instead of
+reporting every dummy as missing.
 
 The deliberate test bug ``tests/faults/guard_ring_gap.patch`` leaves out one
 side of every ring. The ring check must report the ring open, and signoff

@@ -308,6 +308,69 @@ test check_layout-dummies-17 {report without rows cannot run the dummy check} -b
         [check_layout::read_report [check_layout_test::case ring_case.tcl]]
 } -returnCodes error -result {the report lists no row}
 
+# dummy ties
+
+test check_layout-dummies-18 {dummies with their outer stripe on the ring net pass} -body {
+    lindex [check_layout_test::dummies row_outer_bulk.ext row_case.tcl] 0
+} -result pass
+
+test check_layout-dummies-19 {left dummy whose outer stripe lost its contact fails at that end} -body {
+    check_layout_test::contains [check_layout_test::dummies row_floating_left.ext row_case.tcl] \
+        {{dummy at the left end with a diffusion terminal on a_0_0#} {right end}}
+} -result {FAIL 1 0}
+
+test check_layout-dummies-20 {right dummy whose outer stripe lost its contact fails at that end} -body {
+    check_layout_test::contains [check_layout_test::dummies row_floating_right.ext row_case.tcl] \
+        {{dummy at the right end with a diffusion terminal on a_1240_0#} {left end}}
+} -result {FAIL 1 0}
+
+test check_layout-dummies-21 {both outer stripes floating name both ends} -body {
+    check_layout_test::contains [check_layout_test::dummies row_floating_both.ext row_case.tcl] \
+        {{left end with a diffusion terminal on a_0_0#} {right end with a diffusion terminal on a_1240_0#}}
+} -result {FAIL 1 1}
+
+test check_layout-dummies-22 {dummy with its bulk off the ring net fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_dummy_bulk.ext row_case.tcl] \
+        {{left end with its bulk on w_0_0#}}
+} -result {FAIL 1}
+
+test check_layout-dummies-23 {dummy with its gate on ga is no dummy} -body {
+    check_layout_test::contains [check_layout_test::dummies row_dummy_gate_ga.ext row_case.tcl] \
+        {{misses a dummy at the left end}}
+} -result {FAIL 1}
+
+# A cascode row's dummies share a stripe with the cascode's source, an
+# internal net that the mirror row below also reaches.
+test check_layout-dummies-24 {cascode dummies on an internal net that another row's fingers reach pass} -body {
+    lindex [check_layout_test::dummies row_cascode_ok.ext row_two_case.tcl] 0
+} -result pass
+
+test check_layout-dummies-25 {internal net that no other row reaches fails at both ends} -body {
+    check_layout_test::contains [check_layout_test::dummies row_cascode_floating.ext row_two_case.tcl] \
+        {{row 1 (y 5.180 to 9.180 um) has a dummy at the left end with a diffusion terminal on a_207_1712#}
+         {row 1 (y 5.180 to 9.180 um) has a dummy at the right end}}
+} -result {FAIL 1 1}
+
+# The row 2 dummy is not named. Its outer stripe is on a net that fingers
+# of row 1 reach, so it does not float; a wrong net there is a wiring
+# fault for LVS, not a loose dummy.
+test check_layout-dummies-26 {internal net that reaches only a dummy of another row fails} -body {
+    check_layout_test::contains [check_layout_test::dummies row_cascode_dummy_only.ext row_two_case.tcl] \
+        {{row 1 (y 5.180 to 9.180 um) has a dummy at the left end} {row 2 (y 0.000 to 4.000 um) has a dummy}}
+} -result {FAIL 1 0}
+
+# ring label
+
+test check_layout-dummies-27 {ring net without a port says so instead of missing dummies} -body {
+    check_layout_test::contains [check_layout_test::dummies row_ring_unnamed.ext row_case.tcl] \
+        {{the ring net b has no name in the extraction} {misses a dummy}}
+} -result {FAIL 1 0}
+
+test check_layout-dummies-28 {ring label on a piece that reaches no device says so} -body {
+    check_layout_test::contains [check_layout_test::dummies row_ring_apart.ext row_case.tcl] \
+        {{the ring net b reaches no device of the rows} {misses a dummy}}
+} -result {FAIL 1 0}
+
 # finger order
 
 test check_layout-order-1 {fingers in the reported order pass} -body {

@@ -78,6 +78,37 @@ proc check_layout::tied_run {devices net} {
     return $run
 }
 
+# A dummy transistor must also have its bulk on the ring net and each
+# diffusion terminal on a port of the cell. The one exception is a cascode
+# row, whose end dummies share a stripe with the cascode's source: that
+# internal net passes when it also reaches a finger of another row. A stripe
+# that has lost its contact floats on a net that no other row reaches.
+proc check_layout::loose_terminals {device net ports elsewhere} {
+    set loose {}
+    if {[dict get $device substrate] ne $net} {
+        lappend loose "its bulk on [dict get $device substrate]"
+    }
+    foreach terminal [lsort -unique [dict get $device terminals]] {
+        if {$terminal ni $ports && $terminal ni $elsewhere} {
+            lappend loose "a diffusion terminal on $terminal"
+        }
+    }
+    return $loose
+}
+
+# source and drain nets of the fingers between the dummies of each row
+proc check_layout::finger_nets {rows members} {
+    set nets {}
+    foreach row $rows devices $members {
+        set found {}
+        foreach device [lrange $devices [dict get $row dummies_left] end-[dict get $row dummies_right]] {
+            lappend found {*}[dict get $device terminals]
+        }
+        lappend nets [lsort -unique $found]
+    }
+    return $nets
+}
+
 proc check_layout::noun {row} {
     return [dict get {fet transistors resistor segments} [dict get $row kind]]
 }
@@ -99,11 +130,35 @@ proc check_layout::dummies {ext report} {
     set net [row_net $report]
     set unit [ext_unit $ext]
     lassign [row_devices $ext $report] members strays
+    set ports [lsort -unique [lmap port [dict get $ext ports] {lindex $port 0}]]
+
+    # A ring whose label has come off keeps an extracted name of its own,
+    # and every dummy would then look missing.
+    if {$net ni $ports} {
+        return [list FAIL "the ring net $net has no name in the extraction, no port $net\
+            was extracted, so dummies cannot be told from fingers"]
+    }
+    set reached 0
+    set found 0
+    foreach devices $members {
+        foreach device $devices {
+            incr found
+            if {[dict get $device substrate] eq $net} {
+                set reached 1
+            }
+        }
+    }
+    if {$found > 0 && !$reached} {
+        return [list FAIL "the ring net $net reaches no device of the rows, its label lies on\
+            a piece apart from the ring, so dummies cannot be told from fingers"]
+    }
 
     set problems {}
     set summaries {}
+    set finger_nets [finger_nets $rows $members]
     set number 0
     foreach row $rows devices $members {
+        set elsewhere [concat {*}[lreplace $finger_nets $number $number]]
         incr number
         set name [row_name $number $row]
         set noun [noun $row]
@@ -137,6 +192,18 @@ proc check_layout::dummies {ext report} {
                 }
             }
         }
+        if {[dict get $row kind] eq "fet"} {
+            foreach end {left right} reported [list $left $right] \
+                    ordered [list $devices [lreverse $devices]] {
+                foreach device [lrange $ordered 0 [expr {$reported - 1}]] {
+                    set loose [loose_terminals $device $net $ports $elsewhere]
+                    if {[llength $loose] > 0} {
+                        lappend problems "$name has a dummy at the $end end with\
+                            [join $loose { and }], which is no port of the cell"
+                    }
+                }
+            }
+        }
         lappend summaries "$name $count [dict get {fet fingers resistor segments} [dict get $row kind]],\
             dummies $left left and $right right"
     }
@@ -149,7 +216,7 @@ proc check_layout::dummies {ext report} {
     if {[llength $problems] > 0} {
         return [list FAIL [join $problems {; }]]
     }
-    return [list pass "[join $summaries {; }], dummies tied to $net"]
+    return [list pass "[join $summaries {; }], dummies tied to $net with their terminals on ports or on nets of another row"]
 }
 
 proc check_layout::order {ext report} {
