@@ -322,7 +322,7 @@ proc keaprim::gate_finger {pol gx1 L y0 y1 side gap contacted} {
 
 # One row of fingers, dummies at both ends, with its diffusion starting at
 # x = 0 and y = y0. Gates of A are contacted above the row, gates of B
-# below, dummies above.
+# below, dummies above. The dummies' outer stripes are on b.
 proc keaprim::pair_row {p order y0} {
     set pol [dict get $p polarity]
     set L [dict get $p length_units]
@@ -338,8 +338,7 @@ proc keaprim::pair_row {p order y0} {
     set length [expr {2 * $end + $count * $L + ($count - 1) * $inner}]
 
     # stripes: x range, contact column, net
-    set real [stripe_nets $order]
-    set nets [concat [lindex $real 0] $real [lindex $real end]]
+    set nets [concat b [stripe_nets $order] b]
     set stripes {}
     for {set i 0} {$i <= $count} {incr i} {
         if {$i == 0} {
@@ -380,6 +379,14 @@ proc keaprim::pair_row {p order y0} {
         set side [expr {$letter eq "B" ? "below" : "above"}]
         set contact [gate_finger $pol [expr {$end + $k * $pitch}] $L $y0 $y1 $side $gap [expr {$letter ne "D"}]]
         lappend pads [list $letter {*}$contact]
+    }
+
+    # outer stripes to the dummy gates
+    foreach stripe [list [lindex $stripes 0] [lindex $stripes end]] \
+            pad [list [lindex $pads 0] [lindex $pads end]] {
+        set cx1 [dict get $stripe cut]
+        lassign $pad letter px1 py1 px2 py2
+        rect li $cx1 $y1 [expr {$cx1 + $cut}] $py2
     }
 
     set bus [pair_gate_bus]
@@ -537,6 +544,8 @@ proc keaprim::fet_ring {p rows} {
 # Subcircuit from the parameters: one instance per finger, dummies included,
 # with each stripe's area and perimeter shared out among the fingers that
 # border it. The perimeter counts the gate edges, as Magic's extraction does.
+# A dummy's drain is the stripe that it shares with its row, its source the
+# outer stripe on b.
 proc keaprim::pair_spice {cell p} {
     set model [dict get $p device]
     set W [dict get $p finger_width_units]
@@ -547,8 +556,7 @@ proc keaprim::pair_spice {cell p} {
     set devices {}
     set count [dict create A 0 B 0 D 0]
     foreach order [dict get $p order] {
-        set real [stripe_nets $order]
-        set nets [concat [lindex $real 0] $real [lindex $real end]]
+        set nets [concat b [stripe_nets $order] b]
         set fingers [concat D $order D]
         set last [llength $fingers]
         for {set k 0} {$k < $last} {incr k} {
@@ -562,7 +570,8 @@ proc keaprim::pair_spice {cell p} {
                 lappend sides [list [lindex $nets $i] $area $perimeter]
             }
             lassign $sides left right
-            if {[lindex $left 0] eq "s"} {
+            set source_net [expr {$letter eq "D" ? "b" : "s"}]
+            if {[lindex $left 0] eq $source_net} {
                 lassign [list $right $left] drain source
             } else {
                 lassign [list $left $right] drain source
