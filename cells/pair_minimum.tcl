@@ -5,3 +5,4 @@ length 0.35
 fingers_a 4
 fingers_b 4
 rows 1
+ring_width 0.29
