@@ -228,15 +228,35 @@ test build-repeatable {the same parameters give byte-identical files} -constrain
     list $status_first $status_second $differ
 } -result {0 0 {}}
 
-# The subcircuit's drain and source areas and perimeters, summed per net,
-# must equal what Magic extracts from the drawing.
-test spice-junctions {pair junction areas and perimeters per net equal Magic's extraction} -constraints magic -body {
-    set folder [fresh_folder junctions]
-    build [file join $root cells] pair_ratio $folder
-    magic_run flatten.tcl [list CELL pair_ratio BUILD $folder]
+# library cells
 
-    set written [dict create]
-    foreach line [split [read_file [file join $folder spice pair_ratio.spice]] \n] {
+# parameter dict of every cell file of cells/, by cell name
+proc library_cells {} {
+    global root
+    set cells [dict create]
+    foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
+        dict set cells [file rootname [file tail $path]] [read_file $path]
+    }
+    return $cells
+}
+
+proc generator_cells {generator} {
+    set names {}
+    dict for {name params} [library_cells] {
+        if {[dict get $params generator] eq $generator} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# junction areas
+
+# Per-net sums of drain and source area (um2) and perimeter (um) of a
+# subcircuit's text.
+proc written_junctions {text} {
+    set sums [dict create]
+    foreach line [split $text \n] {
         if {![string match X* $line]} {
             continue
         }
@@ -247,38 +267,247 @@ test spice-junctions {pair junction areas and perimeters per net equal Magic's e
             dict set values $key $value
         }
         foreach {net area perimeter} [list [lindex $fields 1] ad pd [lindex $fields 3] as ps] {
-            dict update written $net sums {
-                lassign [expr {[info exists sums] ? $sums : {0 0}}] a p
-                set sums [list [expr {$a + [dict get $values $area]}] [expr {$p + [dict get $values $perimeter]}]]
+            foreach key [list $area $perimeter] {
+                if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                    error "[lindex $fields 0] has no number $key"
+                }
             }
+            lassign [expr {[dict exists $sums $net] ? [dict get $sums $net] : {0 0}}] a p
+            dict set sums $net [list [expr {$a + [dict get $values $area]}] \
+                                    [expr {$p + [dict get $values $perimeter]}]]
         }
     }
+    return $sums
+}
 
-    # N+ diffusion is the first resistance class of 120 ohm per square
-    set drawn [dict create]
+# Per-node area (um2) and perimeter (um) of one resistance class of a flat
+# Magic extraction, the first class of the given sheet value, in milliohm
+# per square, in the resistclasses line. Nodes without it are left out.
+proc extracted_junctions {text sheet} {
     set class -1
-    foreach line [split [read_file [file join $folder check pair_ratio pair_ratio_flat.ext]] \n] {
+    set sums [dict create]
+    foreach line [split $text \n] {
         if {[regexp {^resistclasses (.*)$} $line -> sheets]} {
-            set class [lsearch -exact $sheets 120000]
+            set class [lsearch -exact $sheets $sheet]
         }
-        if {![regexp {^node "(da|db|s)" \S+ \S+ \S+ \S+ \S+ (.*)$} $line -> net classes]} {
+        # the substrate node, b of an nFET pair, has a line of its own
+        if {![regexp {^(?:node|substrate) "([^"]+)" \S+ \S+ \S+ \S+ \S+ (.*)$} $line -> net classes]} {
             continue
         }
+        if {$class < 0} {
+            error "no resistance class $sheet before the first node"
+        }
         lassign [lrange $classes [expr {2 * $class}] [expr {2 * $class + 1}]] area perimeter
-        # internal units are 5 nm
-        dict set drawn $net [list [expr {$area * 25e-6}] [expr {$perimeter * 0.005}]]
+        if {![string is integer -strict $area] || ![string is integer -strict $perimeter]} {
+            error "node $net has no area and perimeter in class $sheet"
+        }
+        if {$area > 0} {
+            # internal units are 5 nm
+            dict set sums $net [list [expr {$area * 25e-6}] [expr {$perimeter * 0.005}]]
+        }
     }
+    return $sums
+}
 
+proc junction_differences {written drawn nets} {
     set differ {}
-    foreach net {da db s} {
+    foreach net $nets {
+        foreach {name sums} [list written $written extracted $drawn] {
+            if {![dict exists $sums $net]} {
+                lappend differ "$net not $name"
+            }
+        }
+        if {![dict exists $written $net] || ![dict exists $drawn $net]} {
+            continue
+        }
         foreach a [dict get $written $net] b [dict get $drawn $net] {
             if {abs($a - $b) > 1e-6 * max(1.0, abs($b))} {
                 lappend differ "$net $a $b"
             }
         }
     }
-    list [lsort [dict keys $drawn]] $differ
-} -result {{da db s} {}}
+    return $differ
+}
+
+# The subcircuit's drain and source areas and perimeters, summed per net,
+# must equal what Magic extracts from the drawing. Only the diffusion class
+# of the device stripes is compared, chosen by the pair's polarity: N+
+# (ndiff and nsd, 120 ohm per square) for an nFET pair, P+ (pdiff and psd,
+# 197 ohm per square) for a pFET pair. The ring's tap is of the other type
+# and falls in the other class, so on b the class holds only the outer
+# stripes of the dummies.
+foreach cell [generator_cells pair] {
+    test spice-junctions-$cell "$cell junction areas and perimeters per net equal Magic's extraction" -constraints magic -body {
+        set folder [fresh_folder junctions_$cell]
+        build [file join $root cells] $cell $folder
+        magic_run flatten.tcl [list CELL $cell BUILD $folder]
+        set params [dict get [library_cells] $cell]
+        dict unset params generator
+        set sheet [dict get {nfet 120000 pfet 197000} [dict get [keaprim::pair_check $params] polarity]]
+        set written [written_junctions [read_file [file join $folder spice $cell.spice]]]
+        set drawn [extracted_junctions [read_file [file join $folder check $cell ${cell}_flat.ext]] $sheet]
+        junction_differences $written $drawn {da db s b}
+    } -result {}
+}
+
+test junctions-missing {a net missing from either side is reported} -body {
+    list [junction_differences {s {1.0 2.0} b {1.0 2.0}} {s {1.0 2.0}} {s b}] \
+        [junction_differences {s {1.0 2.0}} {s {1.0 2.0} b {1.0 2.0}} {s b}]
+} -result {{{b not extracted}} {{b not written}}}
+
+test junctions-differ {an area or perimeter that differs is reported, either side larger} -body {
+    list [junction_differences {s {1.0 2.0}} {s {1.1 2.0}} {s}] \
+        [junction_differences {s {1.0 2.1}} {s {1.0 2.0}} {s}]
+} -result {{{s 1.0 1.1}} {{s 2.1 2.0}}}
+
+test junctions-no-class {an extraction without the resistance class is refused} -body {
+    list [catch {extracted_junctions "resistclasses 1 2\nnode \"s\" 1 0 0 0 m1 5 6 7 8" 120000} message] $message
+} -result {1 {no resistance class 120000 before the first node}}
+
+test junctions-garbled-node {a node line cut short of the class is refused} -body {
+    list [catch {extracted_junctions "resistclasses 1 120000\nnode \"s\" 1 0 0 0 m1 5 6" 120000} message] $message
+} -result {1 {node s has no area and perimeter in class 120000}}
+
+test junctions-garbled-device {a device line without its drain area is refused} -body {
+    list [catch {written_junctions "XA1 da ga s b nfet w=1 l=1 as=1 pd=1 ps=1"} message] $message
+} -result {1 {XA1 has no number ad}}
+
+# Drain and source junction area per um of gate width, from the subcircuit:
+# each net's ad and as summed over all fingers, dummies included, over the
+# gate width of its device, A for da, B for db, both for s.
+proc junction_per_width {cell} {
+    set params [dict get [library_cells] $cell]
+    dict unset params generator
+    set p [keaprim::pair_check $params]
+    set sums [dict create]
+    foreach device [dict get [keaprim::pair_spice $cell $p] devices] {
+        lassign [dict get $device nets] drain gate source
+        set values [dict get $device params]
+        foreach {net key} [list $drain ad $source as] {
+            if {![dict exists $sums $net]} {
+                dict set sums $net 0
+            }
+            dict set sums $net [expr {[dict get $sums $net] + [dict get $values $key]}]
+        }
+    }
+    set a [expr {[dict get $p fingers_a] * [dict get $p finger_width]}]
+    set b [expr {[dict get $p fingers_b] * [dict get $p finger_width]}]
+    return [list [format %.4f [expr {[dict get $sums da] / $a}]] \
+                [format %.4f [expr {[dict get $sums db] / $b}]] \
+                [format %.4f [expr {[dict get $sums s] / ($a + $b)}]]]
+}
+
+# An inner stripe is 0.28 um wide, so a stripe between two fingers gives
+# each 0.14 um2 per um of width. The end stripes of a row border a dummy,
+# whose half of the stripe also lies on the net of that stripe.
+#   pair_converter: da has 4 inner stripes of 0.28 x 4 um, 4.48 um2, over
+#     6 fingers of 4 um: 0.1867; s has 6 stripes, 6.72 um2, over 48 um: 0.14
+#   pair_buffer: s has 5 stripes a row, 10 x 0.28 x 6 = 16.8 um2 over
+#     16 fingers of 6 um: 0.175; da has 4 stripes, 6.72 um2 over 48 um: 0.14
+#   pair_ratio: s has 6 stripes, 6.72 um2 over 10 fingers of 4 um: 0.168
+#   pair_minimum and pair_pfet: s has 5 stripes over 8 fingers: 0.175
+test spice-junction-per-width {drain and source area per um of gate width of each pair cell} -body {
+    lmap cell [generator_cells pair] {list $cell {*}[junction_per_width $cell]}
+} -result {{pair_buffer 0.1400 0.1400 0.1750} {pair_converter 0.1867 0.1867 0.1400} {pair_minimum 0.1400 0.1400 0.1750} {pair_pfet 0.1400 0.1400 0.1750} {pair_ratio 0.1400 0.1400 0.1680}}
+
+# shorted devices
+
+# FETs of a subcircuit dict with source and drain on one net, as "cell
+# name". Only models of the device table are FETs. Resistor and MIM dummies
+# are two-terminal devices with both ends on one net by design, so they are
+# left out.
+proc shorted_fets {netlist} {
+    set shorted {}
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device model] ni [keaprim::tech::devices]} {
+            continue
+        }
+        set nets [dict get $device nets]
+        if {[llength $nets] != 4} {
+            error "[dict get $netlist cell] [dict get $device name]: [llength $nets] nets, a FET has four"
+        }
+        lassign $nets drain gate source bulk
+        if {$drain eq $source} {
+            lappend shorted "[dict get $netlist cell] [dict get $device name]"
+        }
+    }
+    return $shorted
+}
+
+proc library_netlist {cell} {
+    set params [dict get [library_cells] $cell]
+    set generator [dict get $params generator]
+    dict unset params generator
+    return [keaprim::${generator}_spice $cell [keaprim::${generator}_check $params]]
+}
+
+test spice-no-shorted-fet {no FET of a library cell's subcircuit has source and drain on one net} -body {
+    set shorted {}
+    set with_fets {}
+    foreach cell [dict keys [library_cells]] {
+        set netlist [library_netlist $cell]
+        set shorted [concat $shorted [shorted_fets $netlist]]
+        foreach device [dict get $netlist devices] {
+            if {[dict get $device model] in [keaprim::tech::devices]} {
+                lappend with_fets [dict get $netlist generator]
+            }
+        }
+    }
+    list $shorted [lsort -unique $with_fets]
+} -result {{} {mirror pair}}
+
+test spice-shorted-planted {a FET whose source is set to its drain net is reported} -body {
+    set netlist [library_netlist pair_converter]
+    set devices [dict get $netlist devices]
+    set index [lsearch -glob $devices {name XA1 *}]
+    set device [lindex $devices $index]
+    set nets [dict get $device nets]
+    dict set device nets [lreplace $nets 2 2 [lindex $nets 0]]
+    dict set netlist devices [lreplace $devices $index $index $device]
+    shorted_fets $netlist
+} -result {{pair_converter XA1}}
+
+test spice-shorted-garbled {a FET with three nets is refused} -body {
+    set netlist {cell c devices {{name X1 nets {d g s} model sky130_fd_pr__nfet_01v8_lvt}}}
+    list [catch {shorted_fets $netlist} message] $message
+} -result {1 {c X1: 3 nets, a FET has four}}
+
+# ring coverage
+
+# Ring cells whose tap and ring width no pair or mirror cell carries, so
+# that LVS never matches that ring around devices.
+proc uncovered_rings {cells} {
+    set carried {}
+    dict for {name params} $cells {
+        set generator [dict get $params generator]
+        if {$generator in {pair mirror}} {
+            set p [keaprim::${generator}_check [dict remove $params generator]]
+            lappend carried [list [dict get $p tap] [dict get $p ring_width_units]]
+        }
+    }
+    set uncovered {}
+    dict for {name params} $cells {
+        if {[dict get $params generator] ne "guardring"} {
+            continue
+        }
+        set p [keaprim::guardring_check [dict remove $params generator]]
+        if {[list [dict get $p tap] [dict get $p ring_width_units]] ni $carried} {
+            lappend uncovered $name
+        }
+    }
+    return $uncovered
+}
+
+test ring-coverage {every ring cell's tap and ring width is carried by a pair or mirror cell} -body {
+    list [expr {[llength [generator_cells guardring]] > 0}] [uncovered_rings [library_cells]]
+} -result {1 {}}
+
+test ring-coverage-planted {a ring width or a tap that no device cell carries is reported} -body {
+    set cells [library_cells]
+    dict set cells ring_ntap_wide {generator guardring tap ntap width 4 height 4 ring_width 0.6}
+    dict set cells ring_ntap_large {generator guardring tap ntap width 4 height 4 ring_width 0.7}
+    uncovered_rings $cells
+} -result {ring_ntap_wide ring_ntap_large}
 
 # sizes by hand
 
