@@ -89,8 +89,9 @@ Port    One row                           Two rows
 ``b``   guard ring strap, metal 1         guard ring strap, metal 1
 ======  ================================  =====================================
 
-The subcircuit's port order is ``da db ga gb s b``. Dummy gates are wired
-to the ring in local interconnect, so they sit on ``b``, the bulk rail.
+The subcircuit's port order is ``da db ga gb s b``. Dummy gates and the
+outer stripes beside them are wired to the ring in local interconnect, so
+they sit on ``b``, the bulk rail.
 
 Finger order
 ~~~~~~~~~~~~
@@ -117,34 +118,73 @@ fingers (D is a dummy):
 
 ``pair_converter``, 6 and 6 fingers, two rows::
 
-    da  da  s   db  s   da  s   db  db
+    b   da  s   db  s   da  s   db  b
       D   A   B   B   A   A   B   D
-    db  db  s   da  s   db  s   da  da
+    b   db  s   da  s   db  s   da  b
       D   B   A   A   B   B   A   D
 
 ``pair_buffer``, 8 and 8 fingers, two rows::
 
-    s   s   da  s   db  s   db  s   da  s   s
+    b   s   da  s   db  s   db  s   da  s   b
       D   A   A   B   B   B   B   A   A   D
-    s   s   db  s   da  s   da  s   db  s   s
+    b   s   db  s   da  s   da  s   db  s   b
       D   B   B   A   A   A   A   B   B   D
 
 ``pair_ratio``, 4 and 6 fingers, one row::
 
-    s   s   db  s   da  s   db  s   da  s   db  s   s
+    b   s   db  s   da  s   db  s   da  s   db  s   b
       D   B   B   A   A   B   B   A   A   B   B   D
 
-``pair_pfet``, 4 and 4 fingers, one row::
+``pair_pfet`` and ``pair_minimum``, 4 and 4 fingers, one row::
 
-    s   s   da  s   db  s   db  s   da  s   s
+    b   s   da  s   db  s   db  s   da  s   b
       D   A   A   B   B   B   B   A   A   D
 
 Six and six fingers have no one-row order with a source at both ends, and
 any one-row order gives A four drain stripes against three of B. The
 converter pair is therefore drawn in two rows, where A and B each get four.
 
-A dummy shares the end stripe of its row, and the outer stripe beyond it is
-wired to the same net, so the dummy is shorted and carries no current.
+Dummies
+~~~~~~~
+
+Each row ends at both sides in one dummy finger. The dummy shares an inner
+stripe with the end finger of the row, and that stripe keeps the net that
+the order gives it. The outer stripe beyond the dummy is on ``b``. Its
+contact column is joined in local interconnect to the dummy's gate contact,
+which the ring wiring ties to the ring, and it has no via to any bus. A
+dummy therefore has its drain on the net of the shared stripe and its gate,
+source and bulk on ``b``, so it is held off.
+
+No device of a pair has its source and drain on one net, and a drain net
+carries only the stripes that its fingers share. Were the outer stripe on
+the net of the shared stripe, the dummy's source and drain would be one net.
+Magic's ext2spice, which writes the netlist that sign-off simulates, gives
+the terminal of such a device that has no area of its own the whole
+diffusion area of the net, on top of every other device's share. The
+extracted netlist would then carry nearly twice the drawn junction area on
+that net (finding R17 of the design review). In ``pair_converter`` that net
+is a drain, ``op1`` or ``on1`` of the balun, whose capacitance costs the
+balun bandwidth directly.
+
+The table gives the drain and source junction area per um of gate width, as
+the test ``spice-junction-per-width`` computes it from the subcircuit. The
+``ad`` and ``as`` of each net are summed over all fingers, dummies
+included, and divided by the gate width of A for ``da``, of B for ``db`` and
+of both for ``s``. A stripe between two fingers gives each of them 0.14 um2
+per um. The stripes next to the dummies are drains in ``pair_converter``,
+where the dummies' halves of them add to ``da`` and ``db``, and sources in
+the other cells.
+
+==================  ===========  ===========  ===========
+Cell                ``da``       ``db``       ``s``
+                    um2 per um   um2 per um   um2 per um
+==================  ===========  ===========  ===========
+pair_buffer         0.1400       0.1400       0.1750
+pair_converter      0.1867       0.1867       0.1400
+pair_minimum        0.1400       0.1400       0.1750
+pair_pfet           0.1400       0.1400       0.1750
+pair_ratio          0.1400       0.1400       0.1680
+==================  ===========  ===========  ===========
 
 Drain wiring
 ~~~~~~~~~~~~
@@ -168,10 +208,18 @@ Subcircuit
 
 The subcircuit has one instance for every finger, dummies included, with
 ``w``, ``l``, ``ad``, ``as``, ``pd`` and ``ps``. A stripe between two
-fingers is shared equally between them. The perimeter counts the gate edges,
-as Magic's extraction does. The test ``spice-junctions`` holds the sums of
-area and perimeter on ``da``, ``db`` and ``s`` of ``pair_ratio`` to Magic's
-extraction of the drawn cell.
+fingers is shared equally between them, and an outer stripe belongs wholly
+to its dummy, as the dummy's source. The perimeter counts the gate edges,
+as Magic's extraction does.
+
+The tests ``spice-junctions-CELL`` hold, for every pair cell, the sums of
+area and perimeter on ``da``, ``db``, ``s`` and ``b`` to Magic's extraction
+of the drawn cell. They compare the diffusion class of the device stripes,
+N+ for an nFET pair and P+ for a pFET pair. The ring's tap is of the other
+type and falls in the other class, so on ``b`` the class holds only the
+dummies' outer stripes. The test ``spice-no-shorted-fet`` holds every FET
+of every library cell's subcircuit to a source and a drain on different
+nets.
 
 Rules relied on
 ~~~~~~~~~~~~~~~
@@ -220,7 +268,19 @@ between them. The net is labelled on the metal 1 strap of the bottom side.
 The sign-off tool refuses LVS of a cell whose schematic holds no device,
 which is the case of a ring on its own. ``make check`` therefore holds the
 extracted ring to its subcircuit, and ``signoff/pending`` carries the tool
-row.
+row. Each ring cell's tap and ring width is also drawn around devices, where
+LVS matches it.
+
+==================  ====  ==========  ==================
+Ring cell           Tap   Width um    Carried by
+==================  ====  ==========  ==================
+ring_ptap_small     ptap  0.29        ``pair_minimum``
+ring_ntap_medium    ntap  0.48        ``pair_pfet``
+ring_ptap_large     ptap  0.7         ``mirror_tail``
+==================  ====  ==========  ==================
+
+The test ``ring-coverage`` holds every ring cell of ``cells/`` to a pair or
+mirror cell of the same tap and ring width.
 
 mirror
 ------
@@ -896,7 +956,9 @@ The cells and their drawn sizes, as printed by ``make`` at this revision.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
-and LVS see the limits of the tables above.
+and LVS see the limits of the tables above. ``pair_minimum`` and
+``pair_pfet`` carry the narrowest rings as well, so that LVS also matches
+them around devices.
 
 =====================  =========  ========  =========
 Cell                   Generator  Width um  Height um
@@ -910,8 +972,8 @@ mirror_reference       mirror     23.010    3.700
 mirror_tail            mirror     103.020   19.500
 pair_buffer            pair       11.450    15.780
 pair_converter         pair       10.190    11.780
-pair_minimum           pair       8.330     3.660
-pair_pfet              pair       8.690     6.900
+pair_minimum           pair       7.910     3.240
+pair_pfet              pair       8.650     6.860
 pair_ratio             pair       9.590     6.480
 res_bias               resarray   6.460     10.180
 res_load_buffer        resarray   43.060    11.430
