@@ -210,10 +210,15 @@ them.
      - serious
      - A dummy's outer stripe goes to the bulk rail, so that no device of a
        library cell has its source and drain on one net.
-     - Partly covered. ``mirror`` draws its dummies so, and the test
-       ``mirror-spice-no-shorted-device`` holds every mirror subcircuit to
-       it. ``pair`` still shorts its dummies, and its repair is the issue of
-       the library repairs.
+     - Covered. ``pair`` and ``mirror`` draw their dummies so. The test
+       ``spice-no-shorted-fet`` holds the subcircuit of every cell to it, and
+       ``mirror-spice-no-shorted-device`` every mirror subcircuit. The tests
+       ``spice-junctions-CELL`` compare the per-net junction areas and
+       perimeters of each pair cell's subcircuit with Magic's extraction.
+       In ``pair_converter`` the shorted dummies had sat on the drains
+       ``da`` and ``db``. ``signoff extract`` gave each of them 11.82 um2
+       of junction area before the repair and gives 4.48 um2, the drawn
+       area, at this revision.
 
 Second review of the plan
 -------------------------

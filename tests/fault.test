@@ -48,4 +48,15 @@ test fault-ring-gap-pair {the guard ring gap fault fails the ring check of a pai
     list $status [string match "*guard ring open*" $output]
 } -result {1 1}
 
+test fault-dummy-stripe-clean {the dummy check passes on an unpatched pair copy} -constraints {magic patch} -body {
+    lassign [checked_copy dummy_clean {} pair_ratio] status output
+    list $status [string match "*which is no port of the cell*" $output]
+} -result {0 0}
+
+test fault-dummy-stripe {a floating outer stripe fails the dummy check at the left end only} -constraints {magic patch} -body {
+    lassign [checked_copy dummy_stripe tests/faults/dummy_stripe_floating.patch pair_ratio] status output
+    list $status [string match "*FAIL dummies pair_ratio:*dummy at the left end with a diffusion terminal on*" $output] \
+        [string match "*dummy at the right end*" $output]
+} -result {1 1 0}
+
 cleanupTests
