@@ -182,6 +182,149 @@ test check_layout-ring-17 {strap in one piece with a gap of one grid step fails}
     check_layout_test::contains [check_layout_test::ring ring_strap_open.mag] {{metal1 strap open}}
 } -result {FAIL 1}
 
+# band width
+
+# Returns the status, the width named for WHAT and the place, each compared
+# with the hand values within 1 nm, so that the rounding of %.3f does not matter.
+proc check_layout_test::band_miss {result what width x y} {
+    lassign $result status message
+    if {![regexp "$what is (\[0-9.\]+) um wide at \\((-?\[0-9.\]+), (-?\[0-9.\]+)\\) um" \
+              $message - found_width found_x found_y]} {
+        return [list $status no-band-miss]
+    }
+    return [list $status [expr {abs($found_width - $width) < 0.001}] \
+                [expr {abs($found_x - $x) < 0.001}] [expr {abs($found_y - $y) < 0.001}]]
+}
+
+proc check_layout_test::ring_with {mag key value} {
+    set report [check_layout::read_report [case ring_case.tcl]]
+    set ring [dict get $report ring]
+    if {$value eq ""} {
+        dict unset ring $key
+    } else {
+        dict set ring $key $value
+    }
+    dict set report ring $ring
+    return [check_layout::ring [check_layout::read_mag [case $mag]] $report]
+}
+
+# ring_ptap_large with its outermost psubdiff strip (y 8.435 to 8.700 um) taken
+# off the top side: 8.435 - 8.000 = 0.435 um remain of the 0.700 um band. Every
+# column is as thin, so the first one is named, x -0.700 to -0.435 um with its
+# middle at -0.5675 um, and the middle of the missing strip, y 8.5675 um.
+test check_layout-ring-18 {tap thinned along a whole side fails with the width left} -body {
+    set result [check_layout_test::ring ring_tap_thin.mag ring_large_case.tcl]
+    list {*}[check_layout_test::band_miss $result "tap diffusion" 0.435 -0.5675 8.5675] \
+        [string match "*the ring is 0.700 um" [lindex $result 1]]
+} -result {FAIL 1 1 1 1}
+
+# notch in the bottom side's outer strip, x 1.000 to 1.300 um, y -0.500 to
+# -0.335 um: 0.500 - 0.165 = 0.335 um remain. The first column of the notch is
+# x 1.000 to 1.300 um (middle 1.150), the missing part's middle y -0.4175 um.
+test check_layout-ring-19 {notch in the tap fails with the width left} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_notch.mag] "tap diffusion" 0.335 1.150 -0.4175
+} -result {FAIL 1 1 1}
+
+test check_layout-ring-20 {notch that leaves the tap closed is not reported open} -body {
+    check_layout_test::contains [check_layout_test::ring ring_tap_notch.mag] {{guard ring open}}
+} -result {FAIL 0}
+
+# Two notches in the bottom side at x 0 to 0.300 um and 1.500 to 1.800 um. The
+# deep one takes the outer strip and the contact row, so 0.500 - 0.335 = 0.165
+# um remain, the shallow one the outer strip only, 0.335 um remain. The deep
+# one is named in both orders, at x 0.150 or 1.650 um and y -0.3325 um, the
+# middle of the missing -0.500 to -0.165 um.
+test check_layout-ring-21 {deeper of two notches on one side is named, deeper one first} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_notches_left_deeper.mag] \
+        "tap diffusion" 0.165 0.150 -0.3325
+} -result {FAIL 1 1 1}
+
+test check_layout-ring-22 {deeper of two notches on one side is named, deeper one second} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_notches_right_deeper.mag] \
+        "tap diffusion" 0.165 1.650 -0.3325
+} -result {FAIL 1 1 1}
+
+# Top side thinned and left side notched (y 0.750 to 1.250 um). With the left
+# notch 0.330 um deep, 0.165 um remain there against 0.335 um on the top, and
+# the left notch is named at x -0.3325 um (middle of -0.500 to -0.165), y 1.000
+# um. With the top thinned to its inner 0.165 um strip and the left notch
+# 0.165 um deep, the top is named at x 1.000 um (middle of the one column of
+# the top side, -0.500 to 2.500), y 2.3325 um (middle of 2.165 to 2.500).
+test check_layout-ring-23 {thinner of two sides is named, thinner side scanned last} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_sides_left_deeper.mag] \
+        "tap diffusion" 0.165 -0.3325 1.000
+} -result {FAIL 1 1 1}
+
+test check_layout-ring-24 {thinner of two sides is named, thinner side scanned first} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_sides_top_deeper.mag] \
+        "tap diffusion" 0.165 1.000 2.3325
+} -result {FAIL 1 1 1}
+
+# right side's outer strip ends at x 2.495 um instead of 2.500: 0.495 um remain
+test check_layout-ring-25 {tap one grid step short of the band's outer edge fails} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_tap_step.mag] "tap diffusion" 0.495 2.4975 1.000
+} -result {FAIL 1 1 1}
+
+test check_layout-ring-26 {tap in two pieces that meet each other and the band edge exactly passes} -body {
+    lindex [check_layout_test::ring ring_tap_edge.mag] 0
+} -result pass
+
+# top side of the strap ends at y 2.350 um: 2.350 - 2.000 = 0.350 um remain,
+# named at the middle of its one column, x 1.000 um, and of 2.350 to 2.500 um
+test check_layout-ring-27 {strap thinned along a side fails with the width left} -body {
+    set result [check_layout_test::ring ring_strap_thin.mag]
+    list {*}[check_layout_test::band_miss $result "metal1 strap" 0.350 1.000 2.425] \
+        [string match "*the ring is 0.500 um" [lindex $result 1]]
+} -result {FAIL 1 1 1 1}
+
+# right side of the strap starts at x 2.005 um instead of 2.000: 0.495 um remain
+test check_layout-ring-28 {strap one grid step short of the band's inner edge fails} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_strap_step.mag] "metal1 strap" 0.495 2.0025 1.000
+} -result {FAIL 1 1 1}
+
+# A hole at x 0.500 to 1.500 um, y 2.165 to 2.335 um leaves two stretches of
+# 0.165 um across the top side. The longest stretch is the width, not their
+# sum of 0.330 um. It is named at x 1.000 um and y 2.250 um, the hole's middle.
+test check_layout-ring-29 {hole in the strap leaves the longest stretch as its width} -body {
+    check_layout_test::band_miss [check_layout_test::ring ring_strap_hole.mag] "metal1 strap" 0.165 1.000 2.250
+} -result {FAIL 1 1 1}
+
+test check_layout-ring-30 {mcon in the strap's hole counts as strap} -body {
+    lindex [check_layout_test::ring ring_strap_mcon.mag] 0
+} -result pass
+
+test check_layout-ring-31 {reported width unlike the band cannot run} -body {
+    check_layout_test::ring ring_closed.mag ring_case_width.tcl
+} -returnCodes error -result {the report's ring width 0.400 um is not the 0.500 um between its inner and outer boxes on the bottom side}
+
+test check_layout-ring-32 {band wider on one side than the reported width cannot run} -body {
+    check_layout_test::ring ring_closed.mag ring_case_skewed.tcl
+} -returnCodes error -result {the report's ring width 0.500 um is not the 0.600 um between its inner and outer boxes on the right side}
+
+test check_layout-ring-33 {reported width one grid step below or above the band cannot run} -body {
+    list [catch {check_layout_test::ring_with ring_closed.mag width 0.495}] \
+        [catch {check_layout_test::ring_with ring_closed.mag width 0.505}] \
+        [lindex [check_layout_test::ring_with ring_closed.mag width 0.5] 0]
+} -result {1 1 pass}
+
+test check_layout-ring-34 {report without a ring width cannot run} -body {
+    check_layout_test::ring_with ring_closed.mag width ""
+} -returnCodes error -result {the report's ring has no width}
+
+test check_layout-ring-35 {report with a ring width that is not a number cannot run} -body {
+    check_layout_test::ring_with ring_closed.mag width wide
+} -returnCodes error -result {the report's ring width wide is not a positive length}
+
+test check_layout-ring-36 {garbled ring width fails the ring check in the script} -setup {
+    set build [check_layout_test::scratch_build ring_closed.mag]
+    file copy -force [check_layout_test::case ring_case_width.tcl] [file join $build report ring_case.tcl]
+} -body {
+    lassign [check_layout_test::run_script $build ring_case] status output
+    list $status [regexp -line {^FAIL ring ring_case: cannot run: the report's ring width} $output]
+} -cleanup {
+    file delete -force $build
+} -result {1 1}
+
 test check_layout-ring-10 {strap labelled with another net fails} -body {
     check_layout_test::contains [check_layout_test::ring ring_strap_unlabelled.mag] {{no metal1 label b}}
 } -result {FAIL 1}

@@ -3,6 +3,9 @@ namespace eval check_layout {
         ptap {psubdiff psubdiffcont}
         ntap {nsubdiff nsubdiffcont}
     }
+    # Magic writes a contact in place of the metal it sits on, so the strap
+    # is metal1 together with the contacts that carry metal1.
+    variable strap_layers {metal1 viali via1}
 }
 
 proc check_layout::overlap {a b} {
@@ -132,6 +135,97 @@ proc check_layout::band_sides {inner outer} {
                 [list $inner_x2 $inner_y1 $outer_x2 $inner_y2]]
 }
 
+# The least width across y of the rectangles in the box, with the middle of
+# its column and of the first uncovered interval there, or {} when every
+# column is covered. The width is the longest covered stretch, not the sum,
+# because a hole leaves two narrow strips rather than one wide one.
+proc check_layout::thinnest {rectangles box} {
+    lassign $box box_x1 box_y1 box_x2 box_y2
+    set clipped {}
+    set xs [list $box_x1 $box_x2]
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        set x1 [expr {max($x1, $box_x1)}]
+        set y1 [expr {max($y1, $box_y1)}]
+        set x2 [expr {min($x2, $box_x2)}]
+        set y2 [expr {min($y2, $box_y2)}]
+        if {$x2 > $x1 && $y2 > $y1} {
+            lappend clipped [list $x1 $y1 $x2 $y2]
+            lappend xs $x1 $x2
+        }
+    }
+    set xs [lsort -integer -unique $xs]
+
+    set least {}
+    foreach column_x1 [lrange $xs 0 end-1] column_x2 [lrange $xs 1 end] {
+        set spans {}
+        foreach rectangle $clipped {
+            lassign $rectangle x1 y1 x2 y2
+            if {$x1 <= $column_x1 && $x2 >= $column_x2} {
+                lappend spans [list $y1 $y2]
+            }
+        }
+
+        # stretches and gaps along the column
+        set longest 0
+        set gap {}
+        set reached $box_y1
+        set start $box_y1
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span y1 y2
+            if {$y1 > $reached} {
+                set longest [expr {max($longest, $reached - $start)}]
+                if {[llength $gap] == 0} {
+                    set gap [list $reached $y1]
+                }
+                set start $y1
+            }
+            set reached [expr {max($reached, $y2)}]
+        }
+        set longest [expr {max($longest, $reached - $start)}]
+        if {$reached < $box_y2 && [llength $gap] == 0} {
+            set gap [list $reached $box_y2]
+        }
+        if {[llength $gap] == 0} {
+            continue
+        }
+        if {[llength $least] == 0 || $longest < [lindex $least 0]} {
+            set least [list $longest [expr {($column_x1 + $column_x2) / 2.0}] \
+                           [expr {([lindex $gap 0] + [lindex $gap 1]) / 2.0}]]
+        }
+    }
+    return $least
+}
+
+proc check_layout::transposed {rectangles} {
+    return [lmap rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        list $y1 $x1 $y2 $x2
+    }]
+}
+
+# The least width of the rectangles across the band and its place, or {} when
+# they cover the band. The bottom and top sides, corners included, are
+# measured across y, the left and right sides across x.
+proc check_layout::band_width {rectangles inner outer} {
+    set least {}
+    foreach side [band_sides $inner $outer] across {y y x x} {
+        if {$across eq "y"} {
+            set found [thinnest $rectangles $side]
+        } else {
+            set found [thinnest [transposed $rectangles] [lindex [transposed [list $side]] 0]]
+            if {[llength $found] > 0} {
+                lassign $found width y x
+                set found [list $width $x $y]
+            }
+        }
+        if {[llength $found] > 0 && ([llength $least] == 0 || [lindex $found 0] < [lindex $least 0])} {
+            set least $found
+        }
+    }
+    return $least
+}
+
 proc check_layout::pieces {rectangles} {
     set count [llength $rectangles]
     set root {}
@@ -167,14 +261,47 @@ proc check_layout::pieces {rectangles} {
     return [dict values $groups]
 }
 
+proc check_layout::band {ring} {
+    if {![dict exists $ring width]} {
+        error "the report's ring has no width"
+    }
+    set width [dict get $ring width]
+    if {![string is double -strict $width] || $width <= 0} {
+        error "the report's ring width $width is not a positive length"
+    }
+    # half a 5 nm grid step absorbs the rounding of the reported boxes
+    foreach name {bottom top left right} \
+        across [band_sides [dict get $ring inner] [dict get $ring outer]] \
+        index {3 3 2 2} {
+        set gap [expr {[lindex $across $index] - [lindex $across [expr {$index - 2}]]}]
+        if {abs($gap - $width) > 0.0025} {
+            error "the report's ring width [um $width] um is not the [um $gap] um\
+                between its inner and outer boxes on the $name side"
+        }
+    }
+    return $width
+}
+
+proc check_layout::band_problem {what rectangles inner outer width unit} {
+    set least [band_width $rectangles $inner $outer]
+    if {[llength $least] == 0} {
+        return {}
+    }
+    lassign $least remaining x y
+    return "$what is [um [expr {$remaining * $unit}]] um wide at\
+        ([um [expr {$x * $unit}]], [um [expr {$y * $unit}]]) um, the ring is [um $width] um"
+}
+
 proc check_layout::ring {mag report} {
     variable tap_layers
+    variable strap_layers
     set ring [dict get $report ring]
     if {[llength $ring] == 0} {
         error "the report names no ring"
     }
     set tap [dict get $ring tap]
     set net [dict get $ring net]
+    set width [band $ring]
     set unit [dict get $mag unit]
     set inner [to_units [dict get $ring inner] $unit]
     set outer [to_units [dict get $ring outer] $unit]
@@ -197,19 +324,27 @@ proc check_layout::ring {mag report} {
         lappend problems "guard ring open, a fill from outside reaches the inside at\
             ([um [expr {$x * $unit}]], [um [expr {$y * $unit}]]) um"
     }
+    set thin [band_problem "tap diffusion" $diffusion $inner $outer $width $unit]
+    if {$thin ne ""} {
+        lappend problems $thin
+    }
 
     # metal 1 strap
+    set metal {}
+    foreach layer $strap_layers {
+        if {[dict exists $layers $layer]} {
+            lappend metal {*}[dict get $layers $layer]
+        }
+    }
     set strap {}
-    if {[dict exists $layers metal1]} {
-        foreach rectangle [dict get $layers metal1] {
-            foreach side [band_sides $inner $outer] {
-                lassign [overlap $rectangle $side] width height
-                if {$width > 0 && $height > 0} {
-                    lassign $rectangle x1 y1 x2 y2
-                    lassign $side side_x1 side_y1 side_x2 side_y2
-                    lappend strap [list [expr {max($x1, $side_x1)}] [expr {max($y1, $side_y1)}] \
-                                       [expr {min($x2, $side_x2)}] [expr {min($y2, $side_y2)}]]
-                }
+    foreach rectangle $metal {
+        foreach side [band_sides $inner $outer] {
+            lassign [overlap $rectangle $side] overlap_x overlap_y
+            if {$overlap_x > 0 && $overlap_y > 0} {
+                lassign $rectangle x1 y1 x2 y2
+                lassign $side side_x1 side_y1 side_x2 side_y2
+                lappend strap [list [expr {max($x1, $side_x1)}] [expr {max($y1, $side_y1)}] \
+                                   [expr {min($x2, $side_x2)}] [expr {min($y2, $side_y2)}]]
             }
         }
     }
@@ -232,8 +367,8 @@ proc check_layout::ring {mag report} {
                 continue
             }
             foreach rectangle [lindex $pieces 0] {
-                lassign [overlap $rectangle [list $x1 $y1 $x2 $y2]] width height
-                if {$width >= 0 && $height >= 0} {
+                lassign [overlap $rectangle [list $x1 $y1 $x2 $y2]] overlap_x overlap_y
+                if {$overlap_x >= 0 && $overlap_y >= 0} {
                     set labelled 1
                 }
             }
@@ -248,10 +383,17 @@ proc check_layout::ring {mag report} {
                 ([um [expr {$x * $unit}]], [um [expr {$y * $unit}]]) um"
         }
     }
+    if {[llength $strap] > 0} {
+        set thin [band_problem "metal1 strap" $strap $inner $outer $width $unit]
+        if {$thin ne ""} {
+            lappend problems $thin
+        }
+    }
 
     if {[llength $problems] > 0} {
         return [list FAIL [join $problems {; }]]
     }
     return [list pass "[lindex [dict get $tap_layers $tap] 0] ring closed, a fill from outside\
-        stops at it; metal1 strap is one piece of [llength $strap] rectangles labelled $net"]
+        stops at it; tap and metal1 strap cover the [um $width] um band all round;\
+        metal1 strap is one piece of [llength $strap] rectangles labelled $net"]
 }
