@@ -887,7 +887,17 @@ MIM grid, and the netlist check on the rest.
 
 The deliberate test bug ``tests/faults/guard_ring_gap.patch`` leaves out one
 side of every ring. The ring check must report the ring open, and signoff
-plants it as a fault to confirm that.
+plants it as a fault to confirm that. The ring check also holds the tap
+diffusion and the metal 1 strap, its mcon and via1 included, to the band
+between the reported inner and outer boxes, so that the ring is as wide as
+reported everywhere on the loop. A miss names the layer, the place and the
+width left across the band there. The ring's local interconnect is not held
+to the band, because it only joins each tap contact to the mcon above it and
+takes the dummy gate ties at its inner edge, while the tap diffusion and the
+metal 1 strap carry the ring. A cut in the li therefore leaves the li on
+either side with contacts to both and the ring one net. A dummy gate tied to
+li that has lost its contacts would leave the ring net, and the dummy check
+and LVS find that in the extraction.
 
 Library cells
 -------------

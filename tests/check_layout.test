@@ -325,6 +325,30 @@ test check_layout-ring-36 {garbled ring width fails the ring check in the script
     file delete -force $build
 } -result {1 1}
 
+# ring local interconnect
+
+# The ring's li only joins each tap contact to the mcon above it and takes the
+# dummy gate ties at its inner edge, while the tap diffusion and the metal 1
+# strap carry the ring round the loop. A 0.200 um cut through the li of the
+# top side (x 7.000 to 7.200 um, made with Magic's erase locali on
+# ring_ptap_large) leaves the li on both sides with its own contacts to both,
+# so the ring stays one net and the check passes it. A dummy gate tied to li
+# without contacts would leave the ring net, and the dummy check and LVS find
+# that in the extraction. The second value shows that the case's li is open
+# at the cut.
+test check_layout-ring-37 {0.2 um cut of the ring's li passes} -body {
+    set mag [check_layout::read_mag [check_layout_test::case ring_li_cut.mag]]
+    set report [check_layout_test::report ring_large_case.tcl]
+    set unit [dict get $mag unit]
+    set li {}
+    foreach layer {locali psubdiffcont viali} {
+        lappend li {*}[dict get $mag layers $layer]
+    }
+    lassign [check_layout::ring_open_at $li [check_layout::to_units [dict get $report ring inner] $unit] \
+                 [check_layout::to_units [dict get $report ring outer] $unit]] x
+    list [lindex [check_layout::ring $mag $report] 0] [expr {$x * $unit > 7.0 && $x * $unit < 7.2}]
+} -result {pass 1}
+
 test check_layout-ring-10 {strap labelled with another net fails} -body {
     check_layout_test::contains [check_layout_test::ring ring_strap_unlabelled.mag] {{no metal1 label b}}
 } -result {FAIL 1}
