@@ -920,9 +920,10 @@ Own layout checks
 Check          Passes when
 =============  ==============================================================
 ring           on a grid of the ring's tap diffusion, a fill from outside
-               never reaches the inside, and the metal 1 over the ring is
-               one connected piece that closes around it in the same way
-               and carries the ring's label
+               never reaches the inside, the metal 1 over the ring is one
+               connected piece that closes around it in the same way and
+               carries the ring's label, and both cover the reported band
+               everywhere
 dummies        every row holds as many devices of its kind as the
                generator drew, and ends at both sides in the number of
                dummies that it reported. A dummy transistor has its gate
@@ -949,6 +950,18 @@ MIM grid, and the netlist check on the rest. The script keeps its readers of
 the ``.mag``, ``.ext`` and report files in ``scripts/check/read.tcl`` and
 the ring, row and MIM checks in files of their own beside it.
 
+The ring check holds the tap diffusion and the metal 1 strap, its mcon and
+via1 included, to the band between the reported inner and outer boxes, so
+that the ring is as wide as reported everywhere on the loop. A miss names
+the layer, the place and the width left across the band there. The ring's
+local interconnect is not held to the band, because it only joins each tap
+contact to the mcon above it and takes the dummy gate ties at its inner
+edge, while the tap diffusion and the metal 1 strap carry the ring. A cut in
+the li therefore leaves the li on either side with contacts to both and the
+ring one net. A dummy gate tied to li that has lost its contacts would leave
+the ring net, and the dummy check reports that dummy as missing, as the
+test ``check_layout-dummies-4`` shows for a floating dummy gate.
+
 A dummy's diffusion terminal that has lost its contact floats on a net of
 its own, which is no port, so the dummy check fails. The end dummies of a
 cascode row are the one exception to the port rule, because they share a
@@ -958,19 +971,11 @@ has come off the ring, the ring net has no port in the extraction, or its
 port reaches no device of the rows. The dummy check then says so instead of
 reporting every dummy as missing.
 
-The deliberate test bug ``tests/faults/guard_ring_gap.patch`` leaves out one
-side of every ring. The ring check must report the ring open, and signoff
-plants it as a fault to confirm that. The ring check also holds the tap
-diffusion and the metal 1 strap, its mcon and via1 included, to the band
-between the reported inner and outer boxes, so that the ring is as wide as
-reported everywhere on the loop. A miss names the layer, the place and the
-width left across the band there. The ring's local interconnect is not held
-to the band, because it only joins each tap contact to the mcon above it and
-takes the dummy gate ties at its inner edge, while the tap diffusion and the
-metal 1 strap carry the ring. A cut in the li therefore leaves the li on
-either side with contacts to both and the ring one net. A dummy gate tied to
-li that has lost its contacts would leave the ring net, and the dummy check
-and LVS find that in the extraction.
+Two deliberate test bugs in ``tests/faults/`` are planted by signoff as
+faults. ``guard_ring_gap.patch`` leaves out one side of every ring, and the
+ring check must report the ring open. ``dummy_stripe_floating.patch`` leaves
+the outer stripe of each left pair dummy unconnected, and the dummy check
+must name that dummy.
 
 Library cells
 -------------
