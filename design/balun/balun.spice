@@ -1,0 +1,21 @@
+* keaprim balun, the converter of Section 2.3 and the buffer of Section 2.4
+
+.subckt balun vdd vss iref in outp outn
+
+* bias
+Xbias vdd vss iref x buffer_tail vcm tail_gate vcas bias_tree
+Xinput_bias vcm in vss res_input_bias
+Xdecoupling vcm vss vss mim_decoupling
+
+* converter: M1 gate in, M2 gate vcm, R1 to on1, R2 to op1
+Xconverter on1 op1 in vcm x vss pair_converter
+Xconverter_load vdd on1 vdd op1 vss res_load_converter
+
+* CF from in to op1 and CB from on1 to vss, bottom plates on in and vss
+Xcompensation op1 in on1 vss vss mim_compensation
+
+* buffer, directly coupled: M4 gate op1, M5 gate on1
+Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer
+Xbuffer_load vdd outn vdd outp vss res_load_buffer
+
+.ends balun

@@ -1,0 +1,19 @@
+* keaprim bias tree, every branch mirrored from the 10 uA pin
+
+* tail_gate and vcas are ports so that benches can probe them in the balun
+.subckt bias_tree vdd vss iref tail_converter tail_buffer vcm tail_gate vcas
+
+* reference: 40 uA for the pFET diode, 20 uA through the vcm resistor
+Xreference iref pfet_gate vcm vss vss mirror_reference
+Xvcm_drop vdd vcm vss res_vcm
+
+* pFET branch: 200 uA for the tail reference, 20 uA for the cascode bias
+Xsource pfet_gate tail_gate vcas vdd vdd mirror_pfet
+
+* cascode bias: both branches of the cell form one diode
+Xcascode_bias vcas vcas vss vss mirror_cascode_bias
+
+* tails: 1.1 mA for the converter, 2.4 mA for the buffer
+Xtail tail_gate tail_converter tail_buffer vcas vss vss mirror_tail
+
+.ends bias_tree
