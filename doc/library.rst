@@ -419,9 +419,10 @@ every letter twice.
 Cell                     Units R, A, B              Unit order
 =======================  =========================  ========================================
 ``mirror_reference``     1, 4, 2                    ``ABARABA``
-``mirror_pfet``          2, 10                      ``AAAAARRAAAAA``
+``mirror_pfet``          2, 10, 1                   ``AAAAARBRAAAAA``
 ``mirror_pfet_cascode``  2, 2, 4                    ``BBARRABB``
 ``mirror_tail``          2, 11, 24                  ``BBABBABBBABBABBBARARABBBABBABBBABBABB``
+``mirror_cascode_bias``  2, 1                       ``RAR``
 =======================  =========================  ========================================
 
 Unit size
@@ -450,7 +451,53 @@ device. ``mirror_tail`` carries the converter tail of
 1.1 mA on ``out1`` and the buffer tail of 2.4 mA on ``out2`` from 200 uA on
 ``in``. ``mirror_reference`` takes the 10 uA reference and gives 40 uA to
 the pFET mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the
-40 uA into 200 uA.
+40 uA into 200 uA for ``mirror_tail`` on ``out1`` and 20 uA for
+``mirror_cascode_bias`` on ``out2``.
+
+Cascode bias
+~~~~~~~~~~~~
+
+``mirror_cascode_bias`` makes ``vcas`` for ``mirror_tail``. In the bias
+tree its ``out1`` is joined to ``in``, so that its three units form one
+diode, fed with 20 uA from ``out2`` of ``mirror_pfet``. Each inner net of
+``mirror_tail`` must sit at least 50 mV above the Vdsat of its bottom
+device, and low enough that its cascode stays saturated with the tail's
+drain at 0.6 V. Between these two limits ``vcas`` has a window a little
+above 1 V, whose centre moves little with corner and temperature. The
+diode must therefore give about 1 V at 20 uA, which takes a low current
+density and a large overdrive. Its fingers are 1 um wide and 11 um long.
+Narrower and shorter fingers of the same Vgs spread further over the
+corners, because the kit's threshold and width corners weigh more on them.
+The diode's Vgs rises with temperature while the upper limit falls, so the
+least room is at ss, 65 C.
+
+The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of both
+cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at 0 C and
+65 C, with 200 uA into ``in`` of ``mirror_tail`` and 20 uA into the
+diode. They require every inner net, ``inner_in``, ``inner_out1`` and
+``inner_out2``, to lie 50 mV or more above the Vdsat of its bottom device,
+every cascode to have Vds above Vdsat, and the outputs to carry 1.1 mA and
+2.4 mA within 1 %. The bench holds no resistor, so its ss and ff stand for
+the specification's ss, high R and ff, low R. In every run the least room
+of both kinds is in the ``out1`` branch, which the table gives.
+
+======  ======  ============  ==========  ===========  ===========  ========  ========
+Corner  Temp    ``vcas``      inner_out1  Bottom       Cascode      ``out1``  ``out2``
+        C       V             V           Vdsat V      Vds - Vdsat  mA        mA
+                                                       V
+======  ======  ============  ==========  ===========  ===========  ========  ========
+tt      0       1.007         0.295       0.170        0.175        1.0994    2.3987
+tt      65      1.053         0.353       0.206        0.085        1.0993    2.3986
+ss      0       1.043         0.304       0.171        0.164        1.0993    2.3985
+ss      65      1.093         0.364       0.208        0.072        1.0992    2.3982
+ff      0       0.971         0.288       0.169        0.184        1.0995    2.3989
+ff      65      1.015         0.343       0.205        0.098        1.0995    2.3989
+======  ======  ============  ==========  ===========  ===========  ========  ========
+
+The inner net ``inner_out1`` therefore stays 118 mV or more above its
+Vdsat, at ff, 0 C, and the cascode of ``out1`` 72 mV or more above its
+Vdsat, at ss, 65 C. Both output currents lie within 0.1 % of 1.1 mA and
+2.4 mA.
 
 Subcircuit
 ~~~~~~~~~~
@@ -465,14 +512,14 @@ the outer stripe on ``b``.
 
 The test ``mirror-spice-no-shorted-device`` holds every library mirror
 free of devices with source and drain on one net. The tests
-``mirror-spice-junctions-mirror_tail`` and
-``mirror-spice-junctions-mirror_pfet_cascode`` hold the per-net sums of
-area and perimeter to Magic's extraction of the drawn cell. The inner nets
-carry no label, so their sums are compared with the unnamed extracted nets
-as a sorted list. The tests ``mirror-ratio-mirror_tail`` and
-``mirror-ratio-mirror_reference`` simulate the subcircuit with every output
-held at the voltage of ``in`` and require each output current to follow
-the unit counts within 2 %.
+``mirror-spice-junctions-CELL`` hold the per-net sums of area and
+perimeter of ``mirror_tail``, ``mirror_pfet_cascode``, ``mirror_pfet`` and
+``mirror_cascode_bias`` to Magic's extraction of the drawn cell. The inner
+nets carry no label, so their sums are compared with the unnamed extracted
+nets as a sorted list. The tests ``mirror-ratio-CELL`` simulate the
+subcircuit of ``mirror_tail``, ``mirror_reference``, ``mirror_pfet`` and
+``mirror_cascode_bias`` with every output held at the voltage of ``in``
+and require each output current to follow the unit counts within 1 %.
 
 Rules relied on
 ~~~~~~~~~~~~~~~

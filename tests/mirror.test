@@ -201,6 +201,12 @@ proc mirror_test::ngspice_run {name deck {files {}}} {
     return $output
 }
 
+# A finite number as ngspice prints it. Tcl takes nan and inf as doubles,
+# which ngspice prints for a quantity that it could not compute.
+proc mirror_test::finite {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Values of lines "name = number" in a run's output; a missing or garbled
 # value is an error.
 proc mirror_test::measures {output names} {
@@ -209,7 +215,7 @@ proc mirror_test::measures {output names} {
         if {![regexp -line "^$name = (\\S+)\\s*\$" $output -> value]} {
             error "no measurement $name"
         }
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "measurement $name is garbled: $value"
         }
         dict set values $name $value
@@ -218,15 +224,22 @@ proc mirror_test::measures {output names} {
 }
 
 # Deck holding every output at the voltage of in, with vcas from a source
-# when the mirror is cascoded. Prints each output's current over the
-# reference current.
+# when the mirror is cascoded. A pFET mirror has s and b on a 1.5 V rail
+# and its reference current drawn out of in. Prints each output's current
+# over the reference current.
 proc mirror_test::ratio_deck {cell params current} {
     variable models
     set p [keaprim::mirror_check $params]
     set ports [keaprim::mirror_ports $p]
     set outputs [lsearch -all -inline $ports out*]
     set lines [list "* current ratio of $cell" ".lib $models tt" ".include $cell.spice" ".temp 27"]
-    lappend lines "Iref 0 in $current" "Vs s 0 0" "Vb b 0 0"
+    if {[dict get $p polarity] eq "pfet"} {
+        lappend lines "Iref in 0 $current" "Vs s 0 1.5" "Vb b 0 1.5"
+        set sign -1
+    } else {
+        lappend lines "Iref 0 in $current" "Vs s 0 0" "Vb b 0 0"
+        set sign 1
+    }
     if {"vcas" in $ports} {
         lappend lines "Vcas vcas 0 1.0"
     }
@@ -235,7 +248,7 @@ proc mirror_test::ratio_deck {cell params current} {
     }
     lappend lines "X1 [join $ports] $cell" ".control" "op"
     foreach port $outputs {
-        lappend lines "let ratio_$port = i(V$port) / $current" "echo \"$port = \$&ratio_$port\""
+        lappend lines "let ratio_$port = $sign * i(V$port) / $current" "echo \"$port = \$&ratio_$port\""
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -295,13 +308,13 @@ test mirror-order-library {the library cells' rows read the same both ways and h
         lappend result $cell [expr {$order eq [lreverse $order]}] [lsort -unique $counts]
     }
     set result
-} -result {mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail 1 1}
+} -result {mirror_cascode_bias 1 1 mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail 1 1}
 
 test mirror-order-cells {the library cells' unit orders, as the library reference lists them} -body {
     lmap cell [mirror_test::library_cells] {
         mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
     }
-} -result {AAAAARRAAAAA BBARRABB ABARABA BBABBABBBABBABBBARARABBBABBABBBABBABB}
+} -result {RAR AAAAARBRAAAAA BBARRABB ABARABA BBABBABBBABBABBBARARABBBABBABBBABBABB}
 
 test mirror-order-centre-odd {the odd branch takes the centre, in whichever place it is listed} -body {
     lmap counts {{2 11 24} {3 4 2} {2 4 5} {4 1}} {
@@ -528,7 +541,12 @@ test mirror-spice-no-shorted-device {no device of a written mirror subcircuit ha
     set shorted
 } -result {}
 
-foreach {cell sheet} {mirror_tail 120000 mirror_pfet_cascode 197000} {
+# The N+ class is 120 ohm per square and the P+ class 197 ohm per square.
+# The nets with diffusion are the ports other than vcas and, in a cascoded
+# mirror, the inner net of each branch.
+foreach {cell sheet nets} {
+    mirror_tail 120000 8 mirror_pfet_cascode 197000 8 mirror_pfet 197000 5 mirror_cascode_bias 120000 4
+} {
     test mirror-spice-junctions-$cell "$cell junction areas and perimeters per net equal Magic's extraction" -constraints magic -body {
         set folder [mirror_test::fresh_folder junctions_$cell]
         mirror_test::build [file join $mirror_test::root cells] $cell $folder
@@ -538,7 +556,7 @@ foreach {cell sheet} {mirror_tail 120000 mirror_pfet_cascode 197000} {
                        [mirror_test::read_file [file join $folder check $cell ${cell}_flat.ext]] $sheet]
         set ports [keaprim::mirror_ports [keaprim::mirror_check [mirror_test::cell_params $cell]]]
         list [dict size $written] [mirror_test::junction_differences $written $drawn $ports]
-    } -result {8 {}}
+    } -result [list $nets {}]
 }
 
 test mirror-junctions-missing {a port net missing from the extraction is reported} -body {
@@ -565,6 +583,11 @@ test mirror-measures-garbled {a garbled measurement fails} -body {
     list [catch {mirror_test::measures "out1 = \$&ratio_out1\n" {out1}} message] $message
 } -result {1 {measurement out1 is garbled: $&ratio_out1}}
 
+test mirror-measures-not-finite {a measurement that ngspice prints as nan or inf fails, and 1.5e-3 passes} -body {
+    list [catch {mirror_test::measures "out1 = nan\n" {out1}} message] $message \
+        [catch {mirror_test::measures "out1 = -inf\n" {out1}}] [mirror_test::measures "out1 = 1.5e-3\n" {out1}]
+} -result {1 {measurement out1 is garbled: nan} 1 {out1 1.5e-3}}
+
 # One unit of each cell at its unit current: 100 uA in mirror_tail, 10 uA
 # in mirror_reference and 20 uA in mirror_pfet. The overdrive of the mirror
 # device must lie within 25 mV of 0.2 V.
@@ -582,10 +605,39 @@ foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 20u} {
     } -result 1
 }
 
+# Outputs whose ratio to the reference current is more than 1 % off the
+# unit counts of the branch over those of the reference.
+proc mirror_test::ratio_faults {branches reference values} {
+    set off {}
+    foreach branch $branches {
+        set expected [expr {double([dict get $branch count]) / $reference}]
+        set ratio [dict get $values [dict get $branch port]]
+        if {abs($ratio / $expected - 1) > 0.01} {
+            lappend off "[dict get $branch port] $ratio against $expected"
+        }
+    }
+    return $off
+}
+
+# Against 11 / 2 = 5.5, 5.556 and 5.444 lie 1.02 % off and 5.54 and 5.46
+# lie 0.73 % off.
+test mirror-ratio-limit {a ratio just past 1 % fails on either side and one inside passes} -body {
+    set branches {{port out1 count 11}}
+    lmap ratio {5.556 5.444 5.54 5.46} {
+        mirror_test::ratio_faults $branches 2 [list out1 $ratio]
+    }
+} -result {{{out1 5.556 against 5.5}} {{out1 5.444 against 5.5}} {} {}}
+
+test mirror-ratio-missing {an output without a measured ratio fails} -body {
+    catch {mirror_test::ratio_faults {{port out1 count 11} {port out2 count 24}} 2 {out1 5.5}}
+} -result 1
+
 # Each output held at the voltage of in must carry its unit count over the
-# reference's times the reference current, within 2 %.
-foreach {cell current} {mirror_tail 200u mirror_reference 10u} {
-    test mirror-ratio-$cell "$cell's output currents follow the unit counts within 2 %" -constraints ngspice -body {
+# reference's times the reference current. mirror_pfet turns 40 uA into
+# 10 / 2 x 40 = 200 uA and 1 / 2 x 40 = 20 uA, and mirror_cascode_bias
+# gives 1 / 2 of its reference on out1.
+foreach {cell current} {mirror_tail 200u mirror_reference 10u mirror_pfet 40u mirror_cascode_bias 20u} {
+    test mirror-ratio-$cell "$cell's output currents follow the unit counts within 1 %" -constraints ngspice -body {
         set params [mirror_test::cell_params $cell]
         set p [keaprim::mirror_check $params]
         set subcircuit [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
@@ -593,17 +645,176 @@ foreach {cell current} {mirror_tail 200u mirror_reference 10u} {
                         [list $cell.spice $subcircuit]]
         set outputs [lrange [dict get $p branches] 1 end]
         set values [mirror_test::measures $output [lmap branch $outputs {dict get $branch port}]]
-        set off {}
-        foreach branch $outputs {
-            set expected [expr {double([dict get $branch count]) / [dict get $p reference]}]
-            set ratio [dict get $values [dict get $branch port]]
-            if {abs($ratio / $expected - 1) > 0.02} {
-                lappend off "[dict get $branch port] $ratio against $expected"
-            }
-        }
         puts [outputChannel] "$cell ratios: $values"
-        set off
+        mirror_test::ratio_faults $outputs [dict get $p reference] $values
     } -result {}
+}
+
+# cascode bias
+
+# Deck of mirror_tail under its cascode bias. mirror_cascode_bias, with out1
+# joined to in, is one diode fed with 20 uA and makes vcas. mirror_tail
+# takes 200 uA into in and has both outputs held at 0.6 V. Prints vcas, and
+# for each branch its inner net, the Vdsat of its bottom device, the Vds
+# less Vdsat of its cascode and, for the outputs, the current.
+proc mirror_test::cascode_bias_deck {section temp} {
+    variable models
+    set tail [keaprim::mirror_check [cell_params mirror_tail]]
+    set model [dict get $tail device]
+    set lines [list "* mirror_tail under its cascode bias, $section at $temp C" ".lib $models $section" \
+                   ".include mirror_tail.spice" ".include mirror_cascode_bias.spice" ".temp $temp" \
+                   "Ibias 0 vcas 20u" "Xbias vcas vcas 0 0 mirror_cascode_bias" "Iref 0 in 200u"]
+    set ports [lmap branch [dict get $tail branches] {dict get $branch port}]
+    foreach port [lrange $ports 1 end] {
+        lappend lines "V$port $port 0 0.6"
+    }
+    set nets [lmap port [keaprim::mirror_ports $tail] {expr {$port in {s b} ? 0 : $port}}]
+    lappend lines "Xtail [join $nets] mirror_tail" ".control" "op" "let vcas = v(vcas)" {echo "vcas = $&vcas"}
+    foreach port $ports {
+        lappend lines "let inner_$port = v(xtail.inner_$port)" \
+            "let vdsat_$port = @m.xtail.x${port}_1.m$model\[vdsat\]" \
+            "let cascode_$port = v($port) - inner_$port - @m.xtail.xcascode_${port}_1.m$model\[vdsat\]"
+        foreach name [list inner_$port vdsat_$port cascode_$port] {
+            lappend lines "echo \"$name = \$&$name\""
+        }
+    }
+    foreach port [lrange $ports 1 end] {
+        lappend lines "let current_$port = -i(V$port)" "echo \"current_$port = \$&current_$port\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Faults of one operating point: every inner net 50 mV or more above the
+# Vdsat of its bottom device, every cascode with Vds above Vdsat, and every
+# output current within 1 % of its target.
+proc mirror_test::cascode_bias_faults {values ports targets} {
+    set faults {}
+    foreach port $ports {
+        set margin [expr {[dict get $values inner_$port] - [dict get $values vdsat_$port]}]
+        if {$margin < 0.05} {
+            lappend faults [format "inner_%s %.1f mV above Vdsat" $port [expr {1000 * $margin}]]
+        }
+        set cascode [dict get $values cascode_$port]
+        if {$cascode <= 0} {
+            lappend faults [format "cascode of %s %.1f mV out of saturation" $port [expr {-1000 * $cascode}]]
+        }
+    }
+    dict for {port target} $targets {
+        set current [dict get $values current_$port]
+        if {abs($current / $target - 1) > 0.01} {
+            lappend faults [format "%s %.4f mA against %.4f mA" $port [expr {1000 * $current}] [expr {1000 * $target}]]
+        }
+    }
+    return $faults
+}
+
+# the least of the named values, with its name
+proc mirror_test::least {values names} {
+    set best {}
+    foreach name $names {
+        set value [dict get $values $name]
+        if {![finite $value]} {
+            error "value $name is garbled: $value"
+        }
+        if {$best eq {} || $value < [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+proc mirror_test::cascode_case {args} {
+    return [dict merge {
+        inner_in 0.30 vdsat_in 0.18 cascode_in 0.2
+        inner_out1 0.30 vdsat_out1 0.18 cascode_out1 0.1
+        current_out1 1.1e-3
+    } $args]
+}
+
+test mirror-cascode-faults-good {a point with room everywhere gives no fault} -body {
+    mirror_test::cascode_bias_faults [mirror_test::cascode_case] {in out1} {out1 1.1e-3}
+} -result {}
+
+test mirror-cascode-faults-inner {an inner net 49.9 mV above Vdsat fails and 50.1 mV passes} -body {
+    list [mirror_test::cascode_bias_faults [mirror_test::cascode_case inner_out1 0.2299] {in out1} {out1 1.1e-3}] \
+        [mirror_test::cascode_bias_faults [mirror_test::cascode_case inner_out1 0.2301] {in out1} {out1 1.1e-3}]
+} -result {{{inner_out1 49.9 mV above Vdsat}} {}}
+
+test mirror-cascode-faults-saturation {a cascode 1 mV out of saturation fails and 1 mV in passes} -body {
+    list [mirror_test::cascode_bias_faults [mirror_test::cascode_case cascode_in -0.001] {in out1} {out1 1.1e-3}] \
+        [mirror_test::cascode_bias_faults [mirror_test::cascode_case cascode_in 0.001] {in out1} {out1 1.1e-3}]
+} -result {{{cascode of in 1.0 mV out of saturation}} {}}
+
+# 1.1 mA x 1.011 = 1.1121 mA and 1.1 mA x 0.989 = 1.0879 mA lie past 1 %,
+# 1.1 mA x 1.009 = 1.1099 mA lies inside it.
+test mirror-cascode-faults-current {an output current 1.1 % off its target fails either way and 0.9 % passes} -body {
+    lmap current {1.1121e-3 1.0879e-3 1.1099e-3} {
+        mirror_test::cascode_bias_faults [mirror_test::cascode_case current_out1 $current] {in out1} {out1 1.1e-3}
+    }
+} -result {{{out1 1.1121 mA against 1.1000 mA}} {{out1 1.0879 mA against 1.1000 mA}} {}}
+
+test mirror-cascode-faults-missing {a point without a branch's values fails} -body {
+    list [catch {mirror_test::cascode_bias_faults [mirror_test::cascode_case] {in out1 out2} {out1 1.1e-3}} message] $message
+} -result {1 {key "inner_out2" not known in dictionary}}
+
+test mirror-cascode-faults-garbled {a garbled value fails} -body {
+    catch {mirror_test::cascode_bias_faults [mirror_test::cascode_case vdsat_in 0.1x] {in out1} {out1 1.1e-3}}
+} -result 1
+
+test mirror-least-both-orders {the least value wins wherever it is listed} -body {
+    list [mirror_test::least {a 0.2 b 0.1} {a b}] [mirror_test::least {a 0.1 b 0.2} {a b}] \
+        [mirror_test::least {a 0.1 b 0.2} {b a}]
+} -result {{b 0.1} {a 0.1} {a 0.1}}
+
+test mirror-least-garbled {a missing or garbled value fails} -body {
+    list [catch {mirror_test::least {a 0.2} {a b}}] [catch {mirror_test::least {a 0.2 b nan} {a b}} message] $message
+} -result {1 1 {value b is garbled: nan}}
+
+# At every corner and temperature, mirror_tail under the vcas that
+# mirror_cascode_bias makes must keep each inner net 50 mV above the Vdsat
+# of its bottom device and each cascode saturated, with its outputs at
+# 0.6 V. The output targets are the unit counts over the reference's times
+# 200 uA: 11 / 2 x 0.2 mA = 1.1 mA and 24 / 2 x 0.2 mA = 2.4 mA.
+foreach section {tt ss ff} {
+    foreach temp {0 65} {
+        test mirror-cascode-bias-$section-$temp "mirror_tail under mirror_cascode_bias has room in every branch, $section at $temp C" -constraints ngspice -body {
+            set tail [keaprim::mirror_check [mirror_test::cell_params mirror_tail]]
+            set bias [keaprim::mirror_check [mirror_test::cell_params mirror_cascode_bias]]
+            set files [list mirror_tail.spice [keaprim::spice::text [keaprim::mirror_spice mirror_tail $tail]] \
+                           mirror_cascode_bias.spice [keaprim::spice::text [keaprim::mirror_spice mirror_cascode_bias $bias]]]
+            set output [mirror_test::ngspice_run cascode_bias_${section}_$temp \
+                            [mirror_test::cascode_bias_deck $section $temp] $files]
+            set ports [lmap branch [dict get $tail branches] {dict get $branch port}]
+            set targets {}
+            foreach branch [lrange [dict get $tail branches] 1 end] {
+                dict set targets [dict get $branch port] \
+                    [expr {200e-6 * [dict get $branch count] / [dict get $tail reference]}]
+            }
+            set names [list vcas]
+            foreach port $ports {
+                lappend names inner_$port vdsat_$port cascode_$port
+            }
+            foreach port [dict keys $targets] {
+                lappend names current_$port
+            }
+            set values [mirror_test::measures $output $names]
+            set margins [dict create]
+            set cascodes [dict create]
+            foreach port $ports {
+                dict set margins $port [expr {[dict get $values inner_$port] - [dict get $values vdsat_$port]}]
+                dict set cascodes $port [dict get $values cascode_$port]
+            }
+            set room [mirror_test::least $margins $ports]
+            set cascode [mirror_test::least $cascodes $ports]
+            puts [outputChannel] [format "cascode bias %s %2d C: vcas %.3f inner_out1 %.3f vdsat_out1 %.3f\
+                least inner - vdsat %.3f (%s) least cascode vds - vdsat %.3f (%s) out1 %.4f mA out2 %.4f mA" \
+                $section $temp [dict get $values vcas] [dict get $values inner_out1] [dict get $values vdsat_out1] \
+                [lindex $room 1] [lindex $room 0] [lindex $cascode 1] [lindex $cascode 0] \
+                [expr {1000 * [dict get $values current_out1]}] [expr {1000 * [dict get $values current_out2]}]]
+            mirror_test::cascode_bias_faults $values $ports $targets
+        } -result {}
+    }
 }
 
 cleanupTests

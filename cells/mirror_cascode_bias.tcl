@@ -1,0 +1,9 @@
+generator mirror
+device sky130_fd_pr__nfet_01v8_lvt
+finger_width 1
+length 11
+unit_fingers 2
+reference 2
+outputs {1}
+cascode 0
+ring_width 0.5
