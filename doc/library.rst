@@ -650,6 +650,8 @@ Cell                Order
 res_load_converter  ``ABABABBABABA``
 res_load_buffer     ``ABABABABABBABABABABA``
 res_bias            ``AAAA``
+res_input_bias      ``AAAAAAAAAAAA``
+res_vcm             ``A``
 ==================  ========================
 
 Subcircuit
@@ -705,6 +707,8 @@ Cell                Connection   Segments  w um      l um    Value ohm     Sigma
 res_load_converter  parallel     6         1.41      10.52   450.12 (x2)   0.268
 res_load_buffer     parallel     10        1.41      5.31    150.08 (x2)   0.320
 res_bias            series       4         0.35      4.06    20011.12      1.063
+res_input_bias      series       12        0.35      7.405   99970.34      0.429
+res_vcm             series       1         1.41      9.65    2500.35       0.692
 ==================  ===========  ========  ========  ======  ============  ========
 
 The loads use 1.41 um segments, and each holds its sigma to 0.4 % or less
@@ -712,6 +716,28 @@ by its segment count. Four segments would give the 450 ohm load 0.440 %,
 and five cannot be mirrored, so it has six. Eight segments would give the
 150 ohm load 0.427 %, so it has ten. The bias resistor is not a load and
 uses the narrowest width.
+
+``res_input_bias`` is RB of the balun, which biases ``in`` from ``vcm``. It
+carries no DC current, and only its value matters, 100 kohm with the heads
+included. It uses the narrowest width, in twelve segments in series, which
+make the cell nearly square.
+
+``res_vcm`` sets ``vcm`` 50 mV below vdd with the 20 uA of its mirror
+branch. It uses the loads' width, 1.41 um, in one segment, whose head is
+8.8 % of its value against 8.2 % in a segment of ``res_load_converter``.
+The kit's resistor corners move the sheet resistance and the head by
+different fractions, and its transistor corners move the width of the body
+by 0.011 um, which weighs about four times as much on a 0.35 um segment as
+on a 1.41 um one. A segment of the loads' width and nearly their share of
+head therefore moves with R1 and R2 by nearly the same fraction at every
+corner. Two segments in series would make the head 18 % of the value. A
+0.35 um segment would be 29 % head (717.56 ohm of 2500 ohm), and its sigma
+would be 3.7 % against 0.69 %.
+
+The tests ``resarray-ngspice-target-res_input_bias`` and
+``resarray-ngspice-target-res_vcm`` simulate each cell's subcircuit between
+``p1`` and ``n1`` and require the hand value of the table and the target,
+100 kohm and 2.5 kohm, within 1 %.
 
 The test ``ngspice-segment-CELL`` runs one ``sky130_fd_pr__res_high_po`` of
 each cell's segment size on its own, and ``ngspice-ports-CELL`` each

@@ -148,7 +148,7 @@ test resarray-order-library {the library cells' orders} -body {
         lappend out $cell [resarray_text $params]
     }
     set out
-} -result {res_bias AAAA res_load_buffer ABABABABABBABABABABA res_load_converter ABABABBABABA}
+} -result {res_bias AAAA res_input_bias AAAAAAAAAAAA res_load_buffer ABABABABABBABABABABA res_load_converter ABABABBABABA res_vcm A}
 
 test resarray-order-two-odd {two resistors of three segments each are refused and segments named} -body {
     resarray_error [resarray_params segments 3 resistors 2]
@@ -230,16 +230,18 @@ test resarray-value-series {segments in series add up, and in parallel divide} -
 
 test resarray-value-library {the library cells meet their targets within 1 % and the loads hold 0.4 %} -body {
     set out {}
-    foreach {cell target} {res_load_converter 450 res_load_buffer 150 res_bias 20000} {
+    foreach {cell target} {
+        res_load_converter 450 res_load_buffer 150 res_bias 20000 res_input_bias 100000 res_vcm 2500
+    } {
         set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
         foreach resistor [keaprim::resarray_values $p] {
             set close [expr {[off_by [dict get $resistor value] $target] <= 0.01}]
-            set matched [expr {$target == 20000 || [dict get $resistor sigma] <= 0.4}]
+            set matched [expr {![string match res_load_* $cell] || [dict get $resistor sigma] <= 0.4}]
             lappend out "$cell $close $matched"
         }
     }
     set out
-} -result {{res_load_converter 1 1} {res_load_converter 1 1} {res_load_buffer 1 1} {res_load_buffer 1 1} {res_bias 1 1}}
+} -result {{res_load_converter 1 1} {res_load_converter 1 1} {res_load_buffer 1 1} {res_load_buffer 1 1} {res_bias 1 1} {res_input_bias 1 1} {res_vcm 1 1}}
 
 # subcircuit
 
@@ -256,7 +258,7 @@ test resarray-spice-library {one instance per segment, dummies on b, fixed-width
         lappend out $cell [llength $devices] $dummies $shapes $tied
     }
     set out
-} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.31}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 10.52}}} {b {b b b}}}
+} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_input_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.31}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 10.52}}} {b {b b b}} res_vcm 3 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.65}}} {b {b b b}}}
 
 test resarray-spice-no-multiplier {no instance carries m=} -body {
     set text [keaprim::spice::text [keaprim::resarray_spice cell [keaprim::resarray_check [resarray_params]]]]
@@ -446,6 +448,27 @@ dict for {cell params} [resarray_cells] {
         }
         set differ
     } -result {}
+}
+
+# RB of the balun: a 0.35 um segment of l = 7.405 um has weff = 0.32615 um,
+# a head of 345.8312 / 0.48195 = 717.56 ohm and a body of 325 * (7.405 +
+# 0.247) / 0.32615 = 7625.02 ohm at 30 C, 7613.30 ohm at 27 C, 8330.86 ohm
+# in all. Twelve in series: 99970.3 ohm.
+# The vcm drop: a 1.41 um segment of l = 9.65 um has a head of 221.01 ohm
+# and a body of 325 * (9.65 + 0.247) / 1.409 = 2282.84 ohm at 30 C, 2279.35
+# ohm at 27 C, 2500.35 ohm in all.
+foreach {cell hand target} {res_input_bias 99970.3 100000 res_vcm 2500.35 2500} {
+    test resarray-ngspice-target-$cell "$cell between its ports has the hand value and lies within 1 % of $target ohm" -constraints ngspice -body {
+        set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
+        set deck [deck_head "value of $cell"]
+        append deck [keaprim::spice::text [keaprim::resarray_spice $cell $p]]
+        append deck "X1 p1 0 0 $cell\nVp p1 0 dc 1\n"
+        append deck ".control\nop\nlet r = -1/i(Vp)\necho \"value r \$&r\"\n.endc\n.end\n"
+        set simulated [dict get [ngspice_values target_$cell $deck r] r]
+        puts [outputChannel] "$cell simulated [format %.2f $simulated] ohm"
+        list [expr {[off_by $simulated $hand] <= 0.01 ? "hand" : "$simulated against $hand"}] \
+            [expr {[off_by $simulated $target] <= 0.01 ? "target" : "$simulated against $target"}]
+    } -result {hand target}
 }
 
 # Two hundred copies of res_load_buffer in one tt_mm run, each segment with
