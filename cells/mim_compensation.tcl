@@ -1,4 +1,4 @@
 generator mimarray
-unit_side 2.35
-units {4 4}
-columns 4
+unit_side 1
+units {6 3}
+columns 3

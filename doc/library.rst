@@ -863,12 +863,13 @@ message that names ``columns``.
 
 The library cells, top row first, D for a dummy:
 
-``mim_compensation``, CF and CB of four units each::
+``mim_compensation``, CF of six units and CB of three::
 
-    D D D D D D
-    D B A B A D
-    D A B A B D
-    D D D D D D
+    D D D D D
+    D A B A D
+    D A B A D
+    D A B A D
+    D D D D D
 
 ``mim_minimum``, 3, 2 and 4 units::
 
@@ -886,10 +887,18 @@ The nominal values that the report gives:
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
-mim_compensation    2.35       4, 4      50.000, 50.000
+mim_compensation    1.00       6, 3      15.870, 7.935
 mim_decoupling      4.85       40        2000.000
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
 ==================  =========  ========  ======================
+
+``mim_compensation`` holds CF of the balun on ``top1`` and ``bottom1`` and
+CB on ``top2`` and ``bottom2``. The architecture starts them at 18 fF and
+8 fF, and the sizing script sets their unit counts later. The cell uses the
+smallest unit side, 1 um, so that one unit moves a capacitor by 2.645 fF.
+Seven and three units would give 18.5 fF and 7.9 fF, but two odd counts
+cannot both take the centre cell, so CF starts at six units and CB at
+three.
 
 Wiring
 ~~~~~~

@@ -493,10 +493,10 @@ proc mimarray_test::hand_faults {cell expected} {
     return $faults
 }
 
-# By hand, 2 fF/um2 x (2.35 + 0.15 um)^2 = 12.5 fF a unit, and four units
-# make 50 fF for CF and for CB.
-test mim-ngspice-compensation {both capacitors of mim_compensation are 50 fF within 1 %} -constraints ngspice -body {
-    mimarray_test::hand_faults mim_compensation {50.0 50.0}
+# By hand, 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit, so six units make
+# 15.87 fF for CF and three 7.935 fF for CB.
+test mim-ngspice-compensation {CF and CB of mim_compensation are 15.87 fF and 7.935 fF within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_compensation {15.87 7.935}
 } -result {}
 
 # 2 fF/um2 x (4.85 + 0.15 um)^2 = 50 fF a unit, 40 units make 2000 fF.
