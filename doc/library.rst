@@ -1073,10 +1073,11 @@ them around devices.
 =====================  =========  ========  =========
 Cell                   Generator  Width um  Height um
 =====================  =========  ========  =========
-mim_compensation       mimarray   26.680    20.610
+mim_compensation       mimarray   16.100    18.720
 mim_decoupling         mimarray   65.500    52.690
 mim_minimum            mimarray   17.600    18.720
-mirror_pfet            mirror     36.170    10.620
+mirror_cascode_bias    mirror     92.770    3.320
+mirror_pfet            mirror     38.730    10.620
 mirror_pfet_cascode    mirror     27.660    19.520
 mirror_reference       mirror     23.010    3.700
 mirror_tail            mirror     103.020   19.500
@@ -1086,8 +1087,10 @@ pair_minimum           pair       7.910     3.240
 pair_pfet              pair       8.650     6.860
 pair_ratio             pair       9.590     6.480
 res_bias               resarray   6.460     10.180
+res_input_bias         resarray   13.100    13.525
 res_load_buffer        resarray   43.060    11.430
 res_load_converter     resarray   27.940    16.640
+res_vcm                resarray   7.150     15.770
 ring_ntap_medium       guardring  7.320     5.320
 ring_ptap_large        guardring  15.400    9.400
 ring_ptap_small        guardring  2.580     2.580
