@@ -419,9 +419,10 @@ every letter twice.
 Cell                     Units R, A, B              Unit order
 =======================  =========================  ========================================
 ``mirror_reference``     1, 4, 2                    ``ABARABA``
-``mirror_pfet``          2, 10                      ``AAAAARRAAAAA``
+``mirror_pfet``          2, 10, 1                   ``AAAAARBRAAAAA``
 ``mirror_pfet_cascode``  2, 2, 4                    ``BBARRABB``
 ``mirror_tail``          2, 11, 24                  ``BBABBABBBABBABBBARARABBBABBABBBABBABB``
+``mirror_cascode_bias``  2, 1                       ``RAR``
 =======================  =========================  ========================================
 
 Unit size
@@ -450,7 +451,53 @@ device. ``mirror_tail`` carries the converter tail of
 1.1 mA on ``out1`` and the buffer tail of 2.4 mA on ``out2`` from 200 uA on
 ``in``. ``mirror_reference`` takes the 10 uA reference and gives 40 uA to
 the pFET mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the
-40 uA into 200 uA.
+40 uA into 200 uA for ``mirror_tail`` on ``out1`` and 20 uA for
+``mirror_cascode_bias`` on ``out2``.
+
+Cascode bias
+~~~~~~~~~~~~
+
+``mirror_cascode_bias`` makes ``vcas`` for ``mirror_tail``. In the bias
+tree its ``out1`` is joined to ``in``, so that its three units form one
+diode, fed with 20 uA from ``out2`` of ``mirror_pfet``. Each inner net of
+``mirror_tail`` must sit at least 50 mV above the Vdsat of its bottom
+device, and low enough that its cascode stays saturated with the tail's
+drain at 0.6 V. Between these two limits ``vcas`` has a window a little
+above 1 V, whose centre moves little with corner and temperature. The
+diode must therefore give about 1 V at 20 uA, which takes a low current
+density and a large overdrive. Its fingers are 1 um wide and 11 um long.
+Narrower and shorter fingers of the same Vgs spread further over the
+corners, because the kit's threshold and width corners weigh more on them.
+The diode's Vgs rises with temperature while the upper limit falls, so the
+least room is at ss, 65 C.
+
+The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of both
+cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at 0 C and
+65 C, with 200 uA into ``in`` of ``mirror_tail`` and 20 uA into the
+diode. They require every inner net, ``inner_in``, ``inner_out1`` and
+``inner_out2``, to lie 50 mV or more above the Vdsat of its bottom device,
+every cascode to have Vds above Vdsat, and the outputs to carry 1.1 mA and
+2.4 mA within 1 %. The bench holds no resistor, so its ss and ff stand for
+the specification's ss, high R and ff, low R. In every run the least room
+of both kinds is in the ``out1`` branch, which the table gives.
+
+======  ======  ============  ==========  ===========  ===========  ========  ========
+Corner  Temp    ``vcas``      inner_out1  Bottom       Cascode      ``out1``  ``out2``
+        C       V             V           Vdsat V      Vds - Vdsat  mA        mA
+                                                       V
+======  ======  ============  ==========  ===========  ===========  ========  ========
+tt      0       1.007         0.295       0.170        0.175        1.0994    2.3987
+tt      65      1.053         0.353       0.206        0.085        1.0993    2.3986
+ss      0       1.043         0.304       0.171        0.164        1.0993    2.3985
+ss      65      1.093         0.364       0.208        0.072        1.0992    2.3982
+ff      0       0.971         0.288       0.169        0.184        1.0995    2.3989
+ff      65      1.015         0.343       0.205        0.098        1.0995    2.3989
+======  ======  ============  ==========  ===========  ===========  ========  ========
+
+The inner net ``inner_out1`` therefore stays 118 mV or more above its
+Vdsat, at ff, 0 C, and the cascode of ``out1`` 72 mV or more above its
+Vdsat, at ss, 65 C. Both output currents lie within 0.1 % of 1.1 mA and
+2.4 mA.
 
 Subcircuit
 ~~~~~~~~~~
@@ -465,14 +512,14 @@ the outer stripe on ``b``.
 
 The test ``mirror-spice-no-shorted-device`` holds every library mirror
 free of devices with source and drain on one net. The tests
-``mirror-spice-junctions-mirror_tail`` and
-``mirror-spice-junctions-mirror_pfet_cascode`` hold the per-net sums of
-area and perimeter to Magic's extraction of the drawn cell. The inner nets
-carry no label, so their sums are compared with the unnamed extracted nets
-as a sorted list. The tests ``mirror-ratio-mirror_tail`` and
-``mirror-ratio-mirror_reference`` simulate the subcircuit with every output
-held at the voltage of ``in`` and require each output current to follow
-the unit counts within 2 %.
+``mirror-spice-junctions-CELL`` hold the per-net sums of area and
+perimeter of ``mirror_tail``, ``mirror_pfet_cascode``, ``mirror_pfet`` and
+``mirror_cascode_bias`` to Magic's extraction of the drawn cell. The inner
+nets carry no label, so their sums are compared with the unnamed extracted
+nets as a sorted list. The tests ``mirror-ratio-CELL`` simulate the
+subcircuit of ``mirror_tail``, ``mirror_reference``, ``mirror_pfet`` and
+``mirror_cascode_bias`` with every output held at the voltage of ``in``
+and require each output current to follow the unit counts within 1 %.
 
 Rules relied on
 ~~~~~~~~~~~~~~~
@@ -603,6 +650,8 @@ Cell                Order
 res_load_converter  ``ABABABBABABA``
 res_load_buffer     ``ABABABABABBABABABABA``
 res_bias            ``AAAA``
+res_input_bias      ``AAAAAAAAAAAA``
+res_vcm             ``A``
 ==================  ========================
 
 Subcircuit
@@ -658,6 +707,8 @@ Cell                Connection   Segments  w um      l um    Value ohm     Sigma
 res_load_converter  parallel     6         1.41      10.52   450.12 (x2)   0.268
 res_load_buffer     parallel     10        1.41      5.31    150.08 (x2)   0.320
 res_bias            series       4         0.35      4.06    20011.12      1.063
+res_input_bias      series       12        0.35      7.405   99970.34      0.429
+res_vcm             series       1         1.41      9.65    2500.35       0.692
 ==================  ===========  ========  ========  ======  ============  ========
 
 The loads use 1.41 um segments, and each holds its sigma to 0.4 % or less
@@ -665,6 +716,28 @@ by its segment count. Four segments would give the 450 ohm load 0.440 %,
 and five cannot be mirrored, so it has six. Eight segments would give the
 150 ohm load 0.427 %, so it has ten. The bias resistor is not a load and
 uses the narrowest width.
+
+``res_input_bias`` is RB of the balun, which biases ``in`` from ``vcm``. It
+carries no DC current, and only its value matters, 100 kohm with the heads
+included. It uses the narrowest width, in twelve segments in series, which
+make the cell nearly square.
+
+``res_vcm`` sets ``vcm`` 50 mV below vdd with the 20 uA of its mirror
+branch. It uses the loads' width, 1.41 um, in one segment, whose head is
+8.8 % of its value against 8.2 % in a segment of ``res_load_converter``.
+The kit's resistor corners move the sheet resistance and the head by
+different fractions, and its transistor corners move the width of the body
+by 0.011 um, which weighs about four times as much on a 0.35 um segment as
+on a 1.41 um one. A segment of the loads' width and nearly their share of
+head therefore moves with R1 and R2 by nearly the same fraction at every
+corner. Two segments in series would make the head 18 % of the value. A
+0.35 um segment would be 29 % head (717.56 ohm of 2500 ohm), and its sigma
+would be 3.7 % against 0.69 %.
+
+The tests ``resarray-ngspice-target-res_input_bias`` and
+``resarray-ngspice-target-res_vcm`` simulate each cell's subcircuit between
+``p1`` and ``n1`` and require the hand value of the table and the target,
+100 kohm and 2.5 kohm, within 1 %.
 
 The test ``ngspice-segment-CELL`` runs one ``sky130_fd_pr__res_high_po`` of
 each cell's segment size on its own, and ``ngspice-ports-CELL`` each
@@ -790,12 +863,13 @@ message that names ``columns``.
 
 The library cells, top row first, D for a dummy:
 
-``mim_compensation``, CF and CB of four units each::
+``mim_compensation``, CF of six units and CB of three::
 
-    D D D D D D
-    D B A B A D
-    D A B A B D
-    D D D D D D
+    D D D D D
+    D A B A D
+    D A B A D
+    D A B A D
+    D D D D D
 
 ``mim_minimum``, 3, 2 and 4 units::
 
@@ -813,10 +887,18 @@ The nominal values that the report gives:
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
-mim_compensation    2.35       4, 4      50.000, 50.000
+mim_compensation    1.00       6, 3      15.870, 7.935
 mim_decoupling      4.85       40        2000.000
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
 ==================  =========  ========  ======================
+
+``mim_compensation`` holds CF of the balun on ``top1`` and ``bottom1`` and
+CB on ``top2`` and ``bottom2``. The architecture starts them at 18 fF and
+8 fF, and the sizing script sets their unit counts later. The cell uses the
+smallest unit side, 1 um, so that one unit moves a capacitor by 2.645 fF.
+Seven and three units would give 18.5 fF and 7.9 fF, but two odd counts
+cannot both take the centre cell, so CF starts at six units and CB at
+three.
 
 Wiring
 ~~~~~~
@@ -991,10 +1073,11 @@ them around devices.
 =====================  =========  ========  =========
 Cell                   Generator  Width um  Height um
 =====================  =========  ========  =========
-mim_compensation       mimarray   26.680    20.610
+mim_compensation       mimarray   16.100    18.720
 mim_decoupling         mimarray   65.500    52.690
 mim_minimum            mimarray   17.600    18.720
-mirror_pfet            mirror     36.170    10.620
+mirror_cascode_bias    mirror     92.770    3.320
+mirror_pfet            mirror     38.730    10.620
 mirror_pfet_cascode    mirror     27.660    19.520
 mirror_reference       mirror     23.010    3.700
 mirror_tail            mirror     103.020   19.500
@@ -1004,8 +1087,10 @@ pair_minimum           pair       7.910     3.240
 pair_pfet              pair       8.650     6.860
 pair_ratio             pair       9.590     6.480
 res_bias               resarray   6.460     10.180
+res_input_bias         resarray   13.100    13.525
 res_load_buffer        resarray   43.060    11.430
 res_load_converter     resarray   27.940    16.640
+res_vcm                resarray   7.150     15.770
 ring_ntap_medium       guardring  7.320     5.320
 ring_ptap_large        guardring  15.400    9.400
 ring_ptap_small        guardring  2.580     2.580
