@@ -6,10 +6,11 @@ review cases found later. Each row names the failing case, its severity, the
 fix or the reason for none, and the test or run that covers the case, or the
 later part of the project that will. Corners are written as process, resistor
 corner and temperature, where hot stands for 65 C and cold for 0 C. The
-library is built so far, that is the ``pair``, ``guardring``, ``mirror``,
+library is built, that is the ``pair``, ``guardring``, ``mirror``,
 ``resarray`` and ``mimarray`` generators, the own layout checks of rings,
 dummies, finger and segment order and the MIM unit pattern, and signoff's
-DRC, LVS and extraction of the library cells. The findings that the library
+DRC, LVS and extraction of the library cells. The balun and its bias tree
+exist as schematics, with the ``op`` and ``ac`` benches. The findings that the library
 covers name their tests. The others name the later part that is to cover
 them.
 
@@ -47,9 +48,11 @@ them.
        high R, cold. The choices are direct coupling, AC coupling through MIM
        capacitors with their own bias, and pFET bleed currents past R1 and
        R2.
-     - Not built yet. An operating-point table at every corner in the
-       schematic study and the ``magnitude_error`` row of the ``ac`` bench
-       are to cover it.
+     - Partly covered. With the buffer coupled directly, the headroom table
+       of the balun reference gives the buffer tail 0.365 V at ss, high R,
+       cold, with its cascode in triode, and the ``magnitude_error`` row
+       misses at all six points on the schematic. The coupling study is
+       still to come.
    * - R3
      - Removing CF crosses no row because the pole of CB on on1 cancels most
        of the Cx zero, doubling CB crosses one narrowly at best, and a
@@ -93,7 +96,9 @@ them.
      - minor
      - Each of the two poles is placed at 1.8 GHz or higher at ss, high R,
        hot.
-     - Not built yet. The signoff ``ac`` bench is to cover it.
+     - Partly covered. The ``ac`` bench measures the bandwidth at every
+       point, 1.184 GHz at ss, high R, hot on the schematic at this
+       revision. R16 replaced the per-pole rule by a joint one.
    * - R7
      - The device note placed a res_high_po head at each end of a resistor,
        although the model has one per resistor, so a load sized from that
@@ -155,9 +160,13 @@ them.
      - The ``op`` and ``bias`` benches take their figures at the end of a
        supply ramp that starts from zero, and not from an operating point
        with node sets.
-     - Not built yet. The ``op`` bench in the issue of the balun schematic
-       and the ``bias`` bench in the issue of the bias tree are to cover it,
-       at every corner.
+     - Partly covered. ``bias_tree`` mirrors every branch from ``iref``
+       and has no loop. The ``op`` bench prints ``idd_ma`` only when the end
+       of its supply ramp agrees with the operating point, at six points in
+       ``signoff run``. The test ``dead-start`` runs it on a bias tree whose
+       pFET branch and cascode bias feed each other, and at ss, 0 C the ramp
+       ends dead and no figure is printed. The ``bias`` bench of the issue
+       of the bias tree is still to come.
    * - R12
      - A load R4 of 165 ohm in four segments 1.41 um wide has segments
        short enough that the head is a third of each, so its sigma is near
@@ -177,8 +186,9 @@ them.
      - Gain is bought with gm per current and with less capacitance, and
        the study lists the supply current at each corner with tails and
        references apart.
-     - Not built yet. The ``op`` bench at six points and the study's current
-       table are to cover it.
+     - Partly covered. The ``op`` bench prints the supply current at six
+       points, 3.745 to 4.043 mA on the schematic at this revision. The
+       study's table with tails and references apart is still to come.
    * - R14
      - Buffer gates biased at 1.45 V leave the buffer tail drain at 0.53 V at
        ss, high R, below the 0.55 V headroom budget.
@@ -193,15 +203,21 @@ them.
      - serious
      - vcm is a fixed small drop below vdd, made by a resistor that a mirror
        branch feeds and decoupled by CD.
-     - Not built yet. The ramp check of the ``op`` bench is to cover it.
+     - Covered on the schematic. ``res_vcm`` carries 20 uA of
+       ``mirror_reference``, and ``signoff sim signoff/keaprim.toml op
+       --schematic`` gave vcm from 1.438 V (ss, 65 C) to 1.453 V (ff, 0 C)
+       at this revision, equal at the end of the ramp and at the operating
+       point at all six points.
    * - R16
      - R4 of 165 ohm is 188 ohm at ss, high R, hot, so 500 fF alone puts the
        output pole at 1.69 GHz, under the 1.8 GHz that R6 gave each pole.
      - minor
      - The two poles are budgeted jointly, so that their product gives 3 dB
        at 1.15 GHz or higher.
-     - Not built yet. The ``bandwidth`` row of the ``ac`` bench at ss, high
-       R, hot is to cover it.
+     - Partly covered. The ``bandwidth`` row passes on the schematic at ss,
+       high R, hot with 1.184 GHz at this revision, with the loads and
+       buffer of the starting point. The row after extraction is still to
+       come.
    * - R17
      - For a device whose source and drain are one net, Magic's ext2spice
        gives the terminal without an area of its own the whole diffusion
@@ -248,7 +264,11 @@ recorded. One case is listed so far.
        tail currents and vcm at the end of the supply ramp agree with the
        operating point that the ``ac`` bench uses, at every corner and
        temperature.
-     - Not built yet. The rule goes into the ``op`` bench when the balun
-       benches are written, and until then the case stays on the pending list
-       under the ``supply_current`` row. No simulation of this case has been
-       run yet.
+     - Covered on the schematic. The ramp check of the ``op`` bench holds
+       ``x``, ``vcm``, ``op1``, ``on1``, ``tail_gate`` and ``vcas`` within
+       5 mV and the supply current within 1 % of the operating point, with
+       cases just inside and just past each tolerance in the tests
+       ``ramp-*``. The test ``dead-start`` shows a tree that ends its ramp
+       dead at ss, 0 C printing no ``idd_ma``. The tail currents are not
+       compared directly, because extraction renames the devices, but they
+       set ``x``, ``op1``, ``on1`` and the supply current.

@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library is built so far: the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The reference manual is `doc/library.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op` and `ac` benches until their layouts exist. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -11,7 +11,7 @@ The library is built so far: the common-centroid `pair`, the `guardring`, the ca
 | Magic 8.3 with the sky130A set-up under `$PDK_ROOT` (default `/opt/pdk`) | drawing, flattening and extraction |
 | tclsh 8.6 with tcllib | checks, tables and tests |
 | GNU make | the build |
-| ngspice with the kit's models under `$PDK_ROOT/sky130A/libs.tech/combined` | the tests of resistor values, MIM capacitance and mirror ratios |
+| ngspice with the kit's models under `$PDK_ROOT/sky130A/libs.tech/combined` | the benches, and the tests of resistor values, MIM capacitance, mirror ratios and bench figures |
 | `signoff` | DRC, LVS, extraction and the specification |
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, which is the state of the project until the balun is built.
@@ -42,7 +42,9 @@ This draws `build/mag/my_pair.mag`, writes `build/spice/my_pair.spice` and retur
 | `lib/` | the `keaprim` package, one file per generator, the subcircuit writer |
 | `lib/tech/` | layers, grid and rule values of sky130A |
 | `cells/` | parameter sets of the library cells, one dict per cell |
-| `scripts/` | cell build, flattening, layout checks, cell table |
+| `design/` | hand-written SPICE of the balun and its bias tree |
+| `benches/` | ngspice decks that signoff runs |
+| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench |
 | `signoff/` | sign-off configuration, the copied specification, the pending list |
 | `tests/` | `all.tcl`, test files, `cases/`, `faults/` |
-| `doc/` | library reference and the design review table |
+| `doc/` | library reference, balun reference and the design review table |
