@@ -1,0 +1,354 @@
+package require Tcl 8.6
+
+namespace eval operating_point {
+    # FET values that the decks print for each finger on x or in the pair
+    variable values {capbs capbd cbs cbd gm gmbs cgdo cgd}
+}
+
+# netlist
+
+# Lines of a SPICE text with continuations joined and comments dropped, in
+# lower case as ngspice reads them.
+proc operating_point::spice_lines {text} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim [regsub {[;$].*$} $line {}]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "a continuation line opens the netlist"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Subcircuits of a netlist text: name, then ports and body lines.
+proc operating_point::subcircuits {text} {
+    set subcircuits [dict create]
+    set current {}
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt {
+                if {$current ne ""} {
+                    error "subcircuit [lindex $words 1] opens inside $current"
+                }
+                set current [lindex $words 1]
+                set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+                dict set subcircuits $current [dict create ports $ports body {}]
+            }
+            .ends {
+                if {$current eq ""} {
+                    error ".ends without a subcircuit"
+                }
+                set current {}
+            }
+            default {
+                if {$current ne ""} {
+                    dict with subcircuits $current {
+                        lappend body $line
+                    }
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        error "subcircuit $current has no .ends"
+    }
+    return $subcircuits
+}
+
+# Every device of a cell with its hierarchy expanded: kind (fet, capacitor,
+# resistor or other), path as ngspice names the instance, model and nets in
+# the deck's names. Ports take the nets that connect maps them to, inner
+# nets are named path.net, and nets that begin with x__ stay pieces of x.
+proc operating_point::flatten {subcircuits cell path connect} {
+    if {![dict exists $subcircuits $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set ports [dict get $subcircuits $cell ports]
+    if {[llength $connect] != [llength $ports]} {
+        error "$cell has [llength $ports] ports, the instance $path gives [llength $connect] nets"
+    }
+    set map [dict create]
+    foreach port $ports net $connect {
+        dict set map $port $net
+    }
+    set devices {}
+    foreach line [dict get $subcircuits $cell body] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        set positional [lsearch -all -inline -not [lrange $words 1 end] *=*]
+        switch -- [string index $name 0] {
+            x {
+                set model [lindex $positional end]
+                set nets {}
+                foreach net [lrange $positional 0 end-1] {
+                    lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}]
+                }
+                if {[dict exists $subcircuits $model]} {
+                    lappend devices {*}[flatten $subcircuits $model $path.$name $nets]
+                    continue
+                }
+                set kind other
+                if {[string match *fet* $model]} {
+                    set kind fet
+                } elseif {[string match *cap* $model]} {
+                    set kind capacitor
+                } elseif {[string match *res* $model]} {
+                    set kind resistor
+                }
+                lappend devices [dict create kind $kind path $path.$name model $model nets $nets]
+            }
+            c {
+                set nets {}
+                foreach net [lrange $positional 0 1] {
+                    lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}]
+                }
+                lappend devices [dict create kind wiring path $path.$name model {} nets $nets \
+                                     value [spice_number [lindex $positional 2]]]
+            }
+        }
+    }
+    return $devices
+}
+
+# A SPICE number with its scale suffix, in SI units.
+proc operating_point::spice_number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?[a-z]*$} \
+              [string tolower $word] -> mantissa suffix]} {
+        error "$word is no SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $scales $suffix]}]
+}
+
+# whether a net is x or one of its pieces after resistance extraction
+proc operating_point::on_net {net name} {
+    return [expr {$net eq $name || [string match ${name}__* $net]}]
+}
+
+# FET fingers found by their nets: those with a drain or source on x, and
+# the pair's fingers, M1 with its gate on the input and M2 with its gate on
+# vcm, each with its source on x.
+proc operating_point::fingers {devices x input vcm} {
+    set on_x {}
+    set m1 {}
+    set m2 {}
+    foreach device $devices {
+        if {[dict get $device kind] ne "fet"} {
+            continue
+        }
+        lassign [dict get $device nets] drain gate source
+        if {[on_net $drain $x] || [on_net $source $x]} {
+            lappend on_x $device
+        }
+        if {[on_net $source $x] && $gate eq $input} {
+            lappend m1 $device
+        }
+        if {[on_net $source $x] && $gate eq $vcm} {
+            lappend m2 $device
+        }
+    }
+    if {[llength $on_x] == 0} {
+        error "no FET has its drain or source on $x"
+    }
+    foreach {name list} [list M1 $m1 M2 $m2] {
+        if {[llength $list] == 0} {
+            error "no $name finger: no FET has its source on $x and its gate on\
+                [expr {$name eq "M1" ? $input : $vcm}]"
+        }
+    }
+    return [dict create on_x $on_x m1 $m1 m2 $m2]
+}
+
+# wiring capacitance from the netlist's capacitors on x or its pieces
+proc operating_point::wiring {devices x} {
+    set sum 0.0
+    foreach device $devices {
+        if {[dict get $device kind] ne "wiring"} {
+            continue
+        }
+        lassign [dict get $device nets] a b
+        if {[on_net $a $x] != [on_net $b $x]} {
+            set sum [expr {$sum + [dict get $device value]}]
+        }
+    }
+    return $sum
+}
+
+# deck
+
+# The ngspice vector of one value of a FET finger, whose model is a kit
+# subcircuit around one M device.
+proc operating_point::vector {device value} {
+    return "@m.[dict get $device path].m[dict get $device model]\[$value\]"
+}
+
+# Control lines that print every value of every finger, as fK_VALUE.
+proc operating_point::print_lines {found} {
+    variable values
+    set lines {}
+    set seen {}
+    set index 0
+    foreach group {on_x m1 m2} {
+        foreach device [dict get $found $group] {
+            set path [dict get $device path]
+            if {$path in $seen} {
+                continue
+            }
+            lappend seen $path
+            foreach value $values {
+                lappend lines "let f${index}_$value = [vector $device $value]" \
+                    "echo \"f${index}_$value = \$&f${index}_$value\""
+            }
+            incr index
+        }
+    }
+    return $lines
+}
+
+# The finger paths in the order that print_lines numbers them.
+proc operating_point::finger_order {found} {
+    set seen {}
+    foreach group {on_x m1 m2} {
+        foreach device [dict get $found $group] {
+            if {[dict get $device path] ni $seen} {
+                lappend seen [dict get $device path]
+            }
+        }
+    }
+    return $seen
+}
+
+# log
+
+# Values printed as "name = number"; a value that is no finite number, or a
+# name printed twice, is an error.
+proc operating_point::read_log {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "$path gives $name as $value, which is no number"
+        }
+        if {[dict exists $figures $name]} {
+            error "$path gives $name twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc operating_point::value {figures name} {
+    if {![dict exists $figures $name]} {
+        error "the log has no $name"
+    }
+    return [dict get $figures $name]
+}
+
+# Cx, gm, gmb and Cgd from a log. Cx sums the junction capacitance of every
+# finger terminal on x, capbs for a source and capbd for a drain, and the
+# wiring. The names of the junction values can be changed to show what an
+# intrinsic capacitance such as cbs would give instead.
+proc operating_point::figures {found figures x wiring {source_value capbs} {drain_value capbd}} {
+    set order [finger_order $found]
+    set index [dict create]
+    foreach path $order {
+        dict set index $path [lsearch -exact $order $path]
+    }
+    set cx $wiring
+    foreach device [dict get $found on_x] {
+        set k [dict get $index [dict get $device path]]
+        lassign [dict get $device nets] drain gate source
+        if {[on_net $source $x]} {
+            set cx [expr {$cx + [value $figures f${k}_$source_value]}]
+        }
+        if {[on_net $drain $x]} {
+            set cx [expr {$cx + [value $figures f${k}_$drain_value]}]
+        }
+    }
+    set sums [dict create]
+    foreach group {m1 m2} {
+        foreach name {gm gmbs cgd} {
+            dict set sums $group $name 0.0
+        }
+        foreach device [dict get $found $group] {
+            set k [dict get $index [dict get $device path]]
+            dict set sums $group gm [expr {[dict get $sums $group gm] + [value $figures f${k}_gm]}]
+            dict set sums $group gmbs [expr {[dict get $sums $group gmbs] + [value $figures f${k}_gmbs]}]
+            # overlap and intrinsic gate-drain capacitance; ngspice gives cgd as dQg/dVd
+            set cgd [expr {[value $figures f${k}_cgdo] - [value $figures f${k}_cgd]}]
+            dict set sums $group cgd [expr {[dict get $sums $group cgd] + $cgd}]
+        }
+    }
+    set gm [dict get $sums m2 gm]
+    if {$gm <= 0} {
+        error "M2 has no transconductance"
+    }
+    return [dict create cx $cx wiring $wiring gm $gm gmb_over_gm [expr {[dict get $sums m2 gmbs] / $gm}] \
+                cgd [dict get $sums m1 cgd] fingers [llength [dict get $found on_x]]]
+}
+
+proc operating_point::degrees {radians} {
+    return [expr {$radians * 180 / acos(-1)}]
+}
+
+# Equation 2-6 of the thesis, the phase error that Cx gives, w Cx / gm.
+proc operating_point::predicted_deg {cx gm frequency} {
+    return [degrees [expr {2 * acos(-1) * $frequency * $cx / $gm}]]
+}
+
+# Equation 2-10, the phase error of the gate-drain feed-forward, 2 w Cgd / gm.
+proc operating_point::gate_drain_deg {cgd gm frequency} {
+    return [degrees [expr {2 * 2 * acos(-1) * $frequency * $cgd / $gm}]]
+}
+
+# bench
+
+# The element lines of the ac bench, before its control block, with the
+# device under test made an instance of the given cell.
+proc operating_point::bench_elements {root cell} {
+    set channel [open [file join $root benches ac.spice] r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [lrange [split $text \n] 1 end] {
+        if {[string match .control* $line]} {
+            break
+        }
+        if {[regexp -nocase {^xdut\s} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            set line [join [lreplace $words end end $cell]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Control lines that print the converter's phase error at one frequency as
+# conv_phase_deg, Phase(op1) - Phase(on1) + 180 deg wrapped into (-180, 180].
+proc operating_point::converter_phase_lines {frequency} {
+    return [list "ac lin 1 $frequency $frequency" \
+                "let conv_phase = (ph(v(xdut.op1)) - ph(v(xdut.on1))) * 180 / pi + 180" \
+                "let conv_phase = conv_phase - 360 * ceil((conv_phase - 180) / 360)" \
+                "let conv_phase_deg = conv_phase" \
+                {echo "conv_phase_deg = $&conv_phase_deg"}]
+}
