@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval operating_point {
     # FET values that the decks print for each finger on x or in the pair
-    variable values {capbs capbd cbs cbd gm gmbs cgdo cgd}
+    variable values {capbs capbd cbs cbd gm gmbs cgdo cgso cgd}
 }
 
 # netlist
@@ -139,7 +139,8 @@ proc operating_point::on_net {net name} {
 
 # FET fingers found by their nets: those with a drain or source on x, and
 # the pair's fingers, M1 with its gate on the input and M2 with its gate on
-# vcm, each with its source on x.
+# vcm, each with a terminal on x. An extracted netlist names drain and
+# source of a finger either way, so the terminal on x may be either.
 proc operating_point::fingers {devices x input vcm} {
     set on_x {}
     set m1 {}
@@ -149,13 +150,14 @@ proc operating_point::fingers {devices x input vcm} {
             continue
         }
         lassign [dict get $device nets] drain gate source
-        if {[on_net $drain $x] || [on_net $source $x]} {
-            lappend on_x $device
+        if {![on_net $drain $x] && ![on_net $source $x]} {
+            continue
         }
-        if {[on_net $source $x] && $gate eq $input} {
+        lappend on_x $device
+        if {$gate eq $input} {
             lappend m1 $device
         }
-        if {[on_net $source $x] && $gate eq $vcm} {
+        if {$gate eq $vcm} {
             lappend m2 $device
         }
     }
@@ -164,7 +166,7 @@ proc operating_point::fingers {devices x input vcm} {
     }
     foreach {name list} [list M1 $m1 M2 $m2] {
         if {[llength $list] == 0} {
-            error "no $name finger: no FET has its source on $x and its gate on\
+            error "no $name finger: no FET has its drain or source on $x and its gate on\
                 [expr {$name eq "M1" ? $input : $vcm}]"
         }
     }
@@ -294,8 +296,14 @@ proc operating_point::figures {found figures x wiring {source_value capbs} {drai
             set k [dict get $index [dict get $device path]]
             dict set sums $group gm [expr {[dict get $sums $group gm] + [value $figures f${k}_gm]}]
             dict set sums $group gmbs [expr {[dict get $sums $group gmbs] + [value $figures f${k}_gmbs]}]
-            # overlap and intrinsic gate-drain capacitance; ngspice gives cgd as dQg/dVd
-            set cgd [expr {[value $figures f${k}_cgdo] - [value $figures f${k}_cgd]}]
+            # Take the drain overlap from cgso for a finger whose drain is
+            # named on x, because ngspice gives cgdo for the terminal named
+            # drain but cgd, dQg/dVd, for the terminal that conducts as drain.
+            set overlap cgdo
+            if {[on_net [lindex [dict get $device nets] 0] $x]} {
+                set overlap cgso
+            }
+            set cgd [expr {[value $figures f${k}_$overlap] - [value $figures f${k}_cgd]}]
             dict set sums $group cgd [expr {[dict get $sums $group cgd] + $cgd}]
         }
     }
