@@ -64,10 +64,24 @@ proc operating_point::subcircuits {text} {
     return $subcircuits
 }
 
+# The deck's name of a net of a cell instance. A port takes the net that
+# connect maps it to, a piece of a port after resistance extraction
+# (PORT__N) a piece of that net, and an inner net is named path.net, so
+# that the pieces of x keep the form x__N.
+proc operating_point::net_name {map path net} {
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
+    }
+    set cut [string first __ $net]
+    if {$cut > 0 && [dict exists $map [string range $net 0 $cut-1]]} {
+        return "[dict get $map [string range $net 0 $cut-1]][string range $net $cut end]"
+    }
+    return $path.$net
+}
+
 # Every device of a cell with its hierarchy expanded: kind (fet, capacitor,
 # resistor or other), path as ngspice names the instance, model and nets in
-# the deck's names. Ports take the nets that connect maps them to, inner
-# nets are named path.net, and nets that begin with x__ stay pieces of x.
+# the deck's names as net_name gives them.
 proc operating_point::flatten {subcircuits cell path connect} {
     if {![dict exists $subcircuits $cell]} {
         error "the netlist has no subcircuit $cell"
@@ -90,7 +104,7 @@ proc operating_point::flatten {subcircuits cell path connect} {
                 set model [lindex $positional end]
                 set nets {}
                 foreach net [lrange $positional 0 end-1] {
-                    lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}]
+                    lappend nets [net_name $map $path $net]
                 }
                 if {[dict exists $subcircuits $model]} {
                     lappend devices {*}[flatten $subcircuits $model $path.$name $nets]
@@ -109,7 +123,7 @@ proc operating_point::flatten {subcircuits cell path connect} {
             c {
                 set nets {}
                 foreach net [lrange $positional 0 1] {
-                    lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "$path.$net"}]
+                    lappend nets [net_name $map $path $net]
                 }
                 lappend devices [dict create kind wiring path $path.$name model {} nets $nets \
                                      value [spice_number [lindex $positional 2]]]
@@ -132,7 +146,7 @@ proc operating_point::spice_number {word} {
     return [expr {$mantissa * [dict get $scales $suffix]}]
 }
 
-# whether a net is x or one of its pieces after resistance extraction
+# whether a net is the given one or a piece of it after resistance extraction
 proc operating_point::on_net {net name} {
     return [expr {$net eq $name || [string match ${name}__* $net]}]
 }
@@ -140,7 +154,8 @@ proc operating_point::on_net {net name} {
 # FET fingers found by their nets: those with a drain or source on x, and
 # the pair's fingers, M1 with its gate on the input and M2 with its gate on
 # vcm, each with a terminal on x. An extracted netlist names drain and
-# source of a finger either way, so the terminal on x may be either.
+# source of a finger either way, so the terminal on x may be either, and
+# each of the three nets may be in pieces.
 proc operating_point::fingers {devices x input vcm} {
     set on_x {}
     set m1 {}
@@ -154,10 +169,10 @@ proc operating_point::fingers {devices x input vcm} {
             continue
         }
         lappend on_x $device
-        if {$gate eq $input} {
+        if {[on_net $gate $input]} {
             lappend m1 $device
         }
-        if {$gate eq $vcm} {
+        if {[on_net $gate $vcm]} {
             lappend m2 $device
         }
     }
