@@ -1,0 +1,423 @@
+package require tcltest 2
+namespace import tcltest::*
+
+namespace eval balance_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable scratch [file join $root build tests balance]
+    variable kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+source [file join $balance_test::root scripts balance.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+proc balance_test::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc balance_test::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc balance_test::case {name} {
+    variable cases
+    return [file join $cases $name]
+}
+
+# fingers of a case netlist as the balance script finds them
+proc balance_test::found {netlist cell} {
+    return [balance::fingers [read_file [case $netlist]] $cell]
+}
+
+proc balance_test::paths {found group} {
+    return [lmap device [dict get $found $group] {dict get $device path}]
+}
+
+# The fingers of a group by what they are, not by name: model, gate net,
+# and the two other terminals sorted, so that exchanging drain and source
+# and renaming the instances change nothing.
+proc balance_test::terminals {found group} {
+    set result {}
+    foreach device [dict get $found $group] {
+        lassign [dict get $device nets] drain gate source
+        lappend result [list [dict get $device model] $gate [lsort [list $drain $source]]]
+    }
+    return [lsort $result]
+}
+
+# A committed log with values replaced, or removed where the value is empty.
+proc balance_test::log_variant {name base changes} {
+    variable scratch
+    set lines {}
+    foreach line [split [read_file [case $base]] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=} $line -> key] && [dict exists $changes $key]} {
+            set value [dict get $changes $key]
+            if {$value eq ""} {
+                continue
+            }
+            set line "$key = $value"
+        }
+        lappend lines $line
+    }
+    return [write_file [file join $scratch logs $name.out] [join $lines \n]]
+}
+
+# The balance script run from the command line; its exit status and output.
+proc balance_test::command {args} {
+    variable root
+    set status [catch {exec tclsh [file join $root scripts balance.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc balance_test::error_of {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    return $message
+}
+
+proc balance_test::within {value reference fraction} {
+    return [expr {abs($value - $reference) <= $fraction * abs($reference)}]
+}
+
+# Runs a deck in a folder of its own with one thread; returns the path of
+# what ngspice printed. A run that fails is an error.
+proc balance_test::run_ngspice {name deck} {
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    write_file [file join $folder deck.spice] $deck
+    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.spice > run.out 2> run.err}]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder"
+    }
+    return [file join $folder run.out]
+}
+
+# one finger
+
+# The finger of balance_one_finger.spice alone on x. It is taken as M1 and as
+# M2 at once, so that figures has a transconductance to divide by.
+proc balance_test::one_finger_found {} {
+    set subcircuits [operating_point::subcircuits [read_file [case balance_one_finger.spice]]]
+    set devices [operating_point::flatten $subcircuits balance_one_finger xdut {d g x 0}]
+    return [operating_point::fingers $devices x g g]
+}
+
+proc balance_test::one_finger_deck {} {
+    variable kit
+    return "[join [list \
+        "* one finger of pair_converter, source 0.6 V above the bulk at 27 C" \
+        ".lib $kit tt" ".temp 27" ".include [case balance_one_finger.spice]" \
+        "Xdut d g x 0 balance_one_finger" "Vdrain d 0 1.5" "Vgate g 0 1.4" "Vx x 0 0.6" \
+        ".control" "op" {*}[operating_point::print_lines [one_finger_found]] ".endc" ".end"] \n]\n"
+}
+
+proc balance_test::one_finger_cx {log {source_value capbs} {drain_value capbd}} {
+    set figures [operating_point::read_log $log]
+    return [dict get [operating_point::figures [one_finger_found] $figures x 0.0 $source_value $drain_value] cx]
+}
+
+# The finger (w 4 um, l 0.35 um, as 0.56 um2, ps 4.28 um, an inner finger of
+# pair_converter) falls in bin 22 of nlowvt_model, l 0.25 to 0.5 um and w 3
+# to 5 um. At tt the bin gives cjs 1.21e-3 F/m2, mjs 0.42197, pbs 0.7477 V,
+# cjsws 3.2303e-11 F/m, mjsws 0.001, pbsws 0.1 V, cjswgs 1.7953e-10 F/m,
+# mjswgs 0.8, pbswgs 0.79644 V, dwj = dwc = 26 nm and permod 1.
+# Note that the bin's tnom is 30 C, not 27 C. Its tcj 7.92e-4 /K, tcjsw
+# 1e-5 /K and tpb 1.2287e-3 V/K therefore give cjs 1.20713e-3, cjsws
+# 3.23021e-11 and pbs 0.75139 V at 27 C. The bin's tcjswg, tpbsw and
+# tpbswg are 0.
+# With permod 1, BSIM4 takes the gate edge out of ps: the edge is
+# weffcj = 4 - 2 x 0.026 = 3.948 um long and carries cjswgs, and the side
+# wall left is 4.28 - 3.948 = 0.332 um. With the source 0.6 V above the bulk:
+#   bottom     1.20713e-3 x 0.56e-12 x (1 + 0.6 / 0.75139)^-0.42197
+#              = 6.7599e-16 x 0.78061 = 5.2768e-16 F
+#   side wall  3.23021e-11 x 0.332e-6 x (1 + 0.6 / 0.1)^-0.001
+#              = 1.0724e-17 x 0.99806 = 1.0703e-17 F
+#   gate edge  1.79529e-10 x 3.948e-6 x (1 + 0.6 / 0.79644)^-0.8
+#              = 7.0878e-16 x 0.63812 = 4.5229e-16 F
+#   Cx         5.2768e-16 + 0.1070e-16 + 4.5229e-16 = 9.9068e-16 F
+# Taking all of ps as side wall and no gate edge would give 6.657e-16 F.
+set balance_test::hand_cx 9.9068e-16
+
+test cx-hand {Cx of one finger from its committed log is the hand value within 5 %} -body {
+    set cx [balance_test::one_finger_cx [balance_test::case balance_one_finger.out]]
+    list [balance_test::within $cx $balance_test::hand_cx 0.05] [format %.4e $cx]
+} -result {1 9.9028e-16}
+
+test cx-hand-ngspice {Cx of one finger simulated now through print_lines is the hand value within 5 %} -constraints ngspice -body {
+    set log [balance_test::run_ngspice one_finger [balance_test::one_finger_deck]]
+    balance_test::within [balance_test::one_finger_cx $log] $balance_test::hand_cx 0.05
+} -result 1
+
+test cx-one-finger-found {the one finger is the only finger on x, and its drain is not counted} -body {
+    set found [balance_test::one_finger_found]
+    set log [balance_test::case balance_one_finger.out]
+    list [balance_test::paths $found on_x] [balance_test::paths $found m1] [balance_test::paths $found m2] \
+        [expr {[balance_test::one_finger_cx $log] == [dict get [operating_point::read_log $log] f0_capbs]}]
+} -result {xdut.xa1 xdut.xa1 xdut.xa1 1}
+
+# junction against intrinsic values (R9)
+
+test cx-intrinsic-one-finger {the same log read with cbs and cbd gives another Cx, and capbs is the hand one} -body {
+    set log [balance_test::case balance_one_finger.out]
+    set junction [balance_test::one_finger_cx $log]
+    set intrinsic [balance_test::one_finger_cx $log cbs cbd]
+    list [expr {$intrinsic != $junction}] [balance_test::within $junction $balance_test::hand_cx 0.05] \
+        [balance_test::within $intrinsic $balance_test::hand_cx 0.05] [format %.4e $intrinsic]
+} -result {1 1 0 -3.0196e-16}
+
+# In the converter log the four pair fingers give capbs 0.944286 fF each on
+# their sources and the four tail fingers capbd 1.88371, 1.88395, 1.88395
+# and 1.88371 fF on their drains: 3.77714 + 7.53532 = 11.3125 fF. Their cbs
+# and cbd sum to 4 x -0.280718 + 2 x (-0.000255 - 0.022455) = -1.1683 fF.
+test cx-intrinsic-converter {the converter log read with cbs and cbd gives another Cx} -body {
+    set found [balance_test::found balance_converter.spice balance_converter]
+    set figures [operating_point::read_log [balance_test::case balance_converter.out]]
+    set junction [dict get [operating_point::figures $found $figures xdut.x 0.0] cx]
+    set intrinsic [dict get [operating_point::figures $found $figures xdut.x 0.0 cbs cbd] cx]
+    list [expr {$intrinsic != $junction}] [format %.4e $junction] [format %.4e $intrinsic]
+} -result {1 1.1312e-14 -1.1683e-15}
+
+# renamed and reordered devices
+
+test found-renamed {the flat, renumbered netlist has the same fingers on x, M1 and M2} -body {
+    set hierarchy [balance_test::found balance_converter.spice balance_converter]
+    set flat [balance_test::found balance_converter_flat.spice balance_converter]
+    lmap group {on_x m1 m2} {
+        list [llength [dict get $flat $group]] \
+            [expr {[balance_test::terminals $hierarchy $group] eq [balance_test::terminals $flat $group]}]
+    }
+} -result {{8 1} {2 1} {2 1}}
+
+test found-renamed-paths {fingers of the flat netlist go by their names in it} -body {
+    set flat [balance_test::found balance_converter_flat.spice balance_converter]
+    list [balance_test::paths $flat m1] [balance_test::paths $flat m2]
+} -result {{xdut.x1 xdut.x5} {xdut.x3 xdut.x6}}
+
+test found-renamed-figures {matching logs of both netlists give the same Cx, gm, gmb/gm and Cgd} -body {
+    set result {}
+    foreach name {balance_converter balance_converter_flat} {
+        set found [balance_test::found $name.spice balance_converter]
+        set figures [operating_point::read_log [balance_test::case $name.out]]
+        set point [operating_point::figures $found $figures xdut.x 0.0]
+        lappend result [lmap key {cx gm gmb_over_gm cgd fingers} {dict get $point $key}]
+    }
+    lassign $result hierarchy flat
+    list [lmap a $hierarchy b $flat {balance_test::within $b $a 1e-9}] [format %.4e [lindex $hierarchy 0]]
+} -result {{1 1 1 1 1} 1.1312e-14}
+
+test found-renamed-ngspice {both netlists simulated now give the same Cx, gm and converter phase} -constraints ngspice -body {
+    set result {}
+    foreach name {balance_converter balance_converter_flat} {
+        set header [balance_test::write_file [file join $balance_test::scratch $name header.spice] \
+                        ".lib $balance_test::kit tt\n.temp 27\n.param vdd=1.5\n"]
+        set found [balance_test::found $name.spice balance_converter]
+        set deck [balance::deck $header [balance_test::case $name.spice] balance_converter $found]
+        set log [balance_test::run_ngspice $name.run $deck]
+        set point [balance::figures uncomp $found $log]
+        lappend result [lmap key {cx_ff gm_ms pred_deg uncomp_over_pred uncomp_sign} {dict get $point $key}]
+    }
+    lassign $result hierarchy flat
+    lmap a $hierarchy b $flat {balance_test::within $b $a 1e-6}
+} -result {1 1 1 1 1}
+
+test found-pieces {with x, vcm and in in pieces the same fingers are found} -body {
+    set flat [balance_test::found balance_converter_flat.spice balance_converter]
+    set pieces [balance_test::found balance_converter_rc.spice balance_converter]
+    list [balance_test::paths $pieces on_x] [balance_test::paths $pieces m1] [balance_test::paths $pieces m2] \
+        [expr {[balance_test::paths $pieces on_x] eq [balance_test::paths $flat on_x]}]
+} -result {{xdut.x0 xdut.x1 xdut.x3 xdut.x4 xdut.x5 xdut.x6 xdut.x7 xdut.x9} {xdut.x1 xdut.x5} {xdut.x3 xdut.x6} 1}
+
+# Cw0, Cw1 and Cw4 join x or a piece of it to another net, 2 + 1 + 0.25 fF.
+test found-pieces-wiring {wiring on x counts the capacitors from its pieces to other nets only} -body {
+    set pieces [balance_test::found balance_converter_rc.spice balance_converter]
+    format %.4e [dict get $pieces wiring]
+} -result 3.2500e-15
+
+test found-pieces-cx {Cx of the netlist in pieces is that of the flat one plus its wiring} -body {
+    set figures [operating_point::read_log [balance_test::case balance_converter_flat.out]]
+    set flat [balance_test::found balance_converter_flat.spice balance_converter]
+    set pieces [balance_test::found balance_converter_rc.spice balance_converter]
+    set without [dict get [operating_point::figures $flat $figures xdut.x 0.0] cx]
+    set with [dict get [operating_point::figures $pieces $figures xdut.x [dict get $pieces wiring]] cx]
+    balance_test::within [expr {$with - $without}] 3.25e-15 1e-9
+} -result 1
+
+# ratio
+
+# Cx is 20 + 20 fF from the two sources on x (capbd is on the drains and
+# is not counted) and gm of M2 is 4 mS, so equation 2-6 predicts
+# 360 x 850e6 x 40e-15 / 4e-3 = 3.06 deg.
+proc balance_test::ratio {name mode changes} {
+    set log [log_variant $name balance_ratio.out $changes]
+    return [balance::figures $mode [found balance_ratio.spice balance_ratio] $log]
+}
+
+test ratio-hand {the committed ratio log gives the hand prediction and a ratio of 1} -body {
+    balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio \
+        [balance_test::case balance_ratio.out]
+} -result {0 {cx_ff = 40
+gm_ms = 4
+pred_deg = 3.06
+uncomp_over_pred = 1
+uncomp_sign = -1}}
+
+test ratio-signs {errors of both signs give the same ratio and opposite signs} -body {
+    lmap mode {uncomp comp} {
+        lmap error {-3.06 3.06} {
+            set figures [balance_test::ratio sign $mode [list conv_phase_deg $error]]
+            list [format %.6g [dict get $figures ${mode}_over_pred]] [dict get $figures ${mode}_sign]
+        }
+    }
+} -result {{{1 -1} {1 1}} {{1 -1} {1 1}}}
+
+# With Cx 40 fF the prediction is 3.06 deg, and with 30 + 30 fF it is
+# 360 x 850e6 x 60e-15 / 4e-3 = 4.59 deg. An error of 4.59 deg against
+# 3.06 deg gives 1.5, and the exchange gives 3.06 / 4.59 = 2/3.
+test ratio-swapped {exchanging the prediction and the error gives reciprocal ratios} -body {
+    set a [balance_test::ratio swap_a uncomp {conv_phase_deg -4.59}]
+    set b [balance_test::ratio swap_b uncomp {conv_phase_deg -3.06 f0_capbs 3.00000E-14 f1_capbs 3.00000E-14}]
+    set ratio_a [dict get $a uncomp_over_pred]
+    set ratio_b [dict get $b uncomp_over_pred]
+    list [format %.6g $ratio_a] [format %.6g $ratio_b] [format %.6g [dict get $b pred_deg]] \
+        [balance_test::within [expr {$ratio_a * $ratio_b}] 1.0 1e-12]
+} -result {1.5 0.666667 4.59 1}
+
+# Errors of ratio x 3.06 deg: 1.5015 and 1.4985 x 3.06 = 4.59459 and 4.58541,
+# 0.6660 and 0.6673 x 3.06 = 2.03796 and 2.041938, 1.0010 and 0.9990 x 3.06
+# = 3.06306 and 3.05694 deg.
+foreach {mode error expected} {
+    uncomp -4.59459 1.5015
+    uncomp -4.58541 1.4985
+    uncomp -2.03796 0.666
+    uncomp -2.041938 0.6673
+    comp 3.06306 1.001
+    comp 3.05694 0.999
+} {
+    test ratio-limit-$mode$error "an error of $error deg prints $mode ratio $expected unchanged" -body {
+        set log [balance_test::log_variant limit_$mode$error balance_ratio.out [list conv_phase_deg $error]]
+        lassign [balance_test::command $mode [balance_test::case balance_ratio.spice] balance_ratio $log] status output
+        list $status [regexp -line -inline "^${mode}_over_pred = .*$" $output]
+    } -result [list 0 [list "${mode}_over_pred = $expected"]]
+}
+
+# failures
+
+test fail-missing-log {a missing log fails, and the command exits 1} -body {
+    set missing [file join $balance_test::scratch no_such.out]
+    list [string match "missing file *" [balance_test::error_of {
+        balance::figures uncomp [balance_test::found balance_ratio.spice balance_ratio] $missing
+    }]] [lindex [balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $missing] 0]
+} -result {1 1}
+
+foreach {name key value} {
+    nan conv_phase_deg nan
+    inf f1_capbs inf
+    word f1_gm fast
+} {
+    test fail-garbled-$name "$key given as $value fails, and the command exits 1" -body {
+        set log [balance_test::log_variant garbled_$name balance_ratio.out [list $key $value]]
+        balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $log
+    } -result [list 1 "balance: [file join $balance_test::scratch logs garbled_$name.out] gives $key as $value, which is no number"]
+}
+
+# ngspice prints "name = " with nothing after it for a vector that it cannot find
+test fail-empty-value {a value that ngspice could not print fails, and the command exits 1} -body {
+    set log [balance_test::log_variant empty balance_ratio.out {}]
+    balance_test::write_file $log [string map {"f1_gm = 0.004" "f1_gm = "} [balance_test::read_file $log]]
+    balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $log
+} -result {1 {balance: the log has no f1_gm}}
+
+test fail-no-phase {a log without conv_phase_deg fails, and the command exits 1} -body {
+    set log [balance_test::log_variant no_phase balance_ratio.out {conv_phase_deg {}}]
+    balance_test::command comp [balance_test::case balance_ratio.spice] balance_ratio $log
+} -result {1 {balance: the log has no conv_phase_deg}}
+
+test fail-twice {a value printed twice fails, and the command exits 1} -body {
+    set log [balance_test::log_variant twice balance_ratio.out {}]
+    balance_test::write_file $log "[balance_test::read_file $log]\nconv_phase_deg = -3.06\n"
+    lassign [balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $log] status output
+    list $status [string match "balance: * gives conv_phase_deg twice" $output]
+} -result {1 1}
+
+test fail-no-prediction {a Cx of zero gives no prediction and fails, and the command exits 1} -body {
+    set log [balance_test::log_variant no_prediction balance_ratio.out {f0_capbs 0 f1_capbs 0}]
+    balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $log
+} -result {1 {balance: the prediction is 0.0 deg, from Cx 0.0 F}}
+
+test fail-no-gm {an M2 without transconductance fails, and the command exits 1} -body {
+    set log [balance_test::log_variant no_gm balance_ratio.out {f1_gm 0}]
+    balance_test::command uncomp [balance_test::case balance_ratio.spice] balance_ratio $log
+} -result {1 {balance: M2 has no transconductance}}
+
+foreach {name netlist description message} {
+    no_m2 balance_no_m2.spice "a netlist without an M2 finger" "no M2 finger*"
+    continued balance_continued.spice "a continuation line opening a netlist" "a continuation line opens the netlist"
+    no_ends balance_no_ends.spice "a subcircuit without .ends" "subcircuit balance_ratio has no .ends"
+} {
+    test fail-netlist-$name "$description fails, and the command exits 1" -body {
+        set direct [balance_test::error_of [list balance_test::found $netlist balance_ratio]]
+        lassign [balance_test::command uncomp [balance_test::case $netlist] balance_ratio \
+                     [balance_test::case balance_ratio.out]] status output
+        list [string match $message $direct] $status [string match "balance: $message" $output]
+    } -result {1 1 1}
+}
+
+test fail-no-cell {a netlist without the cell fails} -body {
+    balance_test::error_of {balance_test::found balance_ratio.spice balance_converter}
+} -result {the netlist has no subcircuit balance_converter}
+
+test fail-mode {a mode that is neither uncomp nor comp fails, and the command exits 1} -body {
+    balance_test::command both [balance_test::case balance_ratio.spice] balance_ratio \
+        [balance_test::case balance_ratio.out]
+} -result {1 {balance: mode both is neither uncomp nor comp}}
+
+test fail-outside-signoff {the bench form run outside signoff fails, and the command exits 1} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    set result [balance_test::command uncomp]
+    array set ::env $saved
+    set result
+} -result {1 {balance: SIGNOFF_HEADER is not set; run this from signoff or give a netlist and a log}}
+
+test fail-usage {two arguments fail with the usage, and the command exits 1} -body {
+    balance_test::command uncomp [balance_test::case balance_ratio.spice]
+} -result {1 {balance: usage: tclsh scripts/balance.tcl uncomp|comp ?NETLIST CELL LOG?}}
+
+# spice numbers
+
+test number-suffixes {each scale suffix, a unit after it and a bare number give SI values} -body {
+    lmap {word value} {
+        2f 2e-15 3p 3e-12 4n 4e-9 5u 5e-6 6m 6e-3 7k 7e3 8meg 8e6 8MEG 8e6
+        10fF 1e-14 1.5 1.5 -2.5e-3 -2.5e-3 .5k 500 1e3 1000
+    } {
+        balance_test::within [operating_point::spice_number $word] $value 1e-12
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test number-meg-milli {meg is mega and m alone milli} -body {
+    list [operating_point::spice_number 1meg] [operating_point::spice_number 1m]
+} -result {1000000.0 0.001}
+
+test number-word {a word, a lone suffix, a blank and a doubled point are no SPICE numbers} -body {
+    lmap word {fast f {} 1.2.3} {
+        balance_test::error_of [list operating_point::spice_number $word]
+    }
+} -result {{fast is no SPICE number} {f is no SPICE number} { is no SPICE number} {1.2.3 is no SPICE number}}
+
+cleanupTests
