@@ -81,6 +81,53 @@ proc keaprim::merge_params {generator params} {
     return [dict merge $defaults $params]
 }
 
+# cell files
+
+# A dict file with its comment lines dropped. The name of the parameter that
+# points to the file leads every error.
+proc keaprim::read_dict {path name} {
+    if {![file isfile $path]} {
+        error "$name: missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $text}]} {
+        error "$name: $path is no dict of keys and values"
+    }
+    return $text
+}
+
+# The parameters of a cell file, generator included. A cell file with a key
+# sizes takes its parameters from the entry of the same cell in that file,
+# whose path is relative to the project's root. A key may not come from
+# both files, so that neither silently overrides the other.
+proc keaprim::read_cell {path} {
+    variable home
+    set params [read_dict $path cell]
+    if {![dict exists $params sizes]} {
+        return $params
+    }
+    set sizes [dict get $params sizes]
+    dict unset params sizes
+    set cell [file rootname [file tail $path]]
+    set entries [read_dict [file join [file dirname $home] $sizes] sizes]
+    if {![dict exists $entries $cell]} {
+        error "sizes: $sizes has no entry for $cell"
+    }
+    set entry [dict get $entries $cell]
+    if {[catch {dict size $entry}]} {
+        error "sizes: the entry for $cell in $sizes is no dict of parameters"
+    }
+    foreach key [dict keys $entry] {
+        if {[dict exists $params $key]} {
+            error "sizes: $key is set both in $path and in $sizes"
+        }
+    }
+    return [dict merge $params $entry]
+}
+
 # Each length in keys against its device limit, on the 5 nm grid, with its
 # value in internal units stored under KEY_units.
 proc keaprim::device_sizes {p device keys limits} {

@@ -7,9 +7,7 @@ set build [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
 set cells [expr {[info exists env(CELLS)] ? $env(CELLS) : "cells"}]
 set status 0
 if {[catch {
-    set in [open [file join $cells $cell.tcl] r]
-    set params [read $in]
-    close $in
+    set params [keaprim::read_cell [file join $cells $cell.tcl]]
     set generator [dict get $params generator]
     dict unset params generator
     keaprim::generate $generator $cell $params $build

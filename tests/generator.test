@@ -235,7 +235,7 @@ proc library_cells {} {
     global root
     set cells [dict create]
     foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
-        dict set cells [file rootname [file tail $path]] [read_file $path]
+        dict set cells [file rootname [file tail $path]] [keaprim::read_cell $path]
     }
     return $cells
 }

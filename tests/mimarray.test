@@ -23,7 +23,7 @@ proc mimarray_test::contents {path} {
 
 proc mimarray_test::cell_params {cell} {
     variable cells
-    set params [contents [file join $cells $cell.tcl]]
+    set params [keaprim::read_cell [file join $cells $cell.tcl]]
     dict unset params generator
     return $params
 }
@@ -32,7 +32,7 @@ proc mimarray_test::library_cells {} {
     variable cells
     set names {}
     foreach path [lsort [glob -directory $cells *.tcl]] {
-        if {[dict get [contents $path] generator] eq "mimarray"} {
+        if {[dict get [keaprim::read_cell $path] generator] eq "mimarray"} {
             lappend names [file rootname [file tail $path]]
         }
     }
