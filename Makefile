@@ -21,6 +21,9 @@ build/mag/%.mag: cells/%.tcl $(LIBRARY) scripts/build_cell.tcl
 		|| { grep -h "^$*:" build/log/$*.build.log >&2; exit 1; }
 	@echo "built $*"
 
+# the compensation takes its unit counts from the sizing script's file
+build/mag/mim_compensation.mag: design/balun/sizes.tcl
+
 build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 	@mkdir -p build/log
 	@CELL=$* $(MAGIC) scripts/flatten.tcl > build/log/$*.flatten.log 2>&1 \

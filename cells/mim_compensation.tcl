@@ -1,4 +1,2 @@
 generator mimarray
-unit_side 1
-units {6 3}
-columns 3
+sizes design/balun/sizes.tcl
