@@ -93,10 +93,13 @@ proc keaprim::read_dict {path name} {
     set text [read $channel]
     close $channel
     set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {[catch {dict size $text}]} {
+    if {[catch {dict size $text} size]} {
         error "$name: $path is no dict of keys and values"
     }
-    return $text
+    if {2 * $size != [llength $text]} {
+        error "$name: $path sets a key twice"
+    }
+    return [dict create {*}$text]
 }
 
 # The parameters of a cell file, generator included. A cell file with a key

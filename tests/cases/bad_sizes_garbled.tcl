@@ -1,0 +1,2 @@
+generator mimarray
+sizes tests/cases/sizing_sizes_garbled.tcl

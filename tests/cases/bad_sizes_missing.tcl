@@ -1,0 +1,2 @@
+generator mimarray
+sizes tests/cases/no_such_sizes.tcl

@@ -1,0 +1,4 @@
+generator mimarray
+unit_side 1
+units {3 2}
+columns 5
