@@ -135,7 +135,7 @@ proc balun_test::library {} {
     variable root
     set text {}
     foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
-        set params [read_file $path]
+        set params [keaprim::read_cell $path]
         set cell [file rootname [file tail $path]]
         set generator [dict get $params generator]
         set p [keaprim::${generator}_check [dict remove $params generator]]

@@ -52,7 +52,7 @@ proc resarray_cells {} {
     global root
     set cells [dict create]
     foreach path [lsort [glob -directory [file join $root cells] *.tcl]] {
-        set params [read_text $path]
+        set params [keaprim::read_cell $path]
         if {[dict get $params generator] eq "resarray"} {
             dict unset params generator
             dict set cells [file rootname [file tail $path]] $params
