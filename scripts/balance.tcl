@@ -58,7 +58,8 @@ proc balance::figures {mode found log} {
     }
     set names [dict get $modes $mode]
     return [dict create cx_ff [expr {[dict get $point cx] * 1e15}] gm_ms [expr {[dict get $point gm] * 1e3}] \
-                pred_deg $predicted [dict get $names ratio] [expr {abs($measured) / $predicted}] \
+                overlap_ff [expr {[dict get $point overlap] * 1e15}] pred_deg $predicted \
+                [dict get $names ratio] [expr {abs($measured) / $predicted}] \
                 [dict get $names sign] [expr {$measured < 0 ? -1 : 1}]]
 }
 

@@ -281,17 +281,21 @@ proc operating_point::value {figures name} {
     return [dict get $figures $name]
 }
 
-# Cx, gm, gmb and Cgd from a log. Cx sums the junction capacitance of every
+# Cx, gm, gmb, Cgd and the overlap on x from a log. Cx sums the junction capacitance of every
 # finger terminal on x, capbs for a source and capbd for a drain, and the
 # wiring. The names of the junction values can be changed to show what an
-# intrinsic capacitance such as cbs would give instead.
+# intrinsic capacitance such as cbs would give instead. The overlap is the
+# gate overlap capacitance to x of every finger on x outside the pair,
+# which equation 2-6 leaves out.
 proc operating_point::figures {found figures x wiring {source_value capbs} {drain_value capbd}} {
     set order [finger_order $found]
     set index [dict create]
     foreach path $order {
         dict set index $path [lsearch -exact $order $path]
     }
+    set pair [lmap device [concat [dict get $found m1] [dict get $found m2]] {dict get $device path}]
     set cx $wiring
+    set gate_overlap 0.0
     foreach device [dict get $found on_x] {
         set k [dict get $index [dict get $device path]]
         lassign [dict get $device nets] drain gate source
@@ -300,6 +304,15 @@ proc operating_point::figures {found figures x wiring {source_value capbs} {drai
         }
         if {[on_net $drain $x]} {
             set cx [expr {$cx + [value $figures f${k}_$drain_value]}]
+        }
+        # gate overlap to x of the tail and of any dummy on x
+        if {[dict get $device path] ni $pair} {
+            if {[on_net $drain $x]} {
+                set gate_overlap [expr {$gate_overlap + [value $figures f${k}_cgdo]}]
+            }
+            if {[on_net $source $x]} {
+                set gate_overlap [expr {$gate_overlap + [value $figures f${k}_cgso]}]
+            }
         }
     }
     set sums [dict create]
@@ -327,7 +340,7 @@ proc operating_point::figures {found figures x wiring {source_value capbs} {drai
         error "M2 has no transconductance"
     }
     return [dict create cx $cx wiring $wiring gm $gm gmb_over_gm [expr {[dict get $sums m2 gmbs] / $gm}] \
-                cgd [dict get $sums m1 cgd] fingers [llength [dict get $found on_x]]]
+                cgd [dict get $sums m1 cgd] overlap $gate_overlap fingers [llength [dict get $found on_x]]]
 }
 
 proc operating_point::degrees {radians} {

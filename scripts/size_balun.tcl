@@ -231,8 +231,8 @@ proc sizing::run_batch {folder deck} {
 }
 
 # The operating point of balun_uncomp and its uncompensated phase error at
-# 850 MHz, with Cx, gm, gmb/gm, the Cgd of M1 and the gate-drain overlap
-# of the fingers whose drain is on x, which equation 2-6 leaves out.
+# 850 MHz, with Cx, gm, gmb/gm, the Cgd of M1 and the gate overlap on x
+# of the fingers outside the pair, which equation 2-6 leaves out.
 proc sizing::operating_point {folder header netlist} {
     write_file [file join $folder header.spice] $header
     write_file [file join $folder netlist.spice] $netlist
@@ -241,18 +241,10 @@ proc sizing::operating_point {folder header netlist} {
     set figures [operating_point::read_log $log]
     set point [operating_point::figures $found $figures xdut.x [dict get $found wiring]]
     set ratio [balance::figures uncomp $found $log]
-    set order [operating_point::finger_order $found]
-    set overlap 0.0
-    foreach device [dict get $found on_x] {
-        if {[operating_point::on_net [lindex [dict get $device nets] 0] xdut.x]} {
-            set k [lsearch -exact $order [dict get $device path]]
-            set overlap [expr {$overlap + [operating_point::value $figures f${k}_cgdo]}]
-        }
-    }
     return [dict create cx_ff [expr {[dict get $point cx] * 1e15}] \
                 wiring_ff [expr {[dict get $point wiring] * 1e15}] \
                 gm_ms [expr {[dict get $point gm] * 1e3}] gmb_over_gm [dict get $point gmb_over_gm] \
-                cgd_ff [expr {[dict get $point cgd] * 1e15}] overlap_x_ff [expr {$overlap * 1e15}] \
+                cgd_ff [expr {[dict get $point cgd] * 1e15}] overlap_x_ff [expr {[dict get $point overlap] * 1e15}] \
                 fingers_on_x [dict get $point fingers] \
                 uncomp_phase_deg [operating_point::value $figures conv_phase_deg] \
                 pred_deg [dict get $ratio pred_deg] uncomp_over_pred [dict get $ratio uncomp_over_pred]]
@@ -703,7 +695,7 @@ proc sizing::report {sizes seconds path} {
     puts [format "  %-44s %10s" "gm of M2, mS" [dict get $point gm_ms]]
     puts [format "  %-44s %10s" "gmb/gm of M2" [dict get $point gmb_over_gm]]
     puts [format "  %-44s %10s" "Cgd of M1, fF" [dict get $point cgd_ff]]
-    puts [format "  %-44s %10s" "gate-drain overlap of the drains on x, fF" [dict get $point overlap_x_ff]]
+    puts [format "  %-44s %10s" "gate overlap on x outside the pair, fF" [dict get $point overlap_x_ff]]
     puts [format "  %-44s %10s" "uncompensated phase error at 850 MHz, deg" [dict get $point uncomp_phase_deg]]
     puts [format "  %-44s %10s" "over the equation 2-6 prediction" [dict get $point uncomp_over_pred]]
     puts ""

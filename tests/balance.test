@@ -191,6 +191,41 @@ test cx-intrinsic-converter {the converter log read with cbs and cbd gives anoth
     list [expr {$intrinsic != $junction}] [format %.4e $junction] [format %.4e $intrinsic]
 } -result {1 1.1312e-14 -1.1683e-15}
 
+# gate overlap on x
+
+# The tail fingers (w 8 um, l 1 um, bin 4 of nlowvt_model) have cgdo
+# 2.392894e-10 F/m and cgdl 2.310725e-11 F/m at tt, and weffcv is
+# 8 - 2 x 0.026 = 7.948 um. The overlap of one finger therefore lies between
+# cgdo x weffcv = 1.9019 fF, with the bias-dependent part off, and
+# (cgdo + cgdl) x weffcv = 2.0855 fF, with it fully on, a window of 9.7 %.
+# The four tail fingers of the converter log print cgdo 1.98197, 2.05507,
+# 2.05507 and 1.98197 fF, 8.0741 fF in all; the pair's fingers add nothing.
+test overlap-hand {each tail finger's overlap lies between the hand bounds, and the overlap is their sum} -body {
+    set found [balance_test::found balance_converter.spice balance_converter]
+    set figures [operating_point::read_log [balance_test::case balance_converter.out]]
+    set pair [lmap device [concat [dict get $found m1] [dict get $found m2]] {dict get $device path}]
+    set order [operating_point::finger_order $found]
+    set inside {}
+    foreach device [dict get $found on_x] {
+        if {[dict get $device path] ni $pair} {
+            set k [lsearch -exact $order [dict get $device path]]
+            set overlap [operating_point::value $figures f${k}_cgdo]
+            lappend inside [expr {$overlap >= 1.9019e-15 && $overlap <= 2.0855e-15}]
+        }
+    }
+    list $inside [format %.4e [dict get [operating_point::figures $found $figures xdut.x 0.0] overlap]]
+} -result {{1 1 1 1} 8.0741e-15}
+
+# X0 of the flat netlist is a tail finger with its source on x, so its
+# overlap to x is its cgso, 2.05507 fF, as cgdo is for XT2 in the hierarchy.
+test overlap-source-on-x {a tail finger named with its source on x gives its cgso, not its cgdo} -body {
+    set found [balance_test::found balance_converter_flat.spice balance_converter]
+    set figures [operating_point::read_log [balance_test::case balance_converter_flat.out]]
+    set k [lsearch -exact [operating_point::finger_order $found] xdut.x0]
+    list [operating_point::value $figures f${k}_cgso] [operating_point::value $figures f${k}_cgdo] \
+        [format %.4e [dict get [operating_point::figures $found $figures xdut.x 0.0] overlap]]
+} -result {2.05507E-15 2.08504E-15 8.0741e-15}
+
 # renamed and reordered devices
 
 test found-renamed {the flat, renumbered netlist has the same fingers on x, M1 and M2} -body {
@@ -213,11 +248,11 @@ test found-renamed-figures {matching logs of both netlists give the same Cx, gm,
         set found [balance_test::found $name.spice balance_converter]
         set figures [operating_point::read_log [balance_test::case $name.out]]
         set point [operating_point::figures $found $figures xdut.x 0.0]
-        lappend result [lmap key {cx gm gmb_over_gm cgd fingers} {dict get $point $key}]
+        lappend result [lmap key {cx gm gmb_over_gm cgd overlap fingers} {dict get $point $key}]
     }
     lassign $result hierarchy flat
     list [lmap a $hierarchy b $flat {balance_test::within $b $a 1e-9}] [format %.4e [lindex $hierarchy 0]]
-} -result {{1 1 1 1 1} 1.1312e-14}
+} -result {{1 1 1 1 1 1} 1.1312e-14}
 
 test found-renamed-ngspice {both netlists simulated now give the same Cx, gm and converter phase} -constraints ngspice -body {
     set result {}
@@ -271,6 +306,7 @@ test ratio-hand {the committed ratio log gives the hand prediction and a ratio o
         [balance_test::case balance_ratio.out]
 } -result {0 {cx_ff = 40
 gm_ms = 4
+overlap_ff = 0
 pred_deg = 3.06
 uncomp_over_pred = 1
 uncomp_sign = -1}}
