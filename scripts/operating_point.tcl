@@ -3,6 +3,17 @@ package require Tcl 8.6
 namespace eval operating_point {
     # FET values that the decks print for each finger on x or in the pair
     variable values {capbs capbd cbs cbd gm gmbs cgdo cgso cgd}
+    # Decks run outside signoff take the start-up settings that signoff gives
+    # ngspice for sky130, because the HSPICE compatibility mode alone moves
+    # the converter's phase at 850 MHz by 0.27 deg at ss, 65 C.
+    variable spice_init {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
+    }
+}
+
+proc operating_point::spice_init {} {
+    variable spice_init
+    return "[join $spice_init \n]\n"
 }
 
 # netlist

@@ -218,7 +218,7 @@ proc sizing::buildable {cf cb} {
 
 # Runs a deck in batch in its own folder with one thread; returns the log.
 proc sizing::run_batch {folder deck} {
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    write_file [file join $folder .spiceinit] [operating_point::spice_init]
     write_file [file join $folder deck.spice] $deck
     set here [pwd]
     cd $folder
@@ -277,7 +277,7 @@ proc sizing::trim_deck {header netlist cf cb} {
 # resets the circuit and prints the converter's phase and magnitude error
 # at 850 MHz and the capacitance of both instances.
 proc sizing::open_session {folder header netlist cf cb} {
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    write_file [file join $folder .spiceinit] [operating_point::spice_init]
     write_file [file join $folder header.spice] $header
     write_file [file join $folder netlist.spice] $netlist
     write_file [file join $folder deck.spice] [trim_deck header.spice netlist.spice $cf $cb]

@@ -95,7 +95,7 @@ proc balance_test::run_ngspice {name deck} {
     set folder [file join $scratch $name]
     file delete -force $folder
     write_file [file join $folder deck.spice] $deck
-    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    write_file [file join $folder .spiceinit] [operating_point::spice_init]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.spice > run.out 2> run.err}]
@@ -434,6 +434,14 @@ test fail-outside-signoff {the bench form run outside signoff fails, and the com
 test fail-usage {two arguments fail with the usage, and the command exits 1} -body {
     balance_test::command uncomp [balance_test::case balance_ratio.spice]
 } -result {1 {balance: usage: tclsh scripts/balance.tcl uncomp|comp ?NETLIST CELL LOG?}}
+
+# simulator settings
+
+test spice-init-signoff {decks run outside signoff start ngspice with the settings that signoff gives it} -body {
+    set lines [lrange [split [string trim [balance_test::read_file \
+        [file join $balance_test::root tests fixtures signoff_spiceinit]]] \n] 1 end]
+    expr {[string trim [operating_point::spice_init]] eq [join $lines \n]}
+} -result 1
 
 # spice numbers
 

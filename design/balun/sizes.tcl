@@ -19,9 +19,9 @@ band_deg 0.1545
 check {
     {corner tt temp 0 conv_phase_deg 1.126 cx_ff 96.87 gm_ms 4.514 pred_deg 6.568 comp_over_pred 0.1714}
     {corner tt temp 65 conv_phase_deg -3.144 cx_ff 99.05 gm_ms 3.94 pred_deg 7.693 comp_over_pred 0.4087}
-    {corner ss temp 0 conv_phase_deg 3.235 cx_ff 112.6 gm_ms 4.337 pred_deg 7.942 comp_over_pred 0.4074}
-    {corner ss temp 65 conv_phase_deg -4.116 cx_ff 115.2 gm_ms 3.788 pred_deg 9.304 comp_over_pred 0.4424}
-    {corner ff temp 0 conv_phase_deg -0.5867 cx_ff 80.12 gm_ms 4.696 pred_deg 5.221 comp_over_pred 0.1124}
-    {corner ff temp 65 conv_phase_deg -3.133 cx_ff 81.87 gm_ms 4.1 pred_deg 6.111 comp_over_pred 0.5126}
+    {corner ss temp 0 conv_phase_deg 3.188 cx_ff 112.6 gm_ms 4.337 pred_deg 7.943 comp_over_pred 0.4014}
+    {corner ss temp 65 conv_phase_deg -4.389 cx_ff 115.2 gm_ms 3.788 pred_deg 9.303 comp_over_pred 0.4718}
+    {corner ff temp 0 conv_phase_deg -0.578 cx_ff 80.12 gm_ms 4.696 pred_deg 5.221 comp_over_pred 0.1107}
+    {corner ff temp 65 conv_phase_deg -3.062 cx_ff 81.87 gm_ms 4.099 pred_deg 6.112 comp_over_pred 0.501}
 }
 mim_compensation {unit_side 1 units {11 34} columns 9}
