@@ -494,8 +494,7 @@ proc mimarray_test::hand_faults {cell expected} {
 }
 
 # By hand, 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit. The unit counts
-# of CF and CB come from the sizing script's file, 11 and 34 at this
-# revision, which make 29.095 fF and 89.93 fF.
+# of CF and CB come from the sizing script's file.
 test mim-ngspice-compensation {CF and CB of mim_compensation are 2.645 fF a unit within 1 %} -constraints ngspice -body {
     set units [dict get [mimarray_test::cell_params mim_compensation] units]
     mimarray_test::hand_faults mim_compensation [lmap count $units {expr {2.645 * $count}}]

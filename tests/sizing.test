@@ -397,20 +397,24 @@ test sizing-ngspice-operating-point {the operating point at tt, 27 C gives the C
     }
 } -result {1 1 1 1}
 
-# 11 and 34 units of 2.645 fF are 29.095 fF and 89.93 fF at tt.
+# A unit is 2.645 fF at tt, so each instance of the trim has 2.645 fF for
+# each unit of the committed counts.
 test sizing-ngspice-session {one ngspice runs two pairs of the trim, the committed one as committed} -constraints ngspice -body {
     set folder [file join $sizing_test::scratch session]
     file delete -force $folder
     set sizes [sizing::read_sizes [file join $sizing::root design balun sizes.tcl]]
-    sizing::open_session $folder [sizing::header tt 27] [sizing::trim_netlist [sizing::schematic] in] 18 18
+    lassign [sizing_test::pair [dict get $sizes first_order]] first_cf first_cb
+    lassign [sizing_test::pair [dict get $sizes trimmed]] cf cb
+    sizing::open_session $folder [sizing::header tt 27] [sizing::trim_netlist [sizing::schematic] in] $first_cf $first_cb
     try {
-        set first [sizing::simulate 18 18]
-        set trimmed [sizing::simulate 11 34]
+        set first [sizing::simulate $first_cf $first_cb]
+        set trimmed [sizing::simulate $cf $cb]
         set runs [dict get $sizing::session runs]
     } finally {
         sizing::close_session
     }
-    list $runs [expr {abs([dict get $trimmed cf_ff] - 29.095) < 0.01}] [expr {abs([dict get $trimmed cb_ff] - 89.93) < 0.01}] \
+    list $runs [expr {abs([dict get $trimmed cf_ff] - 2.645 * $cf) < 0.01}] \
+        [expr {abs([dict get $trimmed cb_ff] - 2.645 * $cb) < 0.01}] \
         [expr {abs([dict get $trimmed conv_phase_deg] - [dict get $sizes trimmed conv_phase_deg]) < 0.001}] \
         [expr {abs([dict get $first conv_phase_deg] - [dict get $sizes first_order conv_phase_deg]) < 0.001}]
 } -result {2 1 1 1 1}

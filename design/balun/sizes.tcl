@@ -3,25 +3,25 @@ corner tt
 temp 27
 cf_node in
 netlist schematic
-operating_point {cx_ff 97.81 wiring_ff 0 gm_ms 4.25 gmb_over_gm 0.1254 cgd_ff 6.259 overlap_x_ff 45.85 fingers_on_x 34 uncomp_phase_deg -11.81 pred_deg 7.042 uncomp_over_pred 1.677}
+operating_point {cx_ff 97.8 wiring_ff 0 gm_ms 4.249 gmb_over_gm 0.1254 cgd_ff 6.259 overlap_x_ff 45.84 fingers_on_x 34 uncomp_phase_deg -10.7 pred_deg 7.043 uncomp_over_pred 1.519}
 unit_ff 2.645
 prediction {
-    {frequency_mhz 50 eq_2_6_deg 0.4143 eq_2_10_deg 0.05302}
-    {frequency_mhz 250 eq_2_6_deg 2.071 eq_2_10_deg 0.2651}
-    {frequency_mhz 450 eq_2_6_deg 3.728 eq_2_10_deg 0.4772}
-    {frequency_mhz 650 eq_2_6_deg 5.385 eq_2_10_deg 0.6893}
-    {frequency_mhz 850 eq_2_6_deg 7.042 eq_2_10_deg 0.9013}
+    {frequency_mhz 50 eq_2_6_deg 0.4143 eq_2_10_deg 0.05303}
+    {frequency_mhz 250 eq_2_6_deg 2.072 eq_2_10_deg 0.2651}
+    {frequency_mhz 450 eq_2_6_deg 3.729 eq_2_10_deg 0.4773}
+    {frequency_mhz 650 eq_2_6_deg 5.386 eq_2_10_deg 0.6894}
+    {frequency_mhz 850 eq_2_6_deg 7.043 eq_2_10_deg 0.9015}
 }
-first_order {cf_units 18 cb_units 18 conv_phase_deg -4.538 conv_mag_pct -4.628}
-trimmed {cf_units 11 cb_units 34 conv_phase_deg -0.07069 conv_mag_pct -0.2042}
-trim_runs 14
-band_deg 0.1545
+first_order {cf_units 18 cb_units 18 conv_phase_deg -3.482 conv_mag_pct -4.63}
+trimmed {cf_units 8 cb_units 32 conv_phase_deg 0.08536 conv_mag_pct 0.1904}
+trim_runs 9
+band_deg 0.1534
 check {
-    {corner tt temp 0 conv_phase_deg 1.126 cx_ff 96.87 gm_ms 4.514 pred_deg 6.568 comp_over_pred 0.1714}
-    {corner tt temp 65 conv_phase_deg -3.144 cx_ff 99.05 gm_ms 3.94 pred_deg 7.693 comp_over_pred 0.4087}
-    {corner ss temp 0 conv_phase_deg 3.188 cx_ff 112.6 gm_ms 4.337 pred_deg 7.943 comp_over_pred 0.4014}
-    {corner ss temp 65 conv_phase_deg -4.389 cx_ff 115.2 gm_ms 3.788 pred_deg 9.303 comp_over_pred 0.4718}
-    {corner ff temp 0 conv_phase_deg -0.578 cx_ff 80.12 gm_ms 4.696 pred_deg 5.221 comp_over_pred 0.1107}
-    {corner ff temp 65 conv_phase_deg -3.062 cx_ff 81.87 gm_ms 4.099 pred_deg 6.112 comp_over_pred 0.501}
+    {corner tt temp 0 conv_phase_deg 0.8313 cx_ff 96.87 gm_ms 4.513 pred_deg 6.569 comp_over_pred 0.1266}
+    {corner tt temp 65 conv_phase_deg -1.459 cx_ff 99.05 gm_ms 3.939 pred_deg 7.694 comp_over_pred 0.1896}
+    {corner ss temp 0 conv_phase_deg 3.112 cx_ff 112.6 gm_ms 4.336 pred_deg 7.944 comp_over_pred 0.3917}
+    {corner ss temp 65 conv_phase_deg -0.5711 cx_ff 115.2 gm_ms 3.788 pred_deg 9.304 comp_over_pred 0.06138}
+    {corner ff temp 0 conv_phase_deg -0.9175 cx_ff 80.12 gm_ms 4.695 pred_deg 5.222 comp_over_pred 0.1757}
+    {corner ff temp 65 conv_phase_deg -2.447 cx_ff 81.87 gm_ms 4.098 pred_deg 6.113 comp_over_pred 0.4004}
 }
-mim_compensation {unit_side 1 units {11 34} columns 9}
+mim_compensation {unit_side 1 units {8 32} columns 8}
