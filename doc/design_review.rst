@@ -10,8 +10,9 @@ library is built, that is the ``pair``, ``guardring``, ``mirror``,
 ``resarray`` and ``mimarray`` generators, the own layout checks of rings,
 dummies, finger and segment order and the MIM unit pattern, and signoff's
 DRC, LVS and extraction of the library cells. The balun and its bias tree
-exist as schematics, with the ``op`` and ``ac`` benches. The findings that the library
-covers name their tests. The others name the later part that is to cover
+exist as schematics, with the ``op``, ``ac``, ``balance_uncomp`` and
+``balance`` benches, and the sizing script sets CF and CB. The findings that
+the library covers name their tests. The others name the later part that is to cover
 them.
 
 .. list-table:: Findings of the design review of the plan
@@ -50,9 +51,11 @@ them.
        R2.
      - Partly covered. With the buffer coupled directly, the headroom table
        of the balun reference gives the buffer tail 0.365 V at ss, high R,
-       cold, with its cascode in triode, and the ``magnitude_error`` row
-       misses at all six points on the schematic. The coupling study is
-       still to come.
+       cold, with its cascode in triode. Since CF and CB were trimmed and the
+       cascode bias lowered, the ``magnitude_error`` row is met on the
+       schematic at all six points, 1.47 % at worst against 1.5 %, so the
+       buffer's common-mode rejection still sets the margin. The coupling
+       study is still to come.
    * - R3
      - Removing CF crosses no row because the pole of CB on on1 cancels most
        of the Cx zero, doubling CB crosses one narrowly at best, and a
@@ -63,8 +66,14 @@ them.
        a ``[[fault]]`` entry only where it crosses one. A fault that crosses
        none stays listed with its figures, and the design is never changed to
        make a fault show.
-     - Not built yet. The fault study run is to cover it, with a
-       ``[[fault]]`` entry wherever a crossing is shown.
+     - Partly covered. ``scripts/size_balun.tcl`` trims CF and CB after
+       their first-order values. In this design Cx/2 undercompensates, the
+       opposite of the review's case, because the tail's gate overlap on x
+       adds about 45 fF that Cx leaves out. The first-order 18 and 18 units
+       leave -3.5 deg at tt, 27 C, and the trim settles on 8 and 32 units
+       with 0.09 deg, as the balun reference gives. The fault study of CF
+       removed and CB doubled is still to come, with a ``[[fault]]`` entry
+       wherever a crossing is shown.
    * - R4
      - Under the plan's sign convention the uncompensated converter error is
        negative while the phase prediction (equation 2-6 of *CMOS Front-End
@@ -75,9 +84,11 @@ them.
      - serious
      - Both ratios are formed between absolute values, and the signs are
        printed beside them as ``uncomp_sign`` and ``comp_sign``.
-     - Not built yet. Tests of the balance script with errors of both signs,
-       written with the balance benches in the issue of the balun schematic,
-       are to cover it.
+     - Covered. The tests ``ratio-signs`` (errors of both signs for both
+       ratios), ``ratio-swapped`` (prediction and error exchanged) and
+       ``ratio-limit-*`` (a case just inside and just past each limit) run
+       ``scripts/balance.tcl`` on committed logs. The benches print
+       ``uncomp_sign`` of -1 at all six points.
    * - R5
      - Transistor gain moves between cold and hot at ss and at ff by several
        times the tolerance of the ``model_gain`` row, so a single model
@@ -97,8 +108,9 @@ them.
      - Each of the two poles is placed at 1.8 GHz or higher at ss, high R,
        hot.
      - Partly covered. The ``ac`` bench measures the bandwidth at every
-       point, 1.184 GHz at ss, high R, hot on the schematic at this
-       revision. R16 replaced the per-pole rule by a joint one.
+       point, 1.035 GHz at ss, high R, hot on the schematic at this
+       revision, where CB of 84.6 fF loads ``on1``. R16 replaced the
+       per-pole rule by a joint one.
    * - R7
      - The device note placed a res_high_po head at each end of a resistor,
        although the model has one per resistor, so a load sized from that
@@ -139,9 +151,12 @@ them.
        are found by their terminal nets, values are summed over fingers and
        over the pieces of x, and the result is compared once with a hand
        calculation.
-     - Not built yet. Tests of the sizing script on a committed
-       operating-point log and the comparison with a hand calculation are to
-       cover it, in the issue of the balun schematic and sizing.
+     - Covered. ``cx-hand`` and ``cx-hand-ngspice`` hold Cx of one finger to
+       a hand calculation from the kit's junction parameters within 5 %.
+       ``cx-intrinsic-*`` show that ``cbs`` and ``cbd`` give another Cx.
+       ``found-renamed*`` find the same fingers in a flat, renumbered netlist
+       with exchanged drains and sources, and ``found-pieces*`` sum x and
+       its wiring over the pieces that "rc" extraction makes.
    * - R10
      - With a small Cx the ratio ``uncomp_over_pred`` sits close to the floor
        of the ``prediction_agreement`` row, because the phase prediction
@@ -149,8 +164,11 @@ them.
      - minor
      - The schematic study checks the ratio with the real cascoded tail
        before layout.
-     - Not built yet. The ``balance_uncomp`` bench, written in the issue of
-       the balun schematic, is to cover it.
+     - Covered by the ``balance_uncomp`` bench at six points. The ratio
+       misses on the other side, 1.43 to 1.73 against the 1.5 ceiling,
+       because the gate overlap of the tail's cascode on x, 44 to 48 fF, is
+       left out of Cx as well. The balun reference gives the analysis, and
+       ``signoff/pending`` holds the row.
    * - R11
      - The plan gave no topology for the cascode bias or the vcm replica, so
        no failing case could be shown, yet a cascode bias taken from the
@@ -187,7 +205,7 @@ them.
        the study lists the supply current at each corner with tails and
        references apart.
      - Partly covered. The ``op`` bench prints the supply current at six
-       points, 3.745 to 4.043 mA on the schematic at this revision. The
+       points, 3.747 to 4.044 mA on the schematic at this revision. The
        study's table with tails and references apart is still to come.
    * - R14
      - Buffer gates biased at 1.45 V leave the buffer tail drain at 0.53 V at
@@ -215,9 +233,10 @@ them.
      - The two poles are budgeted jointly, so that their product gives 3 dB
        at 1.15 GHz or higher.
      - Partly covered. The ``bandwidth`` row passes on the schematic at ss,
-       high R, hot with 1.184 GHz at this revision, with the loads and
-       buffer of the starting point. The row after extraction is still to
-       come.
+       high R, hot with 1.035 GHz at this revision, with the loads and
+       buffer of the starting point and the trimmed CF and CB. That leaves
+       3.5 % for extraction, short of the 15 % that the sizing of the
+       buffer is to keep. The row after extraction is still to come.
    * - R17
      - For a device whose source and drain are one net, Magic's ext2spice
        gives the terminal without an area of its own the whole diffusion

@@ -462,14 +462,22 @@ tree its ``out1`` is joined to ``in``, so that its three units form one
 diode, fed with 20 uA from ``out2`` of ``mirror_pfet``. Each inner net of
 ``mirror_tail`` must sit at least 50 mV above the Vdsat of its bottom
 device, and low enough that its cascode stays saturated with the tail's
-drain at 0.6 V. Between these two limits ``vcas`` has a window a little
-above 1 V, whose centre moves little with corner and temperature. The
-diode must therefore give about 1 V at 20 uA, which takes a low current
-density and a large overdrive. Its fingers are 1 um wide and 11 um long.
+drain near 0.55 V, where the balun holds ``x`` at ss. The diode must
+therefore give about 1 V at 20 uA, which takes a low current density and a
+large overdrive. Its fingers are 1 um wide and 9 um long, which puts
+``vcas`` between 0.92 V and 1.03 V over the corners of the test below.
 Narrower and shorter fingers of the same Vgs spread further over the
 corners, because the kit's threshold and width corners weigh more on them.
 The diode's Vgs rises with temperature while the upper limit falls, so the
-least room is at ss, 65 C.
+least room for the cascode is at ss, 65 C.
+
+Fingers 11 um long gave ``vcas`` about 50 mV higher. In the balun that left
+the cascode of the converter tail only 33 mV above its Vdsat at ss, 65 C,
+and its inner net, which carries the junctions of 22 mirror and 22 cascode
+fingers, then loaded ``x`` through the cascode. The converter's
+uncompensated phase error at 850 MHz rose from 12.5 deg at 0 C to 21.9 deg
+at 65 C, while Cx and gm alone predict a rise of 17 %. The balun reference
+gives the runs.
 
 The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of both
 cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at 0 C and
@@ -863,13 +871,15 @@ message that names ``columns``.
 
 The library cells, top row first, D for a dummy:
 
-``mim_compensation``, CF of six units and CB of three::
+``mim_compensation``, CF of eight units and CB of 32::
 
-    D D D D D
-    D A B A D
-    D A B A D
-    D A B A D
-    D D D D D
+    D D D D D D D D D D
+    D B A B B B A B B D
+    D B B B B A B B B D
+    D B A B B B B A B D
+    D B B B A B B B B D
+    D B B A B B B A B D
+    D D D D D D D D D D
 
 ``mim_minimum``, 3, 2 and 4 units::
 
@@ -887,18 +897,19 @@ The nominal values that the report gives:
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
-mim_compensation    1.00       6, 3      15.870, 7.935
+mim_compensation    1.00       8, 32     21.160, 84.640
 mim_decoupling      4.85       40        2000.000
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
 ==================  =========  ========  ======================
 
 ``mim_compensation`` holds CF of the balun on ``top1`` and ``bottom1`` and
-CB on ``top2`` and ``bottom2``. The architecture starts them at 18 fF and
-8 fF, and the sizing script sets their unit counts later. The cell uses the
-smallest unit side, 1 um, so that one unit moves a capacitor by 2.645 fF.
-Seven and three units would give 18.5 fF and 7.9 fF, but two odd counts
-cannot both take the centre cell, so CF starts at six units and CB at
-three.
+CB on ``top2`` and ``bottom2``. Its cell file names no unit counts. It takes
+them, with the column count, from ``design/balun/sizes.tcl``, which
+``scripts/size_balun.tcl`` writes, so the cell follows the sizing without a
+hand edit. The cell uses the smallest unit side, 1 um, so that one unit
+moves a capacitor by 2.645 fF. Two odd counts cannot both take the centre
+cell, and the sizing script only proposes pairs that ``mimarray`` can
+build.
 
 Wiring
 ~~~~~~
@@ -1073,10 +1084,10 @@ them around devices.
 =====================  =========  ========  =========
 Cell                   Generator  Width um  Height um
 =====================  =========  ========  =========
-mim_compensation       mimarray   16.100    18.720
+mim_compensation       mimarray   28.500    25.740
 mim_decoupling         mimarray   65.500    52.690
 mim_minimum            mimarray   17.600    18.720
-mirror_cascode_bias    mirror     92.770    3.320
+mirror_cascode_bias    mirror     76.770    3.320
 mirror_pfet            mirror     38.730    10.620
 mirror_pfet_cascode    mirror     27.660    19.520
 mirror_reference       mirror     23.010    3.700

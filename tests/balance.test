@@ -169,6 +169,27 @@ test cx-one-finger-found {the one finger is the only finger on x, and its drain 
         [expr {[balance_test::one_finger_cx $log] == [dict get [operating_point::read_log $log] f0_capbs]}]
 } -result {xdut.xa1 xdut.xa1 xdut.xa1 1}
 
+# The transconductance that figures takes from the operating point is that
+# of the intrinsic device. The slope of the drain current between gate
+# voltages 1 mV either side of the operating point also holds the kit's
+# source resistance, rsh times nrs, outside it, and comes out 1.1 % lower
+# (0.5614 mS against 0.5674 mS). The two must agree within 2 %, with the
+# slope the lower.
+test gm-second-simulation {gm of one finger read from the operating point equals the drain current's slope} -constraints ngspice -body {
+    set found [balance_test::one_finger_found]
+    set deck "[join [list \
+        "* one finger of pair_converter, gm against the slope of its drain current" \
+        ".lib $balance_test::kit tt" ".temp 27" ".include [balance_test::case balance_one_finger.spice]" \
+        "Xdut d g x 0 balance_one_finger" "Vdrain d 0 1.5" "Vgate g 0 1.4" "Vx x 0 0.6" \
+        ".control" "op" {*}[operating_point::print_lines $found] \
+        "dc Vgate 1.399 1.401 0.002" "let slope = (i(Vdrain)\[0\] - i(Vdrain)\[1\]) / 0.002" \
+        {echo "slope = $&slope"} ".endc" ".end"] \n]\n"
+    set figures [operating_point::read_log [balance_test::run_ngspice gm_slope $deck]]
+    set gm [dict get [operating_point::figures $found $figures x 0.0] gm]
+    set slope [operating_point::value $figures slope]
+    list [balance_test::within $slope $gm 0.02] [expr {$slope < $gm}] [expr {$gm > 1e-4}]
+} -result {1 1 1}
+
 # junction against intrinsic values (R9)
 
 test cx-intrinsic-one-finger {the same log read with cbs and cbd gives another Cx, and capbs is the hand one} -body {

@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op` and `ac` benches until their layouts exist. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until their layouts exist. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -35,16 +35,25 @@ keaprim::generate pair my_pair {fingers_a 6 fingers_b 6 rows 2} build
 
 This draws `build/mag/my_pair.mag`, writes `build/spice/my_pair.spice` and returns a dict with the cell's bounding box and the layer and box of every port.
 
+### Sizing CF and CB
+
+```
+tclsh scripts/size_balun.tcl
+make
+```
+
+The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks them at the six corner and temperature points and writes `design/balun/sizes.tcl`. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes` and `-runs` change the point, the netlist, where CF is tied, the file written and the number of trim runs. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `lib/` | the `keaprim` package, one file per generator, the subcircuit writer |
 | `lib/tech/` | layers, grid and rule values of sky130A |
-| `cells/` | parameter sets of the library cells, one dict per cell |
-| `design/` | hand-written SPICE of the balun and its bias tree |
+| `cells/` | parameter sets of the library cells, one dict per cell, or a pointer to the sizes file |
+| `design/` | hand-written SPICE of the balun and its bias tree, and the generated sizes of CF and CB |
 | `benches/` | ngspice decks that signoff runs |
-| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench |
+| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench, the balance benches and the sizing script |
 | `signoff/` | sign-off configuration, the copied specification, the pending list |
-| `tests/` | `all.tcl`, test files, `cases/`, `faults/` |
+| `tests/` | `all.tcl`, test files, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | library reference, balun reference and the design review table |
