@@ -53,7 +53,10 @@ Xbias              ``bias_tree``           tails on ``x`` and ``buffer_tail``,
 =================  ======================  =====================================
 
 The bottom plate of CF is on ``in``, which the source drives, and that of CB
-on vss, so that neither plate's parasitic loads ``op1`` or ``on1``. The
+on vss, so that neither plate's parasitic loads ``op1`` or ``on1``. CF has
+8 units of 2.645 fF and CB 32, 21.2 fF and 84.6 fF at tt. The cell takes
+these counts from ``design/balun/sizes.tcl``, which the sizing script
+writes (see Sizing of CF and CB). The
 buffer is coupled directly, so its gates sit at the converter's output
 common mode. The choice of coupling is the subject of the schematic study.
 
@@ -91,7 +94,9 @@ current source above it. RB carries no current, so ``in`` sits at ``vcm``
 as well.
 
 The cascode gate ``vcas`` of the tail mirror comes from a diode of its own,
-fed by a pFET branch. No branch of the tree depends on a current that the
+fed by a pFET branch. Its fingers are 9 um long, which splits the room
+below ``x`` between the converter tail's mirror device and its cascode
+(see Equation 2-6 agreement). No branch of the tree depends on a current that the
 tree itself sets later, so the tree has no loop, one operating point, and
 no start-up path. A cascode bias taken from a branch that the same cascode
 carries would form such a loop and could rest with no current (finding
@@ -149,6 +154,44 @@ with no current from ``iref``. At ss and 0 C its ramp ends with
 operating point finds a live state, and no figure is printed. At tt and
 27 C the same loop starts from leakage during the ramp.
 
+Balance benches
+~~~~~~~~~~~~~~~
+
+``balance_uncomp`` runs on ``balun_uncomp`` and ``balance`` on ``balun``.
+Both are command benches that run ``tclsh scripts/balance.tcl uncomp`` or
+``comp`` at every corner and temperature. The script finds the fingers on
+``x``, M1 and M2 in the netlist that signoff hands it by their terminal
+nets, so that renamed, reordered and extracted netlists give the same
+result, and runs one deck with the ``ac`` bench's elements. It reads Cx and
+gm of M2 from that deck's operating point and the converter's phase error
+from its 850 MHz point.
+
+=====================  =================================================
+Figure                 Definition
+=====================  =================================================
+``cx_ff``              Cx, the sum of ``capbs`` of every finger whose
+                       source is on ``x`` and ``capbd`` of every finger
+                       whose drain is on ``x``, with the wiring capacitance
+                       of ``x`` in an extracted netlist
+``gm_ms``              gm of M2, summed over its fingers
+``overlap_ff``         gate overlap capacitance to ``x`` of every finger on
+                       ``x`` outside the pair, which Cx leaves out
+``pred_deg``           equation 2-6 at 850 MHz, 360 f Cx / gm in degrees
+``uncomp_over_pred``   abs(phase of ``op1`` - phase of ``on1`` + 180 deg)
+                       of ``balun_uncomp`` over ``pred_deg``
+``comp_over_pred``     the same for ``balun``
+``uncomp_sign``,       the sign of the phase error, -1 when ``op1`` lags
+``comp_sign``
+=====================  =================================================
+
+Both ratios are taken between absolute values, and the signs are printed
+beside them (finding R4 of the design review). ``capbs`` and ``capbd`` are
+BSIM4's junction capacitances. ``cbs`` and ``cbd`` are intrinsic
+transcapacitances and would give a wrong, even negative, Cx (R9). gm is the
+intrinsic device's, about 1 % above the slope at the terminals, because the
+kit's source resistance lies outside the device (test
+``gm-second-simulation``).
+
 Headroom deck
 ~~~~~~~~~~~~~
 
@@ -158,13 +201,106 @@ leaves it out. It is run while designing with ``signoff sim
 signoff/keaprim.toml headroom --schematic --corner ss``, and works on the
 schematic only, because extraction renames the devices.
 
+Sizing of CF and CB
+-------------------
+
+``scripts/size_balun.tcl`` sets the unit counts of CF and CB. It builds the
+schematic netlist from the generators and ``design/``, runs the balance
+deck on ``balun_uncomp`` at one point, tt and 27 C unless told otherwise,
+and reads Cx, gm, gmb/gm, the Cgd of M1 and the overlap on ``x`` as the
+balance benches do. The first-order values are CF = CB = Cx/2, rounded to
+whole units of 2.645 fF. The script predicts the uncompensated phase error
+by equation 2-6, with the equation 2-10 term of M1's Cgd beside it, from 50
+to 850 MHz.
+
+The trim then replaces ``mim_compensation`` by two MIM devices whose unit
+counts are parameters. Each device has one side chosen so that it has the
+capacitance of that many units at every corner, because the kit's MIM
+model is area only. One ngspice in pipe mode serves every trim run, which
+sets the counts, resets and prints the converter's phase and magnitude
+error at 850 MHz. Planes fitted to the nearest runs give the line of zero
+phase error in CF and CB. A run counts as on that line when its phase
+error lies within half the step of one CB unit. Of those, the run with the
+least converter magnitude error at 850 MHz is taken, then the one with the
+least CB - CF, then the smaller CF. Only pairs that ``mimarray`` can build
+are run. The script finally runs the balance deck with the trimmed counts
+at the six corner and temperature points and writes
+``design/balun/sizes.tcl``, from which ``make`` rebuilds
+``mim_compensation``. Its decks start ngspice with the settings that
+signoff gives it for sky130. The HSPICE compatibility mode among them
+moves the converter's phase at ss, 65 C by 0.27 deg.
+
+The file at this revision, written by ``tclsh scripts/size_balun.tcl``, gives
+at tt, 27 C:
+
+========================================  ===========  =======
+Quantity                                  First order  Trimmed
+========================================  ===========  =======
+CF, units                                 18           8
+CB, units                                 18           32
+CF, fF                                    47.6         21.2
+CB, fF                                    47.6         84.6
+converter phase error at 850 MHz, deg     -3.48        0.09
+converter magnitude error at 850 MHz, %   -4.63        0.19
+========================================  ===========  =======
+
+The operating point of the same run gives Cx 97.8 fF from 34 fingers, gm
+4.249 mS, gmb/gm 0.125, Cgd of M1 6.26 fF and a gate overlap on ``x`` of
+45.8 fF. The uncompensated error is -10.70 deg at 850 MHz against 7.04 deg
+from equation 2-6, and the equation 2-10 term is 0.90 deg. The trim took 9
+runs.
+
+Cx/2 undercompensates here, the opposite of the review's case (finding R3),
+because the tail's overlap on ``x`` acts as capacitance that Cx leaves out.
+Zero phase error alone leaves a line of CF and CB pairs. Along it, more CB
+and less CF reduce the converter's magnitude error, so the trim settles far
+from CF = CB. The cost is bandwidth. CB of 84.6 fF on ``on1`` brings the
+bandwidth at ss, high R, 65 C to 1.035 GHz, against 1.184 GHz with the 6
+and 3 units of the first schematic (revision a404901).
+
+The check rows of the file equal the ``balance`` figures of ``signoff run``
+to four digits:
+
+============  ======  ======  =========  ============  ==========
+Point         Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
+============  ======  ======  =========  ============  ==========
+tt, 0 C       96.87   4.513   6.569      0.831         0.127
+tt, 65 C      99.05   3.939   7.694      -1.459        0.190
+ss, 0 C       112.6   4.336   7.944      3.112         0.392
+ss, 65 C      115.2   3.788   9.304      -0.571        0.061
+ff, 0 C       80.12   4.695   5.222      -0.918        0.176
+ff, 65 C      81.87   4.098   6.113      -2.447        0.400
+============  ======  ======  =========  ============  ==========
+
+CF from x
+~~~~~~~~~
+
+``tclsh scripts/size_balun.tcl -cf_node x`` ties the bottom plate of CF to
+``x`` instead of ``in`` and writes ``build/sizing/sizes_cf_x.tcl``, leaving
+the design alone. At this revision its first-order 18 and 18 units give
+-5.42 deg and 1.31 %. The trim drives CF down to one unit with CB at 34,
+for 0.12 deg and a magnitude error of 2.88 % at 850 MHz, against 0.19 %
+with CF from ``in``. Its compensated ratios at the six points lie between
+0.065 and 0.448. From ``x`` CF reaches ``op1`` only through the current
+that M2 passes, so it can balance the phase but not the magnitude, and CF
+stays on ``in``.
+
+Extracted netlists
+~~~~~~~~~~~~~~~~~~
+
+With ``-netlist`` the script reads an extracted ``balun_uncomp`` and
+``balun`` instead of the schematic. Cx then includes the wiring
+capacitance of ``x``, summed over its pieces, and the compensation is found
+as MIM devices from ``in`` to ``op1`` and from ``on1`` to vss. It has not
+been run yet, because the balun has no layout.
+
 Operating point
 ---------------
 
 The table gives the drain voltage of both tails and Vds against Vdsat of
 one finger of every device at the two corners that bound headroom, as
 ``signoff sim signoff/keaprim.toml headroom --schematic`` printed them at
-this revision with ``--corner ss`` (ss, high R, 0 C) and ``--corner ff``
+revision 0068ae6 with ``--corner ss`` (ss, high R, 0 C) and ``--corner ff``
 (ff, low R, 65 C). pFET values are magnitudes.
 
 ==============================  =========  =========  =========  =========
@@ -173,61 +309,142 @@ Device                          ss Vds, V  ss Vdsat   ff Vds, V  ff Vdsat
 converter tail drain, ``x``     0.551                 0.617
 buffer tail drain               0.365                 0.452
 M1, M2                          0.671      0.187      0.647      0.226
-M4, M5                          0.934      0.182      0.876      0.224
-converter tail                  0.292      0.171      0.343      0.211
-converter tail cascode          0.257      0.132      0.272      0.163
-buffer tail                     0.268      0.171      0.323      0.211
-buffer tail cascode             0.095      0.150      0.127      0.178
-tail reference                  0.296      0.171      0.344      0.211
-tail reference cascode          0.424      0.129      0.326      0.162
+M4, M5                          0.933      0.182      0.876      0.224
+converter tail                  0.250      0.172      0.293      0.213
+converter tail cascode          0.300      0.131      0.322      0.162
+buffer tail                     0.238      0.172      0.283      0.213
+buffer tail cascode             0.126      0.140      0.167      0.169
+tail reference                  0.253      0.172      0.295      0.213
+tail reference cascode          0.469      0.129      0.377      0.161
 pFET diode                      0.791      0.177      0.544      0.233
-pFET feed of the tail           0.778      0.177      0.828      0.233
-pFET feed of the cascode bias   0.469      0.177      0.478      0.233
+pFET feed of the tail           0.776      0.177      0.826      0.233
+pFET feed of the cascode bias   0.519      0.177      0.536      0.233
 reference diode                 0.724      0.170      0.643      0.196
 reference pull of the pFET      0.708      0.170      0.955      0.196
 reference pull of ``vcm``       1.438      0.170      1.451      0.196
-cascode bias diode              1.030      0.450      1.021      0.535
+cascode bias diode              0.980      0.407      0.962      0.484
 ==============================  =========  =========  =========  =========
 
 Every device is saturated except the cascode of the buffer tail, which is
 in triode at both corners. With the buffer coupled directly its gates sit at
 the converter's output common mode, about 1.23 V at ss, and its tail drain
 at 0.36 V, less than the 0.55 V that the headroom budget asks of a cascoded
-tail (findings R2 and R14). The buffer tail's impedance then no longer holds
-the output errors down, which the ``ac`` figures below show. The coupling
-study of the next issue addresses this.
+tail (findings R2 and R14). The coupling study of the next issue addresses
+this.
+
+Equation 2-6 agreement
+----------------------
+
+The balance benches of ``signoff run --only spec`` at revision 0068ae6
+printed the figures below. The measured error is ``uncomp_over_pred``
+times ``pred_deg``. The last but one column is derived from the printed
+figures by adding the overlap to Cx in the prediction.
+
+==========  ======  =======  ======  =====  =========  ======  =========  =====
+Point       Cx      Overlap  gm      Pred.  Uncomp.    Uncomp  Ratio      Comp
+            fF      fF       mS      deg    error deg  ratio   with       ratio
+                                                               overlap
+==========  ======  =======  ======  =====  =========  ======  =========  =====
+tt, 0 C     96.87   45.84    4.513   6.57   -9.76      1.486   1.009      0.127
+tt, 65 C    99.05   45.84    3.939   7.69   -12.60     1.638   1.120      0.190
+ss, 0 C     112.57  44.23    4.336   7.94   -11.38     1.433   1.029      0.392
+ss, 65 C    115.18  44.23    3.788   9.30   -16.12     1.733   1.252      0.061
+ff, 0 C     80.12   47.51    4.695   5.22   -8.23      1.577   0.990      0.176
+ff, 65 C    81.87   47.52    4.098   6.11   -10.15     1.660   1.051      0.400
+limit                                                  0.6667             1.0
+                                                       to 1.5
+==========  ======  =======  ======  =====  =========  ======  =========  =====
+
+The ``compensation`` row is met at all six points. The
+``prediction_agreement`` row misses the 1.5 ceiling at four points, by
+up to 1.733 at ss, 65 C. The review expected the ratio near its floor
+instead (finding R10), because equation 2-6 leaves out gmb and the
+gate-drain term of M1, which lower the error. Here two effects that raise
+it are larger.
+
+The first is the gate overlap of the converter tail's cascode. Its 22
+fingers of 8 um have their drains on ``x`` and their gates on ``vcas``,
+an AC ground, so their overlap of 44 to 48 fF loads ``x`` like a junction,
+yet Cx as the specification defines it counts only the junctions. With the
+overlap in the prediction the ratio is 0.99 to 1.25. A finger's overlap is
+about half of its drain junction, because every drain stripe is shared by
+two gates. Fewer or narrower cascode fingers reduce both in proportion, so
+by this reasoning they leave this part of the ratio as it is.
+
+The second grows with temperature. The converter tail's cascode and mirror
+device share the room between ``x`` and vss. When the cascode runs close to
+its Vdsat, its gain falls, and the inner net of the tail, which carries the
+junctions of 22 mirror and 22 cascode fingers, loads ``x`` through it.
+With the cascode bias diode 11 um long the cascode was 32 mV above Vdsat at
+ss, 65 C, and the uncompensated error rose from 12.5 deg at 0 C to 21.9 deg
+at 65 C, while Cx and gm predict a rise of 17 %. A diode 9 um long lowers
+``vcas`` by about 50 mV and gives the converter tail's mirror device and
+cascode the room in the table below, taken
+from ``signoff sim signoff/keaprim.toml headroom --schematic --corner C
+--at temp=T`` at revision 0453097 (11 um) and 0068ae6 (9 um), with the
+ratio from ``signoff run --only spec`` at the same revisions. Room is Vds
+less Vdsat of one finger, in mV.
+
+==========  =======  =======  ======  =======  =======  ======
+Point       Mirror   Cascode  Ratio   Mirror   Cascode  Ratio
+            11 um    11 um    11 um   9 um     9 um     9 um
+==========  =======  =======  ======  =======  =======  ======
+tt, 0 C     116      161      1.566   73       204      1.486
+tt, 65 C    137      71       2.016   86       122      1.638
+ss, 0 C     121      125      1.572   78       169      1.433
+ss, 65 C    142      32       2.358   92       84       1.733
+ff, 0 C     112      197      1.632   69       240      1.577
+ff, 65 C    131      109      1.888   81       160      1.660
+==========  =======  =======  ======  =======  =======  ======
+
+A length of 9 um keeps the mirror device of the buffer tail 50 mV or more
+above its Vdsat at every point, as the library's cascode bias rule asks
+(50 mV at ss, 65 C). Shorter diodes give the converter's cascode more room
+but take it from both mirror devices. Study runs of the ``balance_uncomp``
+deck that signoff wrote at revision 0453097, with the length changed in its
+netlist, gave 35 mV for the buffer tail's mirror device at ss, 65 C with
+8 um, and ratios still from 1.39 to 1.60. With 5 um the ratio at ff, 0 C
+came to 1.46, but the mirror devices of both tails were then in triode at
+ss, 0 C. At ff the overlap alone makes Cx plus overlap 1.59 times Cx, and
+only gmb and the Cgd of M1 pull the ratio below that.
+
+The row stays in ``signoff/pending`` with its best figure, 1.733 at ss,
+65 C. The change of the cascode bias is the first recorded attempt. The
+lower ``vcas`` also cut the output phase error at ss, 65 C to a third, as
+the next section shows.
 
 Figures on the schematic
 ------------------------
 
-The figures below were printed by ``signoff sim signoff/keaprim.toml ac
---schematic --samples 0`` and ``signoff sim signoff/keaprim.toml op
---schematic`` at this revision. ss stands for ss with high R and C, ff for
-ff with low R and C.
+The figures below were printed by ``signoff run --only spec`` at revision
+0068ae6, with CF of 8 and CB of 32 units and the cascode bias diode 9 um
+long. ss stands for ss with high R and C, ff for ff with low R and C.
 
 ==========  =====  =====  ========  ========  =======  =======  =======
 Point       Phase  Magn.  Conv.     Conv.     Gain     BW       Supply
             deg    %      phase     magn. %   dB       GHz      mA
                           deg
 ==========  =====  =====  ========  ========  =======  =======  =======
-tt, 0 C     1.43   2.93   9.05      2.38      8.12     1.388    3.861
-tt, 65 C    3.93   5.01   13.99     4.36      6.26     1.361    3.927
-ss, 0 C     2.47   3.90   10.92     3.07      9.54     1.208    3.745
-ss, 65 C    6.83   7.13   19.98     7.65      7.67     1.184    3.806
-ff, 0 C     0.68   2.20   7.55      2.10      6.21     1.640    3.971
-ff, 65 C    2.32   3.51   10.37     2.96      4.35     1.608    4.043
+tt, 0 C     0.24   0.78   0.86      1.37      8.12     1.248    3.860
+tt, 65 C    0.89   1.05   1.46      1.22      6.26     1.226    3.931
+ss, 0 C     0.43   0.38   3.11      2.48      9.54     1.051    3.747
+ss, 65 C    0.94   0.74   0.57      1.14      7.68     1.035    3.811
+ff, 0 C     0.34   1.27   0.92      1.71      6.20     1.515    3.969
+ff, 65 C    0.71   1.47   2.45      1.51      4.35     1.487    4.044
 limit       1.5    1.5                        6.0      1.0      4.0
 ==========  =====  =====  ========  ========  =======  =======  =======
 
-Bandwidth is met at all six points. Phase error misses at four points and
-magnitude error at all six, for the reason given under the operating point.
-Gain misses at ff, 65 C by 1.65 dB, and the supply current at ff, 65 C by
-0.04 mA. The converter's own phase error of 8 to 20 deg shows that CF and
-CB, 15.9 fF and 7.9 fF here, are far below what node x asks for. One
-operating point of the schematic at ss, 0 C, read with ``capbd`` over the
-22 cascode fingers of the converter tail and ``capbs`` over the 12 fingers
-of M1 and M2, gave 98.7 fF and 13.8 fF, so Cx is near 113 fF and Cx/2 near
-56 fF. The sizing script of the next issue reads Cx in this way and sets CF
-and CB. The
-``signoff run`` of CI repeats these figures as the ``/schematic`` items of
-each row, and ``signoff/pending`` lists the misses.
+Phase error, magnitude error and bandwidth are met at all six points.
+Magnitude error has 1.8 % of margin at ff, 65 C and bandwidth 3.5 % at ss,
+65 C, both less than extraction is expected to take. Gain misses at ff,
+65 C by 1.65 dB and the supply current at ff, 65 C by 0.044 mA. The
+40-sample Monte Carlo at tt gives a worst phase error of 0.47 deg at 0 C
+and 1.55 deg at 65 C against 2.5 deg, and a worst magnitude error of 2.00 %
+and 2.11 % against the 2.5 % of the stretch row.
+
+With CF of 6 and CB of 3 units and the 11 um diode (revision a404901) the
+phase error was 6.83 deg and the magnitude error 7.13 % at ss, 65 C. The
+trimmed CF and CB took them to 2.98 deg and 1.27 % (revision 0453097), and
+the lower ``vcas`` to 0.94 deg and 0.74 %. The ``signoff run`` of CI
+repeats these figures as the ``/schematic`` items of each row, and
+``signoff/pending`` lists the misses.
