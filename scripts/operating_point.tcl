@@ -292,12 +292,12 @@ proc operating_point::value {figures name} {
     return [dict get $figures $name]
 }
 
-# Cx, gm, gmb, Cgd and the overlap on x from a log. Cx sums the junction capacitance of every
-# finger terminal on x, capbs for a source and capbd for a drain, and the
-# wiring. The names of the junction values can be changed to show what an
-# intrinsic capacitance such as cbs would give instead. The overlap is the
-# gate overlap capacitance to x of every finger on x outside the pair,
-# which equation 2-6 leaves out.
+# Cx, gm, gmb, Cgd and the overlap on x from a log. Cx sums the junction
+# capacitance of every finger terminal on x, capbs for a source and capbd
+# for a drain, and the wiring. The names of the junction values can be
+# changed to show what an intrinsic capacitance such as cbs would give
+# instead. The overlap is the gate overlap capacitance to x of every finger
+# on x outside the pair, which equation 2-6 leaves out.
 proc operating_point::figures {found figures x wiring {source_value capbs} {drain_value capbd}} {
     set order [finger_order $found]
     set index [dict create]
