@@ -202,7 +202,7 @@ test sizing-search-small-budget {a budget under the three first runs fails} -bod
 # header and netlist
 
 test sizing-header {the ss header is the one that signoff writes for ss at 65 C} -body {
-    set written [lrange [split [sizing_test::read_file [file join $sizing_test::cases sizing_header_ss_65.spice]] \n] 1 end]
+    set written [lrange [split [sizing_test::read_file [file join $sizing_test::root tests fixtures signoff_header_ss_65.spice]] \n] 1 end]
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
     set written [lmap line $written {string map [list /opt/pdk/sky130A/libs.tech/combined $kit] [string trimright $line]}]
     set made [lmap line [split [sizing::header ss 65] \n] {string trimright $line}]
