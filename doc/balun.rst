@@ -256,7 +256,8 @@ Zero phase error alone leaves a line of CF and CB pairs. Along it, more CB
 and less CF reduce the converter's magnitude error, so the trim settles far
 from CF = CB. The cost is bandwidth. CB of 84.6 fF on ``on1`` brings the
 bandwidth at ss, high R, 65 C to 1.035 GHz, against 1.184 GHz with the 6
-and 3 units of the first schematic (revision a404901).
+and 3 units of the first schematic (revision a404901, with the 11 um cascode
+bias diode).
 
 The check rows of the file equal the ``balance`` figures of ``signoff run``
 to four digits:
