@@ -11,16 +11,6 @@ namespace eval balance {
     }
 }
 
-proc balance::read_file {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The fingers of the cell, found in its netlist by their nets.
 proc balance::fingers {netlist cell} {
     set subcircuits [operating_point::subcircuits $netlist]
@@ -75,7 +65,7 @@ proc balance::run {mode} {
         error "mode $mode is neither uncomp nor comp"
     }
     set cell [dict get $modes $mode cell]
-    set found [fingers [read_file $env(SIGNOFF_NETLIST)] $cell]
+    set found [fingers [operating_point::read_text $env(SIGNOFF_NETLIST)] $cell]
     set deck [file join $env(SIGNOFF_DIR) balance.spice]
     set channel [open $deck w]
     puts -nonewline $channel [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $cell $found]
@@ -97,7 +87,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             }
             4 {
                 lassign $::argv mode netlist cell log
-                set found [balance::fingers [balance::read_file $netlist] $cell]
+                set found [balance::fingers [operating_point::read_text $netlist] $cell]
                 set result [balance::figures $mode $found $log]
             }
             default {

@@ -260,17 +260,21 @@ proc operating_point::finger_order {found} {
 
 # log
 
-# Values printed as "name = number"; a value that is no finite number, or a
-# name printed twice, is an error.
-proc operating_point::read_log {path} {
+proc operating_point::read_text {path} {
     if {![file isfile $path]} {
         error "missing file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Values printed as "name = number"; a value that is no finite number, or a
+# name printed twice, is an error.
+proc operating_point::read_log {path} {
     set figures [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }

@@ -84,7 +84,7 @@ proc sizing::schematic {} {
         append text [keaprim::spice::text [keaprim::${generator}_spice $name $p]]
     }
     foreach path $design {
-        append text [balance::read_file [file join $root $path]]
+        append text [operating_point::read_text [file join $root $path]]
     }
     return $text
 }
@@ -633,7 +633,7 @@ proc sizing::run {options} {
         set text [schematic]
         set origin "from the schematic (cells/, design/balun, design/bias)"
     } else {
-        set text [balance::read_file $netlist]
+        set text [operating_point::read_text $netlist]
         set origin "from $netlist"
     }
     append origin " at $corner, $temp C, with CF from $cf_node to op1"
