@@ -14,8 +14,10 @@ Xconverter_load vdd on1 vdd op1 vss res_load_converter
 * CF from in to op1 and CB from on1 to vss, bottom plates on in and vss
 Xcompensation op1 in on1 vss vss mim_compensation
 
-* buffer, directly coupled: M4 gate op1, M5 gate on1
-Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer
+* buffer, coupled through MIM with bottom plates on its gates, which vdd biases
+Xcoupling op1 buffer_gate_p on1 buffer_gate_n vss mim_coupling
+Xgate_bias vdd buffer_gate_p vdd buffer_gate_n vss res_gate_bias
+Xbuffer outn outp buffer_gate_p buffer_gate_n buffer_tail vss pair_buffer
 Xbuffer_load vdd outn vdd outp vss res_load_buffer
 
 .ends balun

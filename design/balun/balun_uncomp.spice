@@ -11,8 +11,10 @@ Xdecoupling vcm vss vss mim_decoupling
 Xconverter on1 op1 in vcm x vss pair_converter
 Xconverter_load vdd on1 vdd op1 vss res_load_converter
 
-* buffer, directly coupled: M4 gate op1, M5 gate on1
-Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer
+* buffer, coupled through MIM with bottom plates on its gates, which vdd biases
+Xcoupling op1 buffer_gate_p on1 buffer_gate_n vss mim_coupling
+Xgate_bias vdd buffer_gate_p vdd buffer_gate_n vss res_gate_bias
+Xbuffer outn outp buffer_gate_p buffer_gate_n buffer_tail vss pair_buffer
 Xbuffer_load vdd outn vdd outp vss res_load_buffer
 
 .ends balun_uncomp

@@ -3,7 +3,7 @@ corner tt
 temp 27
 cf_node in
 netlist schematic
-operating_point {cx_ff 97.8 wiring_ff 0 gm_ms 4.249 gmb_over_gm 0.1254 cgd_ff 6.259 overlap_x_ff 45.84 fingers_on_x 34 uncomp_phase_deg -10.7 pred_deg 7.043 uncomp_over_pred 1.519}
+operating_point {cx_ff 97.8 wiring_ff 0 gm_ms 4.249 gmb_over_gm 0.1254 cgd_ff 6.259 overlap_x_ff 45.84 fingers_on_x 34 uncomp_phase_deg -11.09 pred_deg 7.043 uncomp_over_pred 1.574}
 unit_ff 2.645
 prediction {
     {frequency_mhz 50 eq_2_6_deg 0.4143 eq_2_10_deg 0.05303}
@@ -12,16 +12,16 @@ prediction {
     {frequency_mhz 650 eq_2_6_deg 5.386 eq_2_10_deg 0.6894}
     {frequency_mhz 850 eq_2_6_deg 7.043 eq_2_10_deg 0.9015}
 }
-first_order {cf_units 18 cb_units 18 conv_phase_deg -3.482 conv_mag_pct -4.63}
-trimmed {cf_units 8 cb_units 32 conv_phase_deg 0.08536 conv_mag_pct 0.1904}
+first_order {cf_units 18 cb_units 18 conv_phase_deg -3.538 conv_mag_pct -5.373}
+trimmed {cf_units 8 cb_units 32 conv_phase_deg 0.1078 conv_mag_pct -0.4494}
 trim_runs 9
-band_deg 0.1534
+band_deg 0.1588
 check {
-    {corner tt temp 0 conv_phase_deg 0.8313 cx_ff 96.87 gm_ms 4.513 pred_deg 6.569 comp_over_pred 0.1266}
-    {corner tt temp 65 conv_phase_deg -1.459 cx_ff 99.05 gm_ms 3.939 pred_deg 7.694 comp_over_pred 0.1896}
-    {corner ss temp 0 conv_phase_deg 3.112 cx_ff 112.6 gm_ms 4.336 pred_deg 7.944 comp_over_pred 0.3917}
-    {corner ss temp 65 conv_phase_deg -0.5711 cx_ff 115.2 gm_ms 3.788 pred_deg 9.304 comp_over_pred 0.06138}
-    {corner ff temp 0 conv_phase_deg -0.9175 cx_ff 80.12 gm_ms 4.695 pred_deg 5.222 comp_over_pred 0.1757}
-    {corner ff temp 65 conv_phase_deg -2.447 cx_ff 81.87 gm_ms 4.098 pred_deg 6.113 comp_over_pred 0.4004}
+    {corner tt temp 0 conv_phase_deg 0.863 cx_ff 96.87 gm_ms 4.513 pred_deg 6.569 comp_over_pred 0.1314}
+    {corner tt temp 65 conv_phase_deg -1.441 cx_ff 99.05 gm_ms 3.939 pred_deg 7.694 comp_over_pred 0.1873}
+    {corner ss temp 0 conv_phase_deg 3.256 cx_ff 112.6 gm_ms 4.336 pred_deg 7.944 comp_over_pred 0.4099}
+    {corner ss temp 65 conv_phase_deg -0.4547 cx_ff 115.2 gm_ms 3.788 pred_deg 9.304 comp_over_pred 0.04888}
+    {corner ff temp 0 conv_phase_deg -0.9083 cx_ff 80.12 gm_ms 4.695 pred_deg 5.222 comp_over_pred 0.1739}
+    {corner ff temp 65 conv_phase_deg -2.461 cx_ff 81.87 gm_ms 4.098 pred_deg 6.113 comp_over_pred 0.4026}
 }
 mim_compensation {unit_side 1 units {8 32} columns 8}

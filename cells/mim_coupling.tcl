@@ -1,0 +1,4 @@
+generator mimarray
+unit_side 9.5
+units {10 10}
+columns 5
