@@ -1,9 +1,9 @@
 generator mirror
 device sky130_fd_pr__pfet_01v8_lvt
-finger_width 8
+finger_width 4
 length 1
 unit_fingers 2
-reference 2
-outputs {10 1}
+reference 4
+outputs {10 2}
 cascode 0
 ring_width 0.5

@@ -1,6 +1,6 @@
 generator resarray
 width 1.41
-segment_length 10.52
+segment_length 14.40
 segments 6
 resistors 2
 connection parallel

@@ -408,7 +408,7 @@ proc junction_per_width {cell} {
 #   pair_minimum and pair_pfet: s has 5 stripes over 8 fingers: 0.175
 test spice-junction-per-width {drain and source area per um of gate width of each pair cell} -body {
     lmap cell [generator_cells pair] {list $cell {*}[junction_per_width $cell]}
-} -result {{pair_buffer 0.1400 0.1400 0.1750} {pair_converter 0.1867 0.1867 0.1400} {pair_minimum 0.1400 0.1400 0.1750} {pair_pfet 0.1400 0.1400 0.1750} {pair_ratio 0.1400 0.1400 0.1680}}
+} -result {{pair_buffer 0.1400 0.1400 0.1750} {pair_converter 0.1400 0.1400 0.1633} {pair_minimum 0.1400 0.1400 0.1750} {pair_pfet 0.1400 0.1400 0.1750} {pair_ratio 0.1400 0.1400 0.1680}}
 
 # shorted devices
 

@@ -314,7 +314,7 @@ test mirror-order-cells {the library cells' unit orders, as the library referenc
     lmap cell [mirror_test::library_cells] {
         mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
     }
-} -result {RAR AAAAARBRAAAAA BBARRABB ABARABA BBABBABBBABBABBBARARABBBABBABBBABBABB}
+} -result {RAR AARAABARRABAARAA BBARRABB ABARABA BABBABBABBABBABBARABBABBABBABBABBAB}
 
 test mirror-order-centre-odd {the odd branch takes the centre, in whichever place it is listed} -body {
     lmap counts {{2 11 24} {3 4 2} {2 4 5} {4 1}} {
@@ -525,7 +525,7 @@ test mirror-spice-count {a cascoded mirror has one instance per finger of both r
     set p [keaprim::mirror_check [mirror_test::cell_params mirror_tail]]
     set devices [dict get [keaprim::mirror_spice mirror_tail $p] devices]
     list [llength $devices] [llength [lsearch -all -glob [lmap d $devices {dict get $d name}] Xdummy_*]]
-} -result {152 4}
+} -result {144 4}
 
 test mirror-spice-no-shorted-device {no device of a written mirror subcircuit has its source and drain on one net} -body {
     set shorted {}
@@ -589,9 +589,9 @@ test mirror-measures-not-finite {a measurement that ngspice prints as nan or inf
 } -result {1 {measurement out1 is garbled: nan} 1 {out1 1.5e-3}}
 
 # One unit of each cell at its unit current: 100 uA in mirror_tail, 10 uA
-# in mirror_reference and 20 uA in mirror_pfet. The overdrive of the mirror
+# in mirror_reference and 10 uA in mirror_pfet. The overdrive of the mirror
 # device must lie within 25 mV of 0.2 V.
-foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 20u} {
+foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 10u} {
     test mirror-unit-overdrive-$cell "one unit of $cell has an overdrive near 0.2 V" -constraints ngspice -body {
         set params [mirror_test::cell_params $cell]
         set output [mirror_test::ngspice_run unit_$cell [mirror_test::unit_deck $cell $params $current]]
@@ -634,9 +634,9 @@ test mirror-ratio-missing {an output without a measured ratio fails} -body {
 
 # Each output held at the voltage of in must carry its unit count over the
 # reference's times the reference current. mirror_pfet turns 40 uA into
-# 10 / 2 x 40 = 200 uA and 1 / 2 x 40 = 20 uA, and mirror_cascode_bias
+# 10 / 4 x 40 = 100 uA and 2 / 4 x 40 = 20 uA, and mirror_cascode_bias
 # gives 1 / 2 of its reference on out1.
-foreach {cell current} {mirror_tail 200u mirror_reference 10u mirror_pfet 40u mirror_cascode_bias 20u} {
+foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 40u mirror_cascode_bias 20u} {
     test mirror-ratio-$cell "$cell's output currents follow the unit counts within 1 %" -constraints ngspice -body {
         set params [mirror_test::cell_params $cell]
         set p [keaprim::mirror_check $params]
@@ -654,7 +654,8 @@ foreach {cell current} {mirror_tail 200u mirror_reference 10u mirror_pfet 40u mi
 
 # Deck of mirror_tail under its cascode bias. mirror_cascode_bias, with out1
 # joined to in, is one diode fed with 20 uA and makes vcas. mirror_tail
-# takes 200 uA into in and has both outputs held at 0.6 V. Prints vcas, and
+# takes 100 uA into in and has both outputs held at 0.55 V, the least tail
+# drain voltage that the balun's headroom budget allows at ss, 0 C. Prints vcas, and
 # for each branch its inner net, the Vdsat of its bottom device, the Vds
 # less Vdsat of its cascode and, for the outputs, the current.
 proc mirror_test::cascode_bias_deck {section temp} {
@@ -663,10 +664,10 @@ proc mirror_test::cascode_bias_deck {section temp} {
     set model [dict get $tail device]
     set lines [list "* mirror_tail under its cascode bias, $section at $temp C" ".lib $models $section" \
                    ".include mirror_tail.spice" ".include mirror_cascode_bias.spice" ".temp $temp" \
-                   "Ibias 0 vcas 20u" "Xbias vcas vcas 0 0 mirror_cascode_bias" "Iref 0 in 200u"]
+                   "Ibias 0 vcas 20u" "Xbias vcas vcas 0 0 mirror_cascode_bias" "Iref 0 in 100u"]
     set ports [lmap branch [dict get $tail branches] {dict get $branch port}]
     foreach port [lrange $ports 1 end] {
-        lappend lines "V$port $port 0 0.6"
+        lappend lines "V$port $port 0 0.55"
     }
     set nets [lmap port [keaprim::mirror_ports $tail] {expr {$port in {s b} ? 0 : $port}}]
     lappend lines "Xtail [join $nets] mirror_tail" ".control" "op" "let vcas = v(vcas)" {echo "vcas = $&vcas"}
@@ -774,8 +775,8 @@ test mirror-least-garbled {a missing or garbled value fails} -body {
 # At every corner and temperature, mirror_tail under the vcas that
 # mirror_cascode_bias makes must keep each inner net 50 mV above the Vdsat
 # of its bottom device and each cascode saturated, with its outputs at
-# 0.6 V. The output targets are the unit counts over the reference's times
-# 200 uA: 11 / 2 x 0.2 mA = 1.1 mA and 24 / 2 x 0.2 mA = 2.4 mA.
+# 0.55 V. The output targets are the unit counts over the reference's times
+# 100 uA: 12 x 0.1 mA = 1.2 mA and 22 x 0.1 mA = 2.2 mA.
 foreach section {tt ss ff} {
     foreach temp {0 65} {
         test mirror-cascode-bias-$section-$temp "mirror_tail under mirror_cascode_bias has room in every branch, $section at $temp C" -constraints ngspice -body {
@@ -789,7 +790,7 @@ foreach section {tt ss ff} {
             set targets {}
             foreach branch [lrange [dict get $tail branches] 1 end] {
                 dict set targets [dict get $branch port] \
-                    [expr {200e-6 * [dict get $branch count] / [dict get $tail reference]}]
+                    [expr {100e-6 * [dict get $branch count] / [dict get $tail reference]}]
             }
             set names [list vcas]
             foreach port $ports {

@@ -3,25 +3,25 @@ corner tt
 temp 27
 cf_node in
 netlist schematic
-operating_point {cx_ff 97.8 wiring_ff 0 gm_ms 4.249 gmb_over_gm 0.1254 cgd_ff 6.259 overlap_x_ff 45.84 fingers_on_x 34 uncomp_phase_deg -11.09 pred_deg 7.043 uncomp_over_pred 1.574}
+operating_point {cx_ff 57.42 wiring_ff 0 gm_ms 6.323 gmb_over_gm 0.1234 cgd_ff 12.69 overlap_x_ff 28.79 fingers_on_x 52 uncomp_phase_deg -3.27 pred_deg 2.779 uncomp_over_pred 1.177}
 unit_ff 2.645
 prediction {
-    {frequency_mhz 50 eq_2_6_deg 0.4143 eq_2_10_deg 0.05303}
-    {frequency_mhz 250 eq_2_6_deg 2.072 eq_2_10_deg 0.2651}
-    {frequency_mhz 450 eq_2_6_deg 3.729 eq_2_10_deg 0.4773}
-    {frequency_mhz 650 eq_2_6_deg 5.386 eq_2_10_deg 0.6894}
-    {frequency_mhz 850 eq_2_6_deg 7.043 eq_2_10_deg 0.9015}
+    {frequency_mhz 50 eq_2_6_deg 0.1634 eq_2_10_deg 0.07227}
+    {frequency_mhz 250 eq_2_6_deg 0.8172 eq_2_10_deg 0.3614}
+    {frequency_mhz 450 eq_2_6_deg 1.471 eq_2_10_deg 0.6504}
+    {frequency_mhz 650 eq_2_6_deg 2.125 eq_2_10_deg 0.9395}
+    {frequency_mhz 850 eq_2_6_deg 2.779 eq_2_10_deg 1.229}
 }
-first_order {cf_units 18 cb_units 18 conv_phase_deg -3.538 conv_mag_pct -5.373}
-trimmed {cf_units 8 cb_units 32 conv_phase_deg 0.1078 conv_mag_pct -0.4494}
-trim_runs 9
-band_deg 0.1588
+first_order {cf_units 11 cb_units 11 conv_phase_deg -0.08173 conv_mag_pct -2.648}
+trimmed {cf_units 1 cb_units 8 conv_phase_deg 0.09718 conv_mag_pct -0.7018}
+trim_runs 7
+band_deg 0.218
 check {
-    {corner tt temp 0 conv_phase_deg 0.863 cx_ff 96.87 gm_ms 4.513 pred_deg 6.569 comp_over_pred 0.1314}
-    {corner tt temp 65 conv_phase_deg -1.441 cx_ff 99.05 gm_ms 3.939 pred_deg 7.694 comp_over_pred 0.1873}
-    {corner ss temp 0 conv_phase_deg 3.256 cx_ff 112.6 gm_ms 4.336 pred_deg 7.944 comp_over_pred 0.4099}
-    {corner ss temp 65 conv_phase_deg -0.4547 cx_ff 115.2 gm_ms 3.788 pred_deg 9.304 comp_over_pred 0.04888}
-    {corner ff temp 0 conv_phase_deg -0.9083 cx_ff 80.12 gm_ms 4.695 pred_deg 5.222 comp_over_pred 0.1739}
-    {corner ff temp 65 conv_phase_deg -2.461 cx_ff 81.87 gm_ms 4.098 pred_deg 6.113 comp_over_pred 0.4026}
+    {corner tt temp 0 conv_phase_deg 0.269 cx_ff 57.07 gm_ms 6.681 pred_deg 2.614 comp_over_pred 0.1029}
+    {corner tt temp 65 conv_phase_deg -0.2004 cx_ff 57.87 gm_ms 5.901 pred_deg 3.001 comp_over_pred 0.06679}
+    {corner ss temp 0 conv_phase_deg 1.046 cx_ff 66.35 gm_ms 6.418 pred_deg 3.163 comp_over_pred 0.3305}
+    {corner ss temp 65 conv_phase_deg 0.3542 cx_ff 67.3 gm_ms 5.672 pred_deg 3.631 comp_over_pred 0.09754}
+    {corner ff temp 0 conv_phase_deg -0.2299 cx_ff 47.18 gm_ms 6.955 pred_deg 2.076 comp_over_pred 0.1107}
+    {corner ff temp 65 conv_phase_deg -0.5558 cx_ff 47.83 gm_ms 6.146 pred_deg 2.381 comp_over_pred 0.2334}
 }
-mim_compensation {unit_side 1 units {8 32} columns 8}
+mim_compensation {unit_side 1 units {1 8} columns 3}

@@ -7,13 +7,13 @@
 Xreference iref pfet_gate vcm vss vss mirror_reference
 Xvcm_drop vdd vcm vss res_vcm
 
-* pFET branch: 200 uA for the tail reference, 20 uA for the cascode bias
+* pFET branch: 100 uA for the tail reference, 20 uA for the cascode bias
 Xsource pfet_gate tail_gate vcas vdd vdd mirror_pfet
 
 * cascode bias: both branches of the cell form one diode
 Xcascode_bias vcas vcas vss vss mirror_cascode_bias
 
-* tails: 1.1 mA for the converter, 2.4 mA for the buffer
+* tails: 1.2 mA for the converter, 2.2 mA for the buffer
 Xtail tail_gate tail_converter tail_buffer vcas vss vss mirror_tail
 
 .ends bias_tree
