@@ -192,6 +192,57 @@ intrinsic device's, about 1 % above the slope at the terminals, because the
 kit's source resistance lies outside the device (test
 ``gm-second-simulation``).
 
+Supply bench
+~~~~~~~~~~~~
+
+``supply`` runs on ``balun`` as a command bench, ``tclsh
+scripts/supply.tcl``. It splits the current from vdd into the two tails and
+the rest for the study's table of supply current, which lists the tails
+apart from the references because their currents rise with their drain
+voltage (finding R13 of the design review). The script
+runs one operating point with the ``ac`` bench's elements. It finds the
+tail fingers in the netlist that signoff hands it by their terminal nets,
+as the balance script does, so that an extracted netlist with renumbered
+devices and nets in pieces gives the same sums.
+
+The converter tail is every FET finger with its drain or source on ``x``
+except M1 and M2, whose gates are on ``in`` and ``vcm``. The buffer pair is
+every finger with its drain or source on ``outp`` or ``outn``, except a
+dummy whose gate is on the net of its other terminal. Those other terminals
+must all be on one net, the buffer tail net, and the buffer tail is every
+finger on that net outside the pair, the dummies of ``pair_buffer`` among
+them. The pair is not found by its gates, so the script also serves a
+buffer whose gates are biased apart from the converter's outputs.
+
+=====================  =================================================
+Figure                 Definition
+=====================  =================================================
+``converter_tail_ma``  current that the converter tail's fingers draw
+                       from ``x``
+``buffer_tail_ma``     current that the buffer tail's fingers draw from
+                       the buffer tail net
+``rest_ma``            ``idd_ma`` less both tails, the bias tree's
+                       branches, the ``vcm`` branch and any leakage
+``idd_ma``             current from vdd, -i(vdd)
+=====================  =================================================
+
+ngspice gives a finger's ``id`` in the sense in which the finger conducts,
+also when its drain and source are named the other way round, while
+``vds`` changes sign. The script therefore takes the current into the named
+drain as ``id`` with the sign of ``vds``. The test ``probe-sums`` puts 0 V
+sources between both tail ports and the supply pin of the bias tree and
+their nets at tt, 27 C. The tails agree with their sources within 1e-5 and
+the rest with the supply pin's within 1e-4, as far as the operating point
+has converged.
+
+No row uses the bench, so ``signoff run`` leaves it out. It is run with
+``signoff sim signoff/keaprim.toml supply --schematic``, which runs each
+corner at its own temperature only. ``--at temp=0,65`` gives the six points
+of the binding rows. At revision 0c3c1ac, ``signoff sim
+signoff/keaprim.toml supply --schematic --corner tt`` printed 1.1363 mA for
+the converter tail, 2.4681 mA for the buffer tail, 0.28933 mA for the rest
+and 3.8937 mA from vdd.
+
 Headroom deck
 ~~~~~~~~~~~~~
 
