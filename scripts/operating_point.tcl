@@ -374,10 +374,11 @@ proc operating_point::gate_drain_deg {cgd gm frequency} {
 
 # bench
 
-# The element lines of the ac bench, before its control block, with the
-# device under test made an instance of the given cell.
-proc operating_point::bench_elements {root cell} {
-    set channel [open [file join $root benches ac.spice] r]
+# The element lines of a bench, the ac bench unless told, before its
+# control block, with the device under test made an instance of the given
+# cell.
+proc operating_point::bench_elements {root cell {bench ac.spice}} {
+    set channel [open [file join $root benches $bench] r]
     set text [read $channel]
     close $channel
     set lines {}
