@@ -125,6 +125,8 @@ ac        ``conv_mag_err_pct``    the magnitude error of ``op1`` against ``on1``
 ac        ``gain_db``             (outp - outn) over ``in`` at 50 MHz
 ac        ``bw_ghz``              first frequency above 50 MHz where the gain
                                   is 3 dB below its 50 MHz value
+noise     ``onoise_nv``           density of the noise of outp - outn at 500 MHz,
+                                  in nV/rtHz
 ========  ======================  =================================================
 
 The errors are taken from a linear sweep in 10 MHz steps, which holds both
@@ -200,6 +202,138 @@ and Vdsat of one finger of every device. No row uses it, so ``signoff run``
 leaves it out. It is run while designing with ``signoff sim
 signoff/keaprim.toml headroom --schematic --corner ss``, and works on the
 schematic only, because extraction renames the devices.
+
+Noise bench
+~~~~~~~~~~~
+
+``benches/noise.spice`` runs the ``noise`` analysis of ngspice at the one
+frequency of 500 MHz, with ``v(outp, outn)`` as output and the input source
+as reference, and prints the output density as ``onoise_nv``. ngspice gives
+the density as an amplitude unless ``sqrnoise`` is set. The stretch row
+``output_noise`` prints the figure at every corner and temperature, without
+a limit.
+
+The tests ``noise-stand-in-*`` run the deck, with the start-up settings that
+signoff gives ngspice, on ``tests/cases/noise_balun.spice``, a stand-in that
+has only a resistor R from each output to vss. Each output then has the
+density 4kTR / (1 + (2 pi f R C)^2) with its 500 fF load, and the two outputs
+add in power. With 1 kohm on both sides the hand value is 3.092102 nV/rtHz,
+with 1 and 3 kohm in either order 2.631234 nV/rtHz, and the deck agrees
+within 0.01 %. Power instead of amplitude, one output alone, another unit
+prefix or 400 MHz would each be off by 16 % or more. On a stand-in that has
+no operating point the deck prints ``onoise_nv`` without a value, and on one
+with negative resistors, whose noise density is negative, it prints -NAN
+(tests ``noise-failed-analysis`` and ``noise-negative-density``). Neither is
+a number, so the row fails.
+
+Hand value of the output noise
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``tclsh scripts/noise_hand.tcl CORNER TEMP`` computes a hand value of the
+figure from the load and pair noise. It builds the schematic netlist as the
+sizing script does, with ``mim_compensation``, and runs an operating point
+with the noise bench's elements and then the noise bench itself, both under
+the header that signoff writes. M1 and M2 are found by their gates and
+``x``, ``op1`` and ``on1`` as their drains, and M4 and M5 by their gates on
+``op1`` and ``on1`` and their drains on the outputs. Each term is a noise
+density at a node times the square of its transfer to the differential
+output.
+
+======  ==============================  ==============================================
+Term    Density at its node             Transfer
+======  ==============================  ==============================================
+R4, R5  4kT / R                         abs(Zout)^2 of its output
+M4, M5  sum of the fingers' Sch         abs(Zout)^2 of its output
+R1, R2  4kT / R                         abs(Z)^2 of ``on1`` or ``op1``,
+                                        times gm4^2 abs(Zout)^2
+M1, M2  sum of the fingers' Sch         abs((Z(on1) + Z(op1)) / 2)^2,
+                                        times gm4^2 abs(Zout)^2
+======  ==============================  ==============================================
+
+Each node has Z = 1 / (1/R + gds + j 2 pi f C). R is the drop from vdd over
+the drain current of the fingers on the node, and gds the sum over those
+fingers. C sums the bench's load, capbd and cgdo of the drains on the node
+and the MIM devices on it, CF on ``op1`` and CB on ``on1``. On ``op1`` and
+``on1`` it adds, for each gate of the buffer, cgg and cgso and cgdo times
+1 + gm4 Re(Zout), with the buffer's sources at the differential ground.
+gm4 and abs(Zout)^2 are the means of both sides. A noise current in one
+drain of either pair gives the same differential current whatever the
+impedance of the common source, because the other device returns what the
+source node takes.
+
+Sch is the channel noise of a finger as BSIM4 gives it for tnoiMod 1, the
+kit's setting, 4kT (Vdsat / Id) ((rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm +
+gmbs + gds)^2), with Vdseff taken as Vdsat. The script reads rnoia and rnoib
+from the kit's model file and requires one value of each in every bin,
+0.912 and 0.26 for the lvt nFET. The values of every finger come from
+``@m...[...]`` of the operating point. At tt, 27 C this is 1.54 times
+4kT gm for M1 and 1.49 times for M4. A copy of the script with the
+long-channel 4kT (2/3) gm in its place gave 7.49 nV/rtHz instead of 9.78,
+24 % below the bench.
+
+At revision bbab3ba, ``tclsh scripts/noise_hand.tcl tt 27`` gave the terms
+below. The last column is the same term in the noise summary of ngspice,
+from a copy of that run's noise deck with one summary point and ``print
+all``, summed over the fingers or segments of the element and over every
+noise source of a device.
+
+======  ===============  =========  ==========  ============  ==========
+Term    Density          Transfer   Hand        Share of the  Simulator
+        A^2/Hz           V^2/A^2    nV/rtHz     hand power    nV/rtHz
+======  ===============  =========  ==========  ============  ==========
+R4      1.104e-22        20247      1.495       2.3 %         1.482
+R5      1.104e-22        20247      1.495       2.3 %         1.479
+M4      2.216e-22        20247      2.118       4.7 %         2.161
+M5      2.216e-22        20247      2.118       4.7 %         2.179
+R1      3.683e-23        278170     3.201       10.7 %        3.147
+R2      3.683e-23        290230     3.269       11.2 %        3.185
+M1      1.081e-22        283710     5.538       32.0 %        5.501
+M2      1.081e-22        283710     5.538       32.0 %        5.547
+total                               9.784                     9.832
+======  ===============  =========  ==========  ============  ==========
+
+The nodes have 150.09 ohm and 521.6 fF at the outputs, 450.12 ohm with
+226.9 fF on ``on1`` and 163.4 fF on ``op1``, for abs(Z) of 142.3, 412.2 and
+421.0 ohm. The summary also gives the size of what the hand value leaves
+out. The noise of ``vcm``, which reaches the gate of M2 from ``res_vcm``
+and from the mirror that pulls ``vcm``, is 1.7 % of the power, the tails
+0.12 %, and RB, flicker noise and the series and body resistances of the
+FETs 0.2 % together. Within the terms, the velocity saturation factors of
+rnoia and rnoib, which the hand value leaves out, put M4 and M5 2 to 3 %
+low, and the end capacitance of the resistors and the feedback of the
+outputs through Cgd of the buffer, also left out, put R1 and R2 up to 2.6 %
+high.
+
+The script refuses a netlist in which the buffer's gates are not on
+``op1`` and ``on1``, and any resistor, capacitor or gate on the four nodes
+that its terms do not cover. A buffer coupled through MIM capacitors, with
+its gates biased from vdd through resistors, needs a term for each bias
+resistor, 4kT / R at the gate times abs(Zgate)^2 gm4^2 abs(Zout)^2, and the
+coupling capacitor in the transfer of R1, R2, M1 and M2.
+
+The table compares the bench's figure with the hand value at the six
+points. The figures were printed by ``signoff run signoff/keaprim.toml
+--only spec`` and ``signoff sim signoff/keaprim.toml noise --schematic``
+at revision bbab3ba, the hand values by ``tclsh scripts/noise_hand.tcl``
+at the same revision, whose own noise run gives the same figures.
+
+==========  ===========  ===========  ======
+Point       Bench        Hand         Ratio
+            nV/rtHz      nV/rtHz
+==========  ===========  ===========  ======
+tt, 0 C     9.846        9.767        1.008
+tt, 65 C    9.889        9.873        1.002
+ss, 0 C     11.293       11.246       1.004
+ss, 65 C    11.297       11.316       0.998
+ff, 0 C     8.177        8.063        1.014
+ff, 65 C    8.248        8.196        1.006
+==========  ===========  ===========  ======
+
+The test ``noise-hand`` holds the bench at tt, 27 C to the hand value within
+5 % in amplitude, which catches a factor of 2 in power and a missing or
+doubled M1 or M2 term. Further tests show that an operating point without a
+value or with a value that is no number fails, and that the script refuses
+a coupled buffer and a model that the kit's file does not hold.
 
 Sizing of CF and CB
 -------------------

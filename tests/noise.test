@@ -100,16 +100,17 @@ test noise-negative-density {a negative noise density prints no number} -constra
 # converter outputs' impedances. Resistances come from the operating point,
 # gm, gds and the capacitances of every finger from @m...[...], CF and CB
 # from the MIM devices. The channel noise is BSIM4's tnoiMod 1 with the
-# kit's rnoia and rnoib, read from the model file. Left out, at tt and
-# 27 C, as the simulator's noise summary splits the 9.83 nV: the noise of
-# vcm through M2's gate, 1.7 % of the power, from res_vcm and the mirror
-# that pulls vcm; the tails, 0.12 %; RB, flicker noise and the FETs' series
-# and body resistances, 0.2 % together; the velocity saturation terms of
-# rnoia and rnoib, which put M4 and M5 2 % low in amplitude; the resistors'
-# end capacitance and the outputs' feedback through Cgd of the buffer,
-# which put R1 and R2 up to 2.6 % high. The hand value lands within 1.5 %
-# of the bench at all six points, so 5 % in amplitude catches a factor of
-# 2 in power and a missing or doubled M1 or M2 term.
+# kit's rnoia and rnoib, read from the model file. At tt and 27 C the
+# simulator's noise summary of the 9.83 nV gives the size of what is left
+# out. The noise of vcm, which reaches M2's gate from res_vcm and the
+# mirror that pulls vcm, is 1.7 % of the power, the tails 0.12 %, and RB,
+# flicker noise and the FETs' series and body resistances 0.2 % together.
+# The velocity saturation terms of rnoia and rnoib put M4 and M5 2 to 3 %
+# low in amplitude, and the resistors' end capacitance and the feedback of
+# the outputs through Cgd of the buffer put R1 and R2 up to 2.6 % high.
+# The hand value lands within 1.5 % of the bench at all six points, so 5 %
+# in amplitude catches a factor of 2 in power and a missing or doubled M1
+# or M2 term.
 proc noise_test::hand {} {
     variable scratch
     variable hand
