@@ -212,9 +212,12 @@ proc supply_test::run_balun {name text {extra {}}} {
 # the buffer tail is 2 % of it. The rest is the difference of the larger
 # figures and is held to 1e-4 of the source on the bias tree's supply pin.
 #
-# The bias tree's branches from vdd are the pFET diode's 40 uA, the 200 uA
+# The bias tree's branches from vdd are the pFET diode's 40 uA, the 100 uA
 # and 20 uA that the pFET mirror feeds to the tail reference and the cascode
-# bias, and the 20 uA through the vcm resistor, 0.28 mA in all.
+# bias, and the 20 uA through the vcm resistor, 0.18 mA in all. The
+# converter tail's fingers are its 24 cascodes and the 4 dummies of
+# pair_converter that end on x, the buffer tail's its 44 cascodes and the
+# 4 dummies of pair_buffer.
 set supply_test::probe_lines {
     "let probe_converter = i(v.xdut.vprobe_converter)" "print probe_converter"
     "let probe_buffer = i(v.xdut.vprobe_buffer)" "print probe_buffer"
@@ -237,8 +240,8 @@ test probe-sums {each tail's sum equals the current of a 0 V source in series wi
                                   [expr {1e3 * [operating_point::value $probes $probe]}] $fraction]
     }
     lappend result fingers [llength [dict get $found converter fingers]] [llength [dict get $found buffer fingers]] \
-        hand [supply_test::within [dict get $figures rest_ma] 0.28 0.1]
-} -result {converter_tail_ma 1 buffer_tail_ma 1 idd_ma 1 rest_ma 1 fingers 22 52 hand 1}
+        hand [supply_test::within [dict get $figures rest_ma] 0.18 0.1]
+} -result {converter_tail_ma 1 buffer_tail_ma 1 idd_ma 1 rest_ma 1 fingers 28 48 hand 1}
 
 # the sign of a finger named the other way round
 
