@@ -245,4 +245,40 @@ foreach {side cplus cminus} {outp 110f 100f outn 100f 110f} {
     } -result 1
 }
 
+# stages bench figures
+
+# Runs the stages deck on the ideal two-stage balun of the case, whose
+# converter has (op1 - on1) / in = 2 / (1 + s 1 kohm 100 fF) and whose
+# buffer has (outp - outn) / (op1 - on1) = gain / (1 + s 1 kohm 500 fF),
+# the 500 fF being the bench's load.
+proc balun_test::run_stages {name gain} {
+    variable root
+    variable scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    write_file [file join $folder deck.spice] [join [list \
+        "* stages bench, $name" ".param vdd=1.5 gain=$gain" \
+        ".include [file join $root tests cases ideal_stages.spice]" [deck_body stages.spice]] \n]
+    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b deck.spice 2>@1} output
+    cd $here
+    return [lmap name {converter_db buffer_db converter_ghz buffer_ghz} {figure $output $name}]
+}
+
+# The converter's pole lies at 1.59155 GHz, so its gain at 50 MHz is
+# 20 log10(2 / sqrt(1 + (50 / 1591.55)^2)) = 6.01632 dB and its 3 dB
+# frequency 1.59155 sqrt(10^0.3 (1 + (50 / 1591.55)^2) - 1) = 1.58934 GHz.
+# The buffer's pole lies at 318.31 MHz, which gives 6.02060 - 10 log10(1 +
+# (50 / 318.31)^2) = 5.91474 dB and 0.32531 GHz with a gain of 2.
+test stages-ideal {each stage's gain and bandwidth by hand, the slower stage second} -constraints ngspice -body {
+    balun_test::near [balun_test::run_stages ideal 2] {6.01632 5.91474 1.58934 0.32531} 0.0005
+} -result {1 1 1 1}
+
+# A buffer gain of 1 moves only the buffer's gain, by 20 log10(2) = 6.02060 dB.
+test stages-unity {a unity buffer moves the buffer's gain alone} -constraints ngspice -body {
+    balun_test::near [balun_test::run_stages unity 1] {6.01632 -0.10586 1.58934 0.32531} 0.0005
+} -result {1 1 1 1}
+
 cleanupTests
