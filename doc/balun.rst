@@ -3,8 +3,9 @@ Balun
 
 The balun is the single-to-differential converter of Section 2.3 of *CMOS
 Front-End Amplifier for Broadband DTV Tuner*, followed by the fully
-differential buffer of Section 2.4. It is built only from library cells and
-is biased from one 10 uA pin through the bias tree. This chapter describes
+differential buffer of Section 2.4, coupled to the converter through MIM
+capacitors. It is built only from library cells and is biased from one
+10 uA pin through the bias tree. This chapter describes
 the schematic, which signoff holds to the specification at every corner and
 temperature until the layout exists.
 
@@ -41,8 +42,13 @@ Xconverter_load    ``res_load_converter``  R1 from vdd to ``on1``, R2 from vdd
                                            to ``op1``
 Xcompensation      ``mim_compensation``    CF from ``in`` to ``op1``, CB from
                                            ``on1`` to vss
-Xbuffer            ``pair_buffer``         M4 gate ``op1``, drain ``outn``;
-                                           M5 gate ``on1``, drain ``outp``;
+Xcoupling          ``mim_coupling``        CC from ``op1`` to ``buffer_gate_p``
+                                           and from ``on1`` to
+                                           ``buffer_gate_n``
+Xgate_bias         ``res_gate_bias``       RG from vdd to each buffer gate
+Xbuffer            ``pair_buffer``         M4 gate ``buffer_gate_p``, drain
+                                           ``outn``; M5 gate
+                                           ``buffer_gate_n``, drain ``outp``;
                                            sources on ``buffer_tail``
 Xbuffer_load       ``res_load_buffer``     R4 from vdd to ``outn``, R5 from
                                            vdd to ``outp``
@@ -53,12 +59,38 @@ Xbias              ``bias_tree``           tails on ``x`` and ``buffer_tail``,
 =================  ======================  =====================================
 
 The bottom plate of CF is on ``in``, which the source drives, and that of CB
-on vss, so that neither plate's parasitic loads ``op1`` or ``on1``. CF has
-8 units of 2.645 fF and CB 32, 21.2 fF and 84.6 fF at tt. The cell takes
-these counts from ``design/balun/sizes.tcl``, which the sizing script
-writes (see Sizing of CF and CB). The
-buffer is coupled directly, so its gates sit at the converter's output
-common mode. The choice of coupling is the subject of the schematic study.
+on vss, so that neither plate's parasitic loads ``op1`` or ``on1``. The
+buffer is coupled through CC, whose bottom plates are on the buffer gates.
+Their parasitic only deepens the coupling divider, while on ``op1`` and
+``on1`` it would lower the converter's pole. RG ties each gate to vdd, so
+that the buffer tail sits a gate-source voltage below vdd whatever the
+converter's output level (findings R2 and R14 of the design review). The
+section Buffer coupling gives the study behind this choice.
+
+============================  =================================  =============
+Element                       Size                               Value at tt
+============================  =================================  =============
+M1, M2                        12 fingers of 4 by 0.35 um each    1.2 mA in all
+M4, M5                        8 fingers of 4 by 0.35 um each     2.2 mA in all
+R1, R2                        6 segments of 1.41 by 14.40 um     599.05 ohm
+                              in parallel
+R4, R5                        10 segments of 1.41 by 5.73 um     159.76 ohm
+                              in parallel
+CF                            1 unit of 1 by 1 um                2.645 fF
+CB                            8 units of 1 by 1 um               21.16 fF
+CC                            10 units of 9.5 by 9.5 um each     1862.45 fF
+RG                            6 segments of 0.35 by 7.405 um     49985 ohm
+                              in series, each
+RB                            12 segments of 0.35 by 7.405 um    99970 ohm
+                              in series
+CD                            40 units of 4.85 by 4.85 um        2000 fF
+============================  =================================  =============
+
+The counts of CF and CB come from ``design/balun/sizes.tcl``, which the
+sizing script writes (see Sizing of CF and CB). The values of the
+resistors and capacitors are those of the library's cell reports, from the
+kit's tt parameters at 27 C. RG and CC put the coupling's high-pass corner
+near 1.7 MHz, far below the band.
 
 ``design/balun/balun_uncomp.spice`` holds ``balun_uncomp``, the same circuit
 without CF and CB, which the balance benches use as the reference.
@@ -78,13 +110,13 @@ Xreference         ``mirror_reference``     diode on ``iref``           10 uA
                                             out2 pulls ``vcm``          20 uA
 Xvcm_drop          ``res_vcm``              vdd to ``vcm``              20 uA
 Xsource            ``mirror_pfet``          diode                       40 uA
-                                            out1 into ``tail_gate``     200 uA
+                                            out1 into ``tail_gate``     100 uA
                                             out2 into ``vcas``          20 uA
 Xcascode_bias      ``mirror_cascode_bias``  both branches as one diode  20 uA
                                             on ``vcas``
-Xtail              ``mirror_tail``          reference on ``tail_gate``  200 uA
-                                            out1, converter tail        1.1 mA
-                                            out2, buffer tail           2.4 mA
+Xtail              ``mirror_tail``          reference on ``tail_gate``  100 uA
+                                            out1, converter tail        1.2 mA
+                                            out2, buffer tail           2.2 mA
 =================  =======================  ==========================  =======
 
 ``vcm`` is a fixed drop of about 50 mV below vdd, 20 uA through
@@ -93,10 +125,10 @@ that tracked the pair's gate-source voltage would leave no headroom for a
 current source above it. RB carries no current, so ``in`` sits at ``vcm``
 as well.
 
-The cascode gate ``vcas`` of the tail mirror comes from a diode of its own,
-fed by a pFET branch. Its fingers are 9 um long, which splits the room
-below ``x`` between the converter tail's mirror device and its cascode
-(see Equation 2-6 agreement). No branch of the tree depends on a current that the
+The branches other than the tails draw 0.18 mA from vdd. The cascode gate
+``vcas`` of the tail mirror comes from a diode of its own, fed by a pFET
+branch. Its fingers are 11 um long, which splits the room below each tail
+between the mirror device and its cascode (see Operating point). No branch of the tree depends on a current that the
 tree itself sets later, so the tree has no loop, one operating point, and
 no start-up path. A cascode bias taken from a branch that the same cascode
 carries would form such a loop and could rest with no current (finding
@@ -240,10 +272,8 @@ has converged.
 No row uses the bench, so ``signoff run`` leaves it out. It is run with
 ``signoff sim signoff/keaprim.toml supply --schematic``, which runs each
 corner at its own temperature only. ``--at temp=0,65`` gives the six points
-of the binding rows. At revision 0c3c1ac, ``signoff sim
-signoff/keaprim.toml supply --schematic --corner tt`` printed 1.1363 mA for
-the converter tail, 2.4681 mA for the buffer tail, 0.28933 mA for the rest
-and 3.8937 mA from vdd.
+of the binding rows. The tables of supply current in Buffer coupling and
+Sizing within 4 mA were made with it.
 
 Headroom deck
 ~~~~~~~~~~~~~
@@ -386,6 +416,198 @@ doubled M1 or M2 term. Further tests show that an operating point without a
 value or with a value that is no number fails, and that the script refuses
 a coupled buffer and a model that the kit's file does not hold.
 
+Stages deck
+~~~~~~~~~~~
+
+``benches/stages.spice`` prints the gain at 50 MHz and the upper 3 dB
+frequency of each stage apart, the converter from ``in`` to ``op1 - on1``
+as ``converter_db`` and ``converter_ghz`` and the buffer from ``op1 - on1``
+to ``outp - outn`` as ``buffer_db`` and ``buffer_ghz``. The buffer's figures
+include the coupling divider. No row uses it. The tests ``stages-*`` run it
+on an ideal balun of two single-pole stages, ``tests/cases/ideal_stages.spice``,
+and compare every figure with its hand value within 0.0005.
+
+Buffer coupling
+---------------
+
+The output errors are set mostly by the buffer, and the buffer needs a
+cascoded tail with room to work (finding R2). Three ways of biasing the
+buffer gates were run on the sized balun at ss, high R, 0 C and 65 C.
+
+==========  ===============================================================
+Variant     Netlist
+==========  ===============================================================
+AC          the design, CC from the converter outputs and RG to vdd
+direct      M4 gate on ``op1`` and M5 gate on ``on1``, without CC and RG
+bleed       direct, and 30 pFET fingers of 8 by 1 um from vdd into each of
+            ``op1`` and ``on1``, their gates on the diode of ``mirror_pfet``,
+            which carry 0.15 mA each past R1 and R2
+==========  ===============================================================
+
+The figures below come from ``signoff sim signoff/keaprim.toml BENCH
+--schematic --corner ss --at temp=0,65 --samples 0`` for the benches ``ac``,
+``supply`` and ``headroom`` at revision 7e7cf84, the direct and bleed
+variants with ``design/balun/balun.spice`` changed as the table above says.
+Room is Vds less Vdsat of one finger, in mV. The variants' netlists are not
+kept, because no test uses them.
+
+===================================  ======  ======  ======  ======  ======  ======
+Figure                               AC      AC      direct  direct  bleed   bleed
+                                     0 C     65 C    0 C     65 C    0 C     65 C
+===================================  ======  ======  ======  ======  ======  ======
+buffer tail drain, V                 0.555   0.549   0.226   0.215   0.351   0.335
+converter tail drain ``x``, V        0.607   0.617   0.607   0.617   0.610   0.620
+room of M1, mV                       346     275     346     275     504     440
+room of M4, mV                       528     470     892     866     741     701
+room of the converter tail, mV       63      79      63      79      63      79
+room of its cascode, mV              212     128     212     128     214     131
+room of the buffer tail, mV          61      75      -19     -61     42      16
+room of its cascode, mV              160     61      -142    -229    -38     -136
+converter tail, mA                   1.188   1.221   1.188   1.221   1.189   1.222
+buffer tail, mA                      2.177   2.236   1.971   1.858   2.147   2.149
+rest, mA                             0.180   0.183   0.180   0.183   0.180   0.183
+supply, mA                           3.546   3.641   3.340   3.263   3.515   3.554
+phase error, deg                     0.22    0.21    0.21    0.02    0.14    0.12
+magnitude error, %                   0.55    0.69    0.27    0.38    0.63    0.87
+gain, dB                             12.48   10.64   12.73   10.72   12.25   10.45
+bandwidth, GHz                       1.202   1.178   1.181   1.158   0.956   0.930
+===================================  ======  ======  ======  ======  ======  ======
+
+AC coupling is chosen. It is the only variant that gives the buffer tail
+the 0.55 V of the headroom budget at ss, 0 C and keeps both of its devices
+saturated at both temperatures. Coupled directly, the buffer tail sits
+near 0.22 V, because the gates sit at the converter's output level of about
+1.1 V, and both tail devices are in triode. The buffer tail current is then
+set by the converter's output level and not by the mirror, and it falls
+from 2.18 mA to 1.86 to 1.97 mA. On the schematic the direct variant has
+the smaller output errors, so the choice rests on headroom and a defined
+tail current, not on the errors. To give a cascoded tail 0.55 V, the direct
+gates would have to sit at about 1.5 V, with no drop across R1 at all. The
+bleed raises the converter's outputs by only 90 mV for its 0.15 mA, which
+leaves its pFETs 0.3 V, and their capacitance on ``op1`` and ``on1`` costs
+20 % of the bandwidth. A larger bleed would leave the pFETs no room.
+
+AC coupling costs the divider of CC against the gate capacitance of M4 and
+M5, and the bottom plate's parasitic after extraction deepens it a little.
+At the sizes of revision 13972ed the change to AC coupling cost 0.87 dB at
+ff, low R, 65 C, the divider and the buffer's lower drain voltage together
+(steps 0 and 1 of the next table). The sizing below bought it back. The
+plan's front-runner biased the gates at 1.45 V. RG from vdd gives them
+1.5 V without a bias branch, and the buffer tail needs those 0.05 V to
+reach 0.55 V at ss, 0 C (finding R14).
+
+Sizing within 4 mA
+------------------
+
+Gain is lowest at ff, low R, 65 C and bandwidth at ss, high R, 65 C, and
+scaling every load by s multiplies gain by s^2 and divides bandwidth by s
+(finding R1). The sizing therefore tracked G(ff, 65 C) x BW(ss, 65 C)^2,
+with G as a ratio, which must reach 2 GHz^2 for the two rows and 2.65 GHz^2
+for them with 15 % of bandwidth kept for extraction. Each step was run on a
+working copy of revision 13972ed with the cell changes listed, as ``tclsh
+scripts/size_balun.tcl``, ``make``, and ``signoff sim signoff/keaprim.toml
+ac --schematic --samples 0`` and ``op`` likewise. The supply current is the
+greatest of the six points, always at ff, 65 C. Each step keeps the changes
+of the steps above it.
+
+====  ===========================================  =====  =====  =========  ======
+Step  Change                                       G      BW     G x BW^2   Supply
+                                                   dB     GHz    GHz^2      mA
+====  ===========================================  =====  =====  =========  ======
+0     revision 306c8fe, buffer coupled directly    4.35   1.035  1.77       4.044
+1     buffer AC-coupled, revision 13972ed          3.48   1.065  1.69       4.055
+2     R1 600 ohm, R4 160 ohm, converter pair 40    8.24   0.977  2.46       3.854
+      um, tail mirror of 4 um fingers from 100
+      uA giving 1.0 and 2.4 mA, pFET mirror
+      giving 100 uA, CF 5 and CB 10 units
+3     buffer pair 40 um                            7.45   1.039  2.55       3.850
+4     buffer pair 32 um                            6.29   1.166  2.81       3.845
+5     converter 1.2 mA on a 48 um pair, buffer     7.39   1.156  3.13       3.848
+      2.2 mA
+6     tail mirror 0.5 um long, its cascode         7.50   1.178  3.29       3.922
+      0.35 um
+7     cascode bias diode 11 um long                7.50   1.179  3.30       3.926
+8     pFET mirror of 4 um fingers, revision        7.39   1.178  3.25       3.850
+      c9f6fcb
+====  ===========================================  =====  =====  =========  ======
+
+Step 2 bought gain with a converter pair of higher gm and R1, and cut the
+capacitance on ``x``, and with it CF and CB, by halving the width of the
+tail fingers. Before CF and CB were trimmed again it gave 0.848 GHz. The
+buffer's gate capacitance loads ``op1`` and ``on1`` directly, and a narrower
+buffer pair raised G x BW^2 in steps 3 and 4, although it lowered the
+buffer's own gain. Steps 6 and 7 restore the room that the denser tail
+fingers took, as the table of Operating point shows, and leave G x BW^2
+nearly as it was. Step 8 keeps the overdrive of the pFET mirror's unit near
+0.2 V, as the library's mirror rule asks, and it also cut the supply
+current at ff, 65 C by 76 uA.
+
+Side steps that were run and not taken, each from the step named:
+
+============================================  ====  =====  =====  =========  ======
+Change                                        From  G      BW     G x BW^2   Supply
+                                                    dB     GHz    GHz^2      mA
+============================================  ====  =====  =====  =========  ======
+buffer pair 56 um                             2     8.88   0.916  2.33       3.856
+converter pair 32 um                          2     7.29   0.993  2.28       3.853
+buffer tail 2.6 mA                            2     8.47   0.975  2.52       4.068
+converter pair 48 um at 1.0 mA                3     8.16   0.996  2.54       3.851
+tails 1.2 and 2.2 mA, converter pair 40 um    3     7.77   1.075  2.83       3.851
+tails 1.2 and 2.4 mA, converter pair 40 um    3     8.03   1.074  2.91       4.065
+tails 1.2 and 2.2 mA, converter pair 40 um    4     6.63   1.155  2.86       3.847
+tails 1.4 and 2.0 mA, converter pair 40 um    4     6.71   1.143  2.83       3.848
+R1 660 ohm                                    4     7.00   1.117  2.80       3.845
+tail mirror 0.5 um, cascode 0.5 um            5     7.49   1.178  3.29       3.918
+cascode bias diode 10 um                      6     7.50   1.179  3.29       3.924
+============================================  ====  =====  =====  =========  ======
+
+A tail mirror of 2 um fingers for 1.1 mA from 100 uA would need 72 units,
+more than the 64 that one mirror row takes, and was not run.
+
+The stages deck at revision 7e7cf84 gives the split of gain and bandwidth
+between the stages. The buffer holds the gain near unity and drives the
+500 fF loads, and the converter carries the gain.
+
+==========  =========  =========  =========  =========
+Point       Converter  Converter  Buffer     Buffer
+            dB         GHz        dB         GHz
+==========  =========  =========  =========  =========
+tt, 0 C     10.81      2.456      0.27       2.000
+tt, 65 C    9.96       2.419      -0.72      1.944
+ss, 0 C     11.48      2.068      1.00       1.768
+ss, 65 C    10.63      2.039      0.02       1.719
+ff, 0 C     9.91       2.991      -0.71      2.327
+ff, 65 C    9.08       2.945      -1.69      2.263
+==========  =========  =========  =========  =========
+
+The two poles are budgeted jointly (finding R16). Taken as single poles at
+2.039 and 1.719 GHz, the stages of ss, 65 C give (1 + (f/p1)^2)(1 +
+(f/p2)^2) = 1.908 at 1.15 GHz, below 2, and reach 2 at 1.199 GHz, against
+the 1.178 GHz that the ``ac`` bench measures. The difference of 1.8 % is
+the stages' departure from single poles, mostly the zero of CF.
+
+The supply current at the six points, from ``signoff sim
+signoff/keaprim.toml supply --schematic --at temp=0,65 --samples 0`` at
+revision 7e7cf84, with the tails apart from the rest (finding R13):
+
+==========  =========  =========  =========  =========
+Point       Converter  Buffer     Rest       Supply
+            tail, mA   tail, mA   mA         mA
+==========  =========  =========  =========  =========
+tt, 0 C     1.2245     2.2430     0.1843     3.6519
+tt, 65 C    1.2555     2.2988     0.1874     3.7417
+ss, 0 C     1.1885     2.1771     0.1800     3.5456
+ss, 65 C    1.2214     2.2359     0.1834     3.6407
+ff, 0 C     1.2614     2.3105     0.1887     3.7606
+ff, 65 C    1.2923     2.3664     0.1917     3.8504
+==========  =========  =========  =========  =========
+
+The tails run from 1 % below to 8 % above their 1.2 and 2.2 mA. At ff,
+65 C the outputs of ``mirror_reference`` and ``mirror_pfet`` that feed the
+tail reference sit 0.33 V and 0.26 V further from the rail than their
+diodes, against less than 0.05 V at ss, 0 C. The margin to the 4 mA row is
+0.15 mA at ff, 65 C.
+
 Sizing of CF and CB
 -------------------
 
@@ -415,34 +637,33 @@ at the six corner and temperature points and writes
 signoff gives it for sky130. The HSPICE compatibility mode among them
 moves the converter's phase at ss, 65 C by 0.27 deg.
 
-The file at this revision, written by ``tclsh scripts/size_balun.tcl``, gives
-at tt, 27 C:
+The file at revision c9f6fcb, written by ``tclsh scripts/size_balun.tcl``,
+gives at tt, 27 C:
 
 ========================================  ===========  =======
 Quantity                                  First order  Trimmed
 ========================================  ===========  =======
-CF, units                                 18           8
-CB, units                                 18           32
-CF, fF                                    47.6         21.2
-CB, fF                                    47.6         84.6
-converter phase error at 850 MHz, deg     -3.48        0.09
-converter magnitude error at 850 MHz, %   -4.63        0.19
+CF, units                                 11           1
+CB, units                                 11           8
+CF, fF                                    29.1         2.6
+CB, fF                                    29.1         21.2
+converter phase error at 850 MHz, deg     -0.08        0.10
+converter magnitude error at 850 MHz, %   -2.65        -0.70
 ========================================  ===========  =======
 
-The operating point of the same run gives Cx 97.8 fF from 34 fingers, gm
-4.249 mS, gmb/gm 0.125, Cgd of M1 6.26 fF and a gate overlap on ``x`` of
-45.8 fF. The uncompensated error is -10.70 deg at 850 MHz against 7.04 deg
-from equation 2-6, and the equation 2-10 term is 0.90 deg. The trim took 9
+The operating point of the same run gives Cx 57.42 fF from 52 fingers, gm
+6.323 mS, gmb/gm 0.123, Cgd of M1 12.69 fF and a gate overlap on ``x`` of
+28.79 fF. The uncompensated error is -3.27 deg at 850 MHz against 2.78 deg
+from equation 2-6, and the equation 2-10 term is 1.23 deg. The trim took 7
 runs.
 
-Cx/2 undercompensates here, the opposite of the review's case (finding R3),
-because the tail's overlap on ``x`` acts as capacitance that Cx leaves out.
-Zero phase error alone leaves a line of CF and CB pairs. Along it, more CB
-and less CF reduce the converter's magnitude error, so the trim settles far
-from CF = CB. The cost is bandwidth. CB of 84.6 fF on ``on1`` brings the
-bandwidth at ss, high R, 65 C to 1.035 GHz, against 1.184 GHz with the 6
-and 3 units of the first schematic (revision a404901, with the 11 um cascode
-bias diode).
+Cx/2 already gives nearly zero phase error here. Zero phase error alone
+leaves a line of CF and CB pairs, and along it more CB and less CF reduce
+the converter's magnitude error, so the trim settles on 1 and 8 units. That
+is 9 units on ``op1`` and ``on1`` against the 22 of the first order, so the
+trim also takes less bandwidth. The balun of revision 306c8fe, whose wider
+tail fingers gave Cx 97.8 fF and an overlap of 45.8 fF, needed 8 and 32
+units, and CB of 84.6 fF on ``on1`` cost it 13 % of its bandwidth.
 
 The check rows of the file equal the ``balance`` figures of ``signoff run``
 to four digits:
@@ -450,12 +671,12 @@ to four digits:
 ============  ======  ======  =========  ============  ==========
 Point         Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
 ============  ======  ======  =========  ============  ==========
-tt, 0 C       96.87   4.513   6.569      0.831         0.127
-tt, 65 C      99.05   3.939   7.694      -1.459        0.190
-ss, 0 C       112.6   4.336   7.944      3.112         0.392
-ss, 65 C      115.2   3.788   9.304      -0.571        0.061
-ff, 0 C       80.12   4.695   5.222      -0.918        0.176
-ff, 65 C      81.87   4.098   6.113      -2.447        0.400
+tt, 0 C       57.07   6.681   2.614      0.269         0.103
+tt, 65 C      57.87   5.901   3.001      -0.200        0.067
+ss, 0 C       66.35   6.418   3.163      1.046         0.331
+ss, 65 C      67.30   5.672   3.631      0.354         0.098
+ff, 0 C       47.18   6.955   2.076      -0.230        0.111
+ff, 65 C      47.83   6.146   2.381      -0.556        0.233
 ============  ======  ======  =========  ============  ==========
 
 CF from x
@@ -463,13 +684,17 @@ CF from x
 
 ``tclsh scripts/size_balun.tcl -cf_node x`` ties the bottom plate of CF to
 ``x`` instead of ``in`` and writes ``build/sizing/sizes_cf_x.tcl``, leaving
-the design alone. At this revision its first-order 18 and 18 units give
--5.42 deg and 1.31 %. The trim drives CF down to one unit with CB at 34,
-for 0.12 deg and a magnitude error of 2.88 % at 850 MHz, against 0.19 %
-with CF from ``in``. Its compensated ratios at the six points lie between
-0.065 and 0.448. From ``x`` CF reaches ``op1`` only through the current
-that M2 passes, so it can balance the phase but not the magnitude, and CF
-stays on ``in``.
+the design alone. At revision c9f6fcb its first-order 11 and 11 units give
+1.30 deg and 0.80 %. The trim settles on CF of 7 and CB of 8 units, for
+0.10 deg and 0.02 % at 850 MHz, with compensated ratios between 0.074 and
+0.333 at the six points. A working copy with CF on ``x`` and those counts
+gave, with ``signoff sim signoff/keaprim.toml ac --schematic --samples 0``,
+1.137 GHz at ss, 65 C against 1.178 GHz, and output errors of 0.26 deg and
+0.89 % at worst against 0.26 deg and 0.87 %. CF on ``x`` balances the
+converter's magnitude better, but its larger CF loads ``op1`` and costs
+bandwidth without improving the outputs, so CF stays on ``in``. At revision
+306c8fe, with the wider tail, CF on ``x`` trimmed to one unit and left a
+magnitude error of 2.88 %.
 
 Extracted netlists
 ~~~~~~~~~~~~~~~~~~
@@ -484,153 +709,132 @@ Operating point
 ---------------
 
 The table gives the drain voltage of both tails and Vds against Vdsat of
-one finger of every device at the two corners that bound headroom, as
-``signoff sim signoff/keaprim.toml headroom --schematic`` printed them at
-revision 0068ae6 with ``--corner ss`` (ss, high R, 0 C) and ``--corner ff``
-(ff, low R, 65 C). pFET values are magnitudes.
+one finger of every device at the two points that bound headroom, as
+``signoff sim signoff/keaprim.toml headroom --schematic --samples 0`` printed
+them at revision 7e7cf84 with ``--corner ss --at temp=0`` (ss, high R, 0 C)
+and ``--corner ff --at temp=65`` (ff, low R, 65 C). pFET values are
+magnitudes.
 
 ==============================  =========  =========  =========  =========
 Device                          ss Vds, V  ss Vdsat   ff Vds, V  ff Vdsat
 ==============================  =========  =========  =========  =========
-converter tail drain, ``x``     0.551                 0.617
-buffer tail drain               0.365                 0.452
-M1, M2                          0.671      0.187      0.647      0.226
-M4, M5                          0.933      0.182      0.876      0.224
-converter tail                  0.250      0.172      0.293      0.213
-converter tail cascode          0.300      0.131      0.322      0.162
-buffer tail                     0.238      0.172      0.283      0.213
-buffer tail cascode             0.126      0.140      0.167      0.169
-tail reference                  0.253      0.172      0.295      0.213
-tail reference cascode          0.469      0.129      0.377      0.161
-pFET diode                      0.791      0.177      0.544      0.233
-pFET feed of the tail           0.776      0.177      0.826      0.233
-pFET feed of the cascode bias   0.519      0.177      0.536      0.233
+converter tail drain, ``x``     0.607                 0.680
+buffer tail drain               0.555                 0.602
+M1, M2                          0.494      0.149      0.479      0.181
+M4, M5                          0.746      0.218      0.728      0.264
+converter tail                  0.243      0.180      0.296      0.219
+converter tail cascode          0.361      0.149      0.380      0.181
+buffer tail                     0.242      0.180      0.294      0.219
+buffer tail cascode             0.310      0.150      0.304      0.183
+tail reference                  0.246      0.180      0.297      0.219
+tail reference cascode          0.520      0.147      0.409      0.180
+pFET diode                      0.780      0.177      0.529      0.236
+pFET feed of the tail           0.730      0.177      0.790      0.236
+pFET feed of the cascode bias   0.469      0.177      0.477      0.236
 reference diode                 0.724      0.170      0.643      0.196
-reference pull of the pFET      0.708      0.170      0.955      0.196
+reference pull of the pFET      0.718      0.170      0.969      0.196
 reference pull of ``vcm``       1.438      0.170      1.451      0.196
-cascode bias diode              0.980      0.407      0.962      0.484
+cascode bias diode              1.030      0.450      1.022      0.536
 ==============================  =========  =========  =========  =========
 
-Every device is saturated except the cascode of the buffer tail, which is
-in triode at both corners. With the buffer coupled directly its gates sit at
-the converter's output common mode, about 1.23 V at ss, and its tail drain
-at 0.36 V, less than the 0.55 V that the headroom budget asks of a cascoded
-tail (findings R2 and R14). The coupling study of the next issue addresses
-this.
+Every device is saturated at both points. The headroom budget asks at ss,
+0 C for tail drains of at least 0.55 V and a pair drain-source voltage of
+at least 0.3 V. The buffer tail has 0.555 V and the converter tail 0.607 V,
+and M1 and M2 have 0.494 V. The same deck run at all six points, with
+``--corner`` and ``--at temp`` for each, leaves the mirror device of either
+tail 61 mV or more above its Vdsat, as the library's cascode bias rule asks,
+and the cascodes 61 mV or more. The least room for a cascode is that of the
+buffer tail at ss, 65 C.
 
 Equation 2-6 agreement
 ----------------------
 
-The balance benches of ``signoff run --only spec`` at revision 0068ae6
-printed the figures below. The measured error is ``uncomp_over_pred``
-times ``pred_deg``. The last but one column is derived from the printed
-figures by adding the overlap to Cx in the prediction.
+The balance benches of ``signoff sim signoff/keaprim.toml balance_uncomp``
+and ``balance`` with ``--schematic --at temp=0,65 --samples 0`` at revision
+7e7cf84 printed the figures below. The measured error is
+``uncomp_over_pred`` times ``pred_deg``.
 
-==========  ======  =======  ======  =====  =========  ======  =========  =====
-Point       Cx      Overlap  gm      Pred.  Uncomp.    Uncomp  Ratio      Comp
-            fF      fF       mS      deg    error deg  ratio   with       ratio
-                                                               overlap
-==========  ======  =======  ======  =====  =========  ======  =========  =====
-tt, 0 C     96.87   45.84    4.513   6.57   -9.76      1.486   1.009      0.127
-tt, 65 C    99.05   45.84    3.939   7.69   -12.60     1.638   1.120      0.190
-ss, 0 C     112.57  44.23    4.336   7.94   -11.38     1.433   1.029      0.392
-ss, 65 C    115.18  44.23    3.788   9.30   -16.12     1.733   1.252      0.061
-ff, 0 C     80.12   47.51    4.695   5.22   -8.23      1.577   0.990      0.176
-ff, 65 C    81.87   47.52    4.098   6.11   -10.15     1.660   1.051      0.400
-limit                                                  0.6667             1.0
+==========  ======  =======  ======  =====  =========  ======  =====
+Point       Cx      Overlap  gm      Pred.  Uncomp.    Uncomp  Comp
+            fF      fF       mS      deg    error deg  ratio   ratio
+==========  ======  =======  ======  =====  =========  ======  =====
+tt, 0 C     57.07   28.78    6.681   2.614  -3.04      1.165   0.103
+tt, 65 C    57.87   28.79    5.901   3.001  -3.64      1.212   0.067
+ss, 0 C     66.35   27.78    6.418   3.163  -3.71      1.172   0.331
+ss, 65 C    67.30   27.78    5.672   3.631  -4.55      1.252   0.098
+ff, 0 C     47.18   29.83    6.955   2.076  -2.42      1.167   0.111
+ff, 65 C    47.83   29.84    6.146   2.381  -2.84      1.192   0.233
+limit                                                  0.6667  1.0
                                                        to 1.5
-==========  ======  =======  ======  =====  =========  ======  =========  =====
+==========  ======  =======  ======  =====  =========  ======  =====
 
-The ``compensation`` row is met at all six points. The
-``prediction_agreement`` row misses the 1.5 ceiling at four points, by
-up to 1.733 at ss, 65 C. The review expected the ratio near its floor
-instead (finding R10), because equation 2-6 leaves out gmb and the
-gate-drain term of M1, which lower the error. Here two effects that raise
-it are larger.
+Both rows are met at all six points on the schematic. The ratio stays above
+1 because the gate overlap of the converter tail's cascode loads ``x`` as a
+junction would, yet Cx as the specification defines it counts only the
+junctions. Its drains are on ``x`` and its gates on ``vcas``, an AC ground.
+gmb and the gate-drain term of M1 pull the other way (finding R10).
 
-The first is the gate overlap of the converter tail's cascode. Its 22
-fingers of 8 um have their drains on ``x`` and their gates on ``vcas``,
-an AC ground, so their overlap of 44 to 48 fF loads ``x`` like a junction,
-yet Cx as the specification defines it counts only the junctions. With the
-overlap in the prediction the ratio is 0.99 to 1.25. A finger's overlap is
-about half of its drain junction, because every drain stripe is shared by
-two gates. Fewer or narrower cascode fingers reduce both in proportion, so
-by this reasoning they leave this part of the ratio as it is.
-
-The second grows with temperature. The converter tail's cascode and mirror
-device share the room between ``x`` and vss. When the cascode runs close to
-its Vdsat, its gain falls, and the inner net of the tail, which carries the
-junctions of 22 mirror and 22 cascode fingers, loads ``x`` through it.
-With the cascode bias diode 11 um long the cascode was 32 mV above Vdsat at
-ss, 65 C, and the uncompensated error rose from 12.5 deg at 0 C to 21.9 deg
-at 65 C, while Cx and gm predict a rise of 17 %. A diode 9 um long lowers
-``vcas`` by about 50 mV and gives the converter tail's mirror device and
-cascode the room in the table below, taken
-from ``signoff sim signoff/keaprim.toml headroom --schematic --corner C
---at temp=T`` at revision 0453097 (11 um) and 0068ae6 (9 um), with the
-ratio from ``signoff run --only spec`` at the same revisions. Room is Vds
-less Vdsat of one finger, in mV.
-
-==========  =======  =======  ======  =======  =======  ======
-Point       Mirror   Cascode  Ratio   Mirror   Cascode  Ratio
-            11 um    11 um    11 um   9 um     9 um     9 um
-==========  =======  =======  ======  =======  =======  ======
-tt, 0 C     116      161      1.566   73       204      1.486
-tt, 65 C    137      71       2.016   86       122      1.638
-ss, 0 C     121      125      1.572   78       169      1.433
-ss, 65 C    142      32       2.358   92       84       1.733
-ff, 0 C     112      197      1.632   69       240      1.577
-ff, 65 C    131      109      1.888   81       160      1.660
-==========  =======  =======  ======  =======  =======  ======
-
-A length of 9 um keeps the mirror device of the buffer tail 50 mV or more
-above its Vdsat at every point, as the library's cascode bias rule asks
-(50 mV at ss, 65 C). Shorter diodes give the converter's cascode more room
-but take it from both mirror devices. Study runs of the ``balance_uncomp``
-deck that signoff wrote at revision 0453097, with the length changed in its
-netlist, gave 35 mV for the buffer tail's mirror device at ss, 65 C with
-8 um, and ratios still from 1.39 to 1.60. With 5 um the ratio at ff, 0 C
-came to 1.46, but the mirror devices of both tails were then in triode at
-ss, 0 C. At ff the overlap alone makes Cx plus overlap 1.59 times Cx, and
-only gmb and the Cgd of M1 pull the ratio below that.
-
-The row stays in ``signoff/pending`` with its best figure, 1.733 at ss,
-65 C. The change of the cascode bias is the first recorded attempt. The
-lower ``vcas`` also cut the output phase error at ss, 65 C to a third, as
-the next section shows.
+At revision 0068ae6 the row missed at four points, with ratios up to 1.733
+at ss, 65 C. The tail fingers were then 8 um wide and 1 um long, so their
+overlap of 44 to 48 fF was half of Cx, and the converter tail's cascode,
+with the diode of ``mirror_cascode_bias`` 9 um long, had only 84 mV of room
+at ss, 65 C, so its inner net loaded ``x`` more as the temperature rose.
+The sizing of the previous section halved the width of the tail fingers and
+gave the cascode a shorter channel, which lowered the overlap to 28 to 30
+fF, and the 11 um diode left the cascode 128 mV or more. The ratio now
+moves by 0.08 between 0 C and 65 C at ss, against 0.30 at revision 0068ae6.
 
 Figures on the schematic
 ------------------------
 
-The figures below were printed by ``signoff run --only spec`` at revision
-0068ae6, with CF of 8 and CB of 32 units and the cascode bias diode 9 um
-long. ss stands for ss with high R and C, ff for ff with low R and C.
+The figures below were printed by ``signoff run signoff/keaprim.toml
+--only spec`` at revision 7e7cf84. ss stands for ss with high R and C, ff
+for ff with low R and C.
 
-==========  =====  =====  ========  ========  =======  =======  =======
-Point       Phase  Magn.  Conv.     Conv.     Gain     BW       Supply
-            deg    %      phase     magn. %   dB       GHz      mA
-                          deg
-==========  =====  =====  ========  ========  =======  =======  =======
-tt, 0 C     0.24   0.78   0.86      1.37      8.12     1.248    3.860
-tt, 65 C    0.89   1.05   1.46      1.22      6.26     1.226    3.931
-ss, 0 C     0.43   0.38   3.11      2.48      9.54     1.051    3.747
-ss, 65 C    0.94   0.74   0.57      1.14      7.68     1.035    3.811
-ff, 0 C     0.34   1.27   0.92      1.71      6.20     1.515    3.969
-ff, 65 C    0.71   1.47   2.45      1.51      4.35     1.487    4.044
-limit       1.5    1.5                        6.0      1.0      4.0
-==========  =====  =====  ========  ========  =======  =======  =======
+==========  =====  =====  =======  =======  =======  =======  =======  =======
+Point       Phase  Magn.  Gain     BW       Supply   Uncomp   Comp     Noise
+            deg    %      dB       GHz      mA       ratio    ratio    nV/rtHz
+==========  =====  =====  =======  =======  =======  =======  =======  =======
+tt, 0 C     0.22   0.66   11.07    1.387    3.652    1.165    0.103    10.83
+tt, 65 C    0.23   0.77   9.24     1.358    3.742    1.212    0.067    10.83
+ss, 0 C     0.22   0.55   12.48    1.202    3.546    1.172    0.331    12.54
+ss, 65 C    0.21   0.69   10.64    1.178    3.641    1.252    0.098    12.50
+ff, 0 C     0.25   0.78   9.20     1.640    3.761    1.167    0.111    8.93
+ff, 65 C    0.26   0.87   7.39     1.606    3.850    1.192    0.233    8.96
+limit       1.5    1.5    6.0      1.0      4.0      0.6667   1.0
+                                                     to 1.5
+==========  =====  =====  =======  =======  =======  =======  =======  =======
 
-Phase error, magnitude error and bandwidth are met at all six points.
-Magnitude error has 1.8 % of margin at ff, 65 C and bandwidth 3.5 % at ss,
-65 C, both less than extraction is expected to take. Gain misses at ff,
-65 C by 1.65 dB and the supply current at ff, 65 C by 0.044 mA. The
-40-sample Monte Carlo at tt gives a worst phase error of 0.47 deg at 0 C
-and 1.55 deg at 65 C against 2.5 deg, and a worst magnitude error of 2.00 %
-and 2.11 % against the 2.5 % of the stretch row.
+Every binding row is met at all six points. Gain has 1.39 dB of margin at
+ff, 65 C, bandwidth 17.8 % at ss, 65 C, the supply current 0.15 mA at ff,
+65 C, and the magnitude error 0.63 % at ff, 65 C. Bandwidth keeps the 15 %
+that the plan leaves for extraction. The rows become binding only when
+signoff runs them on the extracted balun, so ``signoff/pending`` keeps each
+of them open until the layout exists.
 
-With CF of 6 and CB of 3 units and the 11 um diode (revision a404901) the
-phase error was 6.83 deg and the magnitude error 7.13 % at ss, 65 C. The
-trimmed CF and CB took them to 2.98 deg and 1.27 % (revision 0453097), and
-the lower ``vcas`` to 0.94 deg and 0.74 %. The ``signoff run`` of CI
-repeats these figures as the ``/schematic`` items of each row, and
-``signoff/pending`` lists the misses.
+Monte Carlo
+~~~~~~~~~~~
+
+The rows ``mc_phase_error`` and ``mc_magnitude_error`` run 40 samples of
+the kit's mismatch at tt, at 0 C and 65 C, with signoff's fixed seeds. In
+the same run:
+
+==========  ===============  ===============  ===============  ===============
+Point       Phase error      Phase error      Magnitude        Magnitude
+            worst, deg       mean, deg        error worst, %   error mean, %
+==========  ===============  ===============  ===============  ===============
+tt, 0 C     0.373            0.235            1.520            0.797
+tt, 65 C    0.323            0.235            1.573            0.875
+limit       2.5                               2.5
+==========  ===============  ===============  ===============  ===============
+
+The worst samples are sample 29 for the phase error and sample 20 for the
+magnitude error, at both temperatures. Mismatch acts in the runs: at tt,
+65 C the phase error of the 40 samples spreads from 0.186 to 0.323 deg
+around the 0.232 deg of the run without mismatch, and the gain from 8.93 to
+9.63 dB. A second run of the same seeds, ``signoff sim signoff/keaprim.toml
+ac --schematic --corner tt --at temp=65`` at revision 7e7cf84, gave every
+sample's phase error to the six digits that signoff keeps, 0.322544 deg
+for sample 29 among them. The loads have a sigma of 0.220 % and 0.305 %
+(library reference, resarray), and the magnitude error has a standard
+deviation of 0.30 % over the samples.
