@@ -10,10 +10,13 @@ library is built, that is the ``pair``, ``guardring``, ``mirror``,
 ``resarray`` and ``mimarray`` generators, the own layout checks of rings,
 dummies, finger and segment order and the MIM unit pattern, and signoff's
 DRC, LVS and extraction of the library cells. The balun and its bias tree
-exist as schematics, with the ``op``, ``ac``, ``balance_uncomp`` and
-``balance`` benches, and the sizing script sets CF and CB. The findings that
-the library covers name their tests. The others name the later part that is to cover
-them.
+exist as schematics, with the ``op``, ``ac``, ``balance_uncomp``,
+``balance`` and ``noise`` benches, the ``supply``, ``headroom`` and
+``stages`` decks for the study, and the sizing script sets CF and CB. The
+balun is sized so that every binding row holds on the schematic at the six
+corner and temperature points. The findings that the library and the
+schematic cover name their tests and runs. The others name the later part
+that is to cover them. The balun reference gives every run named here.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -36,8 +39,14 @@ them.
        bought with gm and with less capacitance before R is raised. If no
        point closes, the out-of-reach record of the row starts in the
        schematic study.
-     - Not built yet. The schematic study at the six corner points and the
-       signoff ``ac`` bench are to cover it.
+     - Covered on the schematic. The sizing study of the balun reference
+       (Sizing within 4 mA) tracked G x BW^2 over nine steps and eleven side
+       steps, from 1.77 GHz^2 at revision 306c8fe to 3.25 GHz^2 at revision
+       c9f6fcb, with gain bought by gm and by less capacitance on x,
+       ``op1`` and ``on1``, and R1 raised once. ``signoff run --only spec``
+       at revision 7e7cf84 gives 7.39 dB at ff, low R, hot and 1.178 GHz at
+       ss, high R, hot, 17.8 % above the row. The rows after extraction
+       are still to come.
    * - R2
      - With direct coupling at ss, high R, cold, a load R1 raised for gain
        leaves the buffer tail drain near 0.33 V, too little for the low-voltage
@@ -49,13 +58,14 @@ them.
        high R, cold. The choices are direct coupling, AC coupling through MIM
        capacitors with their own bias, and pFET bleed currents past R1 and
        R2.
-     - Partly covered. With the buffer coupled directly, the headroom table
-       of the balun reference gives the buffer tail 0.365 V at ss, high R,
-       cold, with its cascode in triode. Since CF and CB were trimmed and the
-       cascode bias lowered, the ``magnitude_error`` row is met on the
-       schematic at all six points, 1.47 % at worst against 1.5 %, so the
-       buffer's common-mode rejection still sets the margin. The coupling
-       study is still to come.
+     - Covered on the schematic. The coupling study of the balun reference
+       (Buffer coupling) ran all three at ss, high R, cold and hot at
+       revision 7e7cf84. Direct coupling leaves the buffer tail 0.226 V at
+       cold with both tail devices in triode, and the bleed 0.351 V at a
+       20 % loss of bandwidth. AC coupling through ``mim_coupling``, with
+       the gates biased from vdd through ``res_gate_bias``, gives 0.555 V,
+       both tail devices saturated, and is the design. The
+       ``magnitude_error`` row is met at all six points, 0.87 % at worst.
    * - R3
      - Removing CF crosses no row because the pole of CB on on1 cancels most
        of the Cx zero, doubling CB crosses one narrowly at best, and a
@@ -67,13 +77,12 @@ them.
        none stays listed with its figures, and the design is never changed to
        make a fault show.
      - Partly covered. ``scripts/size_balun.tcl`` trims CF and CB after
-       their first-order values. In this design Cx/2 undercompensates, the
-       opposite of the review's case, because the tail's gate overlap on x
-       adds about 45 fF that Cx leaves out. The first-order 18 and 18 units
-       leave -3.5 deg at tt, 27 C, and the trim settles on 8 and 32 units
-       with 0.09 deg, as the balun reference gives. The fault study of CF
-       removed and CB doubled is still to come, with a ``[[fault]]`` entry
-       wherever a crossing is shown.
+       their first-order values. In the sized balun the first-order 11 and
+       11 units leave -0.08 deg at tt, 27 C, and the trim settles on 1 and
+       8 units with 0.10 deg and less converter magnitude error, as the
+       balun reference gives. The fault study of CF removed and CB doubled
+       is still to come, with a ``[[fault]]`` entry wherever a crossing is
+       shown.
    * - R4
      - Under the plan's sign convention the uncompensated converter error is
        negative while the phase prediction (equation 2-6 of *CMOS Front-End
@@ -107,10 +116,11 @@ them.
      - minor
      - Each of the two poles is placed at 1.8 GHz or higher at ss, high R,
        hot.
-     - Partly covered. The ``ac`` bench measures the bandwidth at every
-       point, 1.035 GHz at ss, high R, hot on the schematic at this
-       revision, where CB of 84.6 fF loads ``on1``. R16 replaced the
-       per-pole rule by a joint one.
+     - Replaced by R16's joint rule. The ``stages`` deck at revision
+       7e7cf84 puts the converter's 3 dB frequency at 2.039 GHz and the
+       buffer's at 1.719 GHz at ss, high R, hot, so the buffer's pole lies
+       under 1.8 GHz, and the ``ac`` bench measures 1.178 GHz there on the
+       schematic.
    * - R7
      - The device note placed a res_high_po head at each end of a resistor,
        although the model has one per resistor, so a load sized from that
@@ -138,9 +148,11 @@ them.
        segments, and the test ``resarray-value-library`` holds their sigma,
        head term included, to 0.4 % or less. The test
        ``resarray-ngspice-mismatch`` compares the reported sigma of one
-       buffer load with a fixed-seed Monte Carlo of the kit's mismatch. The
-       40-sample Monte Carlo rows of the balun are to cover the rest, in the
-       issue of the balun layout.
+       buffer load with a fixed-seed Monte Carlo of the kit's mismatch. On
+       the schematic the 40-sample Monte Carlo rows give a worst phase error
+       of 0.373 deg and a worst magnitude error of 1.573 % at revision
+       7e7cf84, against 2.5 deg and 2.5 %. The rows after extraction are
+       still to come.
    * - R9
      - Device values read from an ngspice operating point can be wrong,
        because BSIM4 ``cbs`` is an intrinsic transcapacitance and not the
@@ -164,11 +176,13 @@ them.
      - minor
      - The schematic study checks the ratio with the real cascoded tail
        before layout.
-     - Covered by the ``balance_uncomp`` bench at six points. The ratio
-       misses on the other side, 1.43 to 1.73 against the 1.5 ceiling,
-       because the gate overlap of the tail's cascode on x, 44 to 48 fF, is
-       left out of Cx as well. The balun reference gives the analysis, and
-       ``signoff/pending`` holds the row.
+     - Covered on the schematic by the ``balance_uncomp`` bench at six
+       points. At revision 0068ae6 the ratio missed on the other side, 1.43
+       to 1.73 against the 1.5 ceiling, because the gate overlap of the
+       tail's cascode on x, 44 to 48 fF, is left out of Cx. With the tail
+       fingers halved in width and the cascode given more room, the ratio is
+       1.165 to 1.252 at revision 7e7cf84. The balun reference gives the
+       analysis. The row after extraction is still to come.
    * - R11
      - The plan gave no topology for the cascode bias or the vcm replica, so
        no failing case could be shown, yet a cascode bias taken from the
@@ -193,9 +207,10 @@ them.
      - serious
      - Each load is held to a sigma of 0.4 % or less by its segment count,
        and widths of 0.69 and 0.35 um are not used for loads.
-     - Partly covered, by the same tests as R8. The resistor array reports
-       each resistor's sigma from the kit's head and body mismatch terms,
-       and the load cells are built to that limit.
+     - Partly covered, by the same tests and runs as R8. The resistor
+       array reports each resistor's sigma from the kit's head and body
+       mismatch terms, and the loads of the sized balun, R1 of 599 ohm in
+       six segments and R4 of 160 ohm in ten, have 0.220 % and 0.305 %.
    * - R13
      - With the buffer AC-coupled the tails alone draw 3.64 to 3.78 mA, so
        0.07 mA is left at ss, cold once the bias share is counted, and no
@@ -204,16 +219,22 @@ them.
      - Gain is bought with gm per current and with less capacitance, and
        the study lists the supply current at each corner with tails and
        references apart.
-     - Partly covered. The ``op`` bench prints the supply current at six
-       points, 3.747 to 4.044 mA on the schematic at this revision. The
-       study's table with tails and references apart is still to come.
+     - Covered on the schematic. The ``supply`` deck splits the current
+       from vdd into both tails and the rest, and the balun reference gives
+       it at six points. At revision 7e7cf84 the bias tree's share was cut
+       to 0.18 mA by a tail reference of 100 uA, and the tails draw 3.37 to
+       3.66 mA, for 3.546 to 3.850 mA in all against 4 mA. Gain was bought
+       with gm and less capacitance, and the current moved from the buffer
+       to the converter.
    * - R14
      - Buffer gates biased at 1.45 V leave the buffer tail drain at 0.53 V at
        ss, high R, below the 0.55 V headroom budget.
      - serious
      - The buffer gates are biased from vdd through resistors.
-     - Not built yet. The headroom table of the coupling study is to cover
-       it.
+     - Covered on the schematic. ``res_gate_bias`` ties each buffer gate
+       to vdd, and the headroom table of the balun reference gives the
+       buffer tail 0.555 V at ss, high R, cold and 0.549 V hot, with both
+       of its devices saturated, at revision 7e7cf84.
    * - R15
      - A vcm replica that tracks the pair's gate-source voltage needs 1.46 V
        at ss, high R, cold, where no current source above vcm stays
@@ -223,20 +244,21 @@ them.
        branch feeds and decoupled by CD.
      - Covered on the schematic. ``res_vcm`` carries 20 uA of
        ``mirror_reference``, and ``signoff sim signoff/keaprim.toml op
-       --schematic`` gave vcm from 1.438 V (ss, 65 C) to 1.453 V (ff, 0 C)
-       at this revision, equal at the end of the ramp and at the operating
-       point at all six points.
+       --schematic --samples 0`` gave vcm from 1.438 V (ss, 65 C) to
+       1.453 V (ff, 0 C) at revision 7e7cf84, equal at the end of the ramp
+       and at the operating point at all six points.
    * - R16
      - R4 of 165 ohm is 188 ohm at ss, high R, hot, so 500 fF alone puts the
        output pole at 1.69 GHz, under the 1.8 GHz that R6 gave each pole.
      - minor
      - The two poles are budgeted jointly, so that their product gives 3 dB
        at 1.15 GHz or higher.
-     - Partly covered. The ``bandwidth`` row passes on the schematic at ss,
-       high R, hot with 1.035 GHz at this revision, with the loads and
-       buffer of the starting point and the trimmed CF and CB. That leaves
-       3.5 % for extraction, short of the 15 % that the sizing of the
-       buffer is to keep. The row after extraction is still to come.
+     - Covered on the schematic. R4 is 160 ohm. The ``stages`` deck at
+       revision 7e7cf84 gives 2.039 and 1.719 GHz at ss, high R, hot, which
+       as single poles reach the 3 dB point at 1.199 GHz, against the
+       1.178 GHz of the ``ac`` bench. The bandwidth keeps 17.8 % for
+       extraction, more than the 15 % of the plan. The row after
+       extraction is still to come.
    * - R17
      - For a device whose source and drain are one net, Magic's ext2spice
        gives the terminal without an area of its own the whole diffusion
