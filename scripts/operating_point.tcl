@@ -278,7 +278,8 @@ proc operating_point::read_log {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || ![string is double -strict $value] || [expr {abs($value) == Inf}]} {
             error "$path gives $name as $value, which is no number"
         }
         if {[dict exists $figures $name]} {

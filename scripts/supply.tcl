@@ -157,15 +157,6 @@ proc supply::drawn {device net id vds} {
     return $current
 }
 
-# A value of the log, which must be a finite number.
-proc supply::finite {figures name} {
-    set value [operating_point::value $figures $name]
-    if {!(abs($value) < Inf)} {
-        error "the log gives $name as $value, which is not finite"
-    }
-    return $value
-}
-
 proc supply::figures {found log} {
     set figures [operating_point::read_log $log]
     set tails [dict create]
@@ -173,14 +164,14 @@ proc supply::figures {found log} {
         set sum 0.0
         set index 0
         foreach device [dict get $found $group fingers] {
-            set id [finite $figures ${group}_${index}_id]
-            set vds [finite $figures ${group}_${index}_vds]
+            set id [operating_point::value $figures ${group}_${index}_id]
+            set vds [operating_point::value $figures ${group}_${index}_vds]
             set sum [expr {$sum + [drawn $device [dict get $found $group net] $id $vds]}]
             incr index
         }
         dict set tails $group $sum
     }
-    set idd [expr {-[finite $figures vdd_current]}]
+    set idd [expr {-[operating_point::value $figures vdd_current]}]
     set converter [dict get $tails converter]
     set buffer [dict get $tails buffer]
     return [dict create converter_tail_ma [expr {$converter * 1e3}] buffer_tail_ma [expr {$buffer * 1e3}] \

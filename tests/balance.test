@@ -384,6 +384,7 @@ foreach {name key value} {
     nan conv_phase_deg nan
     inf f1_capbs inf
     word f1_gm fast
+    overflow conv_phase_deg 1e999
 } {
     test fail-garbled-$name "$key given as $value fails, and the command exits 1" -body {
         set log [balance_test::log_variant garbled_$name balance_ratio.out [list $key $value]]

@@ -353,7 +353,7 @@ test fail-missing-log {a missing log fails, and the command exits 1} -body {
 foreach {name key value message} {
     nan converter_1_id nan "gives converter_1_id as nan, which is no number"
     word vdd_current fast "gives vdd_current as fast, which is no number"
-    inf buffer_2_vds 1e999 "the log gives buffer_2_vds as 1e999, which is not finite"
+    inf buffer_2_vds 1e999 "gives buffer_2_vds as 1e999, which is no number"
 } {
     test fail-garbled-$name "$key given as $value fails, and the command exits 1" -body {
         set log [supply_test::log_variant garbled_$name [list $key $value]]
