@@ -95,22 +95,22 @@ test noise-negative-density {a negative noise density prints no number} -constra
 # The hand value sums, in power at the differential output at 500 MHz, the
 # thermal noise of R4 and R5 and the channel noise of M4 and M5 through the
 # output node, R4 or R5 in parallel with gds and the 500 fF load, the drain
-# junctions and overlaps, and the noise of R1, R2, M1 and M2 through their
-# node and gm of the buffer. M1 and M2 act through the mean of both
-# converter outputs' impedances. Resistances come from the operating point,
-# gm, gds and the capacitances of every finger from @m...[...], CF and CB
-# from the MIM devices. The channel noise is BSIM4's tnoiMod 1 with the
-# kit's rnoia and rnoib, read from the model file. At tt and 27 C the
-# simulator's noise summary of the 9.83 nV gives the size of what is left
-# out. The noise of vcm, which reaches M2's gate from res_vcm and the
-# mirror that pulls vcm, is 1.7 % of the power, the tails 0.12 %, and RB,
-# flicker noise and the FETs' series and body resistances 0.2 % together.
-# The velocity saturation terms of rnoia and rnoib put M4 and M5 2 to 3 %
-# low in amplitude, and the resistors' end capacitance and the feedback of
-# the outputs through Cgd of the buffer put R1 and R2 up to 2.6 % high.
-# The hand value lands within 1.5 % of the bench at all six points, so 5 %
-# in amplitude catches a factor of 2 in power and a missing or doubled M1
-# or M2 term.
+# junctions and overlaps, and the noise of R1, R2, M1 and M2 and of the gate
+# bias resistors RG4 and RG5 through gm Zout of the buffer. A coupled gate
+# and its converter output are two nodes joined by the coupling MIM, whose
+# admittance matrix gives the transfer to the gate of a current into either.
+# M1 and M2 act through the mean of both sides' transfers. Resistances of
+# the loads come from the operating point's drops and currents, that of the
+# gate bias chains from their segments, gm, gds and the capacitances of
+# every finger from @m...[...], the MIM devices from @c...[capacitance].
+# The channel noise is BSIM4's tnoiMod 1 with the kit's rnoia and rnoib,
+# read from the model file. At tt and 27 C the hand value is 1.5 % above
+# the bench, and every term within 5 % of the simulator's noise summary.
+# The simulator's other sources, mostly vcm through M2's gate, are 2.9 % of
+# its power. So 5 % on the whole catches a factor of 2 in power and a
+# missing or doubled M1 or M2 term, and 10 % on each term catches a factor
+# of 2 in any of them, RG4 and RG5 included, which together are only 0.17 %
+# of the power and would not move the whole.
 proc noise_test::hand {} {
     variable scratch
     variable hand
@@ -125,6 +125,37 @@ test noise-hand {the bench's figure at tt and 27 C agrees with the hand value wi
     set ratio [expr {[dict get $result onoise_nv] / [dict get $result hand_nv]}]
     expr {abs($ratio - 1) <= 0.05 ? 1 : "onoise_nv [dict get $result onoise_nv], hand [dict get $result hand_nv]"}
 } -result 1
+
+# terms further than 10 % in amplitude from the simulator's
+proc noise_test::far_terms {terms simulator} {
+    set far {}
+    foreach term {R4 R5 M4 M5 RG4 RG5 R1 R2 M1 M2} {
+        set ratio [expr {sqrt([dict get $simulator $term] / [dict get $terms $term output])}]
+        if {abs($ratio - 1) > 0.1} {
+            lappend far $term [format %.3f $ratio]
+        }
+    }
+    return $far
+}
+
+test noise-hand-terms {each term agrees with the simulator's summary within 10 %} -constraints ngspice -body {
+    set result [noise_test::hand]
+    noise_test::far_terms [dict get $result terms] [dict get $result simulator]
+} -result {}
+
+test noise-hand-terms-doubled {a gate bias term of twice the power is found} -constraints ngspice -body {
+    set result [noise_test::hand]
+    set terms [dict get $result terms]
+    dict set terms RG5 output [expr {2 * [dict get $terms RG5 output]}]
+    noise_test::far_terms $terms [dict get $result simulator]
+} -match glob -result {RG5 0.6??}
+
+test noise-hand-terms-halved {a gate bias term of half the power is found} -constraints ngspice -body {
+    set result [noise_test::hand]
+    set terms [dict get $result terms]
+    dict set terms RG4 output [expr {[dict get $terms RG4 output] / 2}]
+    noise_test::far_terms $terms [dict get $result simulator]
+} -match glob -result {RG4 1.3??}
 
 # The hand value with a log line removed or garbled, from the operating
 # point of noise-hand.
@@ -153,16 +184,124 @@ test noise-hand-garbled {a gm that is no number fails} -constraints ngspice -bod
     }]
 } -result 1
 
+test noise-hand-missing-segment {an operating point without a segment of a gate bias chain fails} -constraints ngspice -body {
+    noise_test::error_of {
+        noise_test::hand_from_log missing_segment {expr {[string match "m5_chain_0_3 =*" $line] ? {} : [list $line]}}
+    }
+} -result {the log has no m5_chain_0_3}
+
 test noise-hand-unchanged {the log read again gives the same hand value} -constraints ngspice -body {
     expr {abs([noise_test::hand_from_log unchanged {list $line}] - [dict get [noise_test::hand] hand_nv]) < 1e-9}
 } -result 1
 
-# A buffer coupled through capacitors has its gates on nets of their own,
-# biased through resistors whose noise the hand value has no term for.
-test noise-hand-coupled {a buffer whose gates are not on op1 and on1 is refused} -body {
-    set netlist [string map {"Xbuffer outn outp op1 on1" "Xbuffer outn outp gate_p gate_n"} [noise_hand::schematic]]
-    noise_test::error_of {noise_hand::elements $netlist noise.spice}
-} -match glob -result {no M4 finger: no FET has its gate on xdut.op1 and its drain on outn;*}
+# The simulator's terms with a summary line removed or garbled, from the
+# summary of noise-hand.
+proc noise_test::summary_from_log {name edit} {
+    variable scratch
+    noise_test::hand
+    set folder [file join $scratch hand]
+    set elements [noise_hand::elements [operating_point::read_text [file join $folder netlist.spice]] noise.spice]
+    set lines {}
+    foreach line [split [operating_point::read_text [file join $folder summary run.out]] \n] {
+        lappend lines {*}[apply [list line $edit] $line]
+    }
+    set log [sizing::write_file [file join $scratch $name.out] [join $lines \n]]
+    return [noise_hand::simulator_terms $elements [noise_hand::read_summary $log]]
+}
+
+test noise-summary-missing {a summary without a part of a gate bias resistor fails} -constraints ngspice -body {
+    noise_test::error_of {
+        noise_test::summary_from_log summary_missing {
+            expr {[string match "onoise_r.xdut.xgate_bias.xb4.x0.rbody =*" $line] ? {} : [list $line]}
+        }
+    }
+} -result {the noise summary has no onoise_r.xdut.xgate_bias.xb4.x0.rbody}
+
+test noise-summary-garbled {a summary value that is no number fails} -constraints ngspice -body {
+    string match "*gives onoise_spectrum as -nan, which is no number" [noise_test::error_of {
+        noise_test::summary_from_log summary_garbled {list [regsub {^onoise_spectrum = .*} $line {onoise_spectrum = -nan}]}
+    }]
+} -result 1
+
+test noise-summary-none {a log without a summary fails} -constraints ngspice -body {
+    string match "*holds no noise summary" [noise_test::error_of {
+        noise_test::summary_from_log summary_none {expr {[string match "onoise*" $line] ? {} : [list $line]}}
+    }]
+} -result 1
+
+# netlists
+
+# The schematic with the given instance lines replaced, or removed where
+# the replacement is empty.
+proc noise_test::variant {replacements} {
+    set text [noise_hand::schematic]
+    foreach {instance line} $replacements {
+        set count [regsub -line "^$instance .*\$" $text $line text]
+        if {$count != 1} {
+            error "the schematic has $count instances $instance"
+        }
+    }
+    return $text
+}
+
+proc noise_test::sides {text} {
+    set elements [noise_hand::elements $text noise.spice]
+    set found {}
+    dict for {group side} [dict get $elements sides] {
+        lappend found $group [dict get $side gate] [llength [dict get $side coupling]] \
+            [lmap chain [dict get $side chains] {llength $chain}]
+    }
+    return $found
+}
+
+test noise-hand-coupled {the balun's buffer gates are coupled through 10 MIM devices and biased through 6 segments} -body {
+    noise_test::sides [noise_hand::schematic]
+} -result {m4 xdut.buffer_gate_p 10 6 m5 xdut.buffer_gate_n 10 6}
+
+test noise-hand-direct-found {a buffer with its gates on op1 and on1 has neither coupling nor bias chains} -body {
+    noise_test::sides [noise_test::variant {
+        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling "" Xgate_bias ""
+    }]
+} -result {m4 xdut.op1 0 {} m5 xdut.on1 0 {}}
+
+test noise-hand-direct {the directly coupled buffer's bench figure agrees with its hand value within 5 %} -constraints ngspice -body {
+    set result [noise_hand::run [file join $noise_test::scratch direct] tt 27 [noise_test::variant {
+        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling "" Xgate_bias ""
+    }]]
+    set ratio [expr {[dict get $result onoise_nv] / [dict get $result hand_nv]}]
+    expr {abs($ratio - 1) <= 0.05 ? 1 : "onoise_nv [dict get $result onoise_nv], hand [dict get $result hand_nv]"}
+} -result 1
+
+test noise-hand-coupled-swapped {gates coupled to the other converter output are refused} -body {
+    noise_test::error_of {
+        noise_hand::elements [noise_test::variant {
+            Xcoupling "Xcoupling on1 buffer_gate_p op1 buffer_gate_n vss mim_coupling"
+        }] noise.spice
+    }
+} -match glob -result {the gate of M4 is on xdut.buffer_gate_p, which is neither xdut.op1 nor coupled to it*}
+
+test noise-hand-bias-elsewhere {a gate biased from vcm is refused} -body {
+    noise_test::error_of {
+        noise_hand::elements [noise_test::variant {
+            Xgate_bias "Xgate_bias vdd buffer_gate_p vcm buffer_gate_n vss res_gate_bias"
+        }] noise.spice
+    }
+} -match glob -result {xdut.xgate_bias.xb* leads from xdut.buffer_gate_n to xdut.vcm, which is not the inner net*}
+
+test noise-hand-gate-load {a capacitor from a buffer gate to an output is refused} -body {
+    noise_test::error_of {
+        noise_hand::elements [noise_test::variant {
+            Xdecoupling "Xdecoupling vcm vss vss mim_decoupling\nXstray buffer_gate_p outp vss mim_coupling_stray"
+        }][join {".subckt mim_coupling_stray a b dummy" "XA1 a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1" ".ends"} \n]\n noise.spice
+    }
+} -match glob -result {xdut.xstray.xa1 is from xdut.buffer_gate_p to outp;*}
+
+test noise-hand-bias-model {a gate bias segment of a resistor whose parts the script does not know fails} -body {
+    set text [noise_hand::schematic]
+    regexp {\.subckt res_gate_bias .*?\.ends} $text cell
+    set text [string map [list $cell [string map {_res_high_po_ _res_xhigh_po_} $cell]] $text]
+    noise_test::error_of {noise_hand::print_lines [noise_hand::elements $text noise.spice]}
+} -match glob -result {xdut.xgate_bias.x* is a sky130_fd_pr__res_xhigh_po_0p35; the hand value knows the parts of*}
 
 test noise-hand-no-model {a model that the kit's file does not hold fails} -body {
     noise_test::error_of {noise_hand::noise_parameters sky130_fd_pr__nfet_nokit}
