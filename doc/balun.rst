@@ -281,110 +281,164 @@ Hand value of the output noise
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``tclsh scripts/noise_hand.tcl CORNER TEMP`` computes a hand value of the
-figure from the load and pair noise. It builds the schematic netlist as the
-sizing script does, with ``mim_compensation``, and runs an operating point
-with the noise bench's elements and then the noise bench itself, both under
-the header that signoff writes. M1 and M2 are found by their gates and
-``x``, ``op1`` and ``on1`` as their drains, and M4 and M5 by their gates on
-``op1`` and ``on1`` and their drains on the outputs. Each term is a noise
-density at a node times the square of its transfer to the differential
-output.
+figure from the load, pair and gate bias noise. It builds the schematic
+netlist as the sizing script does, with ``mim_compensation``, and runs an
+operating point with the noise bench's elements, the noise bench itself and
+a copy of it with one summary point, all under the header that signoff
+writes. M1 and M2 are found by their gates and ``x``, ``op1`` and ``on1`` as
+their drains, and M4 and M5 by their drains on ``outn`` and ``outp``. The
+gate of M4 must be on ``op1`` or joined to it by capacitors, and that of M5
+likewise to ``on1``. A coupled gate is a node of its own. Its coupling
+capacitors are found as the capacitors between the gate and its converter
+output, and its bias as chains of resistors in series from the gate to vdd.
+Each term is a noise density at a node times the square of its transfer to
+the differential output.
 
 ======  ==============================  ==============================================
 Term    Density at its node             Transfer
 ======  ==============================  ==============================================
 R4, R5  4kT / R                         abs(Zout)^2 of its output
 M4, M5  sum of the fingers' Sch         abs(Zout)^2 of its output
-R1, R2  4kT / R                         abs(Z)^2 of ``on1`` or ``op1``,
-                                        times gm4^2 abs(Zout)^2
-M1, M2  sum of the fingers' Sch         abs((Z(on1) + Z(op1)) / 2)^2,
-                                        times gm4^2 abs(Zout)^2
+RG4,    4kT / RG                        abs(Zg)^2 gm^2 abs(Zout)^2 of its side
+RG5
+R1, R2  4kT / R                         abs(Zc)^2 gm^2 abs(Zout)^2 of its side
+M1, M2  sum of the fingers' Sch         abs((Zc4 gm4 Zout4 + Zc5 gm5 Zout5) / 2)^2
 ======  ==============================  ==============================================
 
-Each node has Z = 1 / (1/R + gds + j 2 pi f C). R is the drop from vdd over
-the drain current of the fingers on the node, and gds the sum over those
-fingers. C sums the bench's load, capbd and cgdo of the drains on the node
-and the MIM devices on it, CF on ``op1`` and CB on ``on1``. On ``op1`` and
-``on1`` it adds, for each gate of the buffer, cgg and cgso and cgdo times
-1 + gm4 Re(Zout), with the buffer's sources at the differential ground.
-gm4 and abs(Zout)^2 are the means of both sides. A noise current in one
-drain of either pair gives the same differential current whatever the
-impedance of the common source, because the other device returns what the
-source node takes.
+RG4 and RG5 are the gate bias resistors of M4 and M5. M4 with R2 and RG4 on
+``op1`` and ``buffer_gate_p`` drives ``outn``, M5 with R1 and RG5 on
+``on1`` and ``buffer_gate_n`` drives ``outp``. Each output has Zout = 1 /
+(1/R + gds + j 2 pi f C). Each converter output and its gate form two nodes
+joined by the coupling capacitance CC. The converter output has the
+admittance 1/R + gds + j 2 pi f C of its own devices, and the gate 1/RG +
+j 2 pi f Cg. Zc is the gate voltage for a unit current into the converter
+output and Zg that for a unit current into the gate, both from the inverse
+of the two nodes' admittance matrix. For a gate on its converter output,
+both are the impedance of that node with the gate's capacitance added. gm
+is the sum over the fingers of M4 or M5. A noise current in one drain of
+either pair gives the same differential current whatever the impedance of
+the common source, because the other device returns what the source node
+takes. In the transfer of M1 and M2, 4 and 5 name the side of M4 and M5.
+
+R of an output or a converter output is the drop from vdd over the drain
+current of the fingers on the node, and gds the sum over those fingers. C
+sums the bench's load, capbd and cgdo of the drains on the node and the MIM
+devices from it to vss, vdd or ``in``, CF on ``op1`` and CB on ``on1``. Cg
+sums, for each finger of the buffer, cgg and cgso and cgdo times 1 + gm
+Re(Zout), with the buffer's sources at the differential ground. RG sums the
+head and body resistance of each segment of the chain, and CC the MIM
+devices of the coupling, both from the operating point.
 
 Sch is the channel noise of a finger as BSIM4 gives it for tnoiMod 1, the
 kit's setting, 4kT (Vdsat / Id) ((rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm +
 gmbs + gds)^2), with Vdseff taken as Vdsat. The script reads rnoia and rnoib
 from the kit's model file and requires one value of each in every bin,
 0.912 and 0.26 for the lvt nFET. The values of every finger come from
-``@m...[...]`` of the operating point. At tt, 27 C this is 1.54 times
-4kT gm for M1 and 1.49 times for M4. A copy of the script with the
+``@m...[...]`` of the operating point. A copy of the script with the
 long-channel 4kT (2/3) gm in its place gave 7.49 nV/rtHz instead of 9.78,
-24 % below the bench.
+24 % below the bench, on the directly coupled balun of revision bbab3ba.
 
-At revision bbab3ba, ``tclsh scripts/noise_hand.tcl tt 27`` gave the terms
-below. The last column is the same term in the noise summary of ngspice,
-from a copy of that run's noise deck with one summary point and ``print
-all``, summed over the fingers or segments of the element and over every
-noise source of a device.
+At revision c0bfec1, ``tclsh scripts/noise_hand.tcl tt 27`` gave the terms
+below. The last column is the same term in the simulator's noise summary,
+which the script prints from its summary run, summed in power over the
+fingers or resistor parts of the term and over every noise source of a
+FET.
 
 ======  ===============  =========  ==========  ============  ==========
 Term    Density          Transfer   Hand        Share of the  Simulator
         A^2/Hz           V^2/A^2    nV/rtHz     hand power    nV/rtHz
 ======  ===============  =========  ==========  ============  ==========
-R4      1.104e-22        20247      1.495       2.3 %         1.482
-R5      1.104e-22        20247      1.495       2.3 %         1.479
-M4      2.216e-22        20247      2.118       4.7 %         2.161
-M5      2.216e-22        20247      2.118       4.7 %         2.179
-R1      3.683e-23        278170     3.201       10.7 %        3.147
-R2      3.683e-23        290230     3.269       11.2 %        3.185
-M1      1.081e-22        283710     5.538       32.0 %        5.501
-M2      1.081e-22        283710     5.538       32.0 %        5.547
-total                               9.784                     9.832
+R4      1.038e-22        22762      1.537       1.96 %        1.522
+R5      1.038e-22        22762      1.537       1.96 %        1.521
+M4      1.572e-22        22762      1.892       2.97 %        1.953
+M5      1.572e-22        22762      1.892       2.97 %        1.955
+RG4     3.312e-25        301460     0.316       0.08 %        0.305
+RG5     3.312e-25        303250     0.317       0.08 %        0.312
+R1      2.767e-23        265170     2.709       6.10 %        2.647
+R2      2.767e-23        268360     2.725       6.17 %        2.613
+M1      1.753e-22        266700     6.837       38.85 %       6.509
+M2      1.753e-22        266700     6.837       38.85 %       6.684
+total                               10.970                    10.804
 ======  ===============  =========  ==========  ============  ==========
 
-The nodes have 150.09 ohm and 521.6 fF at the outputs, 450.12 ohm with
-226.9 fF on ``on1`` and 163.4 fF on ``op1``, for abs(Z) of 142.3, 412.2 and
-421.0 ohm. The summary also gives the size of what the hand value leaves
-out. The noise of ``vcm``, which reaches the gate of M2 from ``res_vcm``
-and from the mirror that pulls ``vcm``, is 1.7 % of the power, the tails
-0.12 %, and RB, flicker noise and the series and body resistances of the
-FETs 0.2 % together. Within the terms, the velocity saturation factors of
-rnoia and rnoib, which the hand value leaves out, put M4 and M5 2 to 3 %
-low, and the end capacitance of the resistors and the feedback of the
-outputs through Cgd of the buffer, also left out, put R1 and R2 up to 2.6 %
-high.
+==================  ===========  ======  ======  ==========
+Node                R            C, fF   CC, fF  abs(Z), ohm
+==================  ===========  ======  ======  ==========
+``outn``, ``outp``  159.75 ohm   514.5           150.9
+``on1``             599.06 ohm   43.4            533.0
+``op1``             599.06 ohm   24.9            536.2
+``buffer_gate_p``   50.06 kohm   83.8    1862    543.8
+``buffer_gate_n``   50.06 kohm   83.8    1862    545.4
+==================  ===========  ======  ======  ==========
 
-The script refuses a netlist in which the buffer's gates are not on
-``op1`` and ``on1``, and any resistor, capacitor or gate on the four nodes
-that its terms do not cover. A buffer coupled through MIM capacitors, with
-its gates biased from vdd through resistors, needs a term for each bias
-resistor, 4kT / R at the gate times abs(Zgate)^2 gm4^2 abs(Zout)^2, and the
-coupling capacitor in the transfer of R1, R2, M1 and M2.
+abs(Z) of a converter output is its driving-point impedance with the
+coupling and the gate, and that of a gate is abs(Zg). abs(Zc) is 513 ohm on
+``op1`` and 510 ohm on ``on1``, so the coupling passes 95.7 % of the
+converter output's voltage to the gate. gm is 6.692 mS on each side.
+
+RG4 and RG5 together are 0.17 % of the hand power and 0.08 % of its
+amplitude. The bench comparison cannot see them, so no test removes them
+from the sum. The test ``noise-hand-terms`` instead holds each of the ten
+terms to the simulator's within 10 % in amplitude, which catches a factor
+of 2 in the power of any one of them, and ``noise-hand-terms-doubled`` and
+``noise-hand-terms-halved`` show that RG5 doubled and RG4 halved are found.
+
+The summary also gives the size of what the hand value leaves out. The
+simulator's other sources are 2.9 % of its power. Of these, the noise of
+``vcm``, which reaches the gate of M2 from ``res_vcm`` and from the mirror
+that pulls ``vcm``, is 2.8 %, the tails 0.06 % and RB 0.05 %. Within the
+FET terms of the simulator, flicker noise and the series and body
+resistances of the four pair devices are 0.07 % of the power.
+
+Within the terms, the hand value puts M4 and M5 3 % low in amplitude,
+because it leaves out the velocity saturation factors of rnoia and rnoib.
+It puts R1, R2, M1 and M2 2 to 5 % high, 3.5 % on average. A separate AC
+run at tt, 27 C, with a differential test current into the converter
+outputs, which the script does not make, places 1.7 % of this in the
+converter outputs and 1.6 % in the buffer's gain. The converter outputs
+have 1.1 % more conductance than the hand value gives, because the Cgd of
+M1 and M2 feeds them back to ``in`` and ``vcm``, which the source's 10 pF
+and CD hold at AC ground only in part. They also have 7 to 9 fF more
+capacitance, of which 7.4 fF is the end capacitance of R1 or R2. The
+buffer's gain is lowered by the feedback of the outputs through the Cgd of
+M4 and M5, which also puts R4 and R5 1 % high. RG4 and RG5 are 1 to 5 %
+high against the simulator at the three tt points. The resistance of their
+chains leaves out the body's temperature coefficient, which is 1.8 % at
+65 C.
+
+The script refuses a buffer whose gates are neither on ``op1`` and ``on1``
+nor coupled to them through capacitors, a coupled gate whose bias chain
+ends elsewhere than at vdd, a bias segment of a resistor whose parts it
+does not know, and any resistor, capacitor, gate, drain or source on its
+nodes that its terms do not cover. The directly coupled buffer still
+works. With the coupling and the gate bias removed and the buffer's gates
+on ``op1`` and ``on1``, the same run gives 11.425 nV/rtHz against 11.251
+from the bench (test ``noise-hand-direct``).
 
 The table compares the bench's figure with the hand value at the six
-points. The figures were printed by ``signoff run signoff/keaprim.toml
---only spec`` and ``signoff sim signoff/keaprim.toml noise --schematic``
-at revision bbab3ba, the hand values by ``tclsh scripts/noise_hand.tcl``
-at the same revision, whose own noise run gives the same figures.
+points. The figures were printed by ``signoff sim signoff/keaprim.toml
+noise --schematic`` at revision c0bfec1, the hand values by ``tclsh
+scripts/noise_hand.tcl`` at the same revision, whose own noise run gives
+the same figures.
 
 ==========  ===========  ===========  ======
 Point       Bench        Hand         Ratio
             nV/rtHz      nV/rtHz
 ==========  ===========  ===========  ======
-tt, 0 C     9.846        9.767        1.008
-tt, 65 C    9.889        9.873        1.002
-ss, 0 C     11.293       11.246       1.004
-ss, 65 C    11.297       11.316       0.998
-ff, 0 C     8.177        8.063        1.014
-ff, 65 C    8.248        8.196        1.006
+tt, 0 C     10.834       10.972       0.987
+tt, 65 C    10.828       11.029       0.982
+ss, 0 C     12.545       12.795       0.980
+ss, 65 C    12.501       12.811       0.976
+ff, 0 C     8.929        8.953        0.997
+ff, 65 C    8.962        9.051        0.990
 ==========  ===========  ===========  ======
 
 The test ``noise-hand`` holds the bench at tt, 27 C to the hand value within
 5 % in amplitude, which catches a factor of 2 in power and a missing or
-doubled M1 or M2 term. Further tests show that an operating point without a
-value or with a value that is no number fails, and that the script refuses
-a coupled buffer and a model that the kit's file does not hold.
+doubled M1 or M2 term. Further tests show that an operating point or a
+noise summary without a value or with a value that is no number fails, and
+that the script refuses the netlists above and a model that the kit's file
+does not hold.
 
 Sizing of CF and CB
 -------------------
