@@ -495,7 +495,7 @@ AC          the design, CC from the converter outputs and RG to vdd
 direct      M4 gate on ``op1`` and M5 gate on ``on1``, without CC and RG
 bleed       direct, and 30 pFET fingers of 8 by 1 um from vdd into each of
             ``op1`` and ``on1``, their gates on the diode of ``mirror_pfet``,
-            which carry 0.15 mA each past R1 and R2
+            which carry current past R1 and R2
 ==========  ===============================================================
 
 The figures below come from ``signoff sim signoff/keaprim.toml BENCH
@@ -537,9 +537,11 @@ from 2.18 mA to 1.86 to 1.97 mA. On the schematic the direct variant has
 the smaller output errors, so the choice rests on headroom and a defined
 tail current, not on the errors. To give a cascoded tail 0.55 V, the direct
 gates would have to sit at about 1.5 V, with no drop across R1 at all. The
-bleed raises the converter's outputs by only 90 mV for its 0.15 mA, which
-leaves its pFETs 0.3 V, and their capacitance on ``op1`` and ``on1`` costs
-20 % of the bandwidth. A larger bleed would leave the pFETs no room.
+bleed raises ``op1`` at ss, 0 C from 1.103 V to 1.262 V (``op`` bench, same
+revision). With R1 at 668 ohm there, the drop of 0.397 V over half the
+converter tail's 1.188 mA, the bleed carries 0.24 mA on each side and
+leaves its pFETs 0.24 V. Their capacitance on ``op1`` and ``on1`` costs
+20 % of the bandwidth, and a larger bleed would leave them no room.
 
 AC coupling costs the divider of CC against the gate capacitance of M4 and
 M5, and the bottom plate's parasitic after extraction deepens it a little.
