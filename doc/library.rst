@@ -116,12 +116,12 @@ fingers of each device.
 The orders of the library cells, with the net of each stripe above the
 fingers (D is a dummy):
 
-``pair_converter``, 6 and 6 fingers, two rows::
+``pair_converter``, 12 and 12 fingers, two rows::
 
-    b   da  s   db  s   da  s   db  b
-      D   A   B   B   A   A   B   D
-    b   db  s   da  s   db  s   da  b
-      D   B   A   A   B   B   A   D
+    b   s   da  s   db  s   da  s   db  s   db  s   da  s   b
+      D   A   A   B   B   A   A   B   B   B   B   A   A   D
+    b   s   db  s   da  s   db  s   da  s   da  s   db  s   b
+      D   B   B   A   A   B   B   A   A   A   A   B   B   D
 
 ``pair_buffer``, 8 and 8 fingers, two rows::
 
@@ -140,9 +140,12 @@ fingers (D is a dummy):
     b   s   da  s   db  s   db  s   da  s   b
       D   A   A   B   B   B   B   A   A   D
 
-Six and six fingers have no one-row order with a source at both ends, and
-any one-row order gives A four drain stripes against three of B. The
-converter pair is therefore drawn in two rows, where A and B each get four.
+Twelve and twelve fingers, and eight and eight, would also fit one row with
+a source at both ends and as many drain stripes for A as for B. The
+converter and buffer pairs are drawn in two rows, each row holding half the
+fingers of each device, which keeps both cells near square. In each row of
+``pair_converter`` A and B get three drain stripes, and in each row of
+``pair_buffer`` two.
 
 Dummies
 ~~~~~~~
@@ -162,25 +165,25 @@ Magic's ext2spice, which writes the netlist that sign-off simulates, gives
 the terminal of such a device that has no area of its own the whole
 diffusion area of the net, on top of every other device's share. The
 extracted netlist would then carry nearly twice the drawn junction area on
-that net (finding R17 of the design review). In ``pair_converter`` that net
-is a drain, ``op1`` or ``on1`` of the balun, whose capacitance costs the
-balun bandwidth directly.
+that net (finding R17 of the design review). In every library pair that
+net is ``s``. In ``pair_converter`` it is ``x`` of the balun, whose junction
+capacitance is the Cx on which the converter's phase error depends (see the
+balun reference, section "Equation 2-6 agreement").
 
 The table gives the drain and source junction area per um of gate width, as
 the test ``spice-junction-per-width`` computes it from the subcircuit. The
 ``ad`` and ``as`` of each net are summed over all fingers, dummies
 included, and divided by the gate width of A for ``da``, of B for ``db`` and
 of both for ``s``. A stripe between two fingers gives each of them 0.14 um2
-per um. The stripes next to the dummies are drains in ``pair_converter``,
-where the dummies' halves of them add to ``da`` and ``db``, and sources in
-the other cells.
+per um. The stripes next to the dummies are sources in every cell, so that
+the dummies' halves of them add to ``s``.
 
 ==================  ===========  ===========  ===========
 Cell                ``da``       ``db``       ``s``
                     um2 per um   um2 per um   um2 per um
 ==================  ===========  ===========  ===========
 pair_buffer         0.1400       0.1400       0.1750
-pair_converter      0.1867       0.1867       0.1400
+pair_converter      0.1400       0.1400       0.1633
 pair_minimum        0.1400       0.1400       0.1750
 pair_pfet           0.1400       0.1400       0.1750
 pair_ratio          0.1400       0.1400       0.1680
@@ -407,8 +410,8 @@ first, in the order reference, ``out1``, ``out2`` and so on. The left half
 is the mirror image of the right half. A branch with an odd count puts its
 odd unit in the centre, between the halves, which is why only one branch
 may have an odd count. Because the first place is a tie of all branches,
-the reference lands next to the centre. Apart from ties, the rule gives the
-same order whichever way the branches are listed.
+a reference of an even count lands next to the centre. Apart from ties, the
+rule gives the same order whichever way the branches are listed.
 
 The table gives the unit orders of the library cells with one letter for
 each unit. R is the reference, and A and B are ``out1`` and ``out2``. Each
@@ -419,40 +422,44 @@ every letter twice.
 Cell                     Units R, A, B              Unit order
 =======================  =========================  ========================================
 ``mirror_reference``     1, 4, 2                    ``ABARABA``
-``mirror_pfet``          2, 10, 1                   ``AAAAARBRAAAAA``
+``mirror_pfet``          4, 10, 2                   ``AARAABARRABAARAA``
 ``mirror_pfet_cascode``  2, 2, 4                    ``BBARRABB``
-``mirror_tail``          2, 11, 24                  ``BBABBABBBABBABBBARARABBBABBABBBABBABB``
+``mirror_tail``          1, 12, 22                  ``BABBABBABBABBABBARABBABBABBABBABBAB``
 ``mirror_cascode_bias``  2, 1                       ``RAR``
 =======================  =========================  ========================================
 
 Unit size
 ~~~~~~~~~
 
-The finger widths of the library cells were chosen from an ngspice
+The finger width and length of each library mirror keep the overdrive of
+one unit near 0.2 V. The tests ``mirror-unit-overdrive-CELL`` run an ngspice
 operating point of one unit at the tt corner and 27 C, diode-connected at
 the unit current and, for ``mirror_tail``, through its cascode with
-``vcas`` at 1.0 V. The tests ``mirror-unit-overdrive-CELL`` run these
-points and require an overdrive within 25 mV of 0.2 V.
+``vcas`` at 1.0 V, and require an overdrive within 25 mV of 0.2 V. The
+table gives the values that ``tclsh tests/all.tcl -file mirror.test``
+printed at revision 135fe26.
 
-======================  ============  ============  ==========  ==========  =========
-Cell                    Unit current  Finger width  Gate        Threshold   Overdrive
-                        uA            um            V           V           V
-======================  ============  ============  ==========  ==========  =========
-``mirror_tail``         100           8             0.694       0.483       0.211
-``mirror_reference``    10            1             0.686       0.494       0.192
-``mirror_pfet``         20            8             0.673       0.472       0.200
-======================  ============  ============  ==========  ==========  =========
+======================  ============  ============  ======  ==========  ==========  =========
+Cell                    Unit current  Finger width  L       Gate        Threshold   Overdrive
+                        uA            um            um      V           V           V
+======================  ============  ============  ======  ==========  ==========  =========
+``mirror_tail``         100           4             0.5     0.737       0.518       0.219
+``mirror_reference``    10            1             1       0.686       0.494       0.192
+``mirror_pfet``         10            4             1       0.660       0.442       0.218
+======================  ============  ============  ======  ==========  ==========  =========
 
-All three have L = 1 um. The cascode of ``mirror_tail`` is 0.5 um long. In
-the same run its overdrive is 0.132 V and the inner net sits at 0.300 V. A
-cascode shorter than the mirror device has the smaller overdrive at the
-same width, which leaves more of the tail's drain voltage to the mirror
-device. ``mirror_tail`` carries the converter tail of
-1.1 mA on ``out1`` and the buffer tail of 2.4 mA on ``out2`` from 200 uA on
-``in``. ``mirror_reference`` takes the 10 uA reference and gives 40 uA to
-the pFET mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the
-40 uA into 200 uA for ``mirror_tail`` on ``out1`` and 20 uA for
-``mirror_cascode_bias`` on ``out2``.
+The cascode of ``mirror_tail`` is 0.35 um long. In the same run its
+overdrive is 0.164 V and the inner net sits at 0.253 V. A cascode shorter
+than the mirror device has the smaller overdrive at the same width, which
+leaves more of the tail's drain voltage to the mirror device.
+
+``mirror_tail`` carries the converter tail of 1.2 mA on ``out1`` and the
+buffer tail of 2.2 mA on ``out2`` from 100 uA on ``in``.
+``mirror_reference`` takes the 10 uA reference and gives 40 uA to the pFET
+mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the 40 uA
+into 100 uA for ``mirror_tail`` on ``out1`` and 20 uA for
+``mirror_cascode_bias`` on ``out2``. The balun reference gives the reasons
+for these currents and sizes in section "Sizing within 4 mA".
 
 Cascode bias
 ~~~~~~~~~~~~
@@ -462,50 +469,46 @@ tree its ``out1`` is joined to ``in``, so that its three units form one
 diode, fed with 20 uA from ``out2`` of ``mirror_pfet``. Each inner net of
 ``mirror_tail`` must sit at least 50 mV above the Vdsat of its bottom
 device, and low enough that its cascode stays saturated with the tail's
-drain near 0.55 V, where the balun holds ``x`` at ss. The diode must
-therefore give about 1 V at 20 uA, which takes a low current density and a
-large overdrive. Its fingers are 1 um wide and 9 um long, which puts
-``vcas`` between 0.92 V and 1.03 V over the corners of the test below.
-Narrower and shorter fingers of the same Vgs spread further over the
-corners, because the kit's threshold and width corners weigh more on them.
-The diode's Vgs rises with temperature while the upper limit falls, so the
-least room for the cascode is at ss, 65 C.
-
-Fingers 11 um long gave ``vcas`` about 50 mV higher. In the balun that left
-the cascode of the converter tail only 33 mV above its Vdsat at ss, 65 C,
-and its inner net, which carries the junctions of 22 mirror and 22 cascode
-fingers, then loaded ``x`` through the cascode. The converter's
-uncompensated phase error at 850 MHz rose from 12.5 deg at 0 C to 21.9 deg
-at 65 C, while Cx and gm alone predict a rise of 17 %. The balun reference
-gives the runs.
+drain at 0.55 V, the least tail drain voltage that the balun's headroom
+budget allows at ss, 0 C. The diode must therefore give about 1 V at
+20 uA, which takes a low current density and a large overdrive. Its fingers
+are 1 um wide and 11 um long, which puts ``vcas`` between 0.97 V and
+1.09 V over the corners of the test below. Narrower and shorter fingers of
+the same Vgs spread further over the corners, because the kit's threshold
+and width corners weigh more on them. The diode's Vgs rises with
+temperature while the upper limit falls, so the least room for the cascode
+is at ss, 65 C. The balun reference gives the choice of the length in
+section "Sizing within 4 mA".
 
 The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of both
 cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at 0 C and
-65 C, with 200 uA into ``in`` of ``mirror_tail`` and 20 uA into the
-diode. They require every inner net, ``inner_in``, ``inner_out1`` and
-``inner_out2``, to lie 50 mV or more above the Vdsat of its bottom device,
-every cascode to have Vds above Vdsat, and the outputs to carry 1.1 mA and
-2.4 mA within 1 %. The bench holds no resistor, so its ss and ff stand for
-the specification's ss, high R and ff, low R. In every run the least room
-of both kinds is in the ``out1`` branch, which the table gives.
+65 C, with 100 uA into ``in`` of ``mirror_tail``, both outputs held at
+0.55 V and 20 uA into the diode. They require every inner net,
+``inner_in``, ``inner_out1`` and ``inner_out2``, to lie 50 mV or more above
+the Vdsat of its bottom device, every cascode to have Vds above Vdsat, and
+the outputs to carry 1.2 mA and 2.2 mA within 1 %. The bench holds no
+resistor, so its ss and ff stand for the specification's ss, high R and
+ff, low R. In every run the least room of both kinds is in the ``out1``
+branch. The table gives the lines "cascode bias ..." that ``tclsh
+tests/all.tcl -file mirror.test`` printed at revision 135fe26.
 
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 Corner  Temp    ``vcas``      inner_out1  Bottom       Cascode      ``out1``  ``out2``
         C       V             V           Vdsat V      Vds - Vdsat  mA        mA
                                                        V
 ======  ======  ============  ==========  ===========  ===========  ========  ========
-tt      0       1.007         0.295       0.170        0.175        1.0994    2.3987
-tt      65      1.053         0.353       0.206        0.085        1.0993    2.3986
-ss      0       1.043         0.304       0.171        0.164        1.0993    2.3985
-ss      65      1.093         0.364       0.208        0.072        1.0992    2.3982
-ff      0       0.971         0.288       0.169        0.184        1.0995    2.3989
-ff      65      1.015         0.343       0.205        0.098        1.0995    2.3989
+tt      0       1.007         0.248       0.178        0.155        1.1970    2.1945
+tt      65      1.053         0.300       0.215        0.066        1.1967    2.1940
+ss      0       1.043         0.253       0.181        0.146        1.1968    2.1941
+ss      65      1.093         0.307       0.218        0.055        1.1964    2.1934
+ff      0       0.971         0.243       0.176        0.162        1.1973    2.1950
+ff      65      1.015         0.294       0.212        0.077        1.1971    2.1947
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 
-The inner net ``inner_out1`` therefore stays 118 mV or more above its
-Vdsat, at ff, 0 C, and the cascode of ``out1`` 72 mV or more above its
-Vdsat, at ss, 65 C. Both output currents lie within 0.1 % of 1.1 mA and
-2.4 mA.
+The inner net ``inner_out1`` therefore stays 68 mV or more above its
+Vdsat, at ff, 0 C, and the cascode of ``out1`` 55 mV or more above its
+Vdsat, at ss, 65 C. Both output currents lie between 0.2 % and 0.3 % below
+1.2 mA and 2.2 mA.
 
 Subcircuit
 ~~~~~~~~~~
@@ -659,6 +662,7 @@ res_load_converter  ``ABABABBABABA``
 res_load_buffer     ``ABABABABABBABABABABA``
 res_bias            ``AAAA``
 res_input_bias      ``AAAAAAAAAAAA``
+res_gate_bias       ``ABABABBABABA``
 res_vcm             ``A``
 ==================  ========================
 
@@ -707,52 +711,71 @@ sw_mm_sky130_fd_pr__res_high_po, and a resistor of N segments, in series or
 in parallel, has that sigma over the square root of N. The report gives
 each resistor's ports, segment count, value in ohm and sigma in %.
 
-The library cells, as computed by ``make`` at this revision:
+The library cells, as the reports of ``make`` at revision 135fe26 give
+them:
 
-==================  ===========  ========  ========  ======  ============  ========
-Cell                Connection   Segments  w um      l um    Value ohm     Sigma %
-==================  ===========  ========  ========  ======  ============  ========
-res_load_converter  parallel     6         1.41      10.52   450.12 (x2)   0.268
-res_load_buffer     parallel     10        1.41      5.31    150.08 (x2)   0.320
-res_bias            series       4         0.35      4.06    20011.12      1.063
-res_input_bias      series       12        0.35      7.405   99970.34      0.429
-res_vcm             series       1         1.41      9.65    2500.35       0.692
-==================  ===========  ========  ========  ======  ============  ========
+==================  ===========  ========  ========  ======  ==============  ========
+Cell                Connection   Segments  w um      l um    Value ohm       Sigma %
+==================  ===========  ========  ========  ======  ==============  ========
+res_load_converter  parallel     6         1.41      14.40   599.05 (x2)     0.220
+res_load_buffer     parallel     10        1.41      5.73    159.76 (x2)     0.305
+res_bias            series       4         0.35      4.06    20011.12        1.063
+res_input_bias      series       12        0.35      7.405   99970.34        0.429
+res_gate_bias       series       6         0.35      7.405   49985.17 (x2)   0.607
+res_vcm             series       1         1.41      9.65    2500.35         0.692
+==================  ===========  ========  ========  ======  ==============  ========
 
 The loads use 1.41 um segments, and each holds its sigma to 0.4 % or less
-by its segment count. Four segments would give the 450 ohm load 0.440 %,
-and five cannot be mirrored, so it has six. Eight segments would give the
-150 ohm load 0.427 %, so it has ten. The bias resistor is not a load and
-uses the narrowest width.
+by its segment count, as the test ``resarray-value-library`` requires.
+With two resistors in a row a segment count must be even. By the formula
+above, at the segment length on the 5 nm grid nearest to the load's value,
+eight segments of 4.345 um would give the 160 ohm load 0.405 %, so it has
+ten. For the 600 ohm load, two segments of 3.995 um would give 0.854 % and
+four of 9.20 um 0.357 %, which also meets the limit. It has six, which give
+0.220 %. The bias resistor is not a load and uses the narrowest width.
 
 ``res_input_bias`` is RB of the balun, which biases ``in`` from ``vcm``. It
 carries no DC current, and only its value matters, 100 kohm with the heads
 included. It uses the narrowest width, in twelve segments in series, which
 make the cell nearly square.
 
+``res_gate_bias`` is RG of the balun, one resistor from vdd to each buffer
+gate. Like RB it carries no DC current, and only its value matters, about
+50 kohm with the heads included. Each resistor is six segments in series
+of the segment of ``res_input_bias``, so that the cell has the same twelve
+segments and the same outline. The balun reference gives the reason for
+the gate bias in section "Buffer coupling".
+
 ``res_vcm`` sets ``vcm`` 50 mV below vdd with the 20 uA of its mirror
 branch. It uses the loads' width, 1.41 um, in one segment, whose head is
-8.8 % of its value against 8.2 % in a segment of ``res_load_converter``.
-The kit's resistor corners move the sheet resistance and the head by
-different fractions, and its transistor corners move the width of the body
-by 0.011 um, which weighs about four times as much on a 0.35 um segment as
-on a 1.41 um one. A segment of the loads' width and nearly their share of
-head therefore moves with R1 and R2 by nearly the same fraction at every
-corner. Two segments in series would make the head 18 % of the value. A
-0.35 um segment would be 29 % head (717.56 ohm of 2500 ohm), and its sigma
-would be 3.7 % against 0.69 %.
+8.8 % of its value, between the 6.1 % of a segment of
+``res_load_converter`` and the 13.8 % of one of ``res_load_buffer``. The
+kit's resistor corners move the sheet resistance and the head by different
+fractions, and its transistor corners move the width of the body by
+0.011 um, which weighs about four times as much on a 0.35 um segment as on
+a 1.41 um one. A segment of the loads' width, with a share of head between
+theirs, therefore follows the loads over the corners more closely than a
+narrow segment would. Two segments in series would make the head 18 % of
+the value. A 0.35 um segment would be 29 % head (717.56 ohm of 2500 ohm),
+and its sigma would be 3.7 % against 0.69 %.
 
 The tests ``resarray-ngspice-target-res_input_bias`` and
 ``resarray-ngspice-target-res_vcm`` simulate each cell's subcircuit between
 ``p1`` and ``n1`` and require the hand value of the table and the target,
-100 kohm and 2.5 kohm, within 1 %.
+100 kohm and 2.5 kohm, within 1 %. ``res_gate_bias`` has no such test. The
+test ``resarray-value-library`` holds the reported values of every cell
+within 1 % of their targets, 50 kohm for ``res_gate_bias``.
 
-The test ``ngspice-segment-CELL`` runs one ``sky130_fd_pr__res_high_po`` of
-each cell's segment size on its own, and ``ngspice-ports-CELL`` each
-resistor of the cell's subcircuit between its ports. Both agree with the
-table within 0.01 %. The test ``ngspice-mismatch`` runs 200 copies of
-``res_load_buffer`` in the kit's ``tt_mm`` section with a fixed seed and
-measures 0.331 % between ``p1`` and ``n1``, 3 % above the reported sigma.
+The tests ``resarray-ngspice-segment-CELL`` run one
+``sky130_fd_pr__res_high_po`` of each cell's segment size on its own, and
+``resarray-ngspice-ports-CELL`` each resistor of the cell's subcircuit
+between its ports. Both require agreement with the table within 1 %. The
+decks of both tests, run at revision 135fe26 with their values printed,
+agree with the table within 0.01 %. The test
+``resarray-ngspice-mismatch`` runs 200 copies of ``res_load_buffer`` in the
+kit's ``tt_mm`` section with a fixed seed and requires the sigma between
+``p1`` and ``n1`` within 20 % of the reported one. Its deck, run at revision
+135fe26, gives 0.315 %, 3 % above the reported 0.305 %.
 
 Rules relied on
 ~~~~~~~~~~~~~~~
@@ -828,8 +851,8 @@ wiring, it carries the larger parasitic capacitance to the substrate. The
 bottom plate must therefore go to the node of lower impedance, where that
 capacitance does least harm. In the balun, CB and CD have their bottom plate
 on ``vss``. CF has its bottom plate on ``in``, the driven side, and not on
-``op1``. A coupling capacitor has its bottom plate on the buffer-gate side,
-as the architecture's section "Starting point and budgets" explains.
+``op1``. CC, the coupling capacitor of the buffer, has its bottom plates on
+the buffer gates, as the balun reference explains in section "Circuit".
 
 Capacitance
 ~~~~~~~~~~~
@@ -839,7 +862,10 @@ c = ca (w + dw)^2, with ca = 2 fF/um2 and dw = 0.15 um at nominal, so a
 capacitor of n units has n ca (w + dw)^2. The report holds this value for
 each capacitor. The tests ``mim-ngspice-compensation``,
 ``mim-ngspice-decoupling`` and ``mim-ngspice-minimum`` hold an AC run of
-each library cell's subcircuit to it within 1 %.
+the subcircuits of ``mim_compensation``, ``mim_decoupling`` and
+``mim_minimum`` to it within 1 %. No AC test covers ``mim_coupling``. The
+test ``mim-ngspice-report`` holds the report of every library cell to the
+formula.
 
 Arrangement
 ~~~~~~~~~~~
@@ -857,7 +883,9 @@ proportion to the groups' sizes, and within a row each cell goes to the
 capacitor whose placed count lags its even share most. A tie goes to the
 capacitor with the lower number in the first group and to the higher in
 the next, alternately, so that two capacitors of equal count form a
-checkerboard.
+checkerboard on a grid of an even number of rows and of columns. With an
+odd column count, as in ``mim_coupling``, every row still alternates, but
+the two middle rows read the same.
 
 Every row holds at most two capacitors, because the top plates of a row can
 reach only the metal 4 tracks of the channels just above and below it. With
@@ -871,15 +899,22 @@ message that names ``columns``.
 
 The library cells, top row first, D for a dummy:
 
-``mim_compensation``, CF of eight units and CB of 32::
+``mim_compensation``, CF of one unit and CB of eight::
 
-    D D D D D D D D D D
-    D B A B B B A B B D
-    D B B B B A B B B D
-    D B A B B B B A B D
-    D B B B A B B B B D
-    D B B A B B B A B D
-    D D D D D D D D D D
+    D D D D D
+    D B B B D
+    D B A B D
+    D B B B D
+    D D D D D
+
+``mim_coupling``, two capacitors of ten units::
+
+    D D D D D D D
+    D A B A B A D
+    D B A B A B D
+    D B A B A B D
+    D A B A B A D
+    D D D D D D D
 
 ``mim_minimum``, 3, 2 and 4 units::
 
@@ -892,12 +927,13 @@ The library cells, top row first, D for a dummy:
 ``mim_decoupling`` holds capacitor A in all 40 cells of five rows of
 eight columns inside its ring.
 
-The nominal values that the report gives:
+The nominal values that the reports of ``make`` at revision 135fe26 give:
 
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
-mim_compensation    1.00       8, 32     21.160, 84.640
+mim_compensation    1.00       1, 8      2.645, 21.160
+mim_coupling        9.50       10, 10    1862.450, 1862.450
 mim_decoupling      4.85       40        2000.000
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
 ==================  =========  ========  ======================
@@ -910,6 +946,12 @@ hand edit. The cell uses the smallest unit side, 1 um, so that one unit
 moves a capacitor by 2.645 fF. Two odd counts cannot both take the centre
 cell, and the sizing script only proposes pairs that ``mimarray`` can
 build.
+
+``mim_coupling`` holds CC of the balun, from ``op1`` to the gate of M4 on
+``top1`` and ``bottom1`` and from ``on1`` to the gate of M5 on ``top2`` and
+``bottom2``, with its dummies on vss. Each capacitor is ten units of
+9.5 um, 1862.45 fF, in four rows of five columns. The balun reference
+gives the reason for the coupling in section "Buffer coupling".
 
 Wiring
 ~~~~~~
@@ -1073,7 +1115,7 @@ must name that dummy.
 Library cells
 -------------
 
-The cells and their drawn sizes, as printed by ``make`` at this revision.
+The cells and their drawn sizes, as printed by ``make`` at revision 135fe26.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
@@ -1084,23 +1126,25 @@ them around devices.
 =====================  =========  ========  =========
 Cell                   Generator  Width um  Height um
 =====================  =========  ========  =========
-mim_compensation       mimarray   28.500    25.740
+mim_compensation       mimarray   16.100    18.720
+mim_coupling           mimarray   80.560    73.230
 mim_decoupling         mimarray   65.500    52.690
 mim_minimum            mimarray   17.600    18.720
-mirror_cascode_bias    mirror     76.770    3.320
-mirror_pfet            mirror     38.730    10.620
+mirror_cascode_bias    mirror     92.770    3.320
+mirror_pfet            mirror     46.410    6.620
 mirror_pfet_cascode    mirror     27.660    19.520
 mirror_reference       mirror     23.010    3.700
-mirror_tail            mirror     103.020   19.500
-pair_buffer            pair       11.450    15.780
-pair_converter         pair       10.190    11.780
+mirror_tail            mirror     70.420    11.500
+pair_buffer            pair       11.450    11.780
+pair_converter         pair       13.970    11.780
 pair_minimum           pair       7.910     3.240
 pair_pfet              pair       8.650     6.860
 pair_ratio             pair       9.590     6.480
 res_bias               resarray   6.460     10.180
+res_gate_bias          resarray   13.100    13.525
 res_input_bias         resarray   13.100    13.525
-res_load_buffer        resarray   43.060    11.430
-res_load_converter     resarray   27.940    16.640
+res_load_buffer        resarray   43.060    11.850
+res_load_converter     resarray   27.940    20.520
 res_vcm                resarray   7.150     15.770
 ring_ntap_medium       guardring  7.320     5.320
 ring_ptap_large        guardring  15.400    9.400
