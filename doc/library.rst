@@ -759,12 +759,13 @@ narrow segment would. Two segments in series would make the head 18 % of
 the value. A 0.35 um segment would be 29 % head (717.56 ohm of 2500 ohm),
 and its sigma would be 3.7 % against 0.69 %.
 
-The tests ``resarray-ngspice-target-res_input_bias`` and
+The tests ``resarray-ngspice-target-res_input_bias``,
+``resarray-ngspice-target-res_gate_bias`` and
 ``resarray-ngspice-target-res_vcm`` simulate each cell's subcircuit between
 ``p1`` and ``n1`` and require the hand value of the table and the target,
-100 kohm and 2.5 kohm, within 1 %. ``res_gate_bias`` has no such test. The
-test ``resarray-value-library`` holds the reported values of every cell
-within 1 % of their targets, 50 kohm for ``res_gate_bias``.
+100 kohm, 50 kohm and 2.5 kohm, within 1 %. The test
+``resarray-value-library`` holds the reported values of every cell within
+1 % of their targets.
 
 The tests ``resarray-ngspice-segment-CELL`` run one
 ``sky130_fd_pr__res_high_po`` of each cell's segment size on its own, and
@@ -861,9 +862,9 @@ The kit model gives a unit of side w the capacitance
 c = ca (w + dw)^2, with ca = 2 fF/um2 and dw = 0.15 um at nominal, so a
 capacitor of n units has n ca (w + dw)^2. The report holds this value for
 each capacitor. The tests ``mim-ngspice-compensation``,
-``mim-ngspice-decoupling`` and ``mim-ngspice-minimum`` hold an AC run of
-the subcircuits of ``mim_compensation``, ``mim_decoupling`` and
-``mim_minimum`` to it within 1 %. No AC test covers ``mim_coupling``. The
+``mim-ngspice-coupling``, ``mim-ngspice-decoupling`` and
+``mim-ngspice-minimum`` hold an AC run of the subcircuit of each library
+cell to it within 1 %. The
 test ``mim-ngspice-report`` holds the report of every library cell to the
 formula.
 

@@ -505,6 +505,12 @@ test mim-ngspice-decoupling {mim_decoupling is 2 pF within 1 %} -constraints ngs
     mimarray_test::hand_faults mim_decoupling {2000.0}
 } -result {}
 
+# 2 fF/um2 x (9.5 + 0.15 um)^2 = 186.245 fF a unit, 10 units make
+# 1862.45 fF on each side.
+test mim-ngspice-coupling {both capacitors of mim_coupling are 1.862 pF within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_coupling {1862.45 1862.45}
+} -result {}
+
 # 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit, so 3, 2 and 4 units make
 # 7.935, 5.29 and 10.58 fF.
 test mim-ngspice-minimum {the three capacitors of mim_minimum match the hand values within 1 %} -constraints ngspice -body {

@@ -454,15 +454,18 @@ dict for {cell params} [resarray_cells] {
 # a head of 345.8312 / 0.48195 = 717.56 ohm and a body of 325 * (7.405 +
 # 0.247) / 0.32615 = 7625.02 ohm at 30 C, 7613.30 ohm at 27 C, 8330.86 ohm
 # in all. Twelve in series: 99970.3 ohm.
+# RG of the balun: six of the same segments in series, 49985.2 ohm.
 # The vcm drop: a 1.41 um segment of l = 9.65 um has a head of 221.01 ohm
 # and a body of 325 * (9.65 + 0.247) / 1.409 = 2282.84 ohm at 30 C, 2279.35
 # ohm at 27 C, 2500.35 ohm in all.
-foreach {cell hand target} {res_input_bias 99970.3 100000 res_vcm 2500.35 2500} {
+foreach {cell hand target} {res_input_bias 99970.3 100000 res_gate_bias 49985.2 50000 res_vcm 2500.35 2500} {
     test resarray-ngspice-target-$cell "$cell between its ports has the hand value and lies within 1 % of $target ohm" -constraints ngspice -body {
         set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
         set deck [deck_head "value of $cell"]
-        append deck [keaprim::spice::text [keaprim::resarray_spice $cell $p]]
-        append deck "X1 p1 0 0 $cell\nVp p1 0 dc 1\n"
+        set subcircuit [keaprim::resarray_spice $cell $p]
+        append deck [keaprim::spice::text $subcircuit]
+        set nets [lmap port [dict get $subcircuit ports] {expr {$port eq "p1" ? "p1" : "0"}}]
+        append deck "X1 $nets $cell\nVp p1 0 dc 1\n"
         append deck ".control\nop\nlet r = -1/i(Vp)\necho \"value r \$&r\"\n.endc\n.end\n"
         set simulated [dict get [ngspice_values target_$cell $deck r] r]
         puts [outputChannel] "$cell simulated [format %.2f $simulated] ohm"
