@@ -499,6 +499,7 @@ test resarray-ngspice-mismatch {the Monte Carlo sigma of a res_load_buffer load 
     }
     set sigma [expr {100 * sqrt($square / ($copies - 1)) / $mean}]
     set reported [dict get [lindex [keaprim::resarray_values $p] 0] sigma]
+    puts [outputChannel] "$cell Monte Carlo sigma [format %.3f $sigma] % against [format %.3f $reported] % reported"
     list [expr {[off_by $mean [dict get [lindex [keaprim::resarray_values $p] 0] value]] <= 0.01}] \
         [expr {[off_by $sigma $reported] <= 0.2 ? "within" : "$sigma against $reported"}]
 } -result {1 within}
