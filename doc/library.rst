@@ -775,8 +775,8 @@ decks of both tests, run at revision 135fe26 with their values printed,
 agree with the table within 0.01 %. The test
 ``resarray-ngspice-mismatch`` runs 200 copies of ``res_load_buffer`` in the
 kit's ``tt_mm`` section with a fixed seed and requires the sigma between
-``p1`` and ``n1`` within 20 % of the reported one. It prints both, 0.315 %
-against the reported 0.305 % at revision 24eadfb.
+``p1`` and ``n1`` within 20 % of the reported one, and prints both. Its
+deck, run at revision 135fe26, gives 0.315 % against the reported 0.305 %.
 
 Rules relied on
 ~~~~~~~~~~~~~~~
