@@ -120,7 +120,7 @@ proc supply::fingers {netlist} {
 # and the current of the vdd source. The values are printed with print
 # rather than echo, because echo gives six digits and print the numdgt of
 # signoff's start-up lines, so that tests can hold the sums to the current
-# of a 0 V source within 1e-6.
+# of a 0 V source closer than six digits allow.
 proc supply::deck {header netlist found} {
     variable root
     variable cell
