@@ -279,7 +279,7 @@ proc operating_point::read_log {path} {
             continue
         }
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || ![string is double -strict $value] || [expr {abs($value) == Inf}]} {
+            || abs($value) == Inf} {
             error "$path gives $name as $value, which is no number"
         }
         if {[dict exists $figures $name]} {
