@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
-.PHONY: all cells check test signoff lock clean
+.PHONY: all cells check test signoff cell_extracted lock clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -39,6 +39,22 @@ test: build/check/pair_ratio/flat.done
 
 signoff: cells
 	signoff run signoff/keaprim.toml
+
+# A design study outside CI: the balun with every library cell extracted,
+# at the six points without mismatch. SCHEMATIC_CELLS keeps the cells it
+# names on their schematic. signoff sim exits non-zero on a
+# missed row as well as on a failed run, so every bench runs before the
+# target fails.
+STUDY_BENCHES := op ac balance_uncomp balance
+
+cell_extracted: cells
+	$(TCLSH) scripts/cell_extracted.tcl $(if $(SCHEMATIC_CELLS),-schematic "$(SCHEMATIC_CELLS)")
+	@failed=""; for bench in $(STUDY_BENCHES); do \
+		signoff sim signoff/cell_extracted.toml $$bench --samples 0 > build/cell_extracted/$$bench.txt 2>&1 \
+			|| failed="$$failed $$bench"; \
+		cat build/cell_extracted/$$bench.txt; \
+	done; \
+	if [ -n "$$failed" ]; then echo "missed a row or failed:$$failed" >&2; exit 1; fi
 
 lock:
 	cp ../shared/lock/signoff/keaprim.limits.toml signoff/keaprim.limits.toml

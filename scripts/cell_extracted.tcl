@@ -1,0 +1,165 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] operating_point.tcl]
+
+namespace eval cell_extracted {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable designs {design/bias/bias_tree.spice design/balun/balun.spice design/balun/balun_uncomp.spice}
+    variable tops {balun balun_uncomp}
+    variable configuration signoff/keaprim.toml
+}
+
+# design subcircuits
+
+proc cell_extracted::design {paths} {
+    set subcircuits [dict create]
+    foreach path $paths {
+        dict for {name subcircuit} [operating_point::subcircuits [operating_point::read_text $path]] {
+            if {[dict exists $subcircuits $name]} {
+                error "$path defines $name a second time"
+            }
+            dict set subcircuits $name [dict merge $subcircuit [dict create path $path]]
+        }
+    }
+    return $subcircuits
+}
+
+# The model of an instance line is its last word that is no parameter.
+proc cell_extracted::instance_model {line} {
+    set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
+    if {[llength $words] < 3} {
+        error "instance line without nets and model: $line"
+    }
+    return [lindex $words end]
+}
+
+# Subcircuits that top needs, design ones first in the order reached, then
+# the library cells in the order of first use.
+proc cell_extracted::needed {subcircuits top} {
+    if {![dict exists $subcircuits $top]} {
+        error "no design subcircuit $top"
+    }
+    set designs [list $top]
+    set cells {}
+    for {set index 0} {$index < [llength $designs]} {incr index} {
+        set name [lindex $designs $index]
+        foreach line [dict get $subcircuits $name body] {
+            if {![string match -nocase x* $line]} {
+                continue
+            }
+            set model [instance_model $line]
+            if {[dict exists $subcircuits $model]} {
+                if {$model ni $designs} {
+                    lappend designs $model
+                }
+            } elseif {$model ni $cells} {
+                lappend cells $model
+            }
+        }
+    }
+    return [dict create designs $designs cells $cells]
+}
+
+# An extracted netlist must define its cell once with the schematic's
+# ports in the schematic's order, because the design instantiates it by
+# position.
+proc cell_extracted::cell_text {cell extracted_path schematic_path} {
+    set text [operating_point::read_text $extracted_path]
+    set extracted [operating_point::subcircuits $text]
+    if {[dict keys $extracted] ne [list $cell]} {
+        error "$extracted_path defines [list [dict keys $extracted]], not $cell alone"
+    }
+    set schematic [operating_point::subcircuits [operating_point::read_text $schematic_path]]
+    if {![dict exists $schematic $cell]} {
+        error "$schematic_path does not define $cell"
+    }
+    set ports [dict get $extracted $cell ports]
+    set expected [dict get $schematic $cell ports]
+    if {$ports ne $expected} {
+        error "$cell: $extracted_path has ports [list $ports], the schematic [list $expected]"
+    }
+    return $text
+}
+
+# Cells named in kept stay on their schematic, for studies that take the
+# parasitics of one cell at a time. A kept cell that top does not use is
+# left alone.
+proc cell_extracted::netlist {subcircuits top extracted_folder schematic_folder {kept {}}} {
+    set needed [needed $subcircuits $top]
+    set lines [list "* $top with every library cell replaced by its extracted netlist"]
+    set used [lmap cell $kept {expr {$cell in [dict get $needed cells] ? $cell : [continue]}}]
+    if {[llength $used] > 0} {
+        set lines [list "* $top with every library cell but [join $used {, }] replaced by its extracted netlist"]
+    }
+    foreach name [dict get $needed designs] {
+        set subcircuit [dict get $subcircuits $name]
+        lappend lines "" ".subckt $name [join [dict get $subcircuit ports]]" {*}[dict get $subcircuit body] ".ends $name"
+    }
+    foreach cell [dict get $needed cells] {
+        set schematic [file join $schematic_folder $cell.spice]
+        if {$cell in $kept} {
+            set text [cell_text $cell $schematic $schematic]
+        } else {
+            set text [cell_text $cell [file join $extracted_folder $cell.spice] $schematic]
+        }
+        lappend lines "" [string trimright $text]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc cell_extracted::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc cell_extracted::run {kept} {
+    variable root
+    variable designs
+    variable tops
+    variable configuration
+    cd $root
+    set subcircuits [design $designs]
+    set cells {}
+    foreach top $tops {
+        foreach cell [dict get [needed $subcircuits $top] cells] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
+    }
+
+    foreach cell $kept {
+        if {$cell ni $cells} {
+            error "$cell is kept on its schematic, but no design uses it"
+        }
+    }
+
+    # stale netlists must not stand in for a cell that failed to extract
+    foreach cell $cells {
+        file delete [file join build extracted $cell.spice]
+    }
+    if {[catch {exec signoff extract $configuration {*}$cells 2>@1} output]} {
+        error "signoff extract failed:\n$output"
+    }
+
+    foreach top $tops {
+        set path [file join build cell_extracted $top.spice]
+        write $path [netlist $subcircuits $top [file join build extracted] [file join build spice] $kept]
+        puts "wrote $path"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set kept {}
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-schematic"} {
+        set kept [lindex $argv 1]
+    } elseif {[llength $argv] > 0} {
+        puts stderr "usage: tclsh scripts/cell_extracted.tcl ?-schematic {CELL ...}?"
+        exit 2
+    }
+    if {[catch {cell_extracted::run $kept} message]} {
+        puts stderr "cell_extracted: $message"
+        exit 1
+    }
+}
