@@ -289,6 +289,26 @@ proc keaprim::stripe_vias {stripes tracks} {
     }
 }
 
+# Bus tracks over a row from the top down, one slot for each entry of
+# nets, spread evenly over the stripe metal. An empty entry leaves its slot
+# free.
+proc keaprim::pair_tracks {nets y0 y1 reach width} {
+    set count [llength $nets]
+    set track [pair_track $width $count]
+    set top [expr {$y1 + $reach - [pair_edge]}]
+    set bottom [expr {$y0 - $reach + [pair_edge]}]
+    set space [expr {($top - $bottom - $count * $track) / ($count - 1)}]
+    set tracks [dict create]
+    set t2 $top
+    foreach net $nets {
+        if {$net ne ""} {
+            dict set tracks $net [list [expr {$t2 - $track}] $t2]
+        }
+        set t2 [expr {$t2 - $track - $space}]
+    }
+    return $tracks
+}
+
 # One gate of length L from x = gx1 across the diffusion from y0 to y1, with
 # its contact gap beyond the edge on the given side (above or below). The
 # mcon up to a metal 1 gate bus is left out for a dummy. Returns the contact.
@@ -322,8 +342,9 @@ proc keaprim::gate_finger {pol gx1 L y0 y1 side gap contacted} {
 
 # One row of fingers, dummies at both ends, with its diffusion starting at
 # x = 0 and y = y0. Gates of A are contacted above the row, gates of B
-# below, dummies above. The dummies' outer stripes are on b.
-proc keaprim::pair_row {p order y0} {
+# below, dummies above. The dummies' outer stripes are on b. The bus
+# tracks take the slots of track_nets.
+proc keaprim::pair_row {p order y0 track_nets} {
     set pol [dict get $p polarity]
     set L [dict get $p length_units]
     set W [dict get $p finger_width_units]
@@ -356,23 +377,15 @@ proc keaprim::pair_row {p order y0} {
     # diffusion and contact columns
     rect $pol,diff 0 $y0 $length $y1
     set metal_side [expr {([tech::drawn_contact via1] - $cut) / 2}]
-    set reach [pair_reach $W]
+    set reach [pair_reach $W [llength $track_nets]]
     stripe_columns $pol $stripes $y0 $y1 $reach
 
-    # buses over the fingers: da on top, s in the middle, db below
-    set track [pair_track $W]
-    set edge [pair_edge]
-    set mid [expr {$y0 + $W / 2 - $track / 2}]
-    set top [expr {$y1 + $reach - $edge}]
-    set bottom [expr {$y0 - $reach + $edge}]
-    set tracks [dict create \
-        da [list [expr {$top - $track}] $top] \
-        s  [list $mid [expr {$mid + $track}]] \
-        db [list $bottom [expr {$bottom + $track}]]]
+    # buses over the fingers
+    set tracks [pair_tracks $track_nets $y0 $y1 $reach $W]
     stripe_vias $stripes $tracks
 
     # gates and their contacts
-    set gap [pair_gate_gap $pol $W]
+    set gap [pair_gate_gap $pol $W [llength $track_nets]]
     set pads {}
     for {set k 0} {$k < $count} {incr k} {
         set letter [lindex $fingers $k]
@@ -408,18 +421,28 @@ proc keaprim::pair_row {p order y0} {
                 metal [list $mx1 $mx2] pads $pads fingers $fingers stripes $stripes]
 }
 
+# Bus slots of a row from the top down. In two rows the slot next to each
+# gate bus stays empty: a drain track there would run along the gate bus
+# of its own side, and in pair_converter that is `in` beside `on1`.
+proc keaprim::pair_track_nets {rows} {
+    if {$rows == 1} {
+        return {da s db}
+    }
+    return {{} da s db {}}
+}
+
 proc keaprim::pair_shapes {cell p} {
     set W [dict get $p finger_width_units]
-    set zone [pair_zone [dict get $p polarity] $W]
     set rows [dict get $p order]
-    set metal_side [expr {([tech::drawn_contact via1] - [rule licon.1]) / 2}]
+    set nets [pair_track_nets [llength $rows]]
+    set zone [pair_zone [dict get $p polarity] $W [llength $nets]]
 
     # rows, the first on top
     set pitch [expr {$W + 2 * $zone + max([units 0.3], [rule poly.2])}]
     set drawn {}
     set y0 [expr {([llength $rows] - 1) * $pitch}]
     foreach order $rows {
-        lappend drawn [pair_row $p $order $y0]
+        lappend drawn [pair_row $p $order $y0 $nets]
         incr y0 -$pitch
     }
     lassign [dict get [lindex $drawn 0] metal] mx1 mx2
@@ -439,31 +462,36 @@ proc keaprim::pair_shapes {cell p} {
             dict set labels $net [concat m1 [dict get $row gate_buses $net]]
         }
     } else {
-        # Rows are joined by straps beside them: drains and source on metal 3
-        # over the bus ends, gates on metal 2 further out. A and B each get
-        # one side, so that their wiring is a mirror image.
+        # Rows are joined by straps beside them, A on the left and B on the
+        # right as mirror images: from the rows outwards the drain and the
+        # source on metal 3, then the gate on metal 2. The source strap lies
+        # between gate and drain, and each drain's bus stops at its own
+        # strap, so that the gate strap faces only source metal.
         set strap [expr {[tech::drawn_contact via2] + 2 * ([rule m3.4] - [rule via2.4])}]
         set strap [expr {max($strap, [rule m3.1])}]
         set space [rule m3.2]
         set over [expr {[rule via2.4a] - [rule via2.4]}]
-        set s_left [expr {$mx1 - [rule m2.2] - $strap}]
-        set a_left [expr {$s_left - $space - $strap}]
-        set s_right [expr {$mx2 + [rule m2.2]}]
-        set b_right [expr {$s_right + $strap + $space}]
-        set bx1 [expr {$a_left - $over}]
-        set bx2 [expr {$b_right + $strap + $over}]
+        set da_x [expr {$mx1 - [rule m2.2] - $strap}]
+        set s_left [expr {$da_x - $space - $strap}]
+        set db_x [expr {$mx2 + [rule m2.2]}]
+        set s_right [expr {$db_x + $strap + $space}]
         set g_width [units 0.3]
-        set ga_x [expr {$bx1 - [rule m2.2] - $g_width}]
-        set gb_x [expr {$bx2 + [rule m2.2]}]
+        set ga_x [expr {$s_left - $over - [rule m2.2] - $g_width}]
+        set gb_x [expr {$s_right + $strap + $over + [rule m2.2]}]
+        set ends [dict create \
+            da [list [expr {$da_x - $over}] [expr {$mx2 + [rule m2.5]}]] \
+            s  [list [expr {$s_left - $over}] [expr {$s_right + $strap + $over}]] \
+            db [list [expr {$mx1 - [rule m2.5]}] [expr {$db_x + $strap + $over}]]]
 
         foreach row $drawn {
             foreach net {da s db} {
                 lassign [dict get $row tracks $net] t1 t2
+                lassign [dict get $ends $net] bx1 bx2
                 rect m2 $bx1 $t1 $bx2 $t2
             }
         }
         set v2 [expr {[rule m3.4] - [rule via2.4]}]
-        foreach {net x} [list da $a_left s $s_left s $s_right db $b_right] {
+        foreach {net x} [list da $da_x s $s_left s $s_right db $db_x] {
             set ys {}
             foreach row $drawn {
                 lassign [dict get $row tracks $net] t1 t2

@@ -139,6 +139,37 @@ test tracks-every-width {the three buses keep met2.2 apart and a via 2 high at e
     set bad
 } -result {}
 
+test tracks-two-rows {two-row tracks keep met2.2 apart, a via 2 high, and a free slot by each gate bus, at every width} -body {
+    set bad {}
+    set space [keaprim::tech::rule m2.2]
+    set nets [keaprim::pair_track_nets 2]
+    for {set width 84} {$width <= 2000} {incr width} {
+        set reach [keaprim::pair_reach $width [llength $nets]]
+        set tracks [keaprim::pair_tracks $nets 0 $width $reach $width]
+        set spans [lsort -integer -index 0 [dict values $tracks]]
+        set top [expr {$width + $reach - [keaprim::pair_edge]}]
+        set bottom [expr {[keaprim::pair_edge] - $reach}]
+        set free [expr {[keaprim::pair_track $width [llength $nets]] + $space}]
+        if {[lsort [dict keys $tracks]] ne {da db s}
+                || [lindex $spans 0 0] - $bottom < $free || $top - [lindex $spans end 1] < $free} {
+            lappend bad $width
+            continue
+        }
+        foreach span $spans {
+            lassign $span t1 t2
+            if {$t2 - $t1 < [keaprim::pair_min_track]} {
+                lappend bad $width
+            }
+        }
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            if {[lindex $spans $i 0] - [lindex $spans [expr {$i - 1}] 1] < $space} {
+                lappend bad $width
+            }
+        }
+    }
+    lsort -unique $bad
+} -result {}
+
 # bad parameters
 
 test check-length {a length of 0.30 um is refused and named} -body {
@@ -371,6 +402,117 @@ test junctions-garbled-node {a node line cut short of the class is refused} -bod
 test junctions-garbled-device {a device line without its drain area is refused} -body {
     list [catch {written_junctions "XA1 da ga s b nfet w=1 l=1 as=1 pd=1 ps=1"} message] $message
 } -result {1 {XA1 has no number ad}}
+
+# gate to drain coupling
+
+# Coupling capacitances of a Magic extraction in aF, keyed by the two node
+# names in sorted order, so that either order of a cap line reads the same.
+proc extracted_couplings {text} {
+    set caps [dict create]
+    foreach line [split $text \n] {
+        if {![string match "cap *" $line]} {
+            continue
+        }
+        if {![regexp {^cap "([^"]+)" "([^"]+)" (\S+)$} $line -> one other value]
+                || ![string is double -strict $value]} {
+            error "garbled coupling line: $line"
+        }
+        set key [lsort [list $one $other]]
+        set sum [expr {[dict exists $caps $key] ? [dict get $caps $key] : 0}]
+        dict set caps $key [expr {$sum + $value}]
+    }
+    if {[dict size $caps] == 0} {
+        error "no coupling capacitance in the extraction"
+    }
+    return $caps
+}
+
+proc coupling {caps one other} {
+    set key [lsort [list $one $other]]
+    if {![dict exists $caps $key]} {
+        error "no coupling between $one and $other"
+    }
+    return [dict get $caps $key]
+}
+
+# Each gate against the drain of its own side (near) and the other drain
+# (far), and the A side against the B side (mirror), limits in aF.
+proc gate_coupling_faults {caps near far mirror} {
+    set faults {}
+    foreach {gate drain limit} [list ga da $near gb db $near ga db $far gb da $far] {
+        set value [coupling $caps $gate $drain]
+        if {$value > $limit} {
+            lappend faults [format "%s to %s %.3f fF, over %.3f fF" $gate $drain \
+                                [expr {$value / 1000.0}] [expr {$limit / 1000.0}]]
+        }
+    }
+    foreach {a b} {{ga da} {gb db} {ga db} {gb da}} {
+        set difference [expr {abs([coupling $caps {*}$a] - [coupling $caps {*}$b])}]
+        if {$difference > $mirror} {
+            lappend faults [format "%s to %s and %s to %s differ by %.3f fF, over %.3f fF" \
+                                {*}$a {*}$b [expr {$difference / 1000.0}] [expr {$mirror / 1000.0}]]
+        }
+    }
+    return $faults
+}
+
+proc case_faults {name {near 2000} {far 500} {mirror 20}} {
+    global root
+    set caps [extracted_couplings [read_file [file join $root tests cases $name]]]
+    return [gate_coupling_faults $caps $near $far $mirror]
+}
+
+# Limits from the redrawn cells' extraction: pair_converter 1.879 fF near
+# and 0.423 fF far, pair_buffer 1.292 and 0.300. The drawing before, with
+# the drains' tracks beside the gate buses and the gate straps beside the
+# drain straps, gave 2.620 and 0.528, and 1.883 and 0.399. Most of what
+# remains near is each gate's poly beside its own drain stripe, about
+# 0.11 fF a finger, which no wiring changes.
+foreach {cell near far} {pair_converter 2000 500 pair_buffer 1400 350} {
+    test coupling-$cell "$cell gates couple to the drains within their limits, A as B" -constraints magic -body {
+        set folder [fresh_folder coupling_$cell]
+        build [file join $root cells] $cell $folder
+        magic_run flatten.tcl [list CELL $cell BUILD $folder]
+        set caps [extracted_couplings [read_file [file join $folder check $cell ${cell}_flat.ext]]]
+        gate_coupling_faults $caps $near $far 20
+    } -result {}
+}
+
+test coupling-at-limits {couplings equal to each limit pass, in either name order} -body {
+    case_faults pair_coupling_limits.ext
+} -result {}
+
+test coupling-near {a gate 1 aF past the limit to its own drain fails} -body {
+    case_faults pair_coupling_near.ext
+} -result {{ga to da 2.001 fF, over 2.000 fF}}
+
+test coupling-far {a gate 1 aF past the limit to the other drain fails} -body {
+    case_faults pair_coupling_far.ext
+} -result {{gb to da 0.501 fF, over 0.500 fF}}
+
+test coupling-mirror {A and B 21 aF apart fail, either side larger} -body {
+    set caps [extracted_couplings [read_file [file join $root tests cases pair_coupling_mirror.ext]]]
+    set swapped $caps
+    dict set swapped {da ga} [dict get $caps {db gb}]
+    dict set swapped {db gb} [dict get $caps {da ga}]
+    list [gate_coupling_faults $caps 2000 500 20] [gate_coupling_faults $swapped 2000 500 20]
+} -result {{{ga to da and gb to db differ by 0.021 fF, over 0.020 fF}} {{ga to da and gb to db differ by 0.021 fF, over 0.020 fF}}}
+
+test coupling-garbled {a cap line without its value is refused} -body {
+    list [catch {case_faults pair_coupling_garbled.ext} message] $message
+} -result {1 {garbled coupling line: cap "gb" "ga"}}
+
+test coupling-missing-pair {an extraction without one gate to drain coupling is refused} -body {
+    list [catch {case_faults pair_coupling_missing.ext} message] $message
+} -result {1 {no coupling between gb and da}}
+
+test coupling-no-lines {an extraction without cap lines is refused} -body {
+    list [catch {extracted_couplings "tech sky130A\nport \"da\" 2 0 0 1 1 m2"} message] $message
+} -result {1 {no coupling capacitance in the extraction}}
+
+test coupling-no-file {a missing extraction is refused} -body {
+    catch {case_faults pair_coupling_absent.ext}
+} -result 1
 
 # Drain and source junction area per um of gate width, from the subcircuit:
 # each net's ad and as summed over all fingers, dummies included, over the
