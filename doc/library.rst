@@ -79,13 +79,16 @@ Ports
 ======  ================================  =====================================
 Port    One row                           Two rows
 ======  ================================  =====================================
-``da``  drain bus of A, metal 2           strap on metal 3, left of the rows
-``db``  drain bus of B, metal 2           strap on metal 3, right of the rows
+``da``  drain bus of A, metal 2           strap on metal 3, next to the rows
+                                          on the left
+``db``  drain bus of B, metal 2           strap on metal 3, next to the rows
+                                          on the right
 ``ga``  gate bus of A above the row,      strap on metal 2, far left
         metal 1
 ``gb``  gate bus of B below the row,      strap on metal 2, far right
         metal 1
-``s``   source bus, metal 2               strap on metal 3, left of the rows
+``s``   source bus, metal 2               strap on metal 3 outside the ``da``
+                                          strap on the left
 ``b``   guard ring strap, metal 1         guard ring strap, metal 1
 ======  ================================  =====================================
 
@@ -194,17 +197,33 @@ Drain wiring
 
 Every stripe carries a column of contacts, local interconnect and a metal 1
 stripe 0.26 um wide over the full finger width. Three metal 2 buses run over
-the fingers along the whole row, ``da`` on top, ``s`` in the middle and
-``db`` below, each up to 1 um high. The three buses need 1.18 um at least.
-On narrower fingers the metal 1 stripes reach past the diffusion on both
-sides by the same amount, and the gate contacts move out with them. Each stripe reaches its own bus through
-a via at the crossing. Because every bus spans the same stripes, ``da`` and
-``db`` have the same length, the same crossings and the same distance to the
-source bus, and the layout is a mirror image about the source bus apart from
-which stripes carry the vias. In two rows, ``da`` leaves by a metal 3 strap
-on the left and ``db`` by one on the right, so their wiring is a mirror
-image of each other. Gates are contacted in a zone above the row for A and
-below it for B, each with a metal 1 bus 0.3 um high.
+the fingers along the whole row, ``da`` above ``s`` and ``db`` below it.
+In one row they fill the stripe metal from top to bottom, each up to 1 um
+high, and need 1.18 um at least. In two rows the buses take the middle
+three of five equal slots, 0.675 um each at 4 um fingers and 2.02 um of
+stripe metal at least, and the slot next to each gate bus stays empty, so
+that no drain track runs along a gate bus. On narrower fingers the metal 1
+stripes reach past the diffusion on both sides by the same amount, and the
+gate contacts move out with them. Each stripe reaches its own bus through a
+via at the crossing. Because every bus spans the same stripes, ``da`` and
+``db`` have the same length, the same crossings and the same distance to
+the source bus, and the layout is a mirror image about the source bus apart
+from which stripes carry the vias. Gates are contacted in a zone above the
+row for A and below it for B, each with a metal 1 bus 0.3 um high.
+
+In two rows the straps lie beside the rows, A on the left and B on the
+right as mirror images. From the rows outwards they are the drain and the
+source on metal 3 and the gate on metal 2. Each drain bus stops at its own
+strap, and the source strap lies between the gate strap and the drain
+strap, so that the gate strap faces only source metal. In
+``pair_converter``, where ``ga`` is the balun's ``in`` and ``da`` its
+``on1``, this is what keeps ``in`` away from ``on1`` (finding R22). About
+0.11 fF a finger of gate to own drain coupling stays inside the fingers,
+between each gate's poly and its drain stripe, where no strap or bus can
+reach it. The tests ``coupling-pair_converter`` and
+``coupling-pair_buffer`` extract the cells and hold each gate's coupling to
+its own drain and to the other drain, and A and B to within 0.02 fF of each
+other. The extracted figures are in the table of port capacitances below.
 
 Subcircuit
 ~~~~~~~~~~
