@@ -6,7 +6,7 @@ namespace eval keaprim {
 }
 
 proc keaprim::mimarray_defaults {} {
-    return {unit_side 2.35 units {4 4} columns 4}
+    return {unit_side 2.35 units {4 4} columns 4 dummies 1}
 }
 
 # pattern
@@ -293,6 +293,10 @@ proc keaprim::mimarray_check {params} {
     if {![string is integer -strict $columns] || $columns < 1} {
         error "columns: $columns is not a column count of one or more"
     }
+    set dummies [dict get $p dummies]
+    if {$dummies ni {0 1}} {
+        error "dummies: $dummies is neither 1 (a ring of dummy units) nor 0 (a plain array)"
+    }
     dict set p pattern [mim_pattern $counts $columns]
     return $p
 }
@@ -346,13 +350,21 @@ proc keaprim::mim_pitch {side} {
 
 # drawing
 
+# The first row and column drawn, as indices of the full grid, which has a
+# ring of dummy units around the active grid. A plain array draws only the
+# active grid and puts its first unit at the origin, where the first dummy
+# lies otherwise.
+proc keaprim::mim_first {p} {
+    return [expr {[dict get $p dummies] ? 0 : 1}]
+}
+
 # Slots of channel j, above row j of the full grid: A and D are metal 2
 # tracks for bottom plates of row j and row j + 1, B and C metal 4 tracks
 # for their top plates.
 proc keaprim::mim_slot {p channel slot} {
     set side [dict get $p side_units]
     lassign [mim_pitch $side] pitch_x pitch_y
-    set floor [expr {$channel * $pitch_y + $side + [mim_margin]}]
+    set floor [expr {($channel - [mim_first $p]) * $pitch_y + $side + [mim_margin]}]
     set track [mim_track]
     set offset [mim_track_offset]
     set channel_height [mim_channel]
@@ -451,6 +463,10 @@ proc keaprim::mimarray_shapes {cell p} {
     set clearance [rule capm.11]
     set strip [mim_spine]
     set half_strip [expr {$strip / 2}]
+    set dummies [dict get $p dummies]
+    set first [mim_first $p]
+    set last [expr {$rows + 1 - $first}]
+    set last_column [expr {$columns + 1 - $first}]
 
     # tracks of every channel, full grid rows 0 to rows + 1
     set tracks {}
@@ -471,7 +487,7 @@ proc keaprim::mimarray_shapes {cell p} {
     # spines: top plates on metal 4 left and right, bottom plates on metal 1
     # right of them, the dummy ring outside all
     set grid_left [expr {-$side_margin}]
-    set grid_right [expr {($columns + 1) * $pitch_x + $side + $side_margin}]
+    set grid_right [expr {($last_column - $first) * $pitch_x + $side + $side_margin}]
     set spines [dict create]
     set x [expr {$grid_left - $space}]
     foreach capacitor [dict get $pattern left] {
@@ -493,15 +509,23 @@ proc keaprim::mimarray_shapes {cell p} {
     set ring_top [expr {($rows + 1) * $pitch_y + $side + $clearance}]
 
     # units
-    set first_active [expr {$pitch_x + $side / 2 - [mim_stub] / 2}]
-    set last_active [expr {$columns * $pitch_x + $side / 2 + [mim_stub] / 2}]
-    for {set row 0} {$row <= $rows + 1} {incr row} {
-        set y [expr {$row * $pitch_y}]
-        for {set column 0} {$column <= $columns + 1} {incr column} {
-            set x [expr {$column * $pitch_x}]
+    set first_active [expr {(1 - $first) * $pitch_x + $side / 2 - [mim_stub] / 2}]
+    set last_active [expr {($columns - $first) * $pitch_x + $side / 2 + [mim_stub] / 2}]
+    for {set row $first} {$row <= $last} {incr row} {
+        set y [expr {($row - $first) * $pitch_y}]
+        for {set column $first} {$column <= $last_column} {incr column} {
+            set x [expr {($column - $first) * $pitch_x}]
             set centre [expr {$x + $side / 2}]
             set middle [expr {$y + $side / 2}]
-            if {$row == 0} {
+            set active [expr {$row > 0 && $row <= $rows && $column > 0 && $column <= $columns}]
+            if {$active} {
+                set capacitor [lindex [dict get $pattern grid] [expr {$row - 1}] [expr {$column - 1}]]
+                if {$capacitor eq [lindex $ups $row]} {
+                    mim_active $p $x $y up [mim_slot $p $row B] [mim_slot $p [expr {$row - 1}] D]
+                } else {
+                    mim_active $p $x $y down [mim_slot $p [expr {$row - 1}] C] [mim_slot $p $row A]
+                }
+            } elseif {$row == 0} {
                 mim_dummy $p $x $y down [list [expr {$centre - $half_strip}] [expr {$ring_bottom - $strip}] \
                                              [expr {$centre + $half_strip}] [expr {$y - $margin}]]
             } elseif {$row == $rows + 1} {
@@ -510,16 +534,9 @@ proc keaprim::mimarray_shapes {cell p} {
             } elseif {$column == 0} {
                 mim_dummy $p $x $y down [list [expr {$ring_left - $strip}] [expr {$middle - $half_strip}] \
                                              [expr {$x - $side_margin}] [expr {$middle + $half_strip}]]
-            } elseif {$column == $columns + 1} {
+            } else {
                 mim_dummy $p $x $y down [list [expr {$x + $side + $side_margin}] [expr {$middle - $half_strip}] \
                                              [expr {$ring_right + $strip}] [expr {$middle + $half_strip}]]
-            } else {
-                set capacitor [lindex [dict get $pattern grid] [expr {$row - 1}] [expr {$column - 1}]]
-                if {$capacitor eq [lindex $ups $row]} {
-                    mim_active $p $x $y up [mim_slot $p $row B] [mim_slot $p [expr {$row - 1}] D]
-                } else {
-                    mim_active $p $x $y down [mim_slot $p [expr {$row - 1}] C] [mim_slot $p $row A]
-                }
             }
         }
     }
@@ -559,24 +576,26 @@ proc keaprim::mimarray_shapes {cell p} {
     }
 
     # dummy ring
-    set sides [list \
-        [list [expr {$ring_left - $strip}] [expr {$ring_bottom - $strip}] [expr {$ring_right + $strip}] $ring_bottom] \
-        [list [expr {$ring_left - $strip}] $ring_top [expr {$ring_right + $strip}] [expr {$ring_top + $strip}]] \
-        [list [expr {$ring_left - $strip}] $ring_bottom $ring_left $ring_top] \
-        [list $ring_right $ring_bottom [expr {$ring_right + $strip}] $ring_top]]
-    foreach box $sides {
-        rect m3 {*}$box
+    if {$dummies} {
+        set sides [list \
+            [list [expr {$ring_left - $strip}] [expr {$ring_bottom - $strip}] [expr {$ring_right + $strip}] $ring_bottom] \
+            [list [expr {$ring_left - $strip}] $ring_top [expr {$ring_right + $strip}] [expr {$ring_top + $strip}]] \
+            [list [expr {$ring_left - $strip}] $ring_bottom $ring_left $ring_top] \
+            [list $ring_right $ring_bottom [expr {$ring_right + $strip}] $ring_top]]
+        foreach box $sides {
+            rect m3 {*}$box
+        }
+        dict set ports $mim_dummy [port_label $mim_dummy m3 {*}[lindex $sides 0]]
     }
-    dict set ports $mim_dummy [port_label $mim_dummy m3 {*}[lindex $sides 0]]
 
     # report
-    set grid {}
-    set dummies [string repeat D [expr {$columns + 2}]]
-    lappend grid $dummies
-    foreach row [lreverse [dict get $pattern grid]] {
-        lappend grid D[join [lmap capacitor $row {lindex $mim_letters $capacitor}] {}]D
+    set grid [lmap row [lreverse [dict get $pattern grid]] {
+        join [lmap capacitor $row {lindex $mim_letters $capacitor}] {}
+    }]
+    if {$dummies} {
+        set ring [string repeat D [expr {$columns + 2}]]
+        set grid [list $ring {*}[lmap line $grid {string cat D $line D}] $ring]
     }
-    lappend grid $dummies
     set capacitors [dict create]
     foreach count $counts letter [lrange $mim_letters 0 [expr {[llength $counts] - 1}]] \
         index [lsearch -all $counts *] {
@@ -584,9 +603,12 @@ proc keaprim::mimarray_shapes {cell p} {
             top top[expr {$index + 1}] bottom bottom[expr {$index + 1}] units $count \
             capacitance_fF [format %.3f [expr {$count * [mim_unit_capacitance [dict get $p unit_side]]}]]]
     }
-    set mim [dict create net $mim_dummy grid $grid origin {0.000 0.000} \
-                 pitch [um_box [list $pitch_x $pitch_y]] side [format %.3f [tech::um $side]] \
-                 capacitors $capacitors]
+    set mim [expr {$dummies ? [dict create net $mim_dummy] : [dict create dummies 0]}]
+    dict set mim grid $grid
+    dict set mim origin {0.000 0.000}
+    dict set mim pitch [um_box [list $pitch_x $pitch_y]]
+    dict set mim side [format %.3f [tech::um $side]]
+    dict set mim capacitors $capacitors
     return [dict create generator mimarray cell $cell bbox [um_box [bbox]] ports $ports \
                 ring {} rows {} mim $mim]
 }
@@ -600,8 +622,9 @@ proc keaprim::mim_unit_capacitance {side} {
     return [expr {$area * ($side + $grow) * ($side + $grow)}]
 }
 
-# Subcircuit from the parameters: one instance per unit, dummies included,
-# with w and l as Magic extracts them. The top plate comes first.
+# Subcircuit from the parameters: one instance per unit, dummies included
+# where there are any, with w and l as Magic extracts them. The top plate
+# comes first.
 proc keaprim::mimarray_spice {cell p} {
     variable mim_model
     variable mim_letters
@@ -611,10 +634,11 @@ proc keaprim::mimarray_spice {cell p} {
     set pattern [dict get $p pattern]
     set columns [dict get $p columns]
     set rows [dict get $pattern rows]
+    set first [mim_first $p]
     set devices {}
     set numbers [dict create]
-    for {set row 0} {$row <= $rows + 1} {incr row} {
-        for {set column 0} {$column <= $columns + 1} {incr column} {
+    for {set row $first} {$row <= $rows + 1 - $first} {incr row} {
+        for {set column $first} {$column <= $columns + 1 - $first} {incr column} {
             if {$row == 0 || $row == $rows + 1 || $column == 0 || $column == $columns + 1} {
                 set letter D
                 set nets [list $mim_dummy $mim_dummy]
@@ -632,6 +656,8 @@ proc keaprim::mimarray_spice {cell p} {
     for {set capacitor 1} {$capacitor <= [llength $counts]} {incr capacitor} {
         lappend ports top$capacitor bottom$capacitor
     }
-    lappend ports $mim_dummy
+    if {[dict get $p dummies]} {
+        lappend ports $mim_dummy
+    }
     return [dict create cell $cell generator mimarray ports $ports devices $devices]
 }

@@ -676,6 +676,32 @@ test check_layout-mim-9 {reported pitch below the unit side cannot be read} -bod
     check_layout::read_mim mim_case.tcl {net dummy grid {DDD DAD DDD} origin {0 0} pitch {1.5 4} side 2}
 } -returnCodes error -match glob -result {*pitch 1.5 is smaller than the unit side 2}
 
+test check_layout-mim-14 {a plain pattern of one row without a dummy net is read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 grid {AB} origin {0 0} pitch {4 4} side 2}
+} -result {}
+
+test check_layout-mim-15 {a plain pattern without a row cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 grid {} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -match glob -result {*mim grid has no row}
+
+test check_layout-mim-16 {a plain pattern with a dummy unit cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 grid {AD} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -match glob -result {*mim grid row AD of a plain array holds a dummy}
+
+test check_layout-mim-17 {a plain pattern that names a dummy net cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 net dummy grid {AB} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -match glob -result {*mim names the dummy net dummy of a plain array}
+
+test check_layout-mim-18 {a dummies entry other than 1 or 0 cannot be read} -body {
+    list [catch {check_layout::read_mim mim_case.tcl {dummies 2 net dummy grid {DDD DAD DDD} origin {0 0} pitch {4 4} side 2}} first] \
+        $first [catch {check_layout::read_mim mim_case.tcl {dummies yes net dummy grid {DDD DAD DDD} origin {0 0} pitch {4 4} side 2}} second] \
+        $second
+} -result {1 {mim_case.tcl: mim dummies 2 is neither 1 nor 0} 1 {mim_case.tcl: mim dummies yes is neither 1 nor 0}}
+
+test check_layout-mim-19 {a pattern with dummies 1 still needs its ring of three rows} -body {
+    check_layout::read_mim mim_case.tcl {dummies 1 net dummy grid {DAD DDD} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -match glob -result {*a ring of dummies needs three at least}
+
 test check_layout-mim-10 {report without a mim pattern cannot run the check} -body {
     check_layout::mim [check_layout::read_ext [check_layout_test::case mim_ok.ext]] \
         [check_layout::read_report [check_layout_test::case ring_case.tcl]]

@@ -9,6 +9,7 @@ namespace eval mimarray_test {
 }
 lappend auto_path [file join $mimarray_test::root lib]
 package require keaprim
+source [file join $mimarray_test::root scripts check_layout.tcl]
 
 file mkdir $mimarray_test::scratch
 testConstraint magic [expr {[auto_execok magic] ne ""}]
@@ -139,6 +140,28 @@ proc mimarray_test::crossings {pattern} {
         }
     }
     return $crossings
+}
+
+proc mimarray_test::flatten {cell folder} {
+    global env
+    variable root
+    variable scratch
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set env(CELL) $cell
+    set env(BUILD) $folder
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root scripts flatten.tcl] \
+            2> [file join $scratch mimarray_flatten.txt] > /dev/null
+    }]
+    unset env(CELL) env(BUILD)
+    return $status
+}
+
+# the own MIM check of a report case against an extraction case
+proc mimarray_test::check_case {report ext} {
+    variable cases
+    return [check_layout::mim [check_layout::read_ext [file join $cases $ext]] \
+                [check_layout::read_report [file join $cases $report]]]
 }
 
 proc mimarray_test::fresh {name} {
@@ -352,9 +375,20 @@ test mim-check-unknown {an unknown key is refused and named} -body {
     mimarray_test::check_error {unit_sides 2}
 } -result {unit_sides: not a parameter of mimarray}
 
+test mim-check-dummies {dummies other than 1 or 0 are refused and named} -body {
+    lmap value {2 -1 yes {} 01 1.0} {mimarray_test::check_error [list dummies $value]}
+} -result [lmap value {2 -1 yes {} 01 1.0} {
+    string cat "dummies: $value is neither 1 (a ring of dummy units) nor 0 (a plain array)"
+}]
+
+test mim-check-dummies-taken {dummies of 1 and 0 are taken, and 1 is the default} -body {
+    list [dict get [keaprim::mimarray_check {dummies 0}] dummies] \
+        [dict get [keaprim::mimarray_check {dummies 1}] dummies] [dict get [keaprim::mimarray_check {}] dummies]
+} -result {0 1 1}
+
 foreach {case parameter} {
     bad_mim_small_side unit_side bad_mim_off_grid unit_side bad_mim_zero_count units
-    bad_mim_empty units bad_mim_unknown_key unit_count bad_mim_two_odd units
+    bad_mim_empty units bad_mim_unknown_key unit_count bad_mim_two_odd units bad_mim_dummies dummies
 } {
     test mim-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
         set folder [mimarray_test::fresh $case]
@@ -405,6 +439,82 @@ test mim-spice {the subcircuit holds one instance per unit, dummies on the dummy
         [dict get [lindex [dict get $netlist devices] 0] params]
 } -result {{top1 bottom1 top2 bottom2 top3 bottom3 dummy} {{dummy dummy} 16 {top1 bottom1} 3 {top2 bottom2} 2 {top3 bottom3} 4} {w 1 l 1}}
 
+# plain arrays
+
+test mim-plain-report {a plain array reports its active grid alone, no dummy net and no dummy port} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check [mimarray_test::cell_params mim_minimum]]
+    dict set p dummies 0
+    set report [keaprim::mimarray_shapes mim_minimum $p]
+    set mim [dict get $report mim]
+    list [dict get $mim dummies] [dict exists $mim net] [dict get $mim grid] [lsort [dict keys [dict get $report ports]]]
+} -result {0 0 {CBC AAA CBC} {bottom1 bottom2 bottom3 top1 top2 top3}}
+
+test mim-plain-spice {a plain array's subcircuit holds the active units alone and no dummy port} -body {
+    set p [keaprim::mimarray_check [dict replace [mimarray_test::cell_params mim_minimum] dummies 0]]
+    set netlist [keaprim::mimarray_spice mim_minimum $p]
+    set nets [dict create]
+    foreach device [dict get $netlist devices] {
+        dict incr nets [join [dict get $device nets]]
+    }
+    list [dict get $netlist ports] [lsort -stride 2 [dict get $nets]]
+} -result {{top1 bottom1 top2 bottom2 top3 bottom3} {{top1 bottom1} 3 {top2 bottom2} 2 {top3 bottom3} 4}}
+
+# Without its ring the array loses one pitch each side, and its first unit
+# moves to the origin, where the first dummy lay. The two by two array of
+# 1 um units of mim-size then ends left at the top plate spine of A, at
+# -0.94 um, and right at the bottom plate spine of B, 10.98 - 2 x 2.48 =
+# 6.02 um. The outer channels keep only the tracks of the rows beside
+# them. Below the grid the lowest is the metal 4 track of B's top plates,
+# 0.405 + 0.4 + 0.3 = 1.105 um under the plates; above it the metal 4 track
+# of B's top plates in the top row, ending 3.51 + 1 + 0.405 + 0.4 + 0.3 =
+# 5.615 um above the origin.
+test mim-plain-size {a plain two by two array of 1 um units measures as calculated by hand} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check {unit_side 1 units {2 2} columns 2 dummies 0}]
+    dict get [keaprim::mimarray_shapes size $p] bbox
+} -result {-0.940 -1.105 6.020 5.615}
+
+test mim-dummies-default {dummies 1 draws and writes what the default does} -body {
+    set params [mimarray_test::cell_params mim_minimum]
+    set drawn {}
+    set written {}
+    foreach given [list $params [dict replace $params dummies 1]] {
+        keaprim::reset
+        set p [keaprim::mimarray_check $given]
+        lappend drawn [list [keaprim::mimarray_shapes mim_minimum $p] $keaprim::shapes $keaprim::labels]
+        lappend written [keaprim::mimarray_spice mim_minimum $p]
+    }
+    list [expr {[lindex $drawn 0] eq [lindex $drawn 1]}] [expr {[lindex $written 0] eq [lindex $written 1]}]
+} -result {1 1}
+
+test mim-plain-check {a plain array built from its case passes the own checks} -constraints magic -body {
+    set folder [mimarray_test::fresh mim_plain]
+    lassign [mimarray_test::build $mimarray_test::cases mim_plain $folder] status
+    set flattened [mimarray_test::flatten mim_plain $folder]
+    set check [file join $folder check mim_plain]
+    set ext [check_layout::read_ext [file join $check mim_plain_flat.ext]]
+    set report [check_layout::read_report [file join $folder report mim_plain.tcl]]
+    list $status $flattened [check_layout::mim $ext $report] \
+        [lindex [check_layout::units [check_layout::read_mag [file join $check mim_plain_flat.mag]] $ext] 0]
+} -result {0 0 {pass {3 by 3 units (3 A, 6 B), each on its letter's plates, a plain array without dummies}} pass}
+
+test mim-plain-case {units of a plain case on their letters' plates pass, capacitor units on the edge included} -body {
+    mimarray_test::check_case mim_plain_case.tcl mim_plain_ok.ext
+} -result {pass {2 by 2 units (2 A, 2 B), each on its letter's plates, a plain array without dummies}}
+
+test mim-plain-missing {a plain grid that reports one unit more than is extracted fails there} -body {
+    mimarray_test::check_case mim_plain_case.tcl mim_plain_missing.ext
+} -result {FAIL {unit A at column 2, row 2 from the bottom holds 0 capacitors, not one}}
+
+test mim-plain-wide {a plain grid reported a column wider than it is drawn fails on that column} -body {
+    mimarray_test::check_case mim_plain_wide.tcl mim_plain_ok.ext
+} -result {FAIL {unit A at column 3, row 1 from the bottom holds 0 capacitors, not one; unit B at column 3, row 2 from the bottom holds 0 capacitors, not one}}
+
+test mim-plain-shorted {a plain unit with both plates on one net fails} -body {
+    mimarray_test::check_case mim_plain_case.tcl mim_plain_shorted.ext
+} -result {FAIL {unit B at column 2, row 1 from the bottom has its plates on bottom2 and bottom2}}
+
 test mim-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
     set first [mimarray_test::fresh mim_first]
     set second [mimarray_test::fresh mim_second]
@@ -433,13 +543,16 @@ proc mimarray_test::simulate {cell p} {
     set nodes {}
     set sources {}
     set control {}
-    for {set index 1} {$index <= [llength [dict get $p units]]} {incr index} {
-        lappend nodes t$index 0
+    foreach port [dict get $netlist ports] {
+        if {![regexp {^top([0-9]+)$} $port -> index]} {
+            lappend nodes 0
+            continue
+        }
+        lappend nodes t$index
         lappend sources "vtop$index t$index 0 dc 0 ac 1"
         lappend control "let c$index = -imag(i(vtop$index)) / (2 * pi * 1e6)" \
             "echo capacitance $index \$&c$index"
     }
-    lappend nodes 0
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set deck [join [list "$cell capacitance" ".lib $library tt" ".include $cell.spice" \
                         "xarray [join $nodes] $cell" {*}$sources ".control" "set num_threads=1" \

@@ -1,12 +1,14 @@
 # Every unit of the reported grid holds one extracted capacitor: a dummy
 # with both plates on the dummy net, a unit of a capacitor on that
-# capacitor's own pair of nets.
+# capacitor's own pair of nets. A plain array has neither dummies nor a
+# dummy net.
 proc check_layout::mim {ext report} {
     if {![dict exists $report mim]} {
         error "the report has no mim pattern"
     }
     set mim [dict get $report mim]
-    set net [dict get $mim net]
+    set dummies [expr {[dict exists $mim dummies] ? [dict get $mim dummies] : 1}]
+    set net [expr {$dummies ? [dict get $mim net] : {}}]
     set grid [dict get $mim grid]
     lassign [dict get $mim origin] origin_x origin_y
     lassign [dict get $mim pitch] pitch_x pitch_y
@@ -19,7 +21,7 @@ proc check_layout::mim {ext report} {
     for {set line 0} {$line < $lines} {incr line} {
         for {set column 0} {$column < $columns} {incr column} {
             set edge [expr {$line == 0 || $line == $lines - 1 || $column == 0 || $column == $columns - 1}]
-            if {$edge && [string index [lindex $grid $line] $column] ne "D"} {
+            if {$dummies && $edge && [string index [lindex $grid $line] $column] ne "D"} {
                 lappend problems "the reported grid has unit\
                     [string index [lindex $grid $line] $column] on its outer ring"
             }
@@ -80,7 +82,7 @@ proc check_layout::mim {ext report} {
                 }
                 continue
             }
-            if {$net in $pair || [lindex $pair 0] eq [lindex $pair 1]} {
+            if {($dummies && $net in $pair) || [lindex $pair 0] eq [lindex $pair 1]} {
                 lappend problems "$at has its plates on [join $pair { and }]"
                 continue
             }
@@ -107,6 +109,6 @@ proc check_layout::mim {ext report} {
     foreach letter [lsort [dict keys $counts]] {
         lappend summary "[dict get $counts $letter] $letter"
     }
-    return [list pass "$columns by $lines units ([join $summary {, }]), each on its letter's plates,\
-        dummies around the grid on $net"]
+    set around [expr {$dummies ? "dummies around the grid on $net" : "a plain array without dummies"}]
+    return [list pass "$columns by $lines units ([join $summary {, }]), each on its letter's plates, $around"]
 }

@@ -326,22 +326,37 @@ proc check_layout::read_mim {path mim} {
     if {![string is list $mim] || [llength $mim] % 2} {
         error "$path: mim is not a dict"
     }
-    foreach key {net grid origin pitch side} {
+    # a report without the key has a ring of dummies
+    set dummies [expr {[dict exists $mim dummies] ? [dict get $mim dummies] : 1}]
+    if {$dummies ni {0 1}} {
+        error "$path: mim dummies $dummies is neither 1 nor 0"
+    }
+    set keys [expr {$dummies ? {net grid origin pitch side} : {grid origin pitch side}}]
+    foreach key $keys {
         if {![dict exists $mim $key]} {
             error "$path: mim has no key $key"
         }
     }
-    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $mim net]]} {
+    if {!$dummies && [dict exists $mim net]} {
+        error "$path: mim names the dummy net [dict get $mim net] of a plain array"
+    }
+    if {$dummies && ![regexp {^[a-z][a-z0-9_]*$} [dict get $mim net]]} {
         error "$path: mim net [dict get $mim net] is not a net name"
     }
     set grid [dict get $mim grid]
-    if {[llength $grid] < 3} {
+    if {$dummies && [llength $grid] < 3} {
         error "$path: mim grid has [llength $grid] rows, a ring of dummies needs three at least"
+    }
+    if {[llength $grid] < 1} {
+        error "$path: mim grid has no row"
     }
     set columns [string length [lindex $grid 0]]
     foreach line $grid {
         if {![regexp {^[A-Z]+$} $line] || [string length $line] != $columns} {
             error "$path: mim grid row $line is not a string of $columns unit letters"
+        }
+        if {!$dummies && [string first D $line] >= 0} {
+            error "$path: mim grid row $line of a plain array holds a dummy"
         }
     }
     foreach key {origin pitch} {
