@@ -1,4 +1,5 @@
 generator mimarray
 unit_side 9.5
-units {10 10}
-columns 5
+units {6}
+columns 3
+dummies 0

@@ -515,6 +515,20 @@ test mim-plain-shorted {a plain unit with both plates on one net fails} -body {
     mimarray_test::check_case mim_plain_case.tcl mim_plain_shorted.ext
 } -result {FAIL {unit B at column 2, row 1 from the bottom has its plates on bottom2 and bottom2}}
 
+test mim-plain-repeatable {a plain cell's rebuild gives byte-identical files} -constraints magic -body {
+    set first [mimarray_test::fresh mim_plain_first]
+    set second [mimarray_test::fresh mim_plain_second]
+    lassign [mimarray_test::build $mimarray_test::cells mim_coupling $first] status_first
+    lassign [mimarray_test::build $mimarray_test::cells mim_coupling $second] status_second
+    set differ {}
+    foreach kind {mag/mim_coupling.mag spice/mim_coupling.spice report/mim_coupling.tcl} {
+        if {[mimarray_test::contents [file join $first $kind]] ne [mimarray_test::contents [file join $second $kind]]} {
+            lappend differ $kind
+        }
+    }
+    list $status_first $status_second $differ
+} -result {0 0 {}}
+
 test mim-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
     set first [mimarray_test::fresh mim_first]
     set second [mimarray_test::fresh mim_second]
@@ -618,10 +632,19 @@ test mim-ngspice-decoupling {mim_decoupling is 2 pF within 1 %} -constraints ngs
     mimarray_test::hand_faults mim_decoupling {2000.0}
 } -result {}
 
-# 2 fF/um2 x (9.5 + 0.15 um)^2 = 186.245 fF a unit, 10 units make
-# 1862.45 fF on each side.
-test mim-ngspice-coupling {both capacitors of mim_coupling are 1.862 pF within 1 %} -constraints ngspice -body {
-    mimarray_test::hand_faults mim_coupling {1862.45 1862.45}
+# 2 fF/um2 x (9.5 + 0.15 um)^2 = 186.245 fF a unit, 6 units make
+# 1117.47 fF. The hand value follows the cell's side and count, which the
+# balun study sets.
+test mim-ngspice-coupling {mim_coupling is its units' hand value within 1 %} -constraints ngspice -body {
+    set params [mimarray_test::cell_params mim_coupling]
+    set hand [expr {2.0 * ([dict get $params unit_side] + 0.15) ** 2 * [dict get $params units]}]
+    mimarray_test::hand_faults mim_coupling [list $hand]
+} -result {}
+
+# 2 fF/um2 x (11.03 + 0.15 um)^2 = 249.985 fF a unit, 8 units make
+# 1999.88 fF on each of tail_gate and vcas.
+test mim-ngspice-tail-bias {both capacitors of mim_tail_bias are 2 pF within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_tail_bias {1999.88 1999.88}
 } -result {}
 
 # 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit, so 3, 2 and 4 units make

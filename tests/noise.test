@@ -254,19 +254,23 @@ proc noise_test::sides {text} {
     return $found
 }
 
-test noise-hand-coupled {the balun's buffer gates are coupled through 10 MIM devices and biased through 6 segments} -body {
-    noise_test::sides [noise_hand::schematic]
-} -result {m4 xdut.buffer_gate_p 10 6 m5 xdut.buffer_gate_n 10 6}
+# Each side has a mim_coupling instance of its own, so a gate is coupled
+# through that cell's units alone.
+test noise-hand-coupled {each buffer gate is coupled through the units of its own mim_coupling and biased through 6 segments} -body {
+    set units [lindex [dict get [keaprim::read_cell [file join $noise_test::root cells mim_coupling.tcl]] units] 0]
+    set found [noise_test::sides [noise_hand::schematic]]
+    expr {$found eq [list m4 xdut.buffer_gate_p $units 6 m5 xdut.buffer_gate_n $units 6] ? "as the cell" : $found}
+} -result {as the cell}
 
 test noise-hand-direct-found {a buffer with its gates on op1 and on1 has neither coupling nor bias chains} -body {
     noise_test::sides [noise_test::variant {
-        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling "" Xgate_bias ""
+        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling_p "" Xcoupling_n "" Xgate_bias ""
     }]
 } -result {m4 xdut.op1 0 {} m5 xdut.on1 0 {}}
 
 test noise-hand-direct {the directly coupled buffer's bench figure agrees with its hand value within 5 %} -constraints ngspice -body {
     set result [noise_hand::run [file join $noise_test::scratch direct] tt 27 [noise_test::variant {
-        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling "" Xgate_bias ""
+        Xbuffer "Xbuffer outn outp op1 on1 buffer_tail vss pair_buffer" Xcoupling_p "" Xcoupling_n "" Xgate_bias ""
     }]]
     set ratio [expr {[dict get $result onoise_nv] / [dict get $result hand_nv]}]
     expr {abs($ratio - 1) <= 0.05 ? 1 : "onoise_nv [dict get $result onoise_nv], hand [dict get $result hand_nv]"}
@@ -275,10 +279,17 @@ test noise-hand-direct {the directly coupled buffer's bench figure agrees with i
 test noise-hand-coupled-swapped {gates coupled to the other converter output are refused} -body {
     noise_test::error_of {
         noise_hand::elements [noise_test::variant {
-            Xcoupling "Xcoupling on1 buffer_gate_p op1 buffer_gate_n vss mim_coupling"
+            Xcoupling_p "Xcoupling_p on1 buffer_gate_p mim_coupling"
+            Xcoupling_n "Xcoupling_n op1 buffer_gate_n mim_coupling"
         }] noise.spice
     }
 } -match glob -result {the gate of M4 is on xdut.buffer_gate_p, which is neither xdut.op1 nor coupled to it*}
+
+test noise-hand-coupled-one-side {a buffer gate whose coupling instance is missing is refused} -body {
+    noise_test::error_of {
+        noise_hand::elements [noise_test::variant {Xcoupling_n ""}] noise.spice
+    }
+} -match glob -result {the gate of M5 is on xdut.buffer_gate_n, which is neither xdut.on1 nor coupled to it*}
 
 test noise-hand-bias-elsewhere {a gate biased from vcm is refused} -body {
     noise_test::error_of {

@@ -12,7 +12,8 @@ Xconverter on1 op1 in vcm x vss pair_converter
 Xconverter_load vdd on1 vdd op1 vss res_load_converter
 
 * buffer, coupled through MIM with bottom plates on its gates, which vdd biases
-Xcoupling op1 buffer_gate_p on1 buffer_gate_n vss mim_coupling
+Xcoupling_p op1 buffer_gate_p mim_coupling
+Xcoupling_n on1 buffer_gate_n mim_coupling
 Xgate_bias vdd buffer_gate_p vdd buffer_gate_n vss res_gate_bias
 Xbuffer outn outp buffer_gate_p buffer_gate_n buffer_tail vss pair_buffer
 Xbuffer_load vdd outn vdd outp vss res_load_buffer
