@@ -1,5 +1,5 @@
 generator mimarray
-unit_side 9.5
-units {6}
-columns 3
+unit_side 24.35
+units {1}
+columns 1
 dummies 0

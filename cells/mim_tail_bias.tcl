@@ -1,5 +1,5 @@
 generator mimarray
-unit_side 11.03
-units {8 8}
-columns 4
+unit_side 22.2
+units {2 2}
+columns 2
 dummies 0

@@ -643,8 +643,9 @@ test mim-ngspice-coupling {mim_coupling is its units' hand value within 1 %} -co
 
 # 2 fF/um2 x (11.03 + 0.15 um)^2 = 249.985 fF a unit, 8 units make
 # 1999.88 fF on each of tail_gate and vcas.
+# 2 fF/um2 x (22.2 + 0.15 um)^2 = 999.045 fF a unit, two units each
 test mim-ngspice-tail-bias {both capacitors of mim_tail_bias are 2 pF within 1 %} -constraints ngspice -body {
-    mimarray_test::hand_faults mim_tail_bias {1999.88 1999.88}
+    mimarray_test::hand_faults mim_tail_bias {1998.09 1998.09}
 } -result {}
 
 # 2 fF/um2 x (1 + 0.15 um)^2 = 2.645 fF a unit, so 3, 2 and 4 units make
