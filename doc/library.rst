@@ -818,7 +818,7 @@ mimarray
 ``mimarray`` draws a grid of square unit capacitors of the kit's
 ``sky130_fd_pr__cap_mim_m3_1`` and shares the units out among up to three
 capacitors in a common-centroid pattern. A ring of dummy units of the same
-size surrounds the grid. Each unit is a plate of the MIM layer over its own
+size surrounds the grid, unless the array is plain. Each unit is a plate of the MIM layer over its own
 island of metal 3. The metal 3 island is the bottom plate, and the MIM plate
 is the top plate, contacted up to metal 4 over almost its whole area.
 
@@ -842,9 +842,18 @@ Parameters
    * - ``columns``
      - 4
      - columns of the active grid, which must divide the total unit count
+   * - ``dummies``
+     - 1
+     - 1 for a ring of dummy units, 0 for a plain array
 
 The rows of the active grid follow from the total count and ``columns``.
 A count that does not fill the grid is refused rather than padded.
+
+A plain array holds the active units alone, with the bottom-left plate at
+the origin. It has no dummy units, no metal 3 ring and no ``dummy`` port.
+It suits capacitors that need no matching, such as coupling and
+decoupling, where the dummy ring would multiply the area of a few large
+units. Its wiring is the same as in an array with dummies.
 
 Ports
 ~~~~~
@@ -856,11 +865,12 @@ Port               Drawn as
 ``bottom<k>``      bottom plate of capacitor k, a metal 1 spine right of the
                    grid
 ``dummy``          both plates of every dummy unit, the bottom side of the
-                   metal 3 ring around the array
+                   metal 3 ring around the array, absent in a plain array
 =================  ========================================================
 
 Capacitor 1 is lettered A in the pattern, capacitor 2 B and capacitor 3 C.
-The subcircuit's port order is ``top1 bottom1 top2 bottom2 ... dummy``.
+The subcircuit's port order is ``top1 bottom1 top2 bottom2 ... dummy``,
+without ``dummy`` in a plain array.
 
 Bottom plate
 ~~~~~~~~~~~~
@@ -873,6 +883,28 @@ capacitance does least harm. In the balun, CB and CD have their bottom plate
 on ``vss``. CF has its bottom plate on ``in``, the driven side, and not on
 ``op1``. CC, the coupling capacitor of the buffer, has its bottom plates on
 the buffer gates, as the balun reference explains in section "Circuit".
+The decoupling of ``tail_gate`` and ``vcas`` has its bottom plates on
+``vss``.
+
+The extracted parasitics of plain one-capacitor arrays, from
+``signoff extract`` of scratch cells at revision f0c0141, show the bottom
+plate's share falling with the unit side, because the margins and wiring
+of each unit add to its plate. Per pF of nominal capacitance:
+
+==============  =======  ============  ============  ============
+Unit side, um   Units    Top plate,    Bottom        Area,
+                         fF/pF         plate, fF/pF  um2/pF
+==============  =======  ============  ============  ============
+6               16       5.5           22.5          825
+9.5             6        4.1           17.5          684
+13              4        3.3           15.1          635
+24.35           1        3.0           10.8          572
+29.85           1        2.5           9.9           558
+==============  =======  ============  ============  ============
+
+Every size also extracts 43 to 49 fF/pF of wiring between the two plates,
+in parallel with the capacitor, so the extracted value lies 4 to 5 %
+above the nominal one.
 
 Capacitance
 ~~~~~~~~~~~
@@ -881,9 +913,9 @@ The kit model gives a unit of side w the capacitance
 c = ca (w + dw)^2, with ca = 2 fF/um2 and dw = 0.15 um at nominal, so a
 capacitor of n units has n ca (w + dw)^2. The report holds this value for
 each capacitor. The tests ``mim-ngspice-compensation``,
-``mim-ngspice-coupling``, ``mim-ngspice-decoupling`` and
-``mim-ngspice-minimum`` hold an AC run of the subcircuit of each library
-cell to it within 1 %. The
+``mim-ngspice-coupling``, ``mim-ngspice-decoupling``,
+``mim-ngspice-tail-bias`` and ``mim-ngspice-minimum`` hold an AC run of the
+subcircuit of each library cell to it within 1 %. The
 test ``mim-ngspice-report`` holds the report of every library cell to the
 formula.
 
@@ -904,8 +936,8 @@ capacitor whose placed count lags its even share most. A tie goes to the
 capacitor with the lower number in the first group and to the higher in
 the next, alternately, so that two capacitors of equal count form a
 checkerboard on a grid of an even number of rows and of columns. With an
-odd column count, as in ``mim_coupling``, every row still alternates, but
-the two middle rows read the same.
+odd column count every row still alternates, but the two middle rows read
+the same.
 
 Every row holds at most two capacitors, because the top plates of a row can
 reach only the metal 4 tracks of the channels just above and below it. With
@@ -927,14 +959,10 @@ The library cells, top row first, D for a dummy:
     D B B B D
     D D D D D
 
-``mim_coupling``, two capacitors of ten units::
+``mim_tail_bias``, a plain array of two capacitors of two units::
 
-    D D D D D D D
-    D A B A B A D
-    D B A B A B D
-    D B A B A B D
-    D A B A B A D
-    D D D D D D D
+    B A
+    A B
 
 ``mim_minimum``, 3, 2 and 4 units::
 
@@ -945,16 +973,17 @@ The library cells, top row first, D for a dummy:
     D D D D D
 
 ``mim_decoupling`` holds capacitor A in all 40 cells of five rows of
-eight columns inside its ring.
+eight columns inside its ring, and ``mim_coupling`` is one plain unit.
 
-The nominal values that the reports of ``make`` at revision 135fe26 give:
+The nominal values that the reports of ``make`` at revision c45c9bb give:
 
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
 mim_compensation    1.00       1, 8      2.645, 21.160
-mim_coupling        9.50       10, 10    1862.450, 1862.450
+mim_coupling        24.35      1         1200.500
 mim_decoupling      4.85       40        2000.000
+mim_tail_bias       22.20      2, 2      1998.090, 1998.090
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
 ==================  =========  ========  ======================
 
@@ -967,11 +996,21 @@ moves a capacitor by 2.645 fF. Two odd counts cannot both take the centre
 cell, and the sizing script only proposes pairs that ``mimarray`` can
 build.
 
-``mim_coupling`` holds CC of the balun, from ``op1`` to the gate of M4 on
-``top1`` and ``bottom1`` and from ``on1`` to the gate of M5 on ``top2`` and
-``bottom2``, with its dummies on vss. Each capacitor is ten units of
-9.5 um, 1862.45 fF, in four rows of five columns. The balun reference
-gives the reason for the coupling in section "Buffer coupling".
+``mim_coupling`` holds one side of CC of the balun, and the balun places
+it twice, from ``op1`` to the gate of M4 and from ``on1`` to the gate of
+M5, with ``top1`` on the converter output and ``bottom1`` on the gate. An
+earlier cell interleaved both sides in one array of ten units of 9.5 um a
+side. Its extraction held 27.7 fF between the two top plates and 29.5 fF
+between the bottom plates, which in antiphase cost most of the balun's
+bandwidth (finding R18). CC needs no matching, so each side is now one
+plain plate of 24.35 um, 1200.5 fF, whose bottom plate carries the least
+parasitic per pF of the sizes above. The balun reference gives the choice
+of the value in section "Coupling and tail bias for isolation".
+
+``mim_tail_bias`` decouples the tail bias lines to ``vss``, ``tail_gate``
+on ``top1`` and ``vcas`` on ``top2``, with both bottom plates on ``vss``
+(finding R19). The interleaving of the two capacitors does no harm, since
+both nets are held to AC ground.
 
 Wiring
 ~~~~~~
@@ -1032,7 +1071,8 @@ report holds a ``mim`` dict.
 ==================  ======================================================
 Key                 Value
 ==================  ======================================================
-``net``             the dummy net's name
+``dummies``         1 for a ring of dummy units, 0 for a plain array
+``net``             the dummy net's name, absent in a plain array
 ``grid``            the rows of the full grid, top row first, one letter a
                     unit, D for a dummy
 ``origin``          lower-left corner of the bottom-left unit's plate, um
@@ -1091,8 +1131,8 @@ order          the devices between the dummies follow the reported order.
                parallel, that shares no net with another letter or the ring
 mim            every unit of the reported MIM grid holds one extracted
                capacitor, the outer ring holds only dummies with both plates
-               on the dummy net, and the units of each capacitor share one
-               pair of plate nets of their own
+               on the dummy net where the array has dummies, and the units
+               of each capacitor share one pair of plate nets of their own
 units          the ports of the extraction lie on the labels of the same
                names, which proves that both files were read at one scale
 netlist        a ring on its own extracts to no device and to the ports of
