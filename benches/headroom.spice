@@ -34,28 +34,28 @@ let m5_vds = abs(@m.xdut.xbuffer.xb1.msky130_fd_pr__nfet_01v8_lvt[vds])
 let m5_vdsat = abs(@m.xdut.xbuffer.xb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "m5_vds = $&m5_vds"
 echo "m5_vdsat = $&m5_vdsat"
-let converter_tail_vds = abs(@m.xdut.xbias.xtail.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let converter_tail_vdsat = abs(@m.xdut.xbias.xtail.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let converter_tail_vds = abs(@m.xdut.xbias.xtail_converter.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let converter_tail_vdsat = abs(@m.xdut.xbias.xtail_converter.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "converter_tail_vds = $&converter_tail_vds"
 echo "converter_tail_vdsat = $&converter_tail_vdsat"
-let converter_tail_cascode_vds = abs(@m.xdut.xbias.xtail.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let converter_tail_cascode_vdsat = abs(@m.xdut.xbias.xtail.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let converter_tail_cascode_vds = abs(@m.xdut.xbias.xtail_converter.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let converter_tail_cascode_vdsat = abs(@m.xdut.xbias.xtail_converter.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "converter_tail_cascode_vds = $&converter_tail_cascode_vds"
 echo "converter_tail_cascode_vdsat = $&converter_tail_cascode_vdsat"
-let buffer_tail_vds = abs(@m.xdut.xbias.xtail.xout2_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let buffer_tail_vdsat = abs(@m.xdut.xbias.xtail.xout2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let buffer_tail_vds = abs(@m.xdut.xbias.xtail_buffer.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let buffer_tail_vdsat = abs(@m.xdut.xbias.xtail_buffer.xout1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "buffer_tail_vds = $&buffer_tail_vds"
 echo "buffer_tail_vdsat = $&buffer_tail_vdsat"
-let buffer_tail_cascode_vds = abs(@m.xdut.xbias.xtail.xcascode_out2_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let buffer_tail_cascode_vdsat = abs(@m.xdut.xbias.xtail.xcascode_out2_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let buffer_tail_cascode_vds = abs(@m.xdut.xbias.xtail_buffer.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let buffer_tail_cascode_vdsat = abs(@m.xdut.xbias.xtail_buffer.xcascode_out1_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "buffer_tail_cascode_vds = $&buffer_tail_cascode_vds"
 echo "buffer_tail_cascode_vdsat = $&buffer_tail_cascode_vdsat"
-let tail_reference_vds = abs(@m.xdut.xbias.xtail.xin_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let tail_reference_vdsat = abs(@m.xdut.xbias.xtail.xin_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let tail_reference_vds = abs(@m.xdut.xbias.xtail_buffer.xin_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let tail_reference_vdsat = abs(@m.xdut.xbias.xtail_buffer.xin_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "tail_reference_vds = $&tail_reference_vds"
 echo "tail_reference_vdsat = $&tail_reference_vdsat"
-let tail_reference_cascode_vds = abs(@m.xdut.xbias.xtail.xcascode_in_1.msky130_fd_pr__nfet_01v8_lvt[vds])
-let tail_reference_cascode_vdsat = abs(@m.xdut.xbias.xtail.xcascode_in_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let tail_reference_cascode_vds = abs(@m.xdut.xbias.xtail_buffer.xcascode_in_1.msky130_fd_pr__nfet_01v8_lvt[vds])
+let tail_reference_cascode_vdsat = abs(@m.xdut.xbias.xtail_buffer.xcascode_in_1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "tail_reference_cascode_vds = $&tail_reference_cascode_vds"
 echo "tail_reference_cascode_vdsat = $&tail_reference_cascode_vdsat"
 let pfet_diode_vds = abs(@m.xdut.xbias.xsource.xin_1.msky130_fd_pr__pfet_01v8_lvt[vds])

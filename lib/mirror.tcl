@@ -93,8 +93,8 @@ proc keaprim::mirror_check {params} {
         error "unit_fingers: $fingers is not an even finger count of two or more"
     }
     set reference [dict get $p reference]
-    if {![string is integer -strict $reference] || $reference < 1} {
-        error "reference: $reference is not a unit count of one or more"
+    if {![string is integer -strict $reference] || $reference < 0} {
+        error "reference: $reference is not a unit count of zero or more"
     }
     set outputs [dict get $p outputs]
     if {![string is list $outputs] || [llength $outputs] < 1
@@ -151,9 +151,21 @@ proc keaprim::mirror_nets {p kind branch} {
     return [list s $port in]
 }
 
+# Ports of the branches that have units in the rows. A mirror of reference
+# 0 draws no reference branch; its in is only the gate line of the rows.
+proc keaprim::mirror_drawn_ports {p} {
+    set ports {}
+    foreach branch [dict get $p branches] {
+        if {[dict get $branch count] > 0} {
+            lappend ports [dict get $branch port]
+        }
+    }
+    return $ports
+}
+
 # bus tracks of a row from the top down
 proc keaprim::mirror_track_nets {p kind} {
-    set ports [lmap branch [dict get $p branches] {dict get $branch port}]
+    set ports [mirror_drawn_ports $p]
     if {$kind eq "cascode"} {
         return [concat $ports [lmap port $ports {string cat inner_ $port}]]
     }
@@ -386,8 +398,8 @@ proc keaprim::mirror_shapes {cell p} {
         set left [expr {$mx1 - [rule m2.2]}]
         set right [expr {$mx2 + [rule m2.2]}]
         set index 0
-        foreach branch [dict get $p branches] {
-            set net inner_[dict get $branch port]
+        foreach port [mirror_drawn_ports $p] {
+            set net inner_$port
             if {$index % 2 == 0} {
                 set left [expr {$left - $width}]
                 dict set straps $net $left
@@ -424,15 +436,20 @@ proc keaprim::mirror_shapes {cell p} {
     }
 
     # The mirror gates join in on a metal 2 strap at the far left, which
-    # the in bus reaches past the other buses.
-    set strap [units 0.3]
-    set x [expr {$bx1 - [rule m2.2] - $strap}]
-    lassign [dict get $bottom gate_bus] gx1 g1 gx2 g2
-    rect m1 [expr {$x - [rule m1.5]}] $g1 $gx1 $g2
-    rect via1 $x $g1 [expr {$x + $strap}] $g2
-    lassign [dict get $labels in] layer lx1 t1 lx2 t2
-    rect m2 $x $t1 $bx1 $t2
-    rect m2 $x [expr {$g1 - [rule m1.5]}] [expr {$x + $strap}] $t2
+    # the in bus reaches past the other buses. Without a reference the gate
+    # bus is in itself, driven from a diode in another cell.
+    if {[dict get $p reference] > 0} {
+        set strap [units 0.3]
+        set x [expr {$bx1 - [rule m2.2] - $strap}]
+        lassign [dict get $bottom gate_bus] gx1 g1 gx2 g2
+        rect m1 [expr {$x - [rule m1.5]}] $g1 $gx1 $g2
+        rect via1 $x $g1 [expr {$x + $strap}] $g2
+        lassign [dict get $labels in] layer lx1 t1 lx2 t2
+        rect m2 $x $t1 $bx1 $t2
+        rect m2 $x [expr {$g1 - [rule m1.5]}] [expr {$x + $strap}] $t2
+    } else {
+        dict set labels in [concat m1 [dict get $bottom gate_bus]]
+    }
     if {$cascode} {
         dict set labels vcas [concat m1 [dict get [lindex $drawn 1] gate_bus]]
     }

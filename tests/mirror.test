@@ -47,10 +47,11 @@ proc mirror_test::fresh_folder {name} {
     return $folder
 }
 
-# parameters of a library cell, without the generator key
-proc mirror_test::cell_params {cell} {
+# parameters of a library cell, or of a case in another folder, without
+# the generator key
+proc mirror_test::cell_params {cell {folder cells}} {
     variable root
-    set params [read_file [file join $root cells $cell.tcl]]
+    set params [read_file [file join $root $folder $cell.tcl]]
     dict unset params generator
     return $params
 }
@@ -64,6 +65,16 @@ proc mirror_test::library_cells {} {
 
 proc mirror_test::letters {order} {
     return [join [lmap branch $order {string index RABCDEFGH $branch}] {}]
+}
+
+# Runs the own layout checks on a cell built and flattened into a folder;
+# returns the exit status and the printed lines.
+proc mirror_test::check_run {cell folder} {
+    variable root
+    set ::env(BUILD) $folder
+    set status [catch {exec tclsh [file join $root scripts check_layout.tcl] $cell 2>@1} output]
+    unset ::env(BUILD)
+    return [list $status $output]
 }
 
 # Runs a script of scripts/ in magic with the given environment; returns
@@ -223,32 +234,52 @@ proc mirror_test::measures {output names} {
     return $values
 }
 
-# Deck holding every output at the voltage of in, with vcas from a source
-# when the mirror is cascoded. A pFET mirror has s and b on a 1.5 V rail
-# and its reference current drawn out of in. Prints each output's current
-# over the reference current.
-proc mirror_test::ratio_deck {cell params current} {
+# Deck of one or more cells of one polarity that share in, s, b and vcas,
+# holding every output at the voltage of in, with vcas from a source when
+# a mirror is cascoded. A pFET mirror has s and b on a 1.5 V rail and its
+# reference current drawn out of in. Prints each output's current over the
+# reference current as CELL_PORT.
+proc mirror_test::ratio_deck {cells current} {
     variable models
-    set p [keaprim::mirror_check $params]
-    set ports [keaprim::mirror_ports $p]
-    set outputs [lsearch -all -inline $ports out*]
-    set lines [list "* current ratio of $cell" ".lib $models tt" ".include $cell.spice" ".temp 27"]
-    if {[dict get $p polarity] eq "pfet"} {
+    set first [keaprim::mirror_check [lindex $cells 1]]
+    set lines [list "* current ratio of [join [dict keys $cells] { and }]" ".lib $models tt"]
+    foreach cell [dict keys $cells] {
+        lappend lines ".include $cell.spice"
+    }
+    lappend lines ".temp 27"
+    if {[dict get $first polarity] eq "pfet"} {
         lappend lines "Iref in 0 $current" "Vs s 0 1.5" "Vb b 0 1.5"
         set sign -1
     } else {
         lappend lines "Iref 0 in $current" "Vs s 0 0" "Vb b 0 0"
         set sign 1
     }
-    if {"vcas" in $ports} {
+    set names {}
+    set cascoded 0
+    dict for {cell params} $cells {
+        set ports [keaprim::mirror_ports [keaprim::mirror_check $params]]
+        set nets {}
+        foreach port $ports {
+            if {[string match out* $port]} {
+                set name ${cell}_$port
+                lappend names $name
+                lappend lines "E$name hold_$name 0 in 0 1" "V$name hold_$name $name 0"
+                lappend nets $name
+            } else {
+                lappend nets $port
+            }
+        }
+        if {"vcas" in $ports} {
+            set cascoded 1
+        }
+        lappend lines "X$cell [join $nets] $cell"
+    }
+    if {$cascoded} {
         lappend lines "Vcas vcas 0 1.0"
     }
-    foreach port $outputs {
-        lappend lines "E$port hold_$port 0 in 0 1" "V$port hold_$port $port 0"
-    }
-    lappend lines "X1 [join $ports] $cell" ".control" "op"
-    foreach port $outputs {
-        lappend lines "let ratio_$port = $sign * i(V$port) / $current" "echo \"$port = \$&ratio_$port\""
+    lappend lines ".control" "op"
+    foreach name $names {
+        lappend lines "let ratio_$name = $sign * i(V$name) / $current" "echo \"$name = \$&ratio_$name\""
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -308,13 +339,13 @@ test mirror-order-library {the library cells' rows read the same both ways and h
         lappend result $cell [expr {$order eq [lreverse $order]}] [lsort -unique $counts]
     }
     set result
-} -result {mirror_cascode_bias 1 1 mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail 1 1}
+} -result {mirror_cascode_bias 1 1 mirror_pfet 1 1 mirror_pfet_cascode 1 1 mirror_reference 1 1 mirror_tail_buffer 1 1 mirror_tail_converter 1 1}
 
 test mirror-order-cells {the library cells' unit orders, as the library reference lists them} -body {
     lmap cell [mirror_test::library_cells] {
         mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
     }
-} -result {RAR AARAABARRABAARAA BBARRABB ABARABA BABBABBABBABBABBARABBABBABBABBABBAB}
+} -result {RAR AARAABARRABAARAA BBARRABB ABARABA AAAAAAAAAAARAAAAAAAAAAA AAAAAAAAAAAA}
 
 test mirror-order-centre-odd {the odd branch takes the centre, in whichever place it is listed} -body {
     lmap counts {{2 11 24} {3 4 2} {2 4 5} {4 1}} {
@@ -329,6 +360,12 @@ test mirror-order-reference-centre {with even counts the reference is next to th
         lindex $order [expr {[llength $order] / 2}]
     }
 } -result {0 0 0}
+
+test mirror-order-no-reference {without reference units the outputs alone fill the row, an odd one in the centre} -body {
+    lmap counts {{0 12} {0 3 4} {0 4 3}} {
+        mirror_test::letters [keaprim::mirror_order $counts]
+    }
+} -result {AAAAAAAAAAAA BBAAABB ABABABA}
 
 test mirror-pick-both-ways {the branch furthest behind its share wins in either place} -body {
     list [keaprim::mirror_pick {0 1} {3 3}] [keaprim::mirror_pick {1 0} {3 3}] \
@@ -349,6 +386,10 @@ test mirror-order-two-odd {two odd counts are refused and outputs named, either 
     list [catch {keaprim::mirror_order {1 3}} first] $first \
         [catch {keaprim::mirror_order {2 5 3}} second] $second
 } -match glob -result {1 {outputs: the reference 1 and out1 3 units are two odd counts*} 1 {outputs: out1 5 and out2 3 units*}}
+
+test mirror-order-two-odd-no-reference {without reference units two odd outputs are still refused and named} -body {
+    list [catch {keaprim::mirror_order {0 3 5}} message] $message
+} -match glob -result {1 {outputs: out1 3 and out2 5 units are two odd counts*}}
 
 # bad parameters
 
@@ -389,9 +430,11 @@ test mirror-check-unit-fingers {odd, zero and garbled finger counts of a unit ar
     }
 } -match glob -result {{unit_fingers: 3 is not an even*} {unit_fingers: 0 is not an even*} {unit_fingers: two is not an even*}}
 
-test mirror-check-reference {a reference of no units is refused and named} -body {
-    mirror_test::check_error [mirror_test::params reference 0]
-} -match glob -result {reference: 0 is not a unit count*}
+test mirror-check-reference {a reference of -1 units and a garbled count are refused and named, 0 is taken} -body {
+    list [mirror_test::check_error [mirror_test::params reference -1]] \
+        [mirror_test::check_error [mirror_test::params reference one]] \
+        [dict get [keaprim::mirror_check [mirror_test::params reference 0]] order]
+} -result {{reference: -1 is not a unit count of zero or more} {reference: one is not a unit count of zero or more} {1 1}}
 
 test mirror-check-outputs {an empty output list and a garbled count are refused and named} -body {
     list [mirror_test::check_error [mirror_test::params outputs {}]] \
@@ -423,7 +466,7 @@ test mirror-check-unknown-key {an unknown parameter is refused and named} -body 
 foreach {case parameter} {
     bad_mirror_two_odd outputs bad_mirror_unit_fingers unit_fingers
     bad_mirror_cascode_length cascode_length bad_mirror_cascode cascode
-    bad_mirror_reference reference
+    bad_mirror_negative_reference reference
 } {
     test mirror-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
         set folder [mirror_test::fresh_folder $case]
@@ -433,20 +476,22 @@ foreach {case parameter} {
     } -result {1 1 0}
 }
 
-test mirror-build-repeatable {the same parameters give byte-identical files} -constraints magic -body {
-    set first [mirror_test::fresh_folder mirror_first]
-    set second [mirror_test::fresh_folder mirror_second]
-    set cells [file join $mirror_test::root cells]
-    lassign [mirror_test::build $cells mirror_tail $first] status_first
-    lassign [mirror_test::build $cells mirror_tail $second] status_second
-    set differ {}
-    foreach kind {mag/mirror_tail.mag spice/mirror_tail.spice report/mirror_tail.tcl} {
-        if {[mirror_test::read_file [file join $first $kind]] ne [mirror_test::read_file [file join $second $kind]]} {
-            lappend differ $kind
+foreach cell {mirror_tail_converter mirror_tail_buffer} {
+    test mirror-build-repeatable-$cell "the same parameters give byte-identical files of $cell" -constraints magic -body {
+        set first [mirror_test::fresh_folder mirror_first]
+        set second [mirror_test::fresh_folder mirror_second]
+        set cells [file join $mirror_test::root cells]
+        lassign [mirror_test::build $cells $cell $first] status_first
+        lassign [mirror_test::build $cells $cell $second] status_second
+        set differ {}
+        foreach kind [list mag/$cell.mag spice/$cell.spice report/$cell.tcl] {
+            if {[mirror_test::read_file [file join $first $kind]] ne [mirror_test::read_file [file join $second $kind]]} {
+                lappend differ $kind
+            }
         }
-    }
-    list $status_first $status_second $differ
-} -result {0 0 {}}
+        list $status_first $status_second $differ
+    } -result {0 0 {}}
+}
 
 # geometry
 
@@ -522,10 +567,12 @@ test mirror-spice-ports {the subcircuit's ports are in, the outputs, vcas when c
 } -result {{in out1 out2 s b} {in out1 vcas s b}}
 
 test mirror-spice-count {a cascoded mirror has one instance per finger of both rows} -body {
-    set p [keaprim::mirror_check [mirror_test::cell_params mirror_tail]]
-    set devices [dict get [keaprim::mirror_spice mirror_tail $p] devices]
-    list [llength $devices] [llength [lsearch -all -glob [lmap d $devices {dict get $d name}] Xdummy_*]]
-} -result {144 4}
+    lmap cell {mirror_tail_converter mirror_tail_buffer} {
+        set p [keaprim::mirror_check [mirror_test::cell_params $cell]]
+        set devices [dict get [keaprim::mirror_spice $cell $p] devices]
+        list [llength $devices] [llength [lsearch -all -glob [lmap d $devices {dict get $d name}] Xdummy_*]]
+    }
+} -result {{52 4} {96 4}}
 
 test mirror-spice-no-shorted-device {no device of a written mirror subcircuit has its source and drain on one net} -body {
     set shorted {}
@@ -545,7 +592,8 @@ test mirror-spice-no-shorted-device {no device of a written mirror subcircuit ha
 # The nets with diffusion are the ports other than vcas and, in a cascoded
 # mirror, the inner net of each branch.
 foreach {cell sheet nets} {
-    mirror_tail 120000 8 mirror_pfet_cascode 197000 8 mirror_pfet 197000 5 mirror_cascode_bias 120000 4
+    mirror_tail_converter 120000 4 mirror_tail_buffer 120000 6 mirror_pfet_cascode 197000 8
+    mirror_pfet 197000 5 mirror_cascode_bias 120000 4
 } {
     test mirror-spice-junctions-$cell "$cell junction areas and perimeters per net equal Magic's extraction" -constraints magic -body {
         set folder [mirror_test::fresh_folder junctions_$cell]
@@ -573,6 +621,57 @@ test mirror-junctions-no-class {an extraction without the resistance class is re
     list [catch {mirror_test::extracted_junctions "resistclasses 1 2\nnode \"s\" 1 0 0 0 m1 5 6 7 8" 120000} message] $message
 } -result {1 {no resistance class 120000 before the first node}}
 
+# output-only mirror
+
+test mirror-output-only-spice {a mirror of reference 0 has no reference device or inner reference net, and in is its mirror row's gate} -body {
+    set params [list [mirror_test::cell_params mirror_tail_converter] \
+                    [mirror_test::cell_params mirror_output_only tests/cases]]
+    lmap cell_params $params {
+        set netlist [keaprim::mirror_spice m [keaprim::mirror_check $cell_params]]
+        set devices [dict get $netlist devices]
+        set reference [lsearch -all -regexp [lmap device $devices {dict get $device name}] {^X(cascode_)?in_}]
+        set nets [lsort -unique [concat {*}[lmap device $devices {dict get $device nets}]]]
+        set gates {}
+        foreach device $devices {
+            if {[regexp {^Xout[0-9]+_} [dict get $device name]]} {
+                lappend gates [lindex [dict get $device nets] 1]
+            }
+        }
+        list [dict get $netlist ports] [llength $reference] $nets [lsort -unique $gates]
+    }
+} -result {{{in out1 vcas s b} 0 {b in inner_out1 out1 s vcas} in} {{in out1 out2 s b} 0 {b in out1 out2 s} in}}
+
+# The converter tail's gate bus is centred 0.205 + 0.085 um below its
+# bottom row and is 0.3 um high: y -0.44 to -0.14 um. The buffer tail keeps
+# in on its metal 2 bus at the top of the cascode row.
+test mirror-output-only-label {in of a mirror of reference 0 is labelled on the metal 1 gate bus below its row} -body {
+    lmap cell {mirror_tail_converter mirror_tail_buffer} {
+        keaprim::reset
+        set report [keaprim::mirror_shapes $cell [keaprim::mirror_check [mirror_test::cell_params $cell]]]
+        set port [dict get $report ports in]
+        lassign [dict get $port box] x1 y1 x2 y2
+        list [dict get $port layer] $y1 $y2
+    }
+} -result {{m1 -0.440 -0.140} {m2 7.650 8.530}}
+
+foreach {folder cell sheet nets} {
+    cells mirror_tail_converter 120000 4
+    tests/cases mirror_output_only 120000 4
+} {
+    test mirror-output-only-build-$cell "$cell passes the own checks and its junctions equal Magic's extraction" -constraints magic -body {
+        set build [mirror_test::fresh_folder output_only_$cell]
+        lassign [mirror_test::build [file join $mirror_test::root $folder] $cell $build] status
+        mirror_test::magic_run flatten.tcl [list CELL $cell BUILD $build]
+        lassign [mirror_test::check_run $cell $build] checked output
+        set passed [regexp -all -line "^pass (units|ring|dummies|order) $cell: " $output]
+        set written [mirror_test::written_junctions [mirror_test::read_file [file join $build spice $cell.spice]]]
+        set drawn [mirror_test::extracted_junctions \
+                       [mirror_test::read_file [file join $build check $cell ${cell}_flat.ext]] $sheet]
+        set ports [keaprim::mirror_ports [keaprim::mirror_check [mirror_test::cell_params $cell $folder]]]
+        list $status $checked $passed [dict size $written] [mirror_test::junction_differences $written $drawn $ports]
+    } -result [list 0 0 4 $nets {}]
+}
+
 # simulation
 
 test mirror-measures-missing {a measurement missing from a run's output fails} -body {
@@ -588,10 +687,12 @@ test mirror-measures-not-finite {a measurement that ngspice prints as nan or inf
         [catch {mirror_test::measures "out1 = -inf\n" {out1}}] [mirror_test::measures "out1 = 1.5e-3\n" {out1}]
 } -result {1 {measurement out1 is garbled: nan} 1 {out1 1.5e-3}}
 
-# One unit of each cell at its unit current: 100 uA in mirror_tail, 10 uA
+# One unit of each cell at its unit current: 100 uA in both tails, 10 uA
 # in mirror_reference and 10 uA in mirror_pfet. The overdrive of the mirror
 # device must lie within 25 mV of 0.2 V.
-foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 10u} {
+foreach {cell current} {
+    mirror_tail_converter 100u mirror_tail_buffer 100u mirror_reference 10u mirror_pfet 10u
+} {
     test mirror-unit-overdrive-$cell "one unit of $cell has an overdrive near 0.2 V" -constraints ngspice -body {
         set params [mirror_test::cell_params $cell]
         set output [mirror_test::ngspice_run unit_$cell [mirror_test::unit_deck $cell $params $current]]
@@ -635,52 +736,99 @@ test mirror-ratio-missing {an output without a measured ratio fails} -body {
 # Each output held at the voltage of in must carry its unit count over the
 # reference's times the reference current. mirror_pfet turns 40 uA into
 # 10 / 4 x 40 = 100 uA and 2 / 4 x 40 = 20 uA, and mirror_cascode_bias
-# gives 1 / 2 of its reference on out1.
-foreach {cell current} {mirror_tail 100u mirror_reference 10u mirror_pfet 40u mirror_cascode_bias 20u} {
-    test mirror-ratio-$cell "$cell's output currents follow the unit counts within 1 %" -constraints ngspice -body {
-        set params [mirror_test::cell_params $cell]
-        set p [keaprim::mirror_check $params]
-        set subcircuit [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
-        set output [mirror_test::ngspice_run ratio_$cell [mirror_test::ratio_deck $cell $params $current] \
-                        [list $cell.spice $subcircuit]]
-        set outputs [lrange [dict get $p branches] 1 end]
+# gives 1 / 2 of its reference on out1. The converter tail has no reference
+# of its own and mirrors the diode of mirror_tail_buffer, so the two tails
+# share one deck: 12 x 100 uA on the converter tail, 22 x 100 uA on the
+# buffer tail.
+foreach {name cells current} {
+    tails {mirror_tail_buffer mirror_tail_converter} 100u
+    mirror_reference mirror_reference 10u
+    mirror_pfet mirror_pfet 40u
+    mirror_cascode_bias mirror_cascode_bias 20u
+} {
+    test mirror-ratio-$name "output currents of [join $cells { and }] follow the unit counts within 1 %" -constraints ngspice -body {
+        set params [dict create]
+        set files [dict create]
+        set outputs {}
+        set reference 0
+        foreach cell $cells {
+            dict set params $cell [mirror_test::cell_params $cell]
+            set p [keaprim::mirror_check [dict get $params $cell]]
+            dict set files $cell.spice [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
+            incr reference [dict get $p reference]
+            foreach branch [lrange [dict get $p branches] 1 end] {
+                lappend outputs [dict replace $branch port ${cell}_[dict get $branch port]]
+            }
+        }
+        set output [mirror_test::ngspice_run ratio_$name [mirror_test::ratio_deck $params $current] $files]
         set values [mirror_test::measures $output [lmap branch $outputs {dict get $branch port}]]
-        puts [outputChannel] "$cell ratios: $values"
-        mirror_test::ratio_faults $outputs [dict get $p reference] $values
+        puts [outputChannel] "$name ratios: $values"
+        mirror_test::ratio_faults $outputs $reference $values
     } -result {}
 }
 
 # cascode bias
 
-# Deck of mirror_tail under its cascode bias. mirror_cascode_bias, with out1
-# joined to in, is one diode fed with 20 uA and makes vcas. mirror_tail
-# takes 100 uA into in and has both outputs held at 0.55 V, the least tail
-# drain voltage that the balun's headroom budget allows at ss, 0 C. Prints vcas, and
-# for each branch its inner net, the Vdsat of its bottom device, the Vds
-# less Vdsat of its cascode and, for the outputs, the current.
-proc mirror_test::cascode_bias_deck {section temp} {
-    variable models
-    set tail [keaprim::mirror_check [cell_params mirror_tail]]
-    set model [dict get $tail device]
-    set lines [list "* mirror_tail under its cascode bias, $section at $temp C" ".lib $models $section" \
-                   ".include mirror_tail.spice" ".include mirror_cascode_bias.spice" ".temp $temp" \
-                   "Ibias 0 vcas 20u" "Xbias vcas vcas 0 0 mirror_cascode_bias" "Iref 0 in 100u"]
-    set ports [lmap branch [dict get $tail branches] {dict get $branch port}]
-    foreach port [lrange $ports 1 end] {
-        lappend lines "V$port $port 0 0.55"
-    }
-    set nets [lmap port [keaprim::mirror_ports $tail] {expr {$port in {s b} ? 0 : $port}}]
-    lappend lines "Xtail [join $nets] mirror_tail" ".control" "op" "let vcas = v(vcas)" {echo "vcas = $&vcas"}
-    foreach port $ports {
-        lappend lines "let inner_$port = v(xtail.inner_$port)" \
-            "let vdsat_$port = @m.xtail.x${port}_1.m$model\[vdsat\]" \
-            "let cascode_$port = v($port) - inner_$port - @m.xtail.xcascode_${port}_1.m$model\[vdsat\]"
-        foreach name [list inner_$port vdsat_$port cascode_$port] {
-            lappend lines "echo \"$name = \$&$name\""
+# Branches of both tails that have units, as lists of a name, the tail,
+# the port and the unit count. A name is the tail and the port, which is
+# also the net of an output in the cascode bias deck.
+proc mirror_test::tail_branches {} {
+    set branches {}
+    foreach {tail cell} {converter mirror_tail_converter buffer mirror_tail_buffer} {
+        foreach branch [dict get [keaprim::mirror_check [cell_params $cell]] branches] {
+            if {[dict get $branch count] > 0} {
+                set port [dict get $branch port]
+                lappend branches [list ${tail}_$port $tail $port [dict get $branch count]]
+            }
         }
     }
-    foreach port [lrange $ports 1 end] {
-        lappend lines "let current_$port = -i(V$port)" "echo \"current_$port = \$&current_$port\""
+    return $branches
+}
+
+# Deck of both tails under their cascode bias. mirror_cascode_bias, with
+# out1 joined to in, is one diode fed with 20 uA and makes vcas. The diode
+# of mirror_tail_buffer takes 100 uA into in, which is also the gate line of
+# mirror_tail_converter. Both tail outputs are held at 0.55 V, the least
+# tail drain voltage that the balun's headroom budget allows at ss, 0 C.
+# Prints vcas, and for each branch its inner net, the Vdsat of its bottom
+# device, the Vds less Vdsat of its cascode and, for the outputs, the
+# current.
+proc mirror_test::cascode_bias_deck {section temp} {
+    variable models
+    set tails {converter mirror_tail_converter buffer mirror_tail_buffer}
+    set model [dict get [keaprim::mirror_check [cell_params mirror_tail_buffer]] device]
+    set lines [list "* both tails under their cascode bias, $section at $temp C" ".lib $models $section"]
+    foreach {tail cell} $tails {
+        lappend lines ".include $cell.spice"
+    }
+    lappend lines ".include mirror_cascode_bias.spice" ".temp $temp" \
+        "Ibias 0 vcas 20u" "Xbias vcas vcas 0 0 mirror_cascode_bias" "Iref 0 in 100u"
+    foreach {tail cell} $tails {
+        set nets {}
+        foreach port [keaprim::mirror_ports [keaprim::mirror_check [cell_params $cell]]] {
+            if {[string match out* $port]} {
+                lappend lines "V${tail}_$port ${tail}_$port 0 0.55"
+                lappend nets ${tail}_$port
+            } else {
+                lappend nets [expr {$port in {s b} ? 0 : $port}]
+            }
+        }
+        lappend lines "Xtail_$tail [join $nets] $cell"
+    }
+    lappend lines ".control" "op" "let vcas = v(vcas)" {echo "vcas = $&vcas"}
+    foreach branch [tail_branches] {
+        lassign $branch name tail port
+        set node [expr {$port eq "in" ? "in" : $name}]
+        set instance xtail_$tail
+        lappend lines "let inner_$name = v($instance.inner_$port)" \
+            "let vdsat_$name = @m.$instance.x${port}_1.m$model\[vdsat\]" \
+            "let cascode_$name = v($node) - inner_$name - @m.$instance.xcascode_${port}_1.m$model\[vdsat\]"
+        foreach value [list inner_$name vdsat_$name cascode_$name] {
+            lappend lines "echo \"$value = \$&$value\""
+        }
+        if {$port ne "in"} {
+            lappend lines "let current_$name = -i(V$name)" "echo \"current_$name = \$&current_$name\""
+        }
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -772,32 +920,40 @@ test mirror-least-garbled {a missing or garbled value fails} -body {
     list [catch {mirror_test::least {a 0.2} {a b}}] [catch {mirror_test::least {a 0.2 b nan} {a b}} message] $message
 } -result {1 1 {value b is garbled: nan}}
 
-# At every corner and temperature, mirror_tail under the vcas that
+# At every corner and temperature, both tails under the vcas that
 # mirror_cascode_bias makes must keep each inner net 50 mV above the Vdsat
-# of its bottom device and each cascode saturated, with its outputs at
-# 0.55 V. The output targets are the unit counts over the reference's times
-# 100 uA: 12 x 0.1 mA = 1.2 mA and 22 x 0.1 mA = 2.2 mA.
+# of its bottom device and each cascode saturated, with their outputs at
+# 0.55 V. The output targets are the unit counts over the buffer tail's
+# reference units times 100 uA: 12 x 0.1 mA = 1.2 mA on the converter tail
+# and 22 x 0.1 mA = 2.2 mA on the buffer tail.
 foreach section {tt ss ff} {
     foreach temp {0 65} {
-        test mirror-cascode-bias-$section-$temp "mirror_tail under mirror_cascode_bias has room in every branch, $section at $temp C" -constraints ngspice -body {
-            set tail [keaprim::mirror_check [mirror_test::cell_params mirror_tail]]
-            set bias [keaprim::mirror_check [mirror_test::cell_params mirror_cascode_bias]]
-            set files [list mirror_tail.spice [keaprim::spice::text [keaprim::mirror_spice mirror_tail $tail]] \
-                           mirror_cascode_bias.spice [keaprim::spice::text [keaprim::mirror_spice mirror_cascode_bias $bias]]]
+        test mirror-cascode-bias-$section-$temp "both tails under mirror_cascode_bias have room in every branch, $section at $temp C" -constraints ngspice -body {
+            set files {}
+            foreach cell {mirror_tail_converter mirror_tail_buffer mirror_cascode_bias} {
+                set p [keaprim::mirror_check [mirror_test::cell_params $cell]]
+                lappend files $cell.spice [keaprim::spice::text [keaprim::mirror_spice $cell $p]]
+            }
             set output [mirror_test::ngspice_run cascode_bias_${section}_$temp \
                             [mirror_test::cascode_bias_deck $section $temp] $files]
-            set ports [lmap branch [dict get $tail branches] {dict get $branch port}]
+            set branches [mirror_test::tail_branches]
+            set reference 0
+            foreach branch $branches {
+                if {[lindex $branch 2] eq "in"} {
+                    incr reference [lindex $branch 3]
+                }
+            }
+            set ports {}
             set targets {}
-            foreach branch [lrange [dict get $tail branches] 1 end] {
-                dict set targets [dict get $branch port] \
-                    [expr {100e-6 * [dict get $branch count] / [dict get $tail reference]}]
-            }
             set names [list vcas]
-            foreach port $ports {
-                lappend names inner_$port vdsat_$port cascode_$port
-            }
-            foreach port [dict keys $targets] {
-                lappend names current_$port
+            foreach branch $branches {
+                lassign $branch name tail port count
+                lappend ports $name
+                lappend names inner_$name vdsat_$name cascode_$name
+                if {$port ne "in"} {
+                    dict set targets $name [expr {100e-6 * $count / $reference}]
+                    lappend names current_$name
+                }
             }
             set values [mirror_test::measures $output $names]
             set margins [dict create]
@@ -808,11 +964,14 @@ foreach section {tt ss ff} {
             }
             set room [mirror_test::least $margins $ports]
             set cascode [mirror_test::least $cascodes $ports]
-            puts [outputChannel] [format "cascode bias %s %2d C: vcas %.3f inner_out1 %.3f vdsat_out1 %.3f\
-                least inner - vdsat %.3f (%s) least cascode vds - vdsat %.3f (%s) out1 %.4f mA out2 %.4f mA" \
-                $section $temp [dict get $values vcas] [dict get $values inner_out1] [dict get $values vdsat_out1] \
-                [lindex $room 1] [lindex $room 0] [lindex $cascode 1] [lindex $cascode 0] \
-                [expr {1000 * [dict get $values current_out1]}] [expr {1000 * [dict get $values current_out2]}]]
+            puts [outputChannel] [format "cascode bias %s %2d C: vcas %.3f inner_converter_out1 %.3f\
+                vdsat_converter_out1 %.3f least inner - vdsat %.3f (%s) least cascode vds - vdsat %.3f (%s)\
+                converter %.4f mA buffer %.4f mA" \
+                $section $temp [dict get $values vcas] [dict get $values inner_converter_out1] \
+                [dict get $values vdsat_converter_out1] [lindex $room 1] [lindex $room 0] \
+                [lindex $cascode 1] [lindex $cascode 0] \
+                [expr {1000 * [dict get $values current_converter_out1]}] \
+                [expr {1000 * [dict get $values current_buffer_out1]}]]
             mirror_test::cascode_bias_faults $values $ports $targets
         } -result {}
     }

@@ -184,7 +184,7 @@ proc supply_test::swapped {text cell instance} {
 
 proc supply_test::swapped_schematic {} {
     set text [schematic]
-    foreach {cell instance} {mirror_tail Xcascode_out1_1 mirror_tail Xcascode_out2_1 pair_buffer XA1} {
+    foreach {cell instance} {mirror_tail_converter Xcascode_out1_1 mirror_tail_buffer Xcascode_out1_1 pair_buffer XA1} {
         set text [swapped $text $cell $instance]
     }
     return $text

@@ -8,5 +8,6 @@ Xreference iref vdd vcm vss vss mirror_reference
 Xvcm_drop vdd vcm vss res_vcm
 Xsource pfet_gate vcas tail_gate vdd vdd mirror_pfet
 Xcascode_bias vcas pfet_gate vss vss mirror_cascode_bias
-Xtail tail_gate tail_converter tail_buffer vcas vss vss mirror_tail
+Xtail_converter tail_gate tail_converter vcas vss vss mirror_tail_converter
+Xtail_buffer tail_gate tail_buffer vcas vss vss mirror_tail_buffer
 .ends bias_tree

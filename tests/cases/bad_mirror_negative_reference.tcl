@@ -1,5 +1,5 @@
 generator mirror
 finger_width 4
 length 1
-reference 0
+reference -1
 outputs {4}
