@@ -10,8 +10,8 @@ foreach cell $argv {
     lappend rows [list $cell [dict get $report generator] $width $height [expr {$width * $height}]]
 }
 
-puts [format "%-20s %-10s %10s %10s %12s" cell generator "width um" "height um" "area um2"]
+puts [format "%-22s %-10s %10s %10s %12s" cell generator "width um" "height um" "area um2"]
 foreach row $rows {
     lassign $row cell generator width height area
-    puts [format "%-20s %-10s %10.3f %10.3f %12.2f" $cell $generator $width $height $area]
+    puts [format "%-22s %-10s %10.3f %10.3f %12.2f" $cell $generator $width $height $area]
 }

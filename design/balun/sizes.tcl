@@ -3,7 +3,7 @@ corner tt
 temp 27
 cf_node in
 netlist schematic
-operating_point {cx_ff 57.42 wiring_ff 0 gm_ms 6.323 gmb_over_gm 0.1234 cgd_ff 12.69 overlap_x_ff 28.79 fingers_on_x 52 uncomp_phase_deg -3.27 pred_deg 2.779 uncomp_over_pred 1.177}
+operating_point {cx_ff 57.42 wiring_ff 0 gm_ms 6.323 gmb_over_gm 0.1234 cgd_ff 12.69 overlap_x_ff 28.79 fingers_on_x 52 uncomp_phase_deg -3.175 pred_deg 2.779 uncomp_over_pred 1.142}
 unit_ff 2.645
 prediction {
     {frequency_mhz 50 eq_2_6_deg 0.1634 eq_2_10_deg 0.07227}
@@ -12,16 +12,16 @@ prediction {
     {frequency_mhz 650 eq_2_6_deg 2.125 eq_2_10_deg 0.9395}
     {frequency_mhz 850 eq_2_6_deg 2.779 eq_2_10_deg 1.229}
 }
-first_order {cf_units 11 cb_units 11 conv_phase_deg -0.08173 conv_mag_pct -2.648}
-trimmed {cf_units 1 cb_units 8 conv_phase_deg 0.09718 conv_mag_pct -0.7018}
-trim_runs 7
-band_deg 0.218
+first_order {cf_units 11 cb_units 11 conv_phase_deg 0.1199 conv_mag_pct -1.459}
+trimmed {cf_units 4 cb_units 8 conv_phase_deg -0.1638 conv_mag_pct -0.2198}
+trim_runs 12
+band_deg 0.2264
 check {
-    {corner tt temp 0 conv_phase_deg 0.269 cx_ff 57.07 gm_ms 6.681 pred_deg 2.614 comp_over_pred 0.1029}
-    {corner tt temp 65 conv_phase_deg -0.2004 cx_ff 57.87 gm_ms 5.901 pred_deg 3.001 comp_over_pred 0.06679}
-    {corner ss temp 0 conv_phase_deg 1.046 cx_ff 66.35 gm_ms 6.418 pred_deg 3.163 comp_over_pred 0.3305}
-    {corner ss temp 65 conv_phase_deg 0.3542 cx_ff 67.3 gm_ms 5.672 pred_deg 3.631 comp_over_pred 0.09754}
-    {corner ff temp 0 conv_phase_deg -0.2299 cx_ff 47.18 gm_ms 6.955 pred_deg 2.076 comp_over_pred 0.1107}
-    {corner ff temp 65 conv_phase_deg -0.5558 cx_ff 47.83 gm_ms 6.146 pred_deg 2.381 comp_over_pred 0.2334}
+    {corner tt temp 0 conv_phase_deg -0.01071 cx_ff 57.07 gm_ms 6.681 pred_deg 2.614 comp_over_pred 0.004096}
+    {corner tt temp 65 conv_phase_deg -0.4391 cx_ff 57.87 gm_ms 5.901 pred_deg 3.001 comp_over_pred 0.1463}
+    {corner ss temp 0 conv_phase_deg 0.5185 cx_ff 66.35 gm_ms 6.418 pred_deg 3.163 comp_over_pred 0.1639}
+    {corner ss temp 65 conv_phase_deg -0.1096 cx_ff 67.3 gm_ms 5.672 pred_deg 3.631 comp_over_pred 0.03017}
+    {corner ff temp 0 conv_phase_deg -0.3181 cx_ff 47.18 gm_ms 6.955 pred_deg 2.076 comp_over_pred 0.1532}
+    {corner ff temp 65 conv_phase_deg -0.6196 cx_ff 47.83 gm_ms 6.146 pred_deg 2.381 comp_over_pred 0.2602}
 }
-mim_compensation {unit_side 1 units {1 8} columns 3}
+mim_compensation {unit_side 1 units {4 8} columns 4}

@@ -19,4 +19,8 @@ Xcascode_bias vcas vcas vss vss mirror_cascode_bias
 Xtail_converter tail_gate tail_converter vcas vss vss mirror_tail_converter
 Xtail_buffer tail_gate tail_buffer vcas vss vss mirror_tail_buffer
 
+* x still reaches tail_gate and vcas through the converter tail's gate
+* overlaps, so both lines are decoupled to vss at the tails
+Xtail_decoupling tail_gate vss vcas vss mim_tail_bias
+
 .ends bias_tree
