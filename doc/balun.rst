@@ -7,7 +7,9 @@ differential buffer of Section 2.4, coupled to the converter through MIM
 capacitors. It is built only from library cells and is biased from one
 10 uA pin through the bias tree. This chapter describes
 the schematic, which signoff holds to the specification at every corner and
-temperature until the layout exists.
+temperature until the layout exists, and the same circuit with every
+library cell replaced by its extracted netlist, on which the cells are
+judged before the top level is drawn.
 
 Pins
 ----
@@ -42,9 +44,8 @@ Xconverter_load    ``res_load_converter``  R1 from vdd to ``on1``, R2 from vdd
                                            to ``op1``
 Xcompensation      ``mim_compensation``    CF from ``in`` to ``op1``, CB from
                                            ``on1`` to vss
-Xcoupling          ``mim_coupling``        CC from ``op1`` to ``buffer_gate_p``
-                                           and from ``on1`` to
-                                           ``buffer_gate_n``
+Xcoupling_p        ``mim_coupling``        CC from ``op1`` to ``buffer_gate_p``
+Xcoupling_n        ``mim_coupling``        CC from ``on1`` to ``buffer_gate_n``
 Xgate_bias         ``res_gate_bias``       RG from vdd to each buffer gate
 Xbuffer            ``pair_buffer``         M4 gate ``buffer_gate_p``, drain
                                            ``outn``; M5 gate
@@ -76,9 +77,10 @@ R1, R2                        6 segments of 1.41 by 14.40 um     599.05 ohm
                               in parallel
 R4, R5                        10 segments of 1.41 by 5.73 um     159.76 ohm
                               in parallel
-CF                            1 unit of 1 by 1 um                2.645 fF
+CF                            4 units of 1 by 1 um               10.58 fF
 CB                            8 units of 1 by 1 um               21.16 fF
-CC                            10 units of 9.5 by 9.5 um each     1862.45 fF
+CC                            one plate of 24.35 by 24.35 um     1200.5 fF
+                              each
 RG                            6 segments of 0.35 by 7.405 um     49985 ohm
                               in series, each
 RB                            12 segments of 0.35 by 7.405 um    99970 ohm
@@ -90,7 +92,7 @@ The counts of CF and CB come from ``design/balun/sizes.tcl``, which the
 sizing script writes (see Sizing of CF and CB). The values of the
 resistors and capacitors are those of the library's cell reports, from the
 kit's tt parameters at 27 C. RG and CC put the coupling's high-pass corner
-near 1.7 MHz, far below the band.
+at 2.65 MHz, far below the band, where it costs 0.01 dB of gain at 50 MHz.
 
 ``design/balun/balun_uncomp.spice`` holds ``balun_uncomp``, the same circuit
 without CF and CB, which the balance benches use as the reference.
@@ -114,9 +116,12 @@ Xsource            ``mirror_pfet``          diode                       40 uA
                                             out2 into ``vcas``          20 uA
 Xcascode_bias      ``mirror_cascode_bias``  both branches as one diode  20 uA
                                             on ``vcas``
-Xtail              ``mirror_tail``          reference on ``tail_gate``  100 uA
-                                            out1, converter tail        1.2 mA
-                                            out2, buffer tail           2.2 mA
+Xtail_buffer       ``mirror_tail_buffer``   reference on ``tail_gate``  100 uA
+                                            out1, buffer tail           2.2 mA
+Xtail_converter    ``mirror_tail_``         out1, converter tail        1.2 mA
+                   ``converter``
+Xtail_decoupling   ``mim_tail_bias``        2 pF, ``tail_gate`` to vss
+                                            2 pF, ``vcas`` to vss
 =================  =======================  ==========================  =======
 
 ``vcm`` is a fixed drop of about 50 mV below vdd, 20 uA through
@@ -124,6 +129,12 @@ Xtail              ``mirror_tail``          reference on ``tail_gate``  100 uA
 that tracked the pair's gate-source voltage would leave no headroom for a
 current source above it. RB carries no current, so ``in`` sits at ``vcm``
 as well.
+
+The converter tail is a cell of its own, mirrored from the diode in
+``mirror_tail_buffer``, so that node x runs beside neither the diode's bus
+nor the buffer tail's bus, and ``mim_tail_bias`` holds ``tail_gate`` and
+``vcas`` to AC ground at the tails (finding R19). Section "Isolation of
+the library cells" gives the reasons.
 
 The branches other than the tails draw 0.18 mA from vdd. The cascode gate
 ``vcas`` of the tail mirror comes from a diode of its own, fed by a pFET
@@ -138,7 +149,7 @@ Benches
 -------
 
 The benches are ngspice decks in ``benches/``, listed in
-``signoff/keaprim.toml``. Each drives ``in`` from an ideal source through
+``signoff/benches.toml``, which ``signoff/keaprim.toml`` includes. Each drives ``in`` from an ideal source through
 10 pF, feeds ``iref`` from an ideal 10 uA source and loads each output with
 500 fF. These elements belong to the benches. Signoff supplies the models,
 corner and temperature, and runs the decks on the schematic until the
@@ -693,46 +704,50 @@ at the six corner and temperature points and writes
 signoff gives it for sky130. The HSPICE compatibility mode among them
 moves the converter's phase at ss, 65 C by 0.27 deg.
 
-The file at revision c9f6fcb, written by ``tclsh scripts/size_balun.tcl``,
-gives at tt, 27 C:
+The file at revision 4913a3f, written by ``tclsh scripts/size_balun.tcl``
+after the library cells were redrawn for isolation, gives at tt, 27 C:
 
 ========================================  ===========  =======
 Quantity                                  First order  Trimmed
 ========================================  ===========  =======
-CF, units                                 11           1
+CF, units                                 11           4
 CB, units                                 11           8
-CF, fF                                    29.1         2.6
+CF, fF                                    29.1         10.6
 CB, fF                                    29.1         21.2
-converter phase error at 850 MHz, deg     -0.08        0.10
-converter magnitude error at 850 MHz, %   -2.65        -0.70
+converter phase error at 850 MHz, deg     0.12         -0.16
+converter magnitude error at 850 MHz, %   -1.46        -0.22
 ========================================  ===========  =======
 
 The operating point of the same run gives Cx 57.42 fF from 52 fingers, gm
 6.323 mS, gmb/gm 0.123, Cgd of M1 12.69 fF and a gate overlap on ``x`` of
-28.79 fF. The uncompensated error is -3.27 deg at 850 MHz against 2.78 deg
-from equation 2-6, and the equation 2-10 term is 1.23 deg. The trim took 7
-runs.
+28.79 fF. The uncompensated error is -3.18 deg at 850 MHz against 2.78 deg
+from equation 2-6, and the equation 2-10 term is 1.23 deg. The trim took
+12 runs.
 
 Cx/2 already gives nearly zero phase error here. Zero phase error alone
-leaves a line of CF and CB pairs, and along it more CB and less CF reduce
-the converter's magnitude error, so the trim settles on 1 and 8 units. That
-is 9 units on ``op1`` and ``on1`` against the 22 of the first order, so the
-trim also takes less bandwidth. The balun of revision 306c8fe, whose wider
-tail fingers gave Cx 97.8 fF and an overlap of 45.8 fF, needed 8 and 32
-units, and CB of 84.6 fF on ``on1`` cost it 13 % of its bandwidth.
+leaves a line of CF and CB pairs, and the trim takes the one with the least
+converter magnitude error, 4 and 8 units. The file of revision c9f6fcb,
+before the tail mirror was split and the coupling redrawn, had settled on
+1 and 8 units with -0.70 %. A scratch run of the script with the new
+coupling alone still gave 1 and 8 units. The split tails, whose converter
+inner net has 35.8 um2 of junction instead of 40.8 um2, and the decoupled
+tail bias moved the converter's balance enough to shift the choice along
+the line. Those two changes were not run apart. The balun of revision 306c8fe, whose wider tail fingers gave Cx
+97.8 fF and an overlap of 45.8 fF, needed 8 and 32 units, and CB of
+84.6 fF on ``on1`` cost it 13 % of its bandwidth.
 
 The check rows of the file equal the ``balance`` figures of ``signoff run``
-to four digits:
+at revision 4913a3f to four digits:
 
 ============  ======  ======  =========  ============  ==========
 Point         Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
 ============  ======  ======  =========  ============  ==========
-tt, 0 C       57.07   6.681   2.614      0.269         0.103
-tt, 65 C      57.87   5.901   3.001      -0.200        0.067
-ss, 0 C       66.35   6.418   3.163      1.046         0.331
-ss, 65 C      67.30   5.672   3.631      0.354         0.098
-ff, 0 C       47.18   6.955   2.076      -0.230        0.111
-ff, 65 C      47.83   6.146   2.381      -0.556        0.233
+tt, 0 C       57.07   6.681   2.614      -0.011        0.004
+tt, 65 C      57.87   5.901   3.001      -0.439        0.146
+ss, 0 C       66.35   6.418   3.163      0.519         0.164
+ss, 65 C      67.30   5.672   3.631      -0.110        0.030
+ff, 0 C       47.18   6.955   2.076      -0.318        0.153
+ff, 65 C      47.83   6.146   2.381      -0.620        0.260
 ============  ======  ======  =========  ============  ==========
 
 CF from x
@@ -840,33 +855,240 @@ gave the cascode a shorter channel, which lowered the overlap to 28 to 30
 fF, and the 11 um diode left the cascode 128 mV or more. The ratio now
 moves by 0.08 between 0 C and 65 C at ss, against 0.30 at revision 0068ae6.
 
+Isolation of the library cells
+------------------------------
+
+The schematic holds none of the library cells' own wiring, and the review
+of the layout plan showed that the cells alone broke two rows (findings
+R18 and R19 of the design review). The cells were therefore judged on a
+balun in which every library cell is its extracted netlist, and redrawn
+where they coupled nets that must stay apart: the coupling capacitors,
+the tail mirror and the converter pair's gate straps. The library
+reference tables each cell's port capacitances before and after.
+
+Balun on extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make cell_extracted`` runs ``scripts/cell_extracted.tcl``, which asks
+``signoff extract`` for every library cell that ``balun``,
+``balun_uncomp`` and ``bias_tree`` use and writes
+``build/cell_extracted/balun.spice`` and ``balun_uncomp.spice``: the
+design subcircuits as written and each library cell as extracted. The
+script refuses an extraction whose ports differ from the schematic's, a
+file that defines another subcircuit, and a missing extraction, so that
+no cell falls back to its schematic unnoticed. The target then runs
+``signoff sim signoff/cell_extracted.toml BENCH --samples 0`` for ``op``,
+``ac``, ``balance_uncomp`` and ``balance`` at the six points, prints each
+bench's lines, keeps them in ``build/cell_extracted/BENCH.txt`` and fails
+when a row is missed or a run fails. ``signoff/cell_extracted.toml``
+includes the specification and the benches of the project's configuration
+and names these netlists as the schematics of ``balun`` and
+``balun_uncomp``, so the rows print as "on the schematic". The top level
+has no wiring yet, so the cells are joined by ideal nets. The study runs
+in about 10 s on eight cores and is not part of CI.
+
+``make cell_extracted SCHEMATIC_CELLS="CELL ..."`` keeps the named cells
+on their schematic. The table shows each cell's own cost: only that cell
+extracted, the rest on their schematic, at revision a362054 (the cells of
+revision e399553) and at revision 4913a3f, from a loop over this variable
+whose ``ac`` lines were read at ss, 65 C for the bandwidth and ff, 65 C for
+the magnitude error and the gain.
+
+========================  ======  ======  ======  ======  ======  ======
+Extracted cell            BW      Magn.   Gain    BW      Magn.   Gain
+                          GHz     %       dB      GHz     %       dB
+                          before  before  before  after   after   after
+========================  ======  ======  ======  ======  ======  ======
+none                      1.178   0.87    7.39    1.166   0.20    7.16
+pair_converter            1.108   0.86    7.37    1.106   0.19    7.15
+pair_buffer               1.125   0.88    7.34    1.123   0.20    7.10
+mirror_tail               1.180   1.80    7.39
+mirror_tail_converter                             1.166   0.25    7.16
+mirror_tail_buffer                                1.166   0.20    7.16
+res_load_converter        1.103   0.87    7.39    1.092   0.19    7.16
+res_load_buffer           1.135   0.86    7.39    1.124   0.19    7.16
+res_gate_bias             1.147   0.88    7.35    1.138   0.20    7.11
+mim_compensation          1.160   0.83    7.39    1.132   0.15    7.16
+mim_coupling              0.704   0.99    6.89    1.108   0.20    7.10
+mim_tail_bias                                     1.166   0.19    7.16
+all                       0.607   2.25    6.81    0.892   0.19    6.99
+========================  ======  ======  ======  ======  ======  ======
+
+``mirror_reference``, ``mirror_pfet``, ``mirror_cascode_bias``,
+``res_input_bias``, ``res_vcm`` and ``mim_decoupling`` each move the
+figures by less than 0.003 GHz, 0.06 % and 0.01 dB. Before the redraw the
+interleaved coupling array took 40 % of the bandwidth and the tail mirror
+doubled the magnitude error. After it, no single cell costs more than 6 %
+of the bandwidth, and the loads, pairs and coupling share the loss.
+
+Coupling
+~~~~~~~~
+
+CC needs no matching, since a 1 % mismatch of one side moves the divider
+by 0.04 %, so each side is a plain array of its own and the balun places
+the cell twice. Of the unit sizes in the library reference, one plate a
+side has the least bottom-plate and top-plate capacitance per pF. The
+value was chosen on a working copy of revision aad72ff with every cell
+extracted and ``mim_coupling`` one plate of the side below, by
+``tclsh scripts/cell_extracted.tcl`` and ``signoff sim
+signoff/cell_extracted.toml ac --samples 0``. G x BW^2 takes G from ff,
+65 C and BW from ss, 65 C, and the corner is the high-pass corner with RG
+of 50 kohm.
+
+============================  ======  ======  ===========  ======
+CC a side                     BW      Gain    G x BW^2     Corner
+                              GHz     dB      GHz^2        MHz
+============================  ======  ======  ===========  ======
+600 fF, 17.17 um plate        0.958   6.27    1.891        5.31
+900 fF, 21.06 um plate        0.934   6.75    1.896        3.54
+1200 fF, 24.35 um plate       0.918   6.99    1.885        2.65
+1800 fF, 29.85 um plate       0.896   7.24    1.848        1.77
+1862 fF, interleaved, before  0.607   6.81    0.808        1.71
+============================  ======  ======  ===========  ======
+
+With the sides apart, G x BW^2 hardly depends on CC between 0.6 and
+1.2 pF: a smaller CC buys bandwidth with the gain of the deeper divider.
+1.2 pF was taken, because gain is the tighter row at the corner crossings
+and the high-pass corner stays at 2.65 MHz, a nineteenth of 50 MHz, with
+RG unchanged. RG of 33 and 67 kohm (4 and 8 segments) gave 1.920 and
+1.874 GHz^2 in the same copy, a difference of 2 %, so RG keeps its six
+segments and its noise.
+
+Tail bias
+~~~~~~~~~
+
+The converter tail's drain is node x, which carries half the input, and
+in ``mirror_tail`` it ran beside the buffer tail's bus and the shared
+``tail_gate`` and ``vcas`` lines. Two fixes were run, each on the balun
+with every cell extracted, for the magnitude error at ff, 65 C. The
+decoupling was a kit MIM device of the given value from each line to vss,
+added to the extracted bias tree in a scratch netlist.
+
+==========================================  =========  ========  ========
+Variant                                     Decoupled  Magn.     Supply
+                                            each, pF   %         mA
+==========================================  =========  ========  ========
+one tail cell, revision a362054             none       2.25      3.850
+                                            0.46       1.69
+                                            0.98       1.38
+                                            2.0        1.08
+                                            3.9        0.86
+tails split on one diode, emulated          none       1.51      3.958
+                                            0.46       1.08
+                                            0.98       0.83
+                                            2.0        0.59
+buffer tail on bias lines of its own        none       0.69      3.958
+                                            0.98, on   0.34
+                                            ``vcas``
+tails split, the drawn cells, CC of 1.2 pF  none       0.89      3.850
+                                            0.46       0.51
+                                            0.98       0.33
+                                            2.0        0.20
+==========================================  =========  ========  ========
+
+The second and third variants ran on a working copy of revision f98a04a
+with two tail cells that each had a reference diode, and ``mirror_pfet``
+with a third output of 100 uA. In the third the buffer tail's diode had
+its own 100 uA. The second stood for a split on one diode by feeding both
+diodes from ``tail_gate`` with 200 uA, which gives the same tail currents
+but halves the diode's impedance, so its figures only show the trend. The
+last variant ran on a working copy of revision aad72ff with the drawn
+``mirror_tail_converter`` and ``mirror_tail_buffer`` and the coupling of
+1.2 pF.
+
+Bias lines of their own need 0.108 mA more at ff, 65 C and leave 0.042 mA
+of the supply margin, while the split on one diode costs no current. With
+2 pF on each line the split gives the lower error as well, so the tails
+are split and ``mim_tail_bias`` decouples both lines with 2 pF each, at a
+cost of 2425 um2. The decoupling also helps on the schematic, where the
+tail cascode's gate overlap couples x into ``vcas``: a run of the
+schematic of revision 4913a3f without ``Xtail_decoupling`` gave 0.27 deg
+and 0.89 % at ff, 65 C, against 0.04 deg and 0.20 % with it.
+
+Pair gate straps
+~~~~~~~~~~~~~~~~
+
+In ``pair_converter`` the gate strap of M1 (``in``) lay beside the drain
+strap of M1 (``on1``), which adds feed-forward to the inverting output,
+the opposite of CF (finding R22). After the redraw the extracted
+capacitance from ``in`` to ``on1`` is 1.88 fF against 2.62 fF before, and
+from ``in`` to ``op1`` 0.42 fF against 0.53 fF, so the net 1.46 fF is 14 %
+of the trimmed CF of 10.58 fF. Most of what is left lies inside the
+fingers, about 0.11 fF a finger, as the library reference explains.
+
+Figures on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are those of ``make cell_extracted`` at revision f98a04a,
+whose cells and design are those of revision e399553, before the redraw,
+and at revision 4913a3f after it. ss stands for ss with high R and C, ff
+for ff with low R and C.
+
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Point       Phase   Phase   Magn.   Magn.   Gain    Gain    BW      BW      Uncomp  Comp
+            deg     deg     %       %       dB      dB      GHz     GHz     ratio   ratio
+            before  after   before  after   before  after   before  after   after   after
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt, 0 C     0.50    0.05    1.77    0.10    10.56   10.71   0.709   1.052   0.684   0.042
+tt, 65 C    0.45    0.03    2.29    0.16    8.72    8.88    0.693   1.028   0.730   0.050
+ss, 0 C     0.59    0.07    1.78    0.08    12.01   12.14   0.621   0.912   0.744   0.119
+ss, 65 C    0.51    0.06    2.47    0.14    10.17   10.31   0.607   0.892   0.818   0.010
+ff, 0 C     0.44    0.04    1.82    0.14    8.62    8.79    0.832   1.244   0.620   0.018
+ff, 65 C    0.46    0.04    2.25    0.19    6.81    6.99    0.812   1.216   0.650   0.084
+limit       1.5             1.5             6.0             1.0             0.6667  1.0
+                                                                            to 1.5
+==========  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+Before the redraw the ratios were 0.859 to 1.082 uncompensated and 0.267
+to 0.430 compensated. The supply current is the same as on the schematic,
+3.546 to 3.850 mA, before and after, since extraction adds no DC path.
+
+The redraw brings both errors well under their rows and G x BW^2 from
+0.808 to 1.781 GHz^2, but two rows still miss on the extracted cells.
+Bandwidth is 0.892 GHz at ss, 65 C and 0.912 GHz at ss, 0 C, short of
+1 GHz by 11 %. It is lost across the loads, the pairs, the coupling and
+CF and CB, a few percent each, and closing it with margin for the
+top-level routes is the next step of the study. ``uncomp_over_pred``
+falls to 0.620 and 0.650 at ff, under its 0.6667 floor. On the extracted
+cells Cx includes the wiring on x, 95 to 115 fF against 47 to 67 fF on the
+schematic, and part of that wiring is the 10.1 fF from ``s`` to each drain
+in ``pair_converter``, which does not act as a capacitance to ground as
+equation 2-6 assumes. This is recorded here and in ``signoff/pending`` and
+is not mended by this redraw.
+
 Figures on the schematic
 ------------------------
 
-The figures below were printed by ``signoff run signoff/keaprim.toml
---only spec`` at revision 7e7cf84. ss stands for ss with high R and C, ff
-for ff with low R and C.
+The figures below were printed by ``signoff run signoff/keaprim.toml`` at
+revision 4913a3f. ss stands for ss with high R and C, ff for ff with low R
+and C.
 
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 Point       Phase  Magn.  Gain     BW       Supply   Uncomp   Comp     Noise
             deg    %      dB       GHz      mA       ratio    ratio    nV/rtHz
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
-tt, 0 C     0.22   0.66   11.07    1.387    3.652    1.165    0.103    10.83
-tt, 65 C    0.23   0.77   9.24     1.358    3.742    1.212    0.067    10.83
-ss, 0 C     0.22   0.55   12.48    1.202    3.546    1.172    0.331    12.54
-ss, 65 C    0.21   0.69   10.64    1.178    3.641    1.252    0.098    12.50
-ff, 0 C     0.25   0.78   9.20     1.640    3.761    1.167    0.111    8.93
-ff, 65 C    0.26   0.87   7.39     1.606    3.850    1.192    0.233    8.96
+tt, 0 C     0.03   0.11   10.87    1.380    3.652    1.123    0.004    10.62
+tt, 65 C    0.03   0.16   9.04     1.350    3.742    1.191    0.146    10.62
+ss, 0 C     0.04   0.08   12.29    1.191    3.546    1.145    0.164    12.31
+ss, 65 C    0.03   0.12   10.46    1.166    3.641    1.251    0.030    12.27
+ff, 0 C     0.04   0.15   8.96     1.640    3.761    1.106    0.153    8.74
+ff, 65 C    0.04   0.20   7.16     1.604    3.850    1.152    0.260    8.78
 limit       1.5    1.5    6.0      1.0      4.0      0.6667   1.0
                                                      to 1.5
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 
-Every binding row is met at all six points. Gain has 1.39 dB of margin at
-ff, 65 C, bandwidth 17.8 % at ss, 65 C, the supply current 0.15 mA at ff,
-65 C, and the magnitude error 0.63 % at ff, 65 C. Bandwidth keeps the 15 %
-that the plan leaves for extraction. The rows become binding only when
-signoff runs them on the extracted balun, so ``signoff/pending`` keeps each
-of them open until the layout exists.
+Every binding row is met at all six points. Gain has 1.16 dB of margin at
+ff, 65 C, bandwidth 16.6 % at ss, 65 C, the supply current 0.15 mA at ff,
+65 C, and the magnitude error 1.30 % at ff, 65 C. The decoupled tail bias
+took the output errors from 0.26 deg and 0.87 % at revision 7e7cf84 to
+0.04 deg and 0.20 %, because it also shunts the gate overlap of the
+converter tail's cascode, which couples ``x`` into ``vcas`` on the
+schematic too (section "Tail bias" gives the run without it). The smaller CC deepens the coupling divider and costs
+0.23 dB of gain against revision 7e7cf84. A working copy of revision
+4913a3f with CC of two 21.43 um plates a side, 1837 fF, gave 7.39 dB and
+1.587 GHz at ff, 65 C, against 7.16 dB and 1.604 GHz. The rows become binding only
+when signoff runs them on the extracted balun, so ``signoff/pending``
+keeps each of them open until the layout exists.
 
 Monte Carlo
 ~~~~~~~~~~~
@@ -879,18 +1101,13 @@ the same run:
 Point       Phase error      Phase error      Magnitude        Magnitude
             worst, deg       mean, deg        error worst, %   error mean, %
 ==========  ===============  ===============  ===============  ===============
-tt, 0 C     0.373            0.235            1.520            0.797
-tt, 65 C    0.323            0.235            1.573            0.875
+tt, 0 C     0.265            0.083            1.053            0.385
+tt, 65 C    0.248            0.081            1.024            0.396
 limit       2.5                               2.5
 ==========  ===============  ===============  ===============  ===============
 
-The worst samples are sample 29 for the phase error and sample 20 for the
-magnitude error, at both temperatures. Mismatch acts in the runs: at tt,
-65 C the phase error of the 40 samples spreads from 0.186 to 0.323 deg
-around the 0.232 deg of the run without mismatch, and the gain from 8.93 to
-9.63 dB. A second run of the same seeds, ``signoff sim signoff/keaprim.toml
-ac --schematic --corner tt --at temp=65`` at revision 7e7cf84, gave every
-sample's phase error to the six digits that signoff keeps, 0.322544 deg
-for sample 29 among them. The loads have a sigma of 0.220 % and 0.305 %
-(library reference, resarray), and the magnitude error has a standard
-deviation of 0.30 % over the samples.
+The worst sample is sample 36 for both errors at both temperatures. The
+split of the tail mirror renamed and added devices, so the samples draw
+their mismatch on other devices than at revision 7e7cf84, and sample
+numbers of the two revisions do not correspond. The loads have a sigma of
+0.220 % and 0.305 % (library reference, resarray).

@@ -14,7 +14,8 @@ exist as schematics, with the ``op``, ``ac``, ``balance_uncomp``,
 ``balance`` and ``noise`` benches, the ``supply``, ``headroom`` and
 ``stages`` decks for the study, and the sizing script sets CF and CB. The
 balun is sized so that every binding row holds on the schematic at the six
-corner and temperature points. The findings that the library and the
+corner and temperature points, and ``make cell_extracted`` runs its
+benches with every library cell replaced by its extracted netlist. The findings that the library and the
 schematic cover name their tests and runs. The others name the later part
 that is to cover them. The balun reference gives every run named here.
 
@@ -313,3 +314,99 @@ recorded. One case is listed so far.
        dead at ss, 0 C printing no ``idd_ma``. The tail currents are not
        compared directly, because extraction renames the devices, but they
        set ``x``, ``op1``, ``on1`` and the supply current.
+
+Review of the layout plan
+-------------------------
+
+These cases were found by extracting the library cells that the balun uses,
+adding their port capacitances to the schematic and running the ``ac``
+bench. R18 and R19 were run again here with the same capacitances before
+the fixes.
+
+.. list-table:: Cases of the review of the layout plan
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R18
+     - ``mim_coupling`` interleaved both coupling capacitors in one array,
+       so its extraction held 27.7 fF between ``op1`` and ``on1``, 29.5 fF
+       between the buffer gates and 30 to 45 fF from each gate to vss. In
+       antiphase each coupling counts twice. With these capacitances alone
+       the balun gave 0.704 GHz at ss, high R, hot.
+     - serious
+     - Each side of CC is a plain array of its own, one plate of 24.35 um,
+       1.20 pF, which the balun places twice. ``mimarray`` takes
+       ``dummies 0`` for a plain array. The value was chosen from G x BW^2
+       on the balun with every cell extracted, with RG kept at 50 kohm and
+       the high-pass corner at 2.65 MHz.
+     - Covered on the extracted cells. No capacitance of the library cells
+       joins the two sides, since they are separate cells. The coupling
+       alone extracted now costs 5 % of the bandwidth at ss, high R, hot,
+       against 40 % before (``make cell_extracted`` with
+       ``SCHEMATIC_CELLS``, at revision 4913a3f). The tests ``mim-plain-*``
+       and ``mim-ngspice-coupling`` cover the plain array. The balun on its
+       extracted cells still misses ``bandwidth``, 0.892 GHz at ss, high
+       R, hot, which the closure of the balun on its extracted cells is to
+       buy back. The mirror-image placement of the two arrays is for the
+       balun layout.
+   * - R19
+     - ``mirror_tail`` ran the converter tail's drain, x, along its 70 um
+       row beside the buffer tail's bus and the shared ``tail_gate`` and
+       ``vcas`` lines: 8.6 fF from x to ``tail_gate``, 3.5 fF to ``vcas``
+       and 9.9 fF to the buffer tail. They raised the magnitude error from
+       0.87 % to 1.80 % at ff, low R, hot (1.69 % in the review's run).
+     - serious
+     - The tails are split on one diode. ``mirror`` takes ``reference 0``
+       for an output-only cell, ``mirror_tail_converter`` holds the
+       converter tail alone and ``mirror_tail_buffer`` the diode and the
+       buffer tail. ``mim_tail_bias`` decouples ``tail_gate`` and ``vcas``
+       to vss with 2 pF each. Bias lines of the buffer's own were run too
+       and gave 0.69 % for 0.108 mA more.
+     - Covered on the extracted cells. x to ``tail_gate`` is 0.01 fF and x
+       to the buffer tail nothing, and the balun on its extracted cells
+       gives 0.19 % at ff, low R, hot. The tests
+       ``mirror-output-only-*``, ``mirror-ratio-tails`` and
+       ``mirror-cascode-bias-*`` cover the split cells. The bias tree's
+       layout, whose routes must keep x away from the bias lines as well,
+       is still to come.
+   * - R20
+     - No balun fault builds as the plan planted it: CB doubled and CF
+       removed give unit counts that ``mimarray`` refuses or that change
+       its outline, and a pair W cut by a third gives rows that ``pair``
+       refuses.
+     - serious
+     - Each fault is planted inside an unchanged outline: dummy units of
+       the compensation array turned into CB units, the CF units turned
+       into dummies, and 4 of M1's 12 gates tied to the bulk rail.
+     - Not covered yet. The fault study on the extracted balun is to
+       cover it. The re-trim on the new cells raised CF to four units,
+       which CF removed must now turn into dummies.
+   * - R21
+     - The regions of the floorplan side by side are 219 um wide and at
+       least 85 um tall, 18,572 um2 before any channel, against the
+       20,000 um2 stretch row.
+     - minor
+     - The short columns stack beside the coupling, the bias tree under
+       them, and the bounding box is computed before drawing.
+     - Not covered yet. The balun layout is to cover it, with the
+       ``area`` row. Each side of the coupling is now 686 um2 where both
+       had taken 5899 um2, and ``mim_tail_bias`` adds 2425 um2.
+   * - R22
+     - In ``pair_converter`` the ``ga`` strap (``in``) lay 0.185 um from
+       the ``da`` strap (``on1``), and the ``ga`` bus beside the ``da``
+       track: 2.62 fF from ``in`` to ``on1`` against 0.53 fF to ``op1``.
+       The net 2.1 fF acts against CF.
+     - minor
+     - The straps run gate, source and drain from the outside in, each
+       drain's bus stops at its own strap, and in two rows the track slot
+       beside each gate bus stays empty.
+     - Covered. ``in`` to ``on1`` is 1.88 fF and ``in`` to ``op1``
+       0.42 fF. About 0.11 fF a finger lies inside the fingers, where no
+       strap reaches. The tests ``coupling-pair_converter`` and
+       ``coupling-pair_buffer`` extract both pairs and hold these figures.
+       The re-trim on the extracted balun is to set CF with the rest.

@@ -298,7 +298,8 @@ Ring cell           Tap   Width um    Carried by
 ==================  ====  ==========  ==================
 ring_ptap_small     ptap  0.29        ``pair_minimum``
 ring_ntap_medium    ntap  0.48        ``pair_pfet``
-ring_ptap_large     ptap  0.7         ``mirror_tail``
+ring_ptap_large     ptap  0.7         ``mirror_tail_``
+                                      ``converter``
 ==================  ====  ==========  ==================
 
 The test ``ring-coverage`` holds every ring cell of ``cells/`` to a pair or
@@ -336,7 +337,7 @@ Parameters
      - fingers of one unit, even, at least 2
    * - ``reference``
      - 2
-     - units of the reference branch, at least 1
+     - units of the reference branch, 0 or more
    * - ``outputs``
      - ``{2}``
      - a list of 1 to 8 unit counts, each at least 1, one for each output
@@ -379,6 +380,15 @@ branch's bottom drains go to an inner net of that branch (``inner_in``,
 the bottom gates are tied to ``in``, the drain of the reference cascode.
 This is a low-voltage cascode mirror whose cascode gate ``vcas`` is driven
 from outside.
+
+With ``reference`` 0 the cell is an output-only mirror, driven from the
+diode of another cell. It holds no reference units, no ``in`` or
+``inner_in`` bus and no strap for them, and its ``in`` port is labelled on
+the metal 1 gate bus of the bottom row. The balun splits its tails so
+(finding R19): ``mirror_tail_buffer`` holds the diode on ``tail_gate`` and
+the buffer tail, and ``mirror_tail_converter`` holds the converter tail
+alone, so that node x runs beside neither the diode's bus nor the buffer
+tail's bus.
 
 Arrangement
 ~~~~~~~~~~~
@@ -437,15 +447,16 @@ each unit. R is the reference, and A and B are ``out1`` and ``out2``. Each
 unit is two fingers, so the orders in the report and in ``make check`` show
 every letter twice.
 
-=======================  =========================  ========================================
-Cell                     Units R, A, B              Unit order
-=======================  =========================  ========================================
-``mirror_reference``     1, 4, 2                    ``ABARABA``
-``mirror_pfet``          4, 10, 2                   ``AARAABARRABAARAA``
-``mirror_pfet_cascode``  2, 2, 4                    ``BBARRABB``
-``mirror_tail``          1, 12, 22                  ``BABBABBABBABBABBARABBABBABBABBABBAB``
-``mirror_cascode_bias``  2, 1                       ``RAR``
-=======================  =========================  ========================================
+=========================  =========================  ========================================
+Cell                       Units R, A, B              Unit order
+=========================  =========================  ========================================
+``mirror_reference``       1, 4, 2                    ``ABARABA``
+``mirror_pfet``            4, 10, 2                   ``AARAABARRABAARAA``
+``mirror_pfet_cascode``    2, 2, 4                    ``BBARRABB``
+``mirror_tail_buffer``     1, 22                      ``AAAAAAAAAAARAAAAAAAAAAA``
+``mirror_tail_converter``  0, 12                      ``AAAAAAAAAAAA``
+``mirror_cascode_bias``    2, 1                       ``RAR``
+=========================  =========================  ========================================
 
 Unit size
 ~~~~~~~~~
@@ -453,40 +464,42 @@ Unit size
 The finger width and length of each library mirror keep the overdrive of
 one unit near 0.2 V. The tests ``mirror-unit-overdrive-CELL`` run an ngspice
 operating point of one unit at the tt corner and 27 C, diode-connected at
-the unit current and, for ``mirror_tail``, through its cascode with
+the unit current and, for the two tail cells, through the cascode with
 ``vcas`` at 1.0 V, and require an overdrive within 25 mV of 0.2 V. The
 table gives the values that ``tclsh tests/all.tcl -file mirror.test``
-printed at revision 135fe26.
+printed at revision 4913a3f. Both tail cells have the unit of the earlier
+``mirror_tail`` and give its figures.
 
 ======================  ============  ============  ======  ==========  ==========  =========
 Cell                    Unit current  Finger width  L       Gate        Threshold   Overdrive
                         uA            um            um      V           V           V
 ======================  ============  ============  ======  ==========  ==========  =========
-``mirror_tail``         100           4             0.5     0.737       0.518       0.219
+tail cells              100           4             0.5     0.737       0.518       0.219
 ``mirror_reference``    10            1             1       0.686       0.494       0.192
 ``mirror_pfet``         10            4             1       0.660       0.442       0.218
 ======================  ============  ============  ======  ==========  ==========  =========
 
-The cascode of ``mirror_tail`` is 0.35 um long. In the same run its
+The cascode of the tail cells is 0.35 um long. In the same run its
 overdrive is 0.164 V and the inner net sits at 0.253 V. A cascode shorter
 than the mirror device has the smaller overdrive at the same width, which
 leaves more of the tail's drain voltage to the mirror device.
 
-``mirror_tail`` carries the converter tail of 1.2 mA on ``out1`` and the
-buffer tail of 2.2 mA on ``out2`` from 100 uA on ``in``.
+``mirror_tail_buffer`` takes 100 uA into its diode on ``in`` and carries
+the buffer tail of 2.2 mA on ``out1``, and ``mirror_tail_converter``
+mirrors the same diode into the converter tail of 1.2 mA on its ``out1``.
 ``mirror_reference`` takes the 10 uA reference and gives 40 uA to the pFET
 mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the 40 uA
-into 100 uA for ``mirror_tail`` on ``out1`` and 20 uA for
+into 100 uA for the tail diode on ``out1`` and 20 uA for
 ``mirror_cascode_bias`` on ``out2``. The balun reference gives the reasons
 for these currents and sizes in section "Sizing within 4 mA".
 
 Cascode bias
 ~~~~~~~~~~~~
 
-``mirror_cascode_bias`` makes ``vcas`` for ``mirror_tail``. In the bias
+``mirror_cascode_bias`` makes ``vcas`` for both tail cells. In the bias
 tree its ``out1`` is joined to ``in``, so that its three units form one
 diode, fed with 20 uA from ``out2`` of ``mirror_pfet``. Each inner net of
-``mirror_tail`` must sit at least 50 mV above the Vdsat of its bottom
+the tails must sit at least 50 mV above the Vdsat of its bottom
 device, and low enough that its cascode stays saturated with the tail's
 drain at 0.55 V, the least tail drain voltage that the balun's headroom
 budget allows at ss, 0 C. The diode must therefore give about 1 V at
@@ -499,21 +512,22 @@ temperature while the upper limit falls, so the least room for the cascode
 is at ss, 65 C. The balun reference gives the choice of the length in
 section "Sizing within 4 mA".
 
-The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of both
-cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at 0 C and
-65 C, with 100 uA into ``in`` of ``mirror_tail``, both outputs held at
-0.55 V and 20 uA into the diode. They require every inner net,
-``inner_in``, ``inner_out1`` and ``inner_out2``, to lie 50 mV or more above
-the Vdsat of its bottom device, every cascode to have Vds above Vdsat, and
-the outputs to carry 1.2 mA and 2.2 mA within 1 %. The bench holds no
-resistor, so its ss and ff stand for the specification's ss, high R and
-ff, low R. In every run the least room of both kinds is in the ``out1``
-branch. The table gives the lines "cascode bias ..." that ``tclsh
-tests/all.tcl -file mirror.test`` printed at revision 135fe26.
+The tests ``mirror-cascode-bias-CORNER-TEMP`` run the subcircuits of the
+three cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at
+0 C and 65 C, with 100 uA into ``in`` of ``mirror_tail_buffer``, both tail
+outputs held at 0.55 V and 20 uA into the diode. They require every inner
+net of both tails to lie 50 mV or more above the Vdsat of its bottom
+device, every cascode to have Vds above Vdsat, and the tails to carry
+1.2 mA and 2.2 mA within 1 %. The bench holds no resistor, so its ss and ff
+stand for the specification's ss, high R and ff, low R. In every run the
+least room of both kinds is in the converter tail. The table gives the
+lines "cascode bias ..." that ``tclsh tests/all.tcl -file mirror.test``
+printed at revision 4913a3f, which equal those of the single
+``mirror_tail`` before the split.
 
 ======  ======  ============  ==========  ===========  ===========  ========  ========
-Corner  Temp    ``vcas``      inner_out1  Bottom       Cascode      ``out1``  ``out2``
-        C       V             V           Vdsat V      Vds - Vdsat  mA        mA
+Corner  Temp    ``vcas``      Converter   Bottom       Cascode      Conv.     Buffer
+        C       V             inner V     Vdsat V      Vds - Vdsat  tail mA   tail mA
                                                        V
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 tt      0       1.007         0.248       0.178        0.155        1.1970    2.1945
@@ -524,9 +538,9 @@ ff      0       0.971         0.243       0.176        0.162        1.1973    2.
 ff      65      1.015         0.294       0.212        0.077        1.1971    2.1947
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 
-The inner net ``inner_out1`` therefore stays 68 mV or more above its
-Vdsat, at ff, 0 C, and the cascode of ``out1`` 55 mV or more above its
-Vdsat, at ss, 65 C. Both output currents lie between 0.2 % and 0.3 % below
+The converter tail's inner net therefore stays 68 mV or more above its
+Vdsat, at ff, 0 C, and its cascode 55 mV or more above its Vdsat, at ss,
+65 C. Both output currents lie between 0.2 % and 0.3 % below
 1.2 mA and 2.2 mA.
 
 Subcircuit
@@ -543,13 +557,16 @@ the outer stripe on ``b``.
 The test ``mirror-spice-no-shorted-device`` holds every library mirror
 free of devices with source and drain on one net. The tests
 ``mirror-spice-junctions-CELL`` hold the per-net sums of area and
-perimeter of ``mirror_tail``, ``mirror_pfet_cascode``, ``mirror_pfet`` and
-``mirror_cascode_bias`` to Magic's extraction of the drawn cell. The inner
+perimeter of ``mirror_tail_converter``, ``mirror_tail_buffer``,
+``mirror_pfet_cascode``, ``mirror_pfet`` and ``mirror_cascode_bias`` to
+Magic's extraction of the drawn cell. The inner
 nets carry no label, so their sums are compared with the unnamed extracted
 nets as a sorted list. The tests ``mirror-ratio-CELL`` simulate the
-subcircuit of ``mirror_tail``, ``mirror_reference``, ``mirror_pfet`` and
+subcircuit of ``mirror_reference``, ``mirror_pfet`` and
 ``mirror_cascode_bias`` with every output held at the voltage of ``in``
 and require each output current to follow the unit counts within 1 %.
+The test ``mirror-ratio-tails`` does the same for both tail cells in one
+deck, on the diode of ``mirror_tail_buffer``.
 
 Rules relied on
 ~~~~~~~~~~~~~~~
@@ -1175,38 +1192,238 @@ must name that dummy.
 Library cells
 -------------
 
-The cells and their drawn sizes, as printed by ``make`` at revision 135fe26.
+The cells and their drawn sizes, as printed by ``make`` at revision 4913a3f.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
 and LVS see the limits of the tables above. ``pair_minimum`` and
 ``pair_pfet`` carry the narrowest rings as well, so that LVS also matches
-them around devices.
+them around devices. ``signoff run`` prints each cell's area among its
+figures, as ``CELL.area_um2``.
 
-=====================  =========  ========  =========
-Cell                   Generator  Width um  Height um
-=====================  =========  ========  =========
-mim_compensation       mimarray   16.100    18.720
-mim_coupling           mimarray   80.560    73.230
-mim_decoupling         mimarray   65.500    52.690
-mim_minimum            mimarray   17.600    18.720
-mirror_cascode_bias    mirror     92.770    3.320
-mirror_pfet            mirror     46.410    6.620
-mirror_pfet_cascode    mirror     27.660    19.520
-mirror_reference       mirror     23.010    3.700
-mirror_tail            mirror     70.420    11.500
-pair_buffer            pair       11.450    11.780
-pair_converter         pair       13.970    11.780
-pair_minimum           pair       7.910     3.240
-pair_pfet              pair       8.650     6.860
-pair_ratio             pair       9.590     6.480
-res_bias               resarray   6.460     10.180
-res_gate_bias          resarray   13.100    13.525
-res_input_bias         resarray   13.100    13.525
-res_load_buffer        resarray   43.060    11.850
-res_load_converter     resarray   27.940    20.520
-res_vcm                resarray   7.150     15.770
-ring_ntap_medium       guardring  7.320     5.320
-ring_ptap_large        guardring  15.400    9.400
-ring_ptap_small        guardring  2.580     2.580
-=====================  =========  ========  =========
+=======================  =========  ========  =========
+Cell                     Generator  Width um  Height um
+=======================  =========  ========  =========
+mim_compensation         mimarray   18.580    18.720   
+mim_coupling             mimarray   26.230    26.160   
+mim_decoupling           mimarray   65.500    52.690   
+mim_minimum              mimarray   17.600    18.720   
+mim_tail_bias            mimarray   49.360    49.120   
+mirror_cascode_bias      mirror     92.770    3.320    
+mirror_pfet              mirror     46.410    6.620    
+mirror_pfet_cascode      mirror     27.660    19.520   
+mirror_reference         mirror     23.010    3.700    
+mirror_tail_buffer       mirror     41.650    11.100   
+mirror_tail_converter    mirror     23.140    11.440   
+pair_buffer              pair       11.450    11.780   
+pair_converter           pair       13.970    11.780   
+pair_minimum             pair       7.910     3.240    
+pair_pfet                pair       8.650     6.860    
+pair_ratio               pair       9.590     6.480    
+res_bias                 resarray   6.460     10.180   
+res_gate_bias            resarray   13.100    13.525   
+res_input_bias           resarray   13.100    13.525   
+res_load_buffer          resarray   43.060    11.850   
+res_load_converter       resarray   27.940    20.520   
+res_vcm                  resarray   7.150     15.770   
+ring_ntap_medium         guardring  7.320     5.320    
+ring_ptap_large          guardring  15.400    9.400    
+ring_ptap_small          guardring  2.580     2.580    
+=======================  =========  ========  =========
+
+Extracted port capacitances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The balun's cells were redrawn for isolation as well as matching (findings
+R18, R19 and R22 of the design review). The tables give the wiring
+capacitance that ``signoff extract`` puts between each pair of ports of
+every cell that the balun and its bias tree use, summed by
+``tclsh scripts/port_capacitance.tcl build/extracted/CELL.spice``. Before is
+the library of revision e399553 and after that of revision 4913a3f, both
+extracted by ``make cell_extracted``. The substrate is the node through
+which Magic ties an untied substrate to ground, and ``b`` and ``dummy`` are
+on ``vss`` or, for ``mirror_pfet``, on ``vdd`` in the balun. Capacitance to
+inner nets, such as the cascode sources and the joints between resistor
+segments, and values under 0.1 fF are left out. The transistors' own
+capacitances are not in these tables, since the models carry them.
+
+In ``pair_converter`` ``ga`` is ``in``, ``da`` is ``on1``, ``db`` is
+``op1``, ``gb`` is ``vcm`` and ``s`` is ``x``. In ``pair_buffer`` the
+gates are the buffer gates, the drains the outputs and ``s`` the buffer
+tail. ``mirror_tail`` held both tails until the split, with ``in`` on
+``tail_gate``, ``out1`` on ``x`` and ``out2`` on the buffer tail. In both
+new tail cells ``in`` is ``tail_gate`` and ``out1`` the tail's drain.
+``mim_coupling`` held both sides before, with ``top2`` and ``bottom2`` on
+``on1`` and the gate of M5, and holds one side now, which the balun places
+twice. ``mim_compensation`` changed because the re-trim on the new cells
+raised CF from one unit to four.
+
+=======================  ======================  ==========  =========
+Cell                     Nets                    Before, fF  After, fF
+=======================  ======================  ==========  =========
+pair_converter           b, da                   1.73        1.01
+pair_converter           b, db                   1.71        1.01
+pair_converter           b, ga                   3.26        3.29
+pair_converter           b, gb                   3.13        3.17
+pair_converter           b, s                    3.68        3.89
+pair_converter           da, db                  1.77        1.23
+pair_converter           da, ga                  2.62        1.88
+pair_converter           da, gb                  0.53        0.42
+pair_converter           da, s                   10.18       10.14
+pair_converter           db, ga                  0.53        0.42
+pair_converter           db, gb                  2.62        1.88
+pair_converter           db, s                   10.18       10.14
+pair_converter           ga, gb                  1.44        1.45
+pair_converter           ga, s                   2.15        2.08
+pair_converter           gb, s                   2.16        2.08
+pair_buffer              b, da                   1.61        0.87
+pair_buffer              b, db                   1.59        0.87
+pair_buffer              b, ga                   2.61        2.64
+pair_buffer              b, gb                   2.48        2.52
+pair_buffer              b, s                    3.52        3.84
+pair_buffer              da, db                  1.27        0.91
+pair_buffer              da, ga                  1.88        1.29
+pair_buffer              da, gb                  0.40        0.30
+pair_buffer              da, s                   7.31        7.20
+pair_buffer              db, ga                  0.40        0.30
+pair_buffer              db, gb                  1.88        1.29
+pair_buffer              db, s                   7.31        7.20
+pair_buffer              ga, gb                  0.95        0.96
+pair_buffer              ga, s                   1.52        1.48
+pair_buffer              gb, s                   1.52        1.48
+mim_coupling             bottom1, bottom2        29.52
+mim_coupling             bottom1, dummy          9.44
+mim_coupling             bottom1, substrate      35.62       12.91
+mim_coupling             bottom1, top1           85.65       51.86
+mim_coupling             bottom1, top2           4.93
+mim_coupling             bottom2, dummy          6.79
+mim_coupling             bottom2, substrate      30.17
+mim_coupling             bottom2, top1           4.53
+mim_coupling             bottom2, top2           85.93
+mim_coupling             dummy, substrate        63.82
+mim_coupling             dummy, top1             9.59
+mim_coupling             dummy, top2             17.02
+mim_coupling             substrate, top1         4.85        3.64
+mim_coupling             substrate, top2         6.34
+mim_coupling             top1, top2              27.73
+mirror_tail              b, in                   19.19
+mirror_tail              b, out1                 0.43
+mirror_tail              b, out2                 0.47
+mirror_tail              b, s                    4.55
+mirror_tail              b, vcas                 14.26
+mirror_tail              in, out1                8.58
+mirror_tail              in, out2                1.51
+mirror_tail              in, s                   13.73
+mirror_tail              in, vcas                4.44
+mirror_tail              out1, out2              9.91
+mirror_tail              out1, vcas              3.54
+mirror_tail              out2, vcas              5.80
+mirror_tail_converter    b, in                               5.00
+mirror_tail_converter    b, out1                             1.29
+mirror_tail_converter    b, s                                2.30
+mirror_tail_converter    b, vcas                             4.46
+mirror_tail_converter    in, s                               5.20
+mirror_tail_converter    in, vcas                            0.53
+mirror_tail_converter    out1, vcas                          4.03
+mirror_tail_buffer       b, in                               12.12
+mirror_tail_buffer       b, out1                             0.50
+mirror_tail_buffer       b, s                                3.04
+mirror_tail_buffer       b, vcas                             8.52
+mirror_tail_buffer       in, out1                            6.92
+mirror_tail_buffer       in, s                               9.71
+mirror_tail_buffer       in, vcas                            3.13
+mirror_tail_buffer       out1, vcas                          5.82
+mim_tail_bias            bottom1, bottom2                    8.89
+mim_tail_bias            bottom1, substrate                  27.60
+mim_tail_bias            bottom1, top1                       86.97
+mim_tail_bias            bottom1, top2                       2.38
+mim_tail_bias            bottom2, substrate                  21.15
+mim_tail_bias            bottom2, top1                       1.57
+mim_tail_bias            bottom2, top2                       87.54
+mim_tail_bias            substrate, top1                     2.10
+mim_tail_bias            substrate, top2                     6.59
+mim_tail_bias            top1, top2                          8.42
+mim_compensation         bottom1, bottom2        0.89        3.48
+mim_compensation         bottom1, dummy          0.13        0.80
+mim_compensation         bottom1, substrate      0.56        2.88
+mim_compensation         bottom1, top1           0.22        0.92
+mim_compensation         bottom1, top2           0.17        0.59
+mim_compensation         bottom2, dummy          1.65        1.37
+mim_compensation         bottom2, substrate      3.46        2.21
+mim_compensation         bottom2, top1           0.14        0.55
+mim_compensation         bottom2, top2           1.84        1.85
+mim_compensation         dummy, substrate        7.46        7.85
+mim_compensation         dummy, top1             0.18        0.77
+mim_compensation         dummy, top2             1.14        2.03
+mim_compensation         substrate, top1         0.28        0.77
+mim_compensation         substrate, top2         1.02        1.43
+mim_compensation         top1, top2              0.92        2.17
+=======================  ======================  ==========  =========
+
+The two sides of the coupling are now separate cells, so no capacitance of
+the library cells joins one side to the other. The cells that were not
+redrawn extract the same before and after:
+
+=======================  ======================  ========
+Cell                     Nets                    fF
+=======================  ======================  ========
+res_load_converter       b, n1                   4.15
+res_load_converter       b, n2                   3.50
+res_load_converter       b, p1                   4.15
+res_load_converter       b, p2                   3.50
+res_load_converter       n1, n2                  7.98
+res_load_converter       p1, p2                  7.98
+res_load_buffer          b, n1                   5.77
+res_load_buffer          b, n2                   5.73
+res_load_buffer          b, p1                   5.77
+res_load_buffer          b, p2                   5.73
+res_load_buffer          n1, n2                  14.36
+res_load_buffer          n1, p1                  0.49
+res_load_buffer          n2, p2                  0.17
+res_load_buffer          p1, p2                  14.36
+res_input_bias           b, n1                   0.56
+res_input_bias           b, p1                   0.56
+res_gate_bias            b, n1                   0.56
+res_gate_bias            b, n2                   0.21
+res_gate_bias            b, p1                   0.56
+res_gate_bias            b, p2                   0.21
+res_gate_bias            n1, n2                  0.38
+res_gate_bias            p1, p2                  0.38
+res_vcm                  b, n1                   1.21
+res_vcm                  b, p1                   1.21
+mim_decoupling           bottom1, dummy          10.64
+mim_decoupling           bottom1, substrate      44.44
+mim_decoupling           bottom1, top1           102.84
+mim_decoupling           dummy, substrate        38.42
+mim_decoupling           dummy, top1             10.22
+mim_decoupling           substrate, top1         8.39
+mirror_reference         b, in                   8.62
+mirror_reference         b, out1                 0.40
+mirror_reference         b, out2                 0.27
+mirror_reference         b, s                    1.62
+mirror_reference         in, out1                3.44
+mirror_reference         in, out2                0.71
+mirror_reference         in, s                   2.46
+mirror_reference         out1, out2              2.64
+mirror_reference         out1, s                 1.13
+mirror_reference         out2, s                 3.12
+mirror_pfet              b, in                   16.02
+mirror_pfet              b, out1                 1.93
+mirror_pfet              b, out2                 0.70
+mirror_pfet              b, s                    4.25
+mirror_pfet              b, substrate            41.81
+mirror_pfet              in, out1                12.34
+mirror_pfet              in, out2                2.73
+mirror_pfet              in, s                   14.45
+mirror_pfet              in, substrate           2.22
+mirror_pfet              out1, out2              6.45
+mirror_pfet              out1, s                 7.85
+mirror_pfet              out2, s                 8.21
+mirror_pfet              s, substrate            0.52
+mirror_cascode_bias      b, in                   33.28
+mirror_cascode_bias      b, out1                 1.00
+mirror_cascode_bias      b, s                    4.64
+mirror_cascode_bias      in, out1                11.79
+mirror_cascode_bias      in, s                   4.44
+mirror_cascode_bias      out1, s                 10.57
+=======================  ======================  ========
