@@ -292,23 +292,6 @@ proc keaprim::mirror_letters {p plan} {
 
 # drawing
 
-# Bus tracks of a row from the top down, spread evenly over the stripe
-# metal, which reaches past the diffusion where the fingers are too narrow.
-proc keaprim::mirror_tracks {nets y0 y1 reach width} {
-    set count [llength $nets]
-    set track [pair_track $width $count]
-    set top [expr {$y1 + $reach - [pair_edge]}]
-    set bottom [expr {$y0 - $reach + [pair_edge]}]
-    set space [expr {($top - $bottom - $count * $track) / ($count - 1)}]
-    set tracks [dict create]
-    set t2 $top
-    foreach net $nets {
-        dict set tracks $net [list [expr {$t2 - $track}] $t2]
-        set t2 [expr {$t2 - $track - $space}]
-    }
-    return $tracks
-}
-
 # One row drawn from its plan with its diffusion from y0 up, gates
 # contacted on the given side. The dummies' outer stripes join their gate
 # contacts in local interconnect, which the ring wiring ties to b.
@@ -331,7 +314,7 @@ proc keaprim::mirror_row {p plan y0 side} {
     stripe_columns $pol $stripes $y0 $y1 $reach
 
     # buses over the fingers
-    set tracks [mirror_tracks $nets $y0 $y1 $reach $W]
+    set tracks [pair_tracks $nets $y0 $y1 $reach $W]
     stripe_vias $stripes $tracks
 
     # gates and their contacts

@@ -290,8 +290,9 @@ proc keaprim::stripe_vias {stripes tracks} {
 }
 
 # Bus tracks over a row from the top down, one slot for each entry of
-# nets, spread evenly over the stripe metal. An empty entry leaves its slot
-# free.
+# nets, spread evenly over the stripe metal, which reaches past the
+# diffusion where the fingers are too narrow. An empty entry leaves its
+# slot free. Mirror rows use it too.
 proc keaprim::pair_tracks {nets y0 y1 reach width} {
     set count [llength $nets]
     set track [pair_track $width $count]

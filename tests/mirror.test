@@ -505,7 +505,7 @@ test mirror-tracks-every-width {bus tracks keep met2.2 apart, a via 2 high and o
         }
         for {set width 84} {$width <= 2000} {incr width} {
             set reach [keaprim::pair_reach $width $count]
-            set tracks [keaprim::mirror_tracks $nets 0 $width $reach $width]
+            set tracks [keaprim::pair_tracks $nets 0 $width $reach $width]
             foreach net $nets {
                 lassign [dict get $tracks $net] t1 t2
                 if {$t2 - $t1 < [keaprim::pair_min_track] || $t1 < -$reach || $t2 > $width + $reach} {
