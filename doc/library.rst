@@ -421,8 +421,9 @@ cascode row one for each inner net and one for each port. The buses are
 spread evenly over the stripe metal. Where the fingers are too narrow for
 them, the stripe metal reaches past the diffusion as in ``pair``. Each
 inner net leaves both rows on its buses and joins on a metal 3 strap beside
-the rows, the straps of the reference and of even outputs on the left and
-those of odd outputs on the right. The gates of the bottom row are
+the rows. The straps alternate from the left, in the order of the drawn
+branches, so the reference and even outputs go left and odd outputs right,
+and in an output-only mirror ``out1`` goes left. The gates of the bottom row are
 contacted below it and those of the cascode row above it, each row with a
 metal 1 gate bus. The rows lie 0.56 um apart, enough for both poly end caps
 and the poly space (poly.8, poly.2).
