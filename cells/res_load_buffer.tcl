@@ -4,4 +4,5 @@ segment_length 5.73
 segments 10
 resistors 2
 connection parallel
+ends opposite
 ring_width 0.5

@@ -4,4 +4,6 @@ segment_length 14.40
 segments 6
 resistors 2
 connection parallel
+ends opposite
+track_width 0.5
 ring_width 0.5

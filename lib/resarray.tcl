@@ -9,6 +9,8 @@ proc keaprim::resarray_defaults {} {
         segments 4
         resistors 2
         connection parallel
+        ends alike
+        track_width fill
         ring_width 0.5
     }
 }
@@ -37,7 +39,10 @@ proc keaprim::resarray_order {segments resistors} {
 # included. In parallel every segment of resistor k runs from pk at the top
 # to nk at the bottom. In series the segments of one resistor are joined in
 # x order, first at the bottom, then at the top, so that the resistor winds
-# along the row from pk at the top of its first segment.
+# along the row from pk at the top of its first segment. With opposite ends
+# every even resistor is turned upside down, so that the nk ends of
+# neighbouring resistors lie at opposite ends of the row and their tracks
+# never run side by side.
 proc keaprim::resarray_nets {p} {
     set order [dict get $p order]
     set count [dict get $p segments]
@@ -47,8 +52,9 @@ proc keaprim::resarray_nets {p} {
         set k [expr {[scan $letter %c] - 64}]
         dict incr seen $letter
         set j [dict get $seen $letter]
+        set turned [expr {[dict get $p ends] eq "opposite" && $k % 2 == 0}]
         if {[dict get $p connection] eq "parallel"} {
-            lappend ends [list p$k n$k]
+            lappend ends [expr {$turned ? [list n$k p$k] : [list p$k n$k]}]
             continue
         }
         # join j lies between segments j and j + 1, at the bottom for odd j
@@ -64,7 +70,7 @@ proc keaprim::resarray_nets {p} {
                 lset pair $side [expr {$j == 1 && $side == 0 ? "p$k" : "n$k"}]
             }
         }
-        lappend ends $pair
+        lappend ends [expr {$turned ? [lreverse $pair] : $pair}]
     }
     return [concat [list {b b}] $ends [list {b b}]]
 }
@@ -119,6 +125,24 @@ proc keaprim::resarray_check {params} {
     }
     if {[dict get $p connection] ni {series parallel}} {
         error "connection: [dict get $p connection] is neither series nor parallel"
+    }
+    if {[dict get $p ends] ni {alike opposite}} {
+        error "ends: [dict get $p ends] is neither alike nor opposite"
+    }
+    set track [dict get $p track_width]
+    if {$track ne "fill"} {
+        if {![string is double -strict $track]} {
+            error "track_width: $track is neither fill nor a number"
+        }
+        if {[catch {units $track} size]} {
+            error "track_width: $size"
+        }
+        set least [tech::drawn_contact via1]
+        set most [expr {[resarray_end] - 2 * [resarray_edge]}]
+        if {$size < $least || $size > $most} {
+            error "track_width: $track um is outside the [format %g [tech::um $least]] to [format %g [tech::um $most]] um that one end holds"
+        }
+        dict set p track_units $size
     }
     dict set p order [resarray_order [dict get $p segments] [dict get $p resistors]]
     dict set p tap [tech::resistor $model tap]
@@ -184,6 +208,25 @@ proc keaprim::resarray_track {tracks} {
     return [expr {max($track, [tech::drawn_contact via1])}]
 }
 
+# Track height and the space between tracks. Tracks narrower than the end
+# allows are spread over it, because the space between them sets the
+# capacitance between the nets of one end.
+proc keaprim::resarray_spacing {p tracks} {
+    if {[dict get $p track_width] eq "fill"} {
+        return [list [resarray_track $tracks] [rule m2.2]]
+    }
+    set track [dict get $p track_units]
+    if {$tracks < 2} {
+        return [list $track [rule m2.2]]
+    }
+    set band [expr {[resarray_end] - 2 * [resarray_edge] - $tracks * $track}]
+    set space [expr {$band / ($tracks - 1)}]
+    if {$space < [rule m2.2]} {
+        error "track_width: $tracks tracks of [format %g [tech::um $track]] um do not fit one end with the m2.2 space"
+    }
+    return [list $track $space]
+}
+
 # Every net that reaches one end gets a metal 2 track there, from its first
 # segment to its last. Spans are packed onto the fewest
 # tracks, first the one nearest the body, in order of their left end.
@@ -234,7 +277,6 @@ proc keaprim::resarray_shapes {cell p} {
     set pitch [expr {$W + [units [tech::resistor $resarray_model spacing]]}]
     set end [resarray_end]
     set edge [resarray_edge]
-    set space [rule m2.2]
     set inset [rule m1.5]
     set ends [resarray_nets $p]
     set count [llength $ends]
@@ -242,7 +284,7 @@ proc keaprim::resarray_shapes {cell p} {
     # bodies, contact ends, mcon and pads
     set sides [resarray_layout $ends]
     set tracks [dict get $sides tracks]
-    set track [resarray_track $tracks]
+    lassign [resarray_spacing $p $tracks] track space
     set stack [expr {$tracks * $track + ($tracks - 1) * $space}]
     set offset [expr {max($edge, ($end - $stack) / 2)}]
     set reach [expr {max($end, $offset + $stack + $edge)}]

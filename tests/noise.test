@@ -186,9 +186,9 @@ test noise-hand-garbled {a gm that is no number fails} -constraints ngspice -bod
 
 test noise-hand-missing-segment {an operating point without a segment of a gate bias chain fails} -constraints ngspice -body {
     noise_test::error_of {
-        noise_test::hand_from_log missing_segment {expr {[string match "m5_chain_0_3 =*" $line] ? {} : [list $line]}}
+        noise_test::hand_from_log missing_segment {expr {[string match "m5_chain_0_1 =*" $line] ? {} : [list $line]}}
     }
-} -result {the log has no m5_chain_0_3}
+} -result {the log has no m5_chain_0_1}
 
 test noise-hand-unchanged {the log read again gives the same hand value} -constraints ngspice -body {
     expr {abs([noise_test::hand_from_log unchanged {list $line}] - [dict get [noise_test::hand] hand_nv]) < 1e-9}
@@ -212,10 +212,10 @@ proc noise_test::summary_from_log {name edit} {
 test noise-summary-missing {a summary without a part of a gate bias resistor fails} -constraints ngspice -body {
     noise_test::error_of {
         noise_test::summary_from_log summary_missing {
-            expr {[string match "onoise_r.xdut.xgate_bias.xb4.x0.rbody =*" $line] ? {} : [list $line]}
+            expr {[string match "onoise_r.xdut.xgate_bias.xb2.x0.rbody =*" $line] ? {} : [list $line]}
         }
     }
-} -result {the noise summary has no onoise_r.xdut.xgate_bias.xb4.x0.rbody}
+} -result {the noise summary has no onoise_r.xdut.xgate_bias.xb2.x0.rbody}
 
 test noise-summary-garbled {a summary value that is no number fails} -constraints ngspice -body {
     string match "*gives onoise_spectrum as -nan, which is no number" [noise_test::error_of {
@@ -256,10 +256,11 @@ proc noise_test::sides {text} {
 
 # Each side has a mim_coupling instance of its own, so a gate is coupled
 # through that cell's units alone.
-test noise-hand-coupled {each buffer gate is coupled through the units of its own mim_coupling and biased through 6 segments} -body {
+test noise-hand-coupled {each buffer gate is coupled through the units of its own mim_coupling and biased through the segments of its res_gate_bias resistor} -body {
     set units [lindex [dict get [keaprim::read_cell [file join $noise_test::root cells mim_coupling.tcl]] units] 0]
+    set segments [dict get [keaprim::read_cell [file join $noise_test::root cells res_gate_bias.tcl]] segments]
     set found [noise_test::sides [noise_hand::schematic]]
-    expr {$found eq [list m4 xdut.buffer_gate_p $units 6 m5 xdut.buffer_gate_n $units 6] ? "as the cell" : $found}
+    expr {$found eq [list m4 xdut.buffer_gate_p $units $segments m5 xdut.buffer_gate_n $units $segments] ? "as the cell" : $found}
 } -result {as the cell}
 
 test noise-hand-direct-found {a buffer with its gates on op1 and on1 has neither coupling nor bias chains} -body {

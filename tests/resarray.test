@@ -148,7 +148,7 @@ test resarray-order-library {the library cells' orders} -body {
         lappend out $cell [resarray_text $params]
     }
     set out
-} -result {res_bias AAAA res_gate_bias ABABABBABABA res_input_bias AAAAAAAAAAAA res_load_buffer ABABABABABBABABABABA res_load_converter ABABABBABABA res_vcm A}
+} -result {res_bias AAAA res_gate_bias ABBA res_input_bias AAAAAAAAAAAA res_load_buffer ABABABABABBABABABABA res_load_converter ABABABBABABA res_vcm A}
 
 test resarray-order-two-odd {two resistors of three segments each are refused and segments named} -body {
     resarray_error [resarray_params segments 3 resistors 2]
@@ -176,6 +176,30 @@ test resarray-nets-series-single {one segment in series runs from p1 to n1} -bod
     keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 1 resistors 1 connection series]]
 } -result {{b b} {p1 n1} {b b}}
 
+test resarray-nets-opposite {with opposite ends the even resistors run from the bottom, the odd from the top} -body {
+    list [keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 2 resistors 2 ends opposite]]] \
+        [keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 2 resistors 3 ends opposite]]]
+} -result {{{b b} {p1 n1} {n2 p2} {n2 p2} {p1 n1} {b b}} {{b b} {p1 n1} {n2 p2} {p3 n3} {p3 n3} {n2 p2} {p1 n1} {b b}}}
+
+test resarray-nets-opposite-series {in series with opposite ends the second resistor winds from p2 at the bottom} -body {
+    keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 2 resistors 2 connection series ends opposite]]
+} -result {{b b} {p1 join_1_1} {join_2_1 p2} {join_2_1 n2} {n1 join_1_1} {b b}}
+
+test resarray-nets-opposite-apart {with opposite ends no end holds two n nets, with alike ends the bottom holds both} -body {
+    set out {}
+    foreach ends {alike opposite} {
+        set nets [keaprim::resarray_nets [keaprim::resarray_check [resarray_params segments 4 resistors 2 ends $ends]]]
+        foreach side {0 1} {
+            lappend out [lsort -unique [lmap pair $nets {expr {[string match n* [lindex $pair $side]] ? [lindex $pair $side] : [continue]}}]]
+        }
+    }
+    set out
+} -result {{} {n1 n2} n2 n1}
+
+test resarray-check-ends {ends other than alike or opposite are refused and named} -body {
+    resarray_error [resarray_params ends up]
+} -result {ends: up is neither alike nor opposite}
+
 # tracks
 
 # Segment 3 is free on track 0 and on track 1, and takes the first. With the
@@ -195,6 +219,31 @@ test resarray-tracks-both-ends {the ends share the larger track count, whichever
 test resarray-tracks-height {tracks share the end's height down to a drawn via 1} -body {
     lmap count {1 2 5 6} {format %.3f [keaprim::tech::um [keaprim::resarray_track $count]]}
 } -result {1.000 0.980 0.305 0.260}
+
+# One end is 2.16 um, less 0.03 um at each edge: 2.1 um for the tracks.
+test resarray-tracks-spread {narrow tracks are spread over the end, a lone track keeps the m2.2 space} -body {
+    set p [keaprim::resarray_check [resarray_params track_width 0.5]]
+    lmap count {1 2 3} {lmap value [keaprim::resarray_spacing $p $count] {format %.3f [keaprim::tech::um $value]}}
+} -result {{0.500 0.140} {0.500 1.100} {0.500 0.300}}
+
+test resarray-tracks-fill {the default fills the end as before} -body {
+    lmap value [keaprim::resarray_spacing [keaprim::resarray_check [resarray_params]] 2] {format %.3f [keaprim::tech::um $value]}
+} -result {0.980 0.140}
+
+test resarray-tracks-crowded {three tracks of 0.65 um leave 0.125 um, under m2.2, and are refused} -body {
+    list [catch {keaprim::resarray_spacing [keaprim::resarray_check [resarray_params track_width 0.65]] 3} message] $message \
+        [lmap value [keaprim::resarray_spacing [keaprim::resarray_check [resarray_params track_width 0.6]] 3] {format %.3f [keaprim::tech::um $value]}]
+} -result {1 {track_width: 3 tracks of 0.65 um do not fit one end with the m2.2 space} {0.600 0.150}}
+
+test resarray-check-track-limits {a track narrower than a drawn via 1 or wider than the end is refused, the limits themselves are taken} -body {
+    list [resarray_error [resarray_params track_width 0.255]] [resarray_error [resarray_params track_width 2.105]] \
+        [dict get [keaprim::resarray_check [resarray_params track_width 0.26]] track_units] \
+        [dict get [keaprim::resarray_check [resarray_params track_width 2.1]] track_units]
+} -result {{track_width: 0.255 um is outside the 0.26 to 2.1 um that one end holds} {track_width: 2.105 um is outside the 0.26 to 2.1 um that one end holds} 52 420}
+
+test resarray-check-track-text {a track width that is neither fill nor a number, or off the grid, is refused and named} -body {
+    list [resarray_error [resarray_params track_width wide]] [resarray_error [resarray_params track_width 0.502]]
+} -result {{track_width: wide is neither fill nor a number} {track_width: 0.502 um is off the 5 nm grid}}
 
 # values
 
@@ -258,7 +307,7 @@ test resarray-spice-library {one instance per segment, dummies on b, fixed-width
         lappend out $cell [llength $devices] $dummies $shapes $tied
     }
     set out
-} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_gate_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_input_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.73}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 14.40}}} {b {b b b}} res_vcm 3 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.65}}} {b {b b b}}}
+} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_gate_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 24.15}}} {b {b b b}} res_input_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.73}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 14.40}}} {b {b b b}} res_vcm 3 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.65}}} {b {b b b}}}
 
 test resarray-spice-no-multiplier {no instance carries m=} -body {
     set text [keaprim::spice::text [keaprim::resarray_spice cell [keaprim::resarray_check [resarray_params]]]]
@@ -454,11 +503,13 @@ dict for {cell params} [resarray_cells] {
 # a head of 345.8312 / 0.48195 = 717.56 ohm and a body of 325 * (7.405 +
 # 0.247) / 0.32615 = 7625.02 ohm at 30 C, 7613.30 ohm at 27 C, 8330.86 ohm
 # in all. Twelve in series: 99970.3 ohm.
-# RG of the balun: six of the same segments in series, 49985.2 ohm.
+# RG of the balun: a segment of l = 24.15 um has the same head and a body of
+# 325 * (24.15 + 0.247) / 0.32615 = 24310.98 ohm at 30 C, 24273.61 ohm at
+# 27 C, 24991.17 ohm in all. Two in series: 49982.3 ohm.
 # The vcm drop: a 1.41 um segment of l = 9.65 um has a head of 221.01 ohm
 # and a body of 325 * (9.65 + 0.247) / 1.409 = 2282.84 ohm at 30 C, 2279.35
 # ohm at 27 C, 2500.35 ohm in all.
-foreach {cell hand target} {res_input_bias 99970.3 100000 res_gate_bias 49985.2 50000 res_vcm 2500.35 2500} {
+foreach {cell hand target} {res_input_bias 99970.3 100000 res_gate_bias 49982.3 50000 res_vcm 2500.35 2500} {
     test resarray-ngspice-target-$cell "$cell between its ports has the hand value and lies within 1 % of $target ohm" -constraints ngspice -body {
         set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
         set deck [deck_head "value of $cell"]
