@@ -621,6 +621,13 @@ Parameters
    * - ``connection``
      - ``parallel``
      - ``parallel`` or ``series``
+   * - ``ends``
+     - ``alike``
+     - ``alike`` or ``opposite``, whether every second resistor is turned
+       upside down
+   * - ``track_width``
+     - ``fill``
+     - ``fill`` or a width from 0.26 to 2.1 um for the metal 2 tracks
    * - ``ring_width``
      - 0.5
      - as for ``pair``, at least 0.29 for the P+ ring
@@ -644,7 +651,8 @@ Port    Shape
 ``nk``  other end of resistor k on metal 2, in parallel the bus over the
         bottom ends, in series a track over the free end of its last
         segment, which is at the top for an even segment count and at the
-        bottom for an odd one
+        bottom for an odd one. With ``ends opposite`` every even k has its
+        two ends swapped top for bottom.
 ``b``   guard ring strap, metal 1
 ======  ====================================================================
 
@@ -669,6 +677,19 @@ When the tracks need more room than the contact end, at their narrowest of
 one drawn via 1 (0.26 um) with 0.14 um between them (m2.2), the pads reach
 beyond the contact ends. The dummy segments carry the same pads, tied to
 the ring in metal 1 at both ends.
+
+A numeric ``track_width`` draws every track at that width and spreads the
+tracks of one end evenly over the contact end, because the space between
+two tracks sets the capacitance between their nets. The generator refuses
+a width at which the tracks of the busier end would stand closer than
+m2.2.
+
+With ``ends opposite``, the first resistor runs from the top as above and
+the second from the bottom, and so on alternately. The ``nk`` ends of two
+neighbouring resistors then lie at opposite ends of the row, so their
+tracks never run side by side. A differential load with its ``pk`` ends on
+vdd thus couples each output only to vdd in the cell, and not to the
+other output.
 
 In parallel, all segments of resistor k run from the ``pk`` bus at the top
 to the ``nk`` bus at the bottom. In series, the segments of resistor k are
@@ -699,7 +720,7 @@ res_load_converter  ``ABABABBABABA``
 res_load_buffer     ``ABABABABABBABABABABA``
 res_bias            ``AAAA``
 res_input_bias      ``AAAAAAAAAAAA``
-res_gate_bias       ``ABABABBABABA``
+res_gate_bias       ``ABBA``
 res_vcm             ``A``
 ==================  ========================
 
@@ -758,7 +779,7 @@ res_load_converter  parallel     6         1.41      14.40   599.05 (x2)     0.2
 res_load_buffer     parallel     10        1.41      5.73    159.76 (x2)     0.305
 res_bias            series       4         0.35      4.06    20011.12        1.063
 res_input_bias      series       12        0.35      7.405   99970.34        0.429
-res_gate_bias       series       6         0.35      7.405   49985.17 (x2)   0.607
+res_gate_bias       series       2         0.35      24.15   49982.34 (x2)   0.533
 res_vcm             series       1         1.41      9.65    2500.35         0.692
 ==================  ===========  ========  ========  ======  ==============  ========
 
@@ -778,10 +799,12 @@ make the cell nearly square.
 
 ``res_gate_bias`` is RG of the balun, one resistor from vdd to each buffer
 gate. Like RB it carries no DC current, and only its value matters, about
-50 kohm with the heads included. Each resistor is six segments in series
-of the segment of ``res_input_bias``, so that the cell has the same twelve
-segments and the same outline. The balun reference gives the reason for
-the gate bias in section "Buffer coupling".
+50 kohm with the heads included. Each resistor is two segments of 24.15 um
+in series, with ``ends opposite``, so that each gate has one contact end
+and one track at its own end of the row. Six short segments, as in
+``res_input_bias``, put both gates and four joins on each end and coupled
+each gate to its neighbours' tracks. The balun reference gives the reason
+for the gate bias in section "Buffer coupling".
 
 ``res_vcm`` sets ``vcm`` 50 mV below vdd with the 20 uA of its mirror
 branch. It uses the loads' width, 1.41 um, in one segment, whose head is
@@ -1193,7 +1216,7 @@ must name that dummy.
 Library cells
 -------------
 
-The cells and their drawn sizes, as printed by ``make`` at revision 4913a3f.
+The cells and their drawn sizes, as printed by ``make`` at revision f01010a.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
@@ -1222,7 +1245,7 @@ pair_minimum             pair       7.910     3.240
 pair_pfet                pair       8.650     6.860    
 pair_ratio               pair       9.590     6.480    
 res_bias                 resarray   6.460     10.180   
-res_gate_bias            resarray   13.100    13.525   
+res_gate_bias            resarray   6.460     30.270   
 res_input_bias           resarray   13.100    13.525   
 res_load_buffer          resarray   43.060    11.850   
 res_load_converter       resarray   27.940    20.520   
@@ -1362,34 +1385,56 @@ mim_compensation         top1, top2              0.92        2.17
 =======================  ======================  ==========  =========
 
 The two sides of the coupling are now separate cells, so no capacitance of
-the library cells joins one side to the other. The cells that were not
-redrawn extract the same before and after:
+the library cells joins one side to the other.
+
+The converter load, the buffer load and RG were redrawn once more, with
+``ends opposite``, to take the capacitance between the two outputs of a
+load out of the cell (the second table). In the balun ``p1`` and ``p2``
+of each cell are on vdd, ``n1`` is ``on1``, ``outn`` or the gate of M4 and
+``n2`` is ``op1``, ``outp`` or the gate of M5. Before is the library of
+revision 7281930 and after that of revision f01010a, both summed as above
+from ``make cell_extracted``. The converter load's tracks are 0.5 um wide
+and spread over the contact end, while the buffer load keeps its full
+tracks, which its 160 ohm needs to keep the bus resistance low.
+
+=======================  ======================  ==========  =========
+Cell                     Nets                    Before, fF  After, fF
+=======================  ======================  ==========  =========
+res_load_converter       b, n1                   4.15        4.10
+res_load_converter       b, n2                   3.50        3.43
+res_load_converter       b, p1                   4.15        4.10
+res_load_converter       b, p2                   3.50        3.43
+res_load_converter       n1, n2                  7.98
+res_load_converter       n1, p2                              5.83
+res_load_converter       n2, p1                              5.83
+res_load_converter       p1, p2                  7.98
+res_load_buffer          b, n1                   5.77        5.77
+res_load_buffer          b, n2                   5.73        5.73
+res_load_buffer          b, p1                   5.77        5.77
+res_load_buffer          b, p2                   5.73        5.73
+res_load_buffer          n1, n2                  14.36
+res_load_buffer          n1, p1                  0.49        0.49
+res_load_buffer          n1, p2                              14.36
+res_load_buffer          n2, p1                              14.36
+res_load_buffer          n2, p2                  0.17        0.17
+res_load_buffer          p1, p2                  14.36
+res_gate_bias            b, n1                   0.56        0.57
+res_gate_bias            b, n2                   0.21        0.24
+res_gate_bias            b, p1                   0.56        0.57
+res_gate_bias            b, p2                   0.21        0.24
+res_gate_bias            n1, n2                  0.38
+res_gate_bias            n2, p2                              0.38
+res_gate_bias            p1, p2                  0.38
+=======================  ======================  ==========  =========
+
+The cells that were redrawn in neither step extract the same before and
+after:
 
 =======================  ======================  ========
 Cell                     Nets                    fF
 =======================  ======================  ========
-res_load_converter       b, n1                   4.15
-res_load_converter       b, n2                   3.50
-res_load_converter       b, p1                   4.15
-res_load_converter       b, p2                   3.50
-res_load_converter       n1, n2                  7.98
-res_load_converter       p1, p2                  7.98
-res_load_buffer          b, n1                   5.77
-res_load_buffer          b, n2                   5.73
-res_load_buffer          b, p1                   5.77
-res_load_buffer          b, p2                   5.73
-res_load_buffer          n1, n2                  14.36
-res_load_buffer          n1, p1                  0.49
-res_load_buffer          n2, p2                  0.17
-res_load_buffer          p1, p2                  14.36
 res_input_bias           b, n1                   0.56
 res_input_bias           b, p1                   0.56
-res_gate_bias            b, n1                   0.56
-res_gate_bias            b, n2                   0.21
-res_gate_bias            b, p1                   0.56
-res_gate_bias            b, p2                   0.21
-res_gate_bias            n1, n2                  0.38
-res_gate_bias            p1, p2                  0.38
 res_vcm                  b, n1                   1.21
 res_vcm                  b, p1                   1.21
 mim_decoupling           bottom1, dummy          10.64
