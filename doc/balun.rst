@@ -216,8 +216,9 @@ Figure                 Definition
 =====================  =================================================
 ``cx_ff``              Cx, the sum of ``capbs`` of every finger whose
                        source is on ``x`` and ``capbd`` of every finger
-                       whose drain is on ``x``, with the wiring capacitance
-                       of ``x`` in an extracted netlist
+                       whose drain is on ``x``, with every MIM device from
+                       ``x`` to another net and the wiring capacitance of
+                       ``x`` in an extracted netlist
 ``gm_ms``              gm of M2, summed over its fingers
 ``overlap_ff``         gate overlap capacitance to ``x`` of every finger on
                        ``x`` outside the pair, which Cx leaves out
@@ -232,7 +233,12 @@ Figure                 Definition
 Both ratios are taken between absolute values, and the signs are printed
 beside them (finding R4 of the design review). ``capbs`` and ``capbd`` are
 BSIM4's junction capacitances. ``cbs`` and ``cbd`` are intrinsic
-transcapacitances and would give a wrong, even negative, Cx (R9). gm is the
+transcapacitances and would give a wrong, even negative, Cx (R9). A MIM
+device on ``x`` counts with the capacitance that ngspice gives the kit's
+capacitor inside it at the operating point, which holds the corner's
+parameters and any multiplier of the instance. Any other kit capacitor on
+``x``, such as a varactor, would be left out of that sum, so the script
+refuses the netlist and names the device. gm is the
 intrinsic device's, about 1 % above the slope at the terminals, because the
 kit's source resistance lies outside the device (test
 ``gm-second-simulation``).
@@ -694,15 +700,32 @@ model is area only. One ngspice in pipe mode serves every trim run, which
 sets the counts, resets and prints the converter's phase and magnitude
 error at 850 MHz. Planes fitted to the nearest runs give the line of zero
 phase error in CF and CB. A run counts as on that line when its phase
-error lies within half the step of one CB unit. Of those, the run with the
-least converter magnitude error at 850 MHz is taken, then the one with the
-least CB - CF, then the smaller CF. Only pairs that ``mimarray`` can build
-are run. The script finally runs the balance deck with the trimmed counts
-at the six corner and temperature points and writes
-``design/balun/sizes.tcl``, from which ``make`` rebuilds
-``mim_compensation``. Its decks start ngspice with the settings that
-signoff gives it for sky130. The HSPICE compatibility mode among them
-moves the converter's phase at ss, 65 C by 0.27 deg.
+error lies within half the step of one CB unit. Only pairs that
+``mimarray`` can build are run.
+
+The runs on the line are then checked. The script runs the balance deck on
+``balun`` with the counts of each run at the six corner and temperature
+points and at the four corner crossings of the cell-extracted study, each
+at 0 C and 65 C, 14 points in all, under the header that signoff writes
+for that corner and temperature. The runs are ranked by their worst
+``comp_over_pred`` over the 14 points. Of equal worst ratios, the run with
+the least converter magnitude error at 850 MHz is taken, then the one with
+the least CB - CF, then the smaller CF. ``-candidates`` bounds the number
+of runs checked, 6 unless told otherwise, taken in that same order of
+magnitude error, CB - CF and CF. When no run lies on the line, the run of
+least phase error is checked alone. With CF from ``x`` the check leaves
+the trimmed CF out of Cx, because it is the compensation itself and the
+prediction must stay that of the uncompensated balun.
+
+The script writes ``design/balun/sizes.tcl``, from which ``make`` rebuilds
+``mim_compensation``, only when the chosen run holds the compensation row,
+a ``comp_over_pred`` of 1.0 at most, at every point. The file then lists
+every checked run with its worst ratio and point, and the check rows of the
+chosen one. Otherwise the script prints its report, names the worst point
+and exits with status 1, and the file is left as it was. Its decks start
+ngspice with the settings that signoff gives it for sky130. The HSPICE
+compatibility mode among them moves the converter's phase at ss, 65 C by
+0.27 deg.
 
 The file at revision 4913a3f, written by ``tclsh scripts/size_balun.tcl``
 after the library cells were redrawn for isolation, gives at tt, 27 C:
@@ -725,9 +748,9 @@ from equation 2-6, and the equation 2-10 term is 1.23 deg. The trim took
 12 runs.
 
 Cx/2 already gives nearly zero phase error here. Zero phase error alone
-leaves a line of CF and CB pairs, and the trim takes the one with the least
-converter magnitude error, 4 and 8 units. The file of revision c9f6fcb,
-before the tail mirror was split and the coupling redrawn, had settled on
+leaves a line of CF and CB pairs, and the trim of that revision took the
+one with the least converter magnitude error, 4 and 8 units. The file of
+revision c9f6fcb, before the tail mirror was split and the coupling redrawn, had settled on
 1 and 8 units with -0.70 %. A scratch run of the script with the new
 coupling alone still gave 1 and 8 units. The split tails, whose converter
 inner net has 35.8 um2 of junction instead of 40.8 um2, and the decoupled
@@ -772,9 +795,20 @@ Extracted netlists
 
 With ``-netlist`` the script reads an extracted ``balun_uncomp`` and
 ``balun`` instead of the schematic. Cx then includes the wiring
-capacitance of ``x``, summed over its pieces, and the compensation is found
-as MIM devices from ``in`` to ``op1`` and from ``on1`` to vss. It has not
+capacitance of ``x`` and every MIM device from ``x`` to another net, both
+summed over the pieces of ``x``, and the compensation is found as MIM
+devices from ``in`` to ``op1`` and from ``on1`` to vss. It has not
 been run yet, because the balun has no layout.
+
+In the balun with every library cell extracted, ``mim_compensation`` is an
+instance of its extracted subcircuit. The trim keeps that instance without
+the cell's MIM devices of CF and CB, so that the dummies and wiring of the
+cell load ``in``, ``op1`` and ``on1`` as they do in the balance bench.
+They are those of the cell at the counts that it was extracted with. With
+those counts, 4 and 8 units, the check rows equal the ``balance`` figures
+of ``signoff sim signoff/cell_extracted.toml balance --samples 0`` at all
+14 points in every digit that signoff prints. Without the cell's wiring the converter's phase
+error lay 0.55 to 0.67 deg lower at every point.
 
 Operating point
 ---------------

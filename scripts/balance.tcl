@@ -11,12 +11,14 @@ namespace eval balance {
     }
 }
 
-# The fingers of the cell, found in its netlist by their nets.
+# The fingers, the wiring and the capacitor devices on x of the cell, found
+# in its netlist by their nets.
 proc balance::fingers {netlist cell} {
     set subcircuits [operating_point::subcircuits $netlist]
     set devices [operating_point::flatten $subcircuits $cell xdut {vdd 0 iref in outp outn}]
     set found [operating_point::fingers $devices xdut.x in xdut.vcm]
     dict set found wiring [operating_point::wiring $devices xdut.x]
+    dict set found capacitors [operating_point::capacitors $devices xdut.x]
     return $found
 }
 

@@ -9,6 +9,9 @@ namespace eval operating_point {
     variable spice_init {
         "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
     }
+    # The kit's MIM subcircuits each hold one capacitor c1 between their two
+    # ports. The deck reads the value of no other kit capacitor.
+    variable capacitor_elements {sky130_fd_pr__cap_mim_m3_1 c1 sky130_fd_pr__cap_mim_m3_2 c1}
 }
 
 proc operating_point::spice_init {} {
@@ -214,6 +217,31 @@ proc operating_point::wiring {devices x} {
     return $sum
 }
 
+# Capacitor devices with one terminal on x or its pieces, which load x as
+# its wiring does. A device on x whose capacitance the deck cannot read is
+# refused rather than left out of Cx.
+proc operating_point::capacitors {devices x} {
+    variable capacitor_elements
+    set found {}
+    foreach device $devices {
+        if {[dict get $device kind] ne "capacitor"} {
+            continue
+        }
+        set on_x [lmap net [dict get $device nets] {on_net $net $x}]
+        if {1 ni $on_x || 0 ni $on_x} {
+            continue
+        }
+        set model [dict get $device model]
+        if {![dict exists $capacitor_elements $model] || [llength $on_x] != 2} {
+            error "Cx cannot read the capacitance of [dict get $device path], a $model on\
+                [join [dict get $device nets] {, }], because it reads [join [dict keys $capacitor_elements] { and }]\
+                of two terminals only"
+        }
+        lappend found $device
+    }
+    return $found
+}
+
 # deck
 
 # The ngspice vector of one value of a FET finger, whose model is a kit
@@ -222,7 +250,15 @@ proc operating_point::vector {device value} {
     return "@m.[dict get $device path].m[dict get $device model]\[$value\]"
 }
 
-# Control lines that print every value of every finger, as fK_VALUE.
+# The ngspice vector of the capacitance of a capacitor device, that of the
+# kit's capacitor inside it, which holds any multiplier m of the instance.
+proc operating_point::capacitor_vector {device} {
+    variable capacitor_elements
+    return "@c.[dict get $device path].[dict get $capacitor_elements [dict get $device model]]\[capacitance\]"
+}
+
+# Control lines that print every value of every finger, as fK_VALUE, and
+# the capacitance of every capacitor device on x, as cK_capacitance.
 proc operating_point::print_lines {found} {
     variable values
     set lines {}
@@ -241,6 +277,12 @@ proc operating_point::print_lines {found} {
             }
             incr index
         }
+    }
+    set index 0
+    foreach device [dict get $found capacitors] {
+        lappend lines "let c${index}_capacitance = [capacitor_vector $device]" \
+            "echo \"c${index}_capacitance = \$&c${index}_capacitance\""
+        incr index
     }
     return $lines
 }
@@ -270,6 +312,11 @@ proc operating_point::read_text {path} {
     return $text
 }
 
+# whether a word is a decimal number of finite value
+proc operating_point::finite {word} {
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word] && abs($word) != Inf}]
+}
+
 # Values printed as "name = number"; a value that is no finite number, or a
 # name printed twice, is an error.
 proc operating_point::read_log {path} {
@@ -278,8 +325,7 @@ proc operating_point::read_log {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || abs($value) == Inf} {
+        if {![finite $value]} {
             error "$path gives $name as $value, which is no number"
         }
         if {[dict exists $figures $name]} {
@@ -299,10 +345,10 @@ proc operating_point::value {figures name} {
 
 # Cx, gm, gmb, Cgd and the overlap on x from a log. Cx sums the junction
 # capacitance of every finger terminal on x, capbs for a source and capbd
-# for a drain, and the wiring. The names of the junction values can be
-# changed to show what an intrinsic capacitance such as cbs would give
-# instead. The overlap is the gate overlap capacitance to x of every finger
-# on x outside the pair, which equation 2-6 leaves out.
+# for a drain, the capacitor devices on x and the wiring. The names of the
+# junction values can be changed to show what an intrinsic capacitance such
+# as cbs would give instead. The overlap is the gate overlap capacitance to
+# x of every finger on x outside the pair, which equation 2-6 leaves out.
 proc operating_point::figures {found figures x wiring {source_value capbs} {drain_value capbd}} {
     set order [finger_order $found]
     set index [dict create]
@@ -310,7 +356,17 @@ proc operating_point::figures {found figures x wiring {source_value capbs} {drai
         dict set index $path [lsearch -exact $order $path]
     }
     set pair [lmap device [concat [dict get $found m1] [dict get $found m2]] {dict get $device path}]
-    set cx $wiring
+    set capacitors 0.0
+    set number 0
+    foreach device [dict get $found capacitors] {
+        set capacitance [value $figures c${number}_capacitance]
+        if {$capacitance <= 0} {
+            error "[dict get $device path] on $x has a capacitance of $capacitance F"
+        }
+        set capacitors [expr {$capacitors + $capacitance}]
+        incr number
+    }
+    set cx [expr {$wiring + $capacitors}]
     set gate_overlap 0.0
     foreach device [dict get $found on_x] {
         set k [dict get $index [dict get $device path]]
@@ -355,7 +411,7 @@ proc operating_point::figures {found figures x wiring {source_value capbs} {drai
     if {$gm <= 0} {
         error "M2 has no transconductance"
     }
-    return [dict create cx $cx wiring $wiring gm $gm gmb_over_gm [expr {[dict get $sums m2 gmbs] / $gm}] \
+    return [dict create cx $cx wiring $wiring capacitors $capacitors gm $gm gmb_over_gm [expr {[dict get $sums m2 gmbs] / $gm}] \
                 cgd [dict get $sums m1 cgd] overlap $gate_overlap fingers [llength [dict get $found on_x]]]
 }
 

@@ -8,17 +8,23 @@ namespace eval sizing {
     variable cell mim_compensation
     variable model sky130_fd_pr__cap_mim_m3_1
     variable unit_side 1
-    variable vdd 1.5
     variable frequency 850e6
     variable frequencies {50e6 250e6 450e6 650e6 850e6}
-    # fet parameters, resistor and capacitor parameters and the rescap file
-    # of each corner, as signoff's header names them
+    # The fet, resistor and capacitor parameters, the rescap file and vdd of
+    # each corner as signoff's header names them. The crossings keep their
+    # names from signoff/crossings.toml.
     variable corners {
-        tt {fet tt res nom cap nom rescap res_typical__cap_typical}
-        ss {fet ss res high cap high rescap res_high__cap_high}
-        ff {fet ff res low cap low rescap res_low__cap_low}
+        tt {fet tt res nom cap nom rescap res_typical__cap_typical vdd 1.5}
+        ss {fet ss res high cap high rescap res_high__cap_high vdd 1.5}
+        ff {fet ff res low cap low rescap res_low__cap_low vdd 1.5}
+        ss_low {fet ss res low cap low rescap res_low__cap_low vdd 1.5}
+        ff_high {fet ff res high cap high rescap res_high__cap_high vdd 1.5}
+        ff_low_1v425 {fet ff res low cap low rescap res_low__cap_low vdd 1.425}
+        ss_high_1v425 {fet ss res high cap high rescap res_high__cap_high vdd 1.425}
     }
     variable points {{tt 0} {tt 65} {ss 0} {ss 65} {ff 0} {ff 65}}
+    variable crossings {ss_low ff_high ff_low_1v425 ss_high_1v425}
+    variable ratio_limit 1.0
     variable design {design/balun/balun.spice design/balun/balun_uncomp.spice design/bias/bias_tree.spice}
 }
 lappend auto_path [file join $sizing::root lib]
@@ -38,7 +44,6 @@ proc sizing::write_file {path text} {
 proc sizing::header {corner temperature} {
     variable kit
     variable corners
-    variable vdd
     if {![dict exists $corners $corner]} {
         error "corner: $corner is none of [join [dict keys $corners] {, }]"
     }
@@ -112,6 +117,12 @@ proc sizing::mim_side {parameter} {
 # given to op1. The compensation is either one instance of the cell or, in
 # a flat extracted balun, every MIM device from in to op1 and from on1 to
 # vss.
+#
+# An instance of the cell whose extracted subcircuit the netlist holds
+# stays, without the cell's MIM devices of CF and CB, so that the cell's
+# dummies and wiring load the balun's nets in the trim as they do in the
+# balance bench. They are those of the cell at the counts that it was
+# extracted with.
 proc sizing::trim_netlist {text cf_node} {
     variable cell
     variable model
@@ -131,6 +142,10 @@ proc sizing::trim_netlist {text cf_node} {
             lassign $nets top1 bottom1 top2 bottom2
             set cf [list $top1 $bottom1]
             set cb [list $top2 $bottom2]
+            if {[dict exists $subcircuits $cell]} {
+                dict set subcircuits $cell body [cell_remainder [dict get $subcircuits $cell]]
+                lappend body $line
+            }
             continue
         }
         if {$name eq $model && [llength $nets] == 2} {
@@ -156,6 +171,34 @@ proc sizing::trim_netlist {text cf_node} {
         "xcb [join $cb] $model w=[mim_side cb_units] l=[mim_side cb_units]"
     dict set subcircuits balun body $body
     return [subcircuit_text $subcircuits]
+}
+
+# The body of the compensation's subcircuit without the MIM devices
+# between its first two ports and between its next two, CF and CB. A cell
+# that has no such device for either fails.
+proc sizing::cell_remainder {subcircuit} {
+    variable cell
+    variable model
+    lassign [dict get $subcircuit ports] top1 bottom1 top2 bottom2
+    set pairs [list [lsort [list $top1 $bottom1]] [lsort [list $top2 $bottom2]]]
+    set removed {0 0}
+    set body {}
+    foreach line [dict get $subcircuit body] {
+        set positional [lsearch -all -inline -not [lrange [regexp -all -inline {\S+} $line] 1 end] *=*]
+        if {[lindex $positional end] eq $model && [llength $positional] == 3} {
+            set index [lsearch -exact $pairs [lsort [lmap net [lrange $positional 0 1] {net_name $net}]]]
+            if {$index >= 0} {
+                lset removed $index [expr {[lindex $removed $index] + 1}]
+                continue
+            }
+        }
+        lappend body $line
+    }
+    if {0 in $removed} {
+        error "the subcircuit of $cell has [lindex $removed 0] MIM devices from $top1 to $bottom1\
+            and [lindex $removed 1] from $top2 to $bottom2, and the trim needs both"
+    }
+    return $body
 }
 
 # a net without its piece suffix after resistance extraction
@@ -243,6 +286,7 @@ proc sizing::operating_point {folder header netlist} {
     set ratio [balance::figures uncomp $found $log]
     return [dict create cx_ff [expr {[dict get $point cx] * 1e15}] \
                 wiring_ff [expr {[dict get $point wiring] * 1e15}] \
+                capacitors_ff [expr {[dict get $point capacitors] * 1e15}] \
                 gm_ms [expr {[dict get $point gm] * 1e3}] gmb_over_gm [dict get $point gmb_over_gm] \
                 cgd_ff [expr {[dict get $point cgd] * 1e15}] overlap_x_ff [expr {[dict get $point overlap] * 1e15}] \
                 fingers_on_x [dict get $point fingers] \
@@ -503,6 +547,10 @@ proc sizing::search {command first budget {most_factor 4} {max_reach 8}} {
     return [dict create runs $runs band_deg $band chosen [choose $runs $band]]
 }
 
+proc sizing::on_band {run band} {
+    return [expr {abs([dict get $run conv_phase_deg]) <= $band + 1e-9}]
+}
+
 proc sizing::choose {runs band} {
     set built [lmap run $runs {
         expr {[buildable [dict get $run cf_units] [dict get $run cb_units]] ? $run : [continue]}
@@ -513,7 +561,7 @@ proc sizing::choose {runs band} {
     set ranked {}
     foreach run $built {
         set phase [expr {abs([dict get $run conv_phase_deg])}]
-        set off [expr {$phase <= $band + 1e-9 ? 0 : 1}]
+        set off [expr {[on_band $run $band] ? 0 : 1}]
         set first [expr {$off ? $phase : abs([dict get $run conv_mag_pct])}]
         lappend ranked [list $off $first [expr {abs([dict get $run cb_units] - [dict get $run cf_units])}] \
                             [dict get $run cf_units] $run]
@@ -525,6 +573,103 @@ proc sizing::choose {runs band} {
     return [lindex $ranked 0 end]
 }
 
+# ranking by the check
+
+# The buildable runs on the line of zero phase error, at most count of
+# them, in the order that choose ranks them, so that the search's choice
+# leads.
+proc sizing::on_line {runs band count} {
+    set ranked {}
+    foreach run $runs {
+        if {[on_band $run $band] && [buildable [dict get $run cf_units] [dict get $run cb_units]]} {
+            lappend ranked [list [expr {abs([dict get $run conv_mag_pct])}] \
+                                [expr {abs([dict get $run cb_units] - [dict get $run cf_units])}] \
+                                [dict get $run cf_units] $run]
+        }
+    }
+    set ranked [lsort -integer -index 2 $ranked]
+    set ranked [lsort -integer -index 1 $ranked]
+    set ranked [lsort -real -index 0 $ranked]
+    return [lmap item [lrange $ranked 0 [expr {$count - 1}]] {lindex $item end}]
+}
+
+# Every corner and temperature point of the check: the six points and the
+# crossings at 0 C and 65 C.
+proc sizing::check_points {} {
+    variable points
+    variable crossings
+    set all $points
+    foreach crossing $crossings {
+        lappend all [list $crossing 0] [list $crossing 65]
+    }
+    return $all
+}
+
+# The greatest comp_over_pred of a run's check rows and its point. Each
+# point must have one row with a ratio that is a number.
+proc sizing::worst_ratio {run points} {
+    set pair "CF [dict get $run cf_units] and CB [dict get $run cb_units] units"
+    if {![dict exists $run check]} {
+        error "$pair have no check rows"
+    }
+    set worst {}
+    foreach point $points {
+        lassign $point corner temperature
+        set rows [lmap row [dict get $run check] {
+            expr {[dict get $row corner] eq $corner && [dict get $row temp] == $temperature ? $row : [continue]}
+        }]
+        if {[llength $rows] != 1} {
+            error "$pair have [llength $rows] check rows at $corner, $temperature C"
+        }
+        set row [lindex $rows 0]
+        if {![dict exists $row comp_over_pred]} {
+            error "$pair have no comp_over_pred at $corner, $temperature C"
+        }
+        set ratio [dict get $row comp_over_pred]
+        if {![operating_point::finite $ratio]} {
+            error "$pair give comp_over_pred as $ratio at $corner, $temperature C, which is no number"
+        }
+        if {$worst eq {} || $ratio > [lindex $worst 0]} {
+            set worst [list $ratio $corner $temperature]
+        }
+    }
+    if {$worst eq {}} {
+        error "no point to check $pair at"
+    }
+    return $worst
+}
+
+# The checked runs ranked by their worst comp_over_pred over the points,
+# least first, then by the least magnitude error at 850 MHz, the least
+# CB - CF and the smaller CF. Each run comes back with its worst ratio and
+# point.
+proc sizing::rank_checked {runs points} {
+    if {$runs eq {}} {
+        error "no checked run to choose from"
+    }
+    set ranked {}
+    foreach run $runs {
+        lassign [worst_ratio $run $points] ratio corner temperature
+        dict set run worst_comp_over_pred $ratio
+        dict set run worst_point [list $corner $temperature]
+        lappend ranked [list $ratio [expr {abs([dict get $run conv_mag_pct])}] \
+                            [expr {abs([dict get $run cb_units] - [dict get $run cf_units])}] \
+                            [dict get $run cf_units] $run]
+    }
+    set ranked [lsort -integer -index 3 $ranked]
+    set ranked [lsort -integer -index 2 $ranked]
+    set ranked [lsort -real -index 1 $ranked]
+    set ranked [lsort -real -index 0 $ranked]
+    return [lmap item $ranked {lindex $item end}]
+}
+
+# The compensation row of the specification, comp_over_pred at most 1, at
+# the worst point of a ranked run.
+proc sizing::held {run} {
+    variable ratio_limit
+    return [expr {[dict get $run worst_comp_over_pred] <= $ratio_limit}]
+}
+
 # check
 
 # The converter's phase error at 850 MHz of the balun with the trimmed
@@ -533,13 +678,39 @@ proc sizing::check {folder corner temperature netlist cf cb} {
     set text "$netlist.param cf_units=$cf cb_units=$cb\n"
     write_file [file join $folder header.spice] [header $corner $temperature]
     write_file [file join $folder netlist.spice] $text
-    set found [balance::fingers $text balun]
+    set found [check_found $text]
     set log [run_batch $folder [balance::deck header.spice netlist.spice balun $found]]
     set ratio [balance::figures comp $found $log]
     return [dict create corner $corner temp $temperature \
                 conv_phase_deg [operating_point::value [operating_point::read_log $log] conv_phase_deg] \
                 cx_ff [dict get $ratio cx_ff] gm_ms [dict get $ratio gm_ms] \
                 pred_deg [dict get $ratio pred_deg] comp_over_pred [dict get $ratio comp_over_pred]]
+}
+
+# The fingers, wiring and capacitor devices on x of the trimmed balun.
+# With CF from x the trim's CF has a terminal on x. It is the compensation
+# itself, so Cx leaves it out, and the prediction stays that of the
+# uncompensated balun, as it is with CF from in.
+proc sizing::check_found {text} {
+    set found [balance::fingers $text balun]
+    dict set found capacitors [lmap device [dict get $found capacitors] {
+        expr {[dict get $device path] in {xdut.xcf xdut.xcb} ? [continue] : $device}
+    }]
+    return $found
+}
+
+# A run with the rows of its check at every point, each in a folder of its
+# own.
+proc sizing::check_run {folder netlist run points} {
+    set cf [dict get $run cf_units]
+    set cb [dict get $run cb_units]
+    set rows {}
+    foreach point $points {
+        lassign $point corner temperature
+        lappend rows [check [file join $folder check_${cf}_${cb}_${corner}_$temperature] \
+                          $corner $temperature $netlist $cf $cb]
+    }
+    return [dict replace $run check $rows]
 }
 
 # sizes file
@@ -549,7 +720,7 @@ proc sizing::check {folder corner temperature netlist cf cb} {
 proc sizing::write_sizes {path origin entries} {
     set lines [list "# generated by scripts/size_balun.tcl $origin"]
     dict for {key value} $entries {
-        if {$key in {prediction check}} {
+        if {$key in {prediction candidates check}} {
             lappend lines "$key \{" {*}[lmap row $value {string cat "    " [list $row]}] "\}"
         } else {
             lappend lines [list $key $value]
@@ -594,10 +765,10 @@ proc sizing::rounded_dict {values} {
 
 proc sizing::options {arguments} {
     variable root
-    set options [dict create corner tt temp 27 netlist {} cf_node in sizes {} runs 30]
+    set options [dict create corner tt temp 27 netlist {} cf_node in sizes {} runs 30 candidates 6]
     if {[llength $arguments] % 2} {
         error "usage: tclsh scripts/size_balun.tcl ?-corner tt|ss|ff? ?-temp 27? ?-netlist EXTRACTED.spice?\
-            ?-cf_node in|x? ?-sizes PATH? ?-runs 30?"
+            ?-cf_node in|x? ?-sizes PATH? ?-runs 30? ?-candidates 6?"
     }
     foreach {option value} $arguments {
         set key [string range $option 1 end]
@@ -612,6 +783,9 @@ proc sizing::options {arguments} {
     if {![string is integer -strict [dict get $options runs]] || [dict get $options runs] < 3} {
         error "runs: [dict get $options runs] is no count of three or more"
     }
+    if {![string is integer -strict [dict get $options candidates]] || [dict get $options candidates] < 1} {
+        error "candidates: [dict get $options candidates] is no count of one or more"
+    }
     # CF from x is a study of the placement, so it leaves the design's file alone
     if {[dict get $options sizes] eq ""} {
         dict set options sizes [expr {[dict get $options cf_node] eq "in"
@@ -625,7 +799,6 @@ proc sizing::run {options} {
     variable root
     variable cell
     variable unit_side
-    variable points
     dict with options {}
     set path $sizes
     set header [header $corner $temp]
@@ -656,29 +829,50 @@ proc sizing::run {options} {
         close_session
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set chosen [dict get $search chosen]
     set first_run [lindex [dict get $search runs] 0]
+
+    # Check the runs on the line at every point and rank them by their
+    # worst ratio. With none on the line the search's least phase error
+    # stands alone.
+    set check_points [check_points]
+    set line [on_line [dict get $search runs] [dict get $search band_deg] $candidates]
+    if {$line eq {}} {
+        set line [list [dict get $search chosen]]
+    }
+    set start [clock milliseconds]
+    set checked [lmap run $line {check_run $folder $trim $run $check_points}]
+    lappend seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set ranked [rank_checked $checked $check_points]
+    set chosen [lindex $ranked 0]
     set cf [dict get $chosen cf_units]
     set cb [dict get $chosen cb_units]
     set columns [columns $cf $cb]
-
-    # six points
-    set checks {}
-    foreach pair $points {
-        lassign $pair check_corner check_temp
-        lappend checks [check [file join $folder check_${check_corner}_$check_temp] \
-                            $check_corner $check_temp $trim $cf $cb]
-    }
 
     set sizes [dict create corner $corner temp $temp cf_node $cf_node \
                    netlist [expr {$netlist eq "" ? "schematic" : $netlist}] \
                    operating_point [rounded_dict $point] unit_ff [rounded $unit_ff] \
                    prediction [lmap row $prediction {rounded_dict $row}] \
                    first_order [rounded_dict [dict remove $first_run cf_ff cb_ff]] \
-                   trimmed [rounded_dict [dict remove $chosen cf_ff cb_ff]] \
+                   trimmed [rounded_dict [dict remove $chosen cf_ff cb_ff check]] \
                    trim_runs [llength [dict get $search runs]] band_deg [rounded [dict get $search band_deg]] \
-                   check [lmap row $checks {rounded_dict $row}] \
+                   candidates [lmap run $ranked {rounded_dict [dict remove $run cf_ff cb_ff check]}] \
+                   check [lmap row [dict get $chosen check] {rounded_dict $row}] \
                    $cell [list unit_side $unit_side units [list $cf $cb] columns $columns]]
+    return [finish $path $origin $sizes $chosen [llength $ranked] $seconds]
+}
+
+# The sizes file is written only when the chosen run holds the
+# compensation row at its worst point; otherwise the report is printed
+# and the file is left as it was. The seconds are those of the trim and of
+# the check.
+proc sizing::finish {path origin sizes chosen count seconds} {
+    variable ratio_limit
+    if {![held $chosen]} {
+        report $sizes $seconds {}
+        error "CF [dict get $chosen cf_units] and CB [dict get $chosen cb_units] units, the best of $count checked,\
+            give comp_over_pred [format %.6g [dict get $chosen worst_comp_over_pred]]\
+            at [join [dict get $chosen worst_point] {, }] C, more than $ratio_limit, so $path is not written"
+    }
     write_sizes $path $origin $sizes
     report $sizes $seconds $path
     return $sizes
@@ -689,8 +883,9 @@ proc sizing::report {sizes seconds path} {
     set point [dict get $sizes operating_point]
     set unit [dict get $sizes unit_ff]
     puts "operating point of balun_uncomp at [dict get $sizes corner], [dict get $sizes temp] C"
-    puts [format "  %-44s %10s" "Cx, junctions and wiring, fF" [dict get $point cx_ff]]
+    puts [format "  %-44s %10s" "Cx, junctions, capacitors and wiring, fF" [dict get $point cx_ff]]
     puts [format "  %-44s %10s" "  of it wiring, fF" [dict get $point wiring_ff]]
+    puts [format "  %-44s %10s" "  of it capacitor devices, fF" [dict get $point capacitors_ff]]
     puts [format "  %-44s %10s" "fingers on x" [dict get $point fingers_on_x]]
     puts [format "  %-44s %10s" "gm of M2, mS" [dict get $point gm_ms]]
     puts [format "  %-44s %10s" "gmb/gm of M2" [dict get $point gmb_over_gm]]
@@ -722,17 +917,31 @@ proc sizing::report {sizes seconds path} {
     puts [format "  %-40s %12s" "gmb/gm" [dict get $point gmb_over_gm]]
     puts [format "  %-40s %12s" "Cgd term, eq. 2-10 at 850 MHz, deg" [dict get $last eq_2_10_deg]]
     puts [format "  %-40s %12s" "prediction, eq. 2-6 at 850 MHz, deg" [dict get $last eq_2_6_deg]]
-    puts "  [dict get $sizes trim_runs] runs of one ngspice in [format %.1f $seconds] s,\
+    lassign $seconds trim_seconds check_seconds
+    puts "  [dict get $sizes trim_runs] runs of one ngspice in [format %.1f $trim_seconds] s,\
         phase errors within [dict get $sizes band_deg] deg of zero on the line"
     puts ""
+    puts "checked runs, by worst compensated ratio over [llength [dict get $sizes check]] points,\
+        [format %.1f $check_seconds] s"
+    puts [format "  %8s %8s %12s %12s %12s  %s" "CF" "CB" "phase, deg" "magn., %" "worst ratio" "at"]
+    foreach run [dict get $sizes candidates] {
+        puts [format "  %8s %8s %12s %12s %12s  %s" [dict get $run cf_units] [dict get $run cb_units] \
+                  [dict get $run conv_phase_deg] [dict get $run conv_mag_pct] [dict get $run worst_comp_over_pred] \
+                  "[join [dict get $run worst_point] {, }] C"]
+    }
+    puts ""
     puts "trimmed values at every point"
-    puts [format "  %-10s %8s %8s %10s %12s %8s" point "Cx, fF" "gm, mS" "pred, deg" "conv., deg" ratio]
+    puts [format "  %-20s %8s %8s %10s %12s %8s" point "Cx, fF" "gm, mS" "pred, deg" "conv., deg" ratio]
     foreach row [dict get $sizes check] {
-        puts [format "  %-10s %8s %8s %10s %12s %8s" "[dict get $row corner] [dict get $row temp] C" \
+        puts [format "  %-20s %8s %8s %10s %12s %8s" "[dict get $row corner] [dict get $row temp] C" \
                   [dict get $row cx_ff] [dict get $row gm_ms] [dict get $row pred_deg] \
                   [dict get $row conv_phase_deg] [dict get $row comp_over_pred]]
     }
     puts ""
+    if {$path eq ""} {
+        puts "$cell: [dict get $sizes $cell], not written"
+        return
+    }
     set shown [file normalize $path]
     set prefix [file normalize $sizing::root]/
     if {[string first $prefix $shown] == 0} {

@@ -113,7 +113,9 @@ proc balance_test::run_ngspice {name deck} {
 proc balance_test::one_finger_found {} {
     set subcircuits [operating_point::subcircuits [read_file [case balance_one_finger.spice]]]
     set devices [operating_point::flatten $subcircuits balance_one_finger xdut {d g x 0}]
-    return [operating_point::fingers $devices x g g]
+    set found [operating_point::fingers $devices x g g]
+    dict set found capacitors [operating_point::capacitors $devices x]
+    return $found
 }
 
 proc balance_test::one_finger_deck {} {
@@ -311,6 +313,130 @@ test found-pieces-cx {Cx of the netlist in pieces is that of the flat one plus i
     set with [dict get [operating_point::figures $pieces $figures xdut.x [dict get $pieces wiring]] cx]
     balance_test::within [expr {$with - $without}] 3.25e-15 1e-9
 } -result 1
+
+# capacitor devices on x
+
+# The MIM from x to vss in balance_converter_mim.spice is 5 by 5 um. The
+# kit's cap_mim_m3_1 grows each side by sw_cap_mim_dw, 0.15 um at tt, and
+# has sw_cap_mim_ca 2 fF/um2 there, so it holds 2 x 5.15 x 5.15 =
+# 53.045 fF. Its w times l alone would give 50 fF, 5.7 % less, and the MIM
+# from on1 counted as well 106.09 fF. With the 11.3125 fF of junctions of
+# balance_converter.out, Cx is 64.357 fF.
+set balance_test::hand_mim 53.045e-15
+
+test cx-mim-found {of the two MIM devices only the one from x to vss is on x} -body {
+    balance_test::paths [balance_test::found balance_converter_mim.spice balance_converter] capacitors
+} -result xdut.xmim_x
+
+test cx-mim-pieces-found {a MIM from the piece x__1 is on x, one between two pieces of x and one from vcm__1 are not} -body {
+    balance_test::paths [balance_test::found balance_converter_mim_rc.spice balance_converter] capacitors
+} -result xdut.xcm0
+
+test cx-mim-print {the deck prints the capacitance of the kit's c1 inside the MIM on x, and of no other} -body {
+    set found [balance_test::found balance_converter_mim_rc.spice balance_converter]
+    lsearch -all -inline [operating_point::print_lines $found] "let c*"
+} -result {{let c0_capacitance = @c.xdut.xcm0.c1[capacitance]}}
+
+test cx-mim-log {Cx from the committed log of the MIM case is that without the MIM plus the MIM at its hand value within 0.01 %} -body {
+    set found [balance_test::found balance_converter_mim.spice balance_converter]
+    set figures [operating_point::read_log [balance_test::case balance_converter_mim.out]]
+    set point [operating_point::figures $found $figures xdut.x 0.0]
+    set without [operating_point::figures [balance_test::found balance_converter.spice balance_converter] \
+                     [operating_point::read_log [balance_test::case balance_converter.out]] xdut.x 0.0]
+    list [balance_test::within [dict get $point capacitors] $balance_test::hand_mim 1e-4] \
+        [balance_test::within [expr {[dict get $point cx] - [dict get $point capacitors]}] [dict get $without cx] 1e-9] \
+        [format %.4e [dict get $point capacitors]] [format %.4e [dict get $point cx]]
+} -result {1 1 5.3045e-14 6.4357e-14}
+
+test cx-mim-command {the balance command prints Cx with the MIM on x} -body {
+    lassign [balance_test::command uncomp [balance_test::case balance_converter_mim.spice] balance_converter \
+                 [balance_test::case balance_converter_mim.out]] status output
+    list $status [regexp -line -inline {^cx_ff = .*$} $output]
+} -result {0 {{cx_ff = 64.3575}}}
+
+# The MIM changes no operating point, so Cx with it less Cx without it is
+# its capacitance, in the hierarchy and in pieces alike.
+test cx-mim-ngspice {both MIM netlists simulated now add the MIM on x to Cx at its hand value within 0.01 %} -constraints ngspice -body {
+    set header [balance_test::write_file [file join $balance_test::scratch mim header.spice] \
+                    ".lib $balance_test::kit tt\n.temp 27\n.param vdd=1.5\n"]
+    set result {}
+    foreach {with without} {
+        balance_converter_mim balance_converter balance_converter_mim_rc balance_converter_rc
+    } {
+        set cx {}
+        foreach name [list $with $without] {
+            set found [balance_test::found $name.spice balance_converter]
+            set deck [balance::deck $header [balance_test::case $name.spice] balance_converter $found]
+            set log [balance_test::run_ngspice mim_$name $deck]
+            lappend cx [dict get [balance::figures uncomp $found $log] cx_ff]
+        }
+        lappend result [balance_test::within [expr {([lindex $cx 0] - [lindex $cx 1]) * 1e-15}] \
+                            $balance_test::hand_mim 1e-4]
+    }
+    set result
+} -result {1 1}
+
+# ngspice scales the kit's c1 by the multiplier of the instance around it
+test cx-mim-multiplier {a MIM on x of m=2 adds twice its hand value to Cx} -constraints ngspice -body {
+    set header [balance_test::write_file [file join $balance_test::scratch mim header.spice] \
+                    ".lib $balance_test::kit tt\n.temp 27\n.param vdd=1.5\n"]
+    set text [string map {"sky130_fd_pr__cap_mim_m3_1 w=5 l=5" "sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2"} \
+                  [balance_test::read_file [balance_test::case balance_converter_mim.spice]]]
+    set netlist [balance_test::write_file [file join $balance_test::scratch mim multiplier.spice] $text]
+    set found [balance::fingers $text balance_converter]
+    set log [balance_test::run_ngspice mim_multiplier [balance::deck $header $netlist balance_converter $found]]
+    set point [operating_point::figures $found [operating_point::read_log $log] xdut.x 0.0]
+    balance_test::within [dict get $point capacitors] [expr {2 * $balance_test::hand_mim}] 1e-4
+} -result 1
+
+foreach {name value message} {
+    word fast {balance: */mim_word.out gives c0_capacitance as fast, which is no number}
+    missing {} {balance: the log has no c0_capacitance}
+    zero 0 {balance: xdut.xmim_x on xdut.x has a capacitance of 0 F}
+    negative -5.3045E-14 {balance: xdut.xmim_x on xdut.x has a capacitance of -5.3045E-14 F}
+} {
+    test cx-mim-$name "a MIM on x whose capacitance is [expr {$value eq {} ? {missing} : $value}] fails, and the command exits 1" -body {
+        set log [balance_test::log_variant mim_$name balance_converter_mim.out [list c0_capacitance $value]]
+        lassign [balance_test::command uncomp [balance_test::case balance_converter_mim.spice] \
+                     balance_converter $log] status output
+        list $status [string match $message $output]
+    } -result {1 1}
+}
+
+# ngspice prints "name = " with nothing after it for a vector that it cannot find
+test cx-mim-empty {a MIM capacitance that ngspice could not print fails} -body {
+    set log [balance_test::log_variant mim_empty balance_converter_mim.out {}]
+    balance_test::write_file $log [regsub -line {^c0_capacitance = .*$} [balance_test::read_file $log] {c0_capacitance = }]
+    balance_test::command uncomp [balance_test::case balance_converter_mim.spice] balance_converter $log
+} -result {1 {balance: the log has no c0_capacitance}}
+
+test cx-capacitor-unread {a kit capacitor on x that Cx cannot read, or a MIM of three terminals, is refused by name; one off x is not} -body {
+    set text [balance_test::read_file [balance_test::case balance_converter_mim.spice]]
+    set varactor_on_x [string map {"x vss sky130_fd_pr__cap_mim_m3_1" "x vss sky130_fd_pr__cap_var_lvt"} $text]
+    set three_on_x [string map {"x vss sky130_fd_pr__cap_mim_m3_1" "x vss vss sky130_fd_pr__cap_mim_m3_1"} $text]
+    set varactor_off_x [string map {"on1 vss sky130_fd_pr__cap_mim_m3_2" "on1 vss sky130_fd_pr__cap_var_lvt"} $text]
+    list [balance_test::error_of {balance::fingers $varactor_on_x balance_converter}] \
+        [balance_test::error_of {balance::fingers $three_on_x balance_converter}] \
+        [balance_test::paths [balance::fingers $varactor_off_x balance_converter] capacitors]
+} -result [list \
+    "Cx cannot read the capacitance of xdut.xmim_x, a sky130_fd_pr__cap_var_lvt on xdut.x, 0, because it reads\
+        sky130_fd_pr__cap_mim_m3_1 and sky130_fd_pr__cap_mim_m3_2 of two terminals only" \
+    "Cx cannot read the capacitance of xdut.xmim_x, a sky130_fd_pr__cap_mim_m3_1 on xdut.x, 0, 0, because it reads\
+        sky130_fd_pr__cap_mim_m3_1 and sky130_fd_pr__cap_mim_m3_2 of two terminals only" \
+    xdut.xmim_x]
+
+# The kit's MIM subcircuits must each hold the one capacitor c1 between
+# their ports, for the deck reads their capacitance there.
+test cx-mim-kit {each MIM model that Cx reads is a kit subcircuit around one capacitor c1 between its two ports} -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_capacitors.spice]
+    set subcircuits [operating_point::subcircuits [balance_test::read_file $path]]
+    lmap {model element} $operating_point::capacitor_elements {
+        set ports [dict get $subcircuits $model ports]
+        set lines [lsearch -all -inline -regexp [dict get $subcircuits $model body] {^c}]
+        list $model $element [llength $lines] \
+            [expr {[lrange [regexp -all -inline {\S+} [lindex $lines 0]] 0 2] eq [list $element {*}$ports]}]
+    }
+} -result {{sky130_fd_pr__cap_mim_m3_1 c1 1 1} {sky130_fd_pr__cap_mim_m3_2 c1 1 1}}
 
 # ratio
 

@@ -165,6 +165,126 @@ test sizing-choose-none {runs that mimarray cannot build all fail} -body {
     sizing_test::error_of {sizing::choose [list [sizing_test::run 7 5 0 0] [sizing_test::run 7 6 0 0]] 0.1}
 } -result {no run of the search has unit counts that mimarray can build}
 
+# ranking by the check
+
+# A run checked at every point of the check, with a ratio of 0.1 at each
+# point but the one given.
+proc sizing_test::checked {cf cb magnitude worst {at {ss 65}}} {
+    set rows {}
+    foreach point [sizing::check_points] {
+        lassign $point corner temperature
+        lappend rows [dict create corner $corner temp $temperature conv_phase_deg 0.01 cx_ff 57.4 gm_ms 6.3 \
+                          pred_deg 2.8 comp_over_pred [expr {$point eq $at ? $worst : 0.1}]]
+    }
+    return [dict create cf_units $cf cb_units $cb conv_phase_deg 0.01 conv_mag_pct $magnitude check $rows]
+}
+
+# A checked run with the ratio at one point replaced
+proc sizing_test::with_ratio {run at ratio} {
+    set rows [lmap row [dict get $run check] {
+        expr {[list [dict get $row corner] [dict get $row temp]] eq $at ? [dict replace $row comp_over_pred $ratio] : $row}
+    }]
+    return [dict replace $run check $rows]
+}
+
+# a checked run without its row at one point
+proc sizing_test::without_row {run at} {
+    set rows [lmap row [dict get $run check] {
+        expr {[list [dict get $row corner] [dict get $row temp]] eq $at ? [continue] : $row}
+    }]
+    return [dict replace $run check $rows]
+}
+
+test sizing-check-points {the check covers the six points and the four crossings at 0 C and 65 C} -body {
+    set points [sizing::check_points]
+    list [llength $points] [lrange $points 0 5] [lrange $points 6 end]
+} -result {14 {{tt 0} {tt 65} {ss 0} {ss 65} {ff 0} {ff 65}}\
+    {{ss_low 0} {ss_low 65} {ff_high 0} {ff_high 65} {ff_low_1v425 0} {ff_low_1v425 65} {ss_high_1v425 0} {ss_high_1v425 65}}}
+
+test sizing-worst-ratio {the worst ratio is the greatest over the points, a crossing's included, in either order of the rows} -body {
+    set run [sizing_test::with_ratio [sizing_test::checked 4 8 0.2 0.7 {ff_low_1v425 0}] {ss 65} 0.6]
+    set reversed [dict replace $run check [lreverse [dict get $run check]]]
+    list [sizing::worst_ratio $run [sizing::check_points]] [sizing::worst_ratio $reversed [sizing::check_points]]
+} -result {{0.7 ff_low_1v425 0} {0.7 ff_low_1v425 0}}
+
+test sizing-rank-worst {of two checked runs the lower worst ratio wins over a smaller magnitude error, in both orders} -body {
+    set low [sizing_test::checked 6 10 1.5 0.5]
+    set high [sizing_test::checked 4 8 0.1 0.9 {ss_high_1v425 65}]
+    lmap runs [list [list $low $high] [list $high $low]] {
+        lmap run [sizing::rank_checked $runs [sizing::check_points]] {
+            list {*}[sizing_test::pair $run] [dict get $run worst_comp_over_pred] [dict get $run worst_point]
+        }
+    }
+} -result {{{6 10 0.5 {ss 65}} {4 8 0.9 {ss_high_1v425 65}}} {{6 10 0.5 {ss 65}} {4 8 0.9 {ss_high_1v425 65}}}}
+
+# 0.3 at the six points does not help a run that reaches 0.95 at a crossing
+test sizing-rank-crossing {a run that is worst at a crossing loses to one that is better there, in both orders} -body {
+    set six [sizing_test::with_ratio [sizing_test::checked 4 8 0.1 0.95 {ff_high 0}] {ss 65} 0.3]
+    set even [sizing_test::checked 6 10 2.0 0.6 {tt 0}]
+    list [sizing_test::pair [lindex [sizing::rank_checked [list $six $even] [sizing::check_points]] 0]] \
+        [sizing_test::pair [lindex [sizing::rank_checked [list $even $six] [sizing::check_points]] 0]]
+} -result {{6 10} {6 10}}
+
+test sizing-rank-magnitude {equal worst ratios go to the smaller magnitude error, in both orders} -body {
+    set small [sizing_test::checked 6 10 -0.2 0.5]
+    set large [sizing_test::checked 4 8 0.4 0.5 {ff 0}]
+    list [sizing_test::pair [lindex [sizing::rank_checked [list $small $large] [sizing::check_points]] 0]] \
+        [sizing_test::pair [lindex [sizing::rank_checked [list $large $small] [sizing::check_points]] 0]]
+} -result {{6 10} {6 10}}
+
+# The compensation row's limit is a ratio of 1.0, and a ratio equal to it
+# meets the row.
+test sizing-held-limit {a worst ratio just past 1 is not held, one at 1 and one just under it are} -body {
+    lmap worst {1.0001 1.0 0.9999} {
+        sizing::held [lindex [sizing::rank_checked [list [sizing_test::checked 4 8 0.2 $worst]] [sizing::check_points]] 0]
+    }
+} -result {0 1 1}
+
+foreach {name ratio} {word abc empty {""} nan nan infinite Inf negative_infinite -Inf overflow 1e999 two_points 1.2.3} {
+    test sizing-worst-garbled-$name "a comp_over_pred of $ratio at one point fails the ranking, as the only run or beside a good one" -body {
+        set good [sizing_test::checked 6 10 0.1 0.5]
+        set bad [sizing_test::with_ratio [sizing_test::checked 4 8 0.1 0.5] {ff_high 65} [lindex $ratio 0]]
+        list [sizing_test::error_of {sizing::rank_checked [list $bad] [sizing::check_points]}] \
+            [sizing_test::error_of {sizing::rank_checked [list $good $bad] [sizing::check_points]}]
+    } -result [lrepeat 2 "CF 4 and CB 8 units give comp_over_pred as [lindex $ratio 0] at ff_high, 65 C, which is no number"]
+}
+
+test sizing-worst-missing {a missing or doubled row, a row without a ratio and a run without rows fail} -body {
+    set run [sizing_test::checked 4 8 0.1 0.5]
+    set missing [sizing_test::without_row $run {ss_low 0}]
+    set doubled [dict replace $run check [concat [dict get $run check] [lrange [dict get $run check] end end]]]
+    set rows [dict get $run check]
+    lset rows 0 [dict remove [lindex $rows 0] comp_over_pred]
+    set no_ratio [dict replace $run check $rows]
+    lmap bad [list $missing $doubled $no_ratio [dict remove $run check]] {
+        sizing_test::error_of {sizing::rank_checked [list $bad] [sizing::check_points]}
+    }
+} -result {{CF 4 and CB 8 units have 0 check rows at ss_low, 0 C}\
+    {CF 4 and CB 8 units have 2 check rows at ss_high_1v425, 65 C}\
+    {CF 4 and CB 8 units have no comp_over_pred at tt, 0 C}\
+    {CF 4 and CB 8 units have no check rows}}
+
+test sizing-rank-none {no checked run, or no point to check at, fails} -body {
+    list [sizing_test::error_of {sizing::rank_checked {} [sizing::check_points]}] \
+        [sizing_test::error_of {sizing::rank_checked [list [sizing_test::checked 4 8 0.1 0.5]] {}}]
+} -result {{no checked run to choose from} {no point to check CF 4 and CB 8 units at}}
+
+# Of the runs on a band of 0.1 deg, (7, 5) cannot be built and (4, 4) lies
+# off the band, so the line holds (8, 4) and (6, 3), in the order of choose.
+test sizing-on-line {the runs checked are the buildable ones on the band, the search's choice first, at most the count} -body {
+    set runs [list [sizing_test::run 6 3 0.05 0.5] [sizing_test::run 8 4 -0.1 0.1] \
+                  [sizing_test::run 7 5 0 0] [sizing_test::run 4 4 0.2 0]]
+    lmap order [list $runs [lreverse $runs]] {
+        list [lmap run [sizing::on_line $order 0.1 6] {sizing_test::pair $run}] \
+            [lmap run [sizing::on_line $order 0.1 1] {sizing_test::pair $run}] \
+            [sizing_test::pair [sizing::choose $order 0.1]]
+    }
+} -result {{{{8 4} {6 3}} {{8 4}} {8 4}} {{{8 4} {6 3}} {{8 4}} {8 4}}}
+
+test sizing-on-line-none {with no buildable run on the band the line is empty} -body {
+    sizing::on_line [list [sizing_test::run 7 5 0 0] [sizing_test::run 6 3 0.5 0]] 0.1 6
+} -result {}
+
 # search
 
 # Every buildable pair of CF 1 to 30 and CB 20 to 50 on the planes of the
@@ -201,13 +321,18 @@ test sizing-search-small-budget {a budget under the three first runs fails} -bod
 
 # header and netlist
 
-test sizing-header {the ss header is the one that signoff writes for ss at 65 C} -body {
-    set written [lrange [split [sizing_test::read_file [file join $sizing_test::root tests fixtures signoff_header_ss_65.spice]] \n] 1 end]
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set written [lmap line $written {string map [list /opt/pdk/sky130A/libs.tech/combined $kit] [string trimright $line]}]
-    set made [lmap line [split [sizing::header ss 65] \n] {string trimright $line}]
-    expr {$made eq $written ? "equal" : [list $made $written]}
-} -result equal
+# The fixtures hold the header that signoff wrote at ss, 65 C and at each
+# crossing of the cell-extracted study, at 0 C or 65 C.
+foreach {corner temperature} {ss 65 ss_low 65 ff_high 0 ff_low_1v425 0 ss_high_1v425 65} {
+    test sizing-header-$corner-$temperature "the header of $corner at $temperature C is the one that signoff writes" -body {
+        set fixture [file join $sizing_test::root tests fixtures signoff_header_${corner}_$temperature.spice]
+        set written [lrange [split [sizing_test::read_file $fixture] \n] 1 end]
+        set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+        set written [lmap line $written {string map [list /opt/pdk/sky130A/libs.tech/combined $kit] [string trimright $line]}]
+        set made [lmap line [split [sizing::header $corner $temperature] \n] {string trimright $line}]
+        expr {$made eq $written ? "equal" : [list $made $written]}
+    } -result equal
+}
 
 test sizing-header-corners {tt and ff take their own rescap files} -body {
     list [string match *res_typical__cap_typical__lin* [sizing::header tt 27]] \
@@ -216,7 +341,7 @@ test sizing-header-corners {tt and ff take their own rescap files} -body {
 
 test sizing-header-bad {an unknown corner and a temperature that is no number fail} -body {
     list [sizing_test::error_of {sizing::header sf 27}] [sizing_test::error_of {sizing::header tt warm}]
-} -result {{corner: sf is none of tt, ss, ff} {temp: warm is no number}}
+} -result {{corner: sf is none of tt, ss, ff, ss_low, ff_high, ff_low_1v425, ss_high_1v425} {temp: warm is no number}}
 
 test sizing-trim-netlist {the balun's compensation becomes CF from in and CB from on1, each of one MIM instance} -body {
     set text [sizing::trim_netlist [sizing::schematic] in]
@@ -243,20 +368,47 @@ test sizing-trim-netlist-none {a balun without compensation, or no balun, fails}
 } -result {{the balun has neither an instance of mim_compensation nor MIM devices from in to op1 and from on1 to vss}\
     {the netlist has no subcircuit balun}}
 
+test sizing-trim-netlist-cell {an extracted compensation cell keeps its instance, dummies and wiring, and loses CF and CB} -body {
+    set text "[sizing::schematic][sizing_test::read_file [file join $sizing_test::cases sizing_compensation_cell.spice]]"
+    set subcircuits [operating_point::subcircuits [sizing::trim_netlist $text in]]
+    set balun [dict get $subcircuits balun body]
+    list [lsearch -all -inline $balun *mim_compensation] [lmap line [lsearch -all -inline -regexp $balun {^xc[fb] }] {lrange $line 0 2}] \
+        [lmap line [dict get $subcircuits mim_compensation body] {lrange $line 0 2}]
+} -result {{{xcompensation op1 in on1 vss vss mim_compensation}} {{xcf op1 in} {xcb on1 vss}}\
+    {{x0 dummy dummy} {x13 dummy dummy} {cw0 top1 top2} {cw1 bottom1 top2} {cw2 bottom1 bottom2}}}
+
+test sizing-trim-netlist-cell-short {an extracted compensation cell without the MIM devices of CB fails} -body {
+    set cell [sizing_test::read_file [file join $sizing_test::cases sizing_compensation_cell.spice]]
+    set cell [regsub -all -line {^X[0-9]+ (top2 bottom2|bottom2 top2) .*$} $cell {}]
+    sizing_test::error_of {sizing::trim_netlist "[sizing::schematic]$cell" in}
+} -result {the subcircuit of mim_compensation has 4 MIM devices from top1 to bottom1 and 0 from top2 to bottom2, and the trim needs both}
+
+test sizing-check-found {the check leaves the trim's CF from x out of Cx, and keeps any other MIM on x} -body {
+    set from_x [sizing::trim_netlist [sizing::schematic] x]
+    set from_in [sizing::trim_netlist [sizing::schematic] in]
+    set other [string map {"\nxcb " "\nxmim_x x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5\nxcb "} $from_x]
+    lmap text [list $from_x $from_in $other] {
+        list [lmap device [dict get [balance::fingers $text balun] capacitors] {dict get $device path}] \
+            [lmap device [dict get [sizing::check_found $text] capacitors] {dict get $device path}]
+    }
+} -result {{xdut.xcf {}} {{} {}} {{xdut.xcf xdut.xmim_x} xdut.xmim_x}}
+
 # options
 
 test sizing-options {defaults, and the file of the CF from x study} -body {
     set in [sizing::options {}]
-    set x [sizing::options {-cf_node x -runs 12}]
-    list [dict get $in corner] [dict get $in temp] [dict get $in runs] \
-        [file tail [file dirname [dict get $in sizes]]] [file tail [dict get $x sizes]] [dict get $x runs]
-} -result {tt 27 30 balun sizes_cf_x.tcl 12}
+    set x [sizing::options {-cf_node x -runs 12 -candidates 1}]
+    list [dict get $in corner] [dict get $in temp] [dict get $in runs] [dict get $in candidates] \
+        [file tail [dict get $in sizes]] [file tail [file dirname [dict get $in sizes]]] \
+        [file tail [dict get $x sizes]] [dict get $x runs] [dict get $x candidates]
+} -result {tt 27 30 6 sizes.tcl balun sizes_cf_x.tcl 12 1}
 
-test sizing-options-bad {an unknown option, a CF node, a run count under three and a lone option fail} -body {
-    lmap arguments {{-seed 1} {-cf_node vcm} {-runs 2} {-corner}} {
+test sizing-options-bad {an unknown option, a CF node, a run count under three, a candidate count under one and a lone option fail} -body {
+    lmap arguments {{-seed 1} {-cf_node vcm} {-runs 2} {-candidates 0} {-candidates two} {-candidates 1.5} {-corner}} {
         lindex [split [sizing_test::error_of {sizing::options $arguments}] :] 0
     }
-} -result {{-seed is no option; the options are -corner, -temp, -netlist, -cf_node, -sizes, -runs} cf_node runs usage}
+} -result {{-seed is no option; the options are -corner, -temp, -netlist, -cf_node, -sizes, -runs, -candidates}\
+    cf_node runs candidates candidates candidates usage}
 
 # sizes file
 
@@ -296,6 +448,34 @@ test sizing-sizes-incomplete {a sizes file without columns, or with two odd coun
     set odd [sizing::write_sizes [file join $sizing_test::scratch odd.tcl] "from a test" $sizes]
     list [sizing_test::error_of {sizing::read_sizes $short}] [sizing_test::error_of {sizing::read_sizes $odd}]
 } -match glob -result {{sizes: the entry for mim_compensation in */short.tcl has no columns} {units: 11 and 33 are odd counts*}}
+
+# The end of a run whose chosen pair has the given worst ratio, with the
+# figures of the committed file at tt, 27 C elsewhere.
+proc sizing_test::finish {worst path} {
+    set chosen [lindex [sizing::rank_checked [list [sizing_test::checked 4 8 -0.22 $worst]] [sizing::check_points]] 0]
+    set trimmed [sizing::rounded_dict [dict remove $chosen check]]
+    set sizes [dict create corner tt temp 27 cf_node in netlist schematic \
+                   operating_point {cx_ff 57.42 wiring_ff 0 capacitors_ff 0 fingers_on_x 52 gm_ms 6.323\
+                       gmb_over_gm 0.123 cgd_ff 12.69 overlap_x_ff 28.79 uncomp_phase_deg -3.18 pred_deg 2.78\
+                       uncomp_over_pred 1.144} \
+                   unit_ff 2.645 prediction {{frequency_mhz 850 eq_2_6_deg 2.78 eq_2_10_deg 1.23}} \
+                   first_order {cf_units 11 cb_units 11 conv_phase_deg 0.12 conv_mag_pct -1.46} \
+                   trimmed $trimmed trim_runs 12 band_deg 0.1 candidates [list $trimmed] check [dict get $chosen check] \
+                   mim_compensation {unit_side 1 units {4 8} columns 4}]
+    return [sizing::finish $path "from a test" $sizes $chosen 1 {1.0 2.0}]
+}
+
+test sizing-finish-limit {a worst ratio just past 1 leaves the sizes file as it was and names its point, one just under 1 writes it} -body {
+    set past [sizing::write_file [file join $sizing_test::scratch finish_past.tcl] "# left alone\n"]
+    set under [file join $sizing_test::scratch finish_under.tcl]
+    file delete $under
+    list [sizing_test::error_of {sizing_test::finish 1.0001 $past}] [sizing_test::read_file $past] \
+        [dict get [sizing_test::finish 0.9999 $under] trimmed worst_comp_over_pred] \
+        [dict get [sizing::read_sizes $under] mim_compensation units]
+} -match glob -output * -result [list \
+    "CF 4 and CB 8 units, the best of 1 checked, give comp_over_pred 1.0001 at ss, 65 C, more than 1.0,\
+        so */finish_past.tcl is not written" \
+    "# left alone\n" 0.9999 {4 8}]
 
 test sizing-sizes-committed {the committed sizes give mim_compensation its parameters} -body {
     set sizes [sizing::read_sizes [file join $sizing::root design balun sizes.tcl]]
@@ -418,6 +598,22 @@ test sizing-ngspice-session {one ngspice runs two pairs of the trim, the committ
         [expr {abs([dict get $trimmed conv_phase_deg] - [dict get $sizes trimmed conv_phase_deg]) < 0.001}] \
         [expr {abs([dict get $first conv_phase_deg] - [dict get $sizes first_order conv_phase_deg]) < 0.001}]
 } -result {2 1 1 1 1}
+
+# The trim at the cell's own counts must see what the balance bench sees
+# on the balun with the cell, wiring included, or the check would judge
+# another circuit than signoff does.
+test sizing-ngspice-cell-check {the check of the trim with an extracted cell at its counts equals the balance bench on the balun with it} -constraints ngspice -body {
+    set folder [file join $sizing_test::scratch cell_check]
+    file delete -force $folder
+    set text "[sizing::schematic][sizing_test::read_file [file join $sizing_test::cases sizing_compensation_cell.spice]]"
+    sizing::write_file [file join $folder bench header.spice] [sizing::header ss 65]
+    sizing::write_file [file join $folder bench netlist.spice] $text
+    set found [balance::fingers $text balun]
+    set log [sizing::run_batch [file join $folder bench] [balance::deck header.spice netlist.spice balun $found]]
+    set bench [operating_point::value [operating_point::read_log $log] conv_phase_deg]
+    set check [sizing::check [file join $folder check] ss 65 [sizing::trim_netlist $text in] 4 8]
+    list [expr {abs([dict get $check conv_phase_deg] - $bench) < 1e-4}] [expr {abs($bench) > 1e-3}]
+} -result {1 1}
 
 test sizing-ngspice-error {an ngspice error line fails the run} -constraints ngspice -body {
     set folder [file join $sizing_test::scratch session_error]

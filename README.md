@@ -51,7 +51,7 @@ tclsh scripts/size_balun.tcl
 make
 ```
 
-The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks them at the six corner and temperature points and writes `design/balun/sizes.tcl`. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes` and `-runs` change the point, the netlist, where CF is tied, the file written and the number of trim runs. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
+The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks the pairs on the line of zero phase error at the six corner and temperature points and at the four corner crossings at 0 C and 65 C, and writes the pair of least worst compensated ratio to `design/balun/sizes.tcl` when that ratio is at most 1. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes`, `-runs` and `-candidates` change the point, the netlist, where CF is tied, the file written, the number of trim runs and the number of pairs checked. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
 
 ## Repository
 
