@@ -838,7 +838,9 @@ mimarray
 capacitors in a common-centroid pattern. A ring of dummy units of the same
 size surrounds the grid, unless the array is plain. Each unit is a plate of the MIM layer over its own
 island of metal 3. The metal 3 island is the bottom plate, and the MIM plate
-is the top plate, contacted up to metal 4 over almost its whole area.
+is the top plate, contacted up to metal 4 over almost its whole area. A
+stacked array adds a ``sky130_fd_pr__cap_mim_m3_2`` over every unit, which
+doubles the capacitance of a unit.
 
 Parameters
 ~~~~~~~~~~
@@ -863,6 +865,11 @@ Parameters
    * - ``dummies``
      - 1
      - 1 for a ring of dummy units, 0 for a plain array
+   * - ``stack``
+     - 0
+     - 1 for a ``sky130_fd_pr__cap_mim_m3_2`` stacked on every unit, with
+       a unit side of 1.72 um at least (m5.1, m5.2), 0 for one capacitor
+       a unit
 
 The rows of the active grid follow from the total count and ``columns``.
 A count that does not fill the grid is refused rather than padded.
@@ -872,6 +879,19 @@ the origin. It has no dummy units, no metal 3 ring and no ``dummy`` port.
 It suits capacitors that need no matching, such as coupling and
 decoupling, where the dummy ring would multiply the area of a few large
 units. Its wiring is the same as in an array with dummies.
+
+A stacked unit holds two capacitors of the same side between the same two
+nets. The lower one is the ``sky130_fd_pr__cap_mim_m3_1`` of an ordinary
+unit, from the metal 3 island to the metal 4 pad. The pad is also the
+bottom plate of a ``sky130_fd_pr__cap_mim_m3_2``, whose MIM plate lies over
+the lower one and is contacted up to a metal 5 plate. A join next to the
+unit, a via 4 over a via 3 on an island of metal 4, brings the metal 5
+down to the metal 3 island. The upper capacitor thus has its top plate on
+the unit's bottom plate net and its bottom plate on the top plate net, in
+parallel with the lower one. A stacked unit holds twice the capacitance of
+a single one on the same plate area, so a capacitor needs half the plate
+area and half the metal 3 island per pF. Dummies are stacked as well, with
+every plate on ``dummy``.
 
 Ports
 ~~~~~
@@ -924,18 +944,29 @@ Every size also extracts 43 to 49 fF/pF of wiring between the two plates,
 in parallel with the capacitor, so the extracted value lies 4 to 5 %
 above the nominal one.
 
+A stacked unit halves the plate area per pF, but the bottom plate's
+parasitic falls less. ``signoff extract`` of ``mim_coupling``, one stacked
+unit of 17.17 um, gives 2.5 fF/pF on the top plate, 8.9 fF/pF on the
+bottom plate and 381 um2/pF, against 3.0, 10.8 and 572 for the single
+24.35 um plate above. The metal 5 plate and the join are on the bottom
+plate net, and Magic gives them 3.0 fF to the substrate, since a scratch
+cell of one single 17.17 um plate extracts 7.7 fF from its bottom plate.
+Between the two plates the stacked unit extracts 39.5 fF/pF.
+
 Capacitance
 ~~~~~~~~~~~
 
 The kit model gives a unit of side w the capacitance
 c = ca (w + dw)^2, with ca = 2 fF/um2 and dw = 0.15 um at nominal, so a
-capacitor of n units has n ca (w + dw)^2. The report holds this value for
-each capacitor. The tests ``mim-ngspice-compensation``,
+capacitor of n units has n ca (w + dw)^2. The kit gives
+``sky130_fd_pr__cap_mim_m3_2`` the same ca and dw, so a capacitor of n
+stacked units has 2 n ca (w + dw)^2. The report holds this value for each
+capacitor. The tests ``mim-ngspice-compensation``,
 ``mim-ngspice-coupling``, ``mim-ngspice-decoupling``,
-``mim-ngspice-tail-bias`` and ``mim-ngspice-minimum`` hold an AC run of the
-subcircuit of each library cell to it within 1 %. The
-test ``mim-ngspice-report`` holds the report of every library cell to the
-formula.
+``mim-ngspice-tail-bias``, ``mim-ngspice-minimum`` and
+``mim-ngspice-stack-minimum`` hold an AC run of the subcircuit of each
+library cell to it within 1 %. The test ``mim-ngspice-report`` holds the
+report of every library cell to the formula.
 
 Arrangement
 ~~~~~~~~~~~
@@ -990,19 +1021,22 @@ The library cells, top row first, D for a dummy:
     D C B C D
     D D D D D
 
-``mim_decoupling`` holds capacitor A in all 40 cells of five rows of
-eight columns inside its ring, and ``mim_coupling`` is one plain unit.
+``mim_stack_minimum`` has the pattern of ``mim_minimum`` with stacked
+units. ``mim_decoupling`` holds capacitor A in all 40 cells of five rows of
+eight columns inside its ring, and ``mim_coupling`` is one plain stacked
+unit.
 
-The nominal values that the reports of ``make`` at revision c45c9bb give:
+The nominal values that the reports of ``make`` give:
 
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
 mim_compensation    1.00       1, 8      2.645, 21.160
-mim_coupling        24.35      1         1200.500
+mim_coupling        17.17      1         1199.930
 mim_decoupling      4.85       40        2000.000
 mim_tail_bias       22.20      2, 2      1998.090, 1998.090
 mim_minimum         1.00       3, 2, 4   7.935, 5.290, 10.580
+mim_stack_minimum   1.72       3, 2, 4   41.963, 27.975, 55.950
 ==================  =========  ========  ======================
 
 ``mim_compensation`` holds CF of the balun on ``top1`` and ``bottom1`` and
@@ -1020,10 +1054,12 @@ M5, with ``top1`` on the converter output and ``bottom1`` on the gate. An
 earlier cell interleaved both sides in one array of ten units of 9.5 um a
 side. Its extraction held 27.7 fF between the two top plates and 29.5 fF
 between the bottom plates, which in antiphase cost most of the balun's
-bandwidth (finding R18). CC needs no matching, so each side is now one
+bandwidth (finding R18). CC needs no matching, so each side became one
 plain plate of 24.35 um, 1200.5 fF, whose bottom plate carries the least
-parasitic per pF of the sizes above. The balun reference gives the choice
-of the value in section "Coupling and tail bias for isolation".
+parasitic per pF of the sizes above. Each side is now one stacked unit of
+17.17 um, 1199.93 fF, the side at which the two capacitors together hold
+the value of that plate. The balun reference gives the choice of the value
+in section "Coupling and tail bias for isolation".
 
 ``mim_tail_bias`` decouples the tail bias lines to ``vss``, ``tail_gate``
 on ``top1`` and ``vcas`` on ``top2``, with both bottom plates on ``vss``
@@ -1076,12 +1112,31 @@ metal 4 stub, and a metal 3 strip leads from its island outwards, down from
 the bottom row, up from the top row and sideways from the end columns, to
 a metal 3 ring around the array. The ring keeps 1.34 um from every plate.
 
+In a stacked array the metal 4 pad reaches 0.14 um beyond the plate
+(cap2m.3), and every metal 4 shape joined to a pad counts as a bottom plate
+of the upper capacitor. Tracks and spines of different capacitors therefore
+keep 1.2 um between them (cap2m.2b), and metal 4 of another net keeps
+1.34 um from an upper plate (cap2m.11, the value of Magic's full rules).
+The metal 5 plate lies 0.06 um inside the plate, so that the metal 5 of two
+units 1.48 um apart keeps 1.6 um (m5.2). The join lies on the unit's
+centre line on the side of its bottom plate stub. Its via 4 lies 1.34 um
+beyond the plate, under a metal 5 strip 1.6 um wide (m5.1) from the metal 5
+plate, and its metal 3 is a tongue of the island. The channel grows to
+6.63 um, since each metal 4 track lies 2.415 um from its island, beyond
+the join, and the two metal 4 tracks keep 1.2 um between them. A stacked
+dummy has a via 4 0.4 um beyond the plate, just past its via 3, on metal 4
+as wide as the via that reaches back to the pad, so that no metal 4 edge
+faces the plate across a gap.
+
 Subcircuit and report
 ~~~~~~~~~~~~~~~~~~~~~
 
 The subcircuit has one ``sky130_fd_pr__cap_mim_m3_1`` instance with ``w``
 and ``l`` for every unit, dummies included, top plate first, as Magic
-extracts it. A dummy's instance has both plates on ``dummy``.
+extracts it. A dummy's instance has both plates on ``dummy``. A stacked
+unit has a ``sky130_fd_pr__cap_mim_m3_2`` instance of the same size after
+it, with the bottom plate net first, since that is the upper capacitor's
+top plate.
 
 Besides the keys of every generator, with ``ring`` and ``rows`` empty, the
 report holds a ``mim`` dict.
@@ -1091,6 +1146,8 @@ Key                 Value
 ==================  ======================================================
 ``dummies``         1 for a ring of dummy units, 0 for a plain array
 ``net``             the dummy net's name, absent in a plain array
+``models``          the models of a stacked unit from the bottom up, absent
+                    unless the array is stacked
 ``grid``            the rows of the full grid, top row first, one letter a
                     unit, D for a dummy
 ``origin``          lower-left corner of the bottom-left unit's plate, um
@@ -1121,6 +1178,21 @@ via2.4a                 the metal 2 stub reaches 0.045 um past its via 2
 m4.1, m4.2, m4.5a       tracks 0.3 um wide and apart, the metal 4 tracks
                         0.4 um from the islands, since a dummy's stub on a
                         plate wider than 3 um ends at the island's edge
+cap2m.2b, cap2m.3       in a stacked array, metal 4 pads 0.14 um around the
+                        upper plate, and metal 4 of two capacitors 1.2 um
+                        apart
+cap2m.11                other metal 4, such as a join or a spine, stays
+                        1.34 um from an upper plate, the value of Magic's
+                        full rules
+cap2m.4, m5.3, via4.4   the upper contact lies 0.18 um inside the plate, so
+                        that the metal 5 plate covers its cuts by 0.31 um
+m5.1, m5.2              the metal 5 plate 0.06 um inside the plate, and the
+                        smallest stacked side, 1.72 um
+via4.1, via4.2          a join's via 4 is drawn 1.18 um, and a dummy's lies
+                        0.4 um beyond the plate, 0.8 um from the cuts under
+                        the upper contact
+cap2m.5, cap2m.8        a via 4 0.2 um and a via 3 0.14 um from an upper
+                        plate
 ======================  ====================================================
 
 Own layout checks
@@ -1148,7 +1220,9 @@ order          the devices between the dummies follow the reported order.
                of one letter join into one resistor, in series or in
                parallel, that shares no net with another letter or the ring
 mim            every unit of the reported MIM grid holds one extracted
-               capacitor, the outer ring holds only dummies with both plates
+               capacitor, or one of each reported model in a stacked array
+               with the upper one's plates on the lower one's nets in
+               reverse, the outer ring holds only dummies with both plates
                on the dummy net where the array has dummies, and the units
                of each capacitor share one pair of plate nets of their own
 units          the ports of the extraction lie on the labels of the same
@@ -1193,10 +1267,11 @@ must name that dummy.
 Library cells
 -------------
 
-The cells and their drawn sizes, as printed by ``make`` at revision 4913a3f.
+The cells and their drawn sizes, as ``make`` prints them.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
-width of their tap, and ``mim_minimum`` the smallest MIM unit, so that DRC
+width of their tap, ``mim_minimum`` the smallest MIM unit and
+``mim_stack_minimum`` the smallest stacked one, so that DRC
 and LVS see the limits of the tables above. ``pair_minimum`` and
 ``pair_pfet`` carry the narrowest rings as well, so that LVS also matches
 them around devices. ``signoff run`` prints each cell's area among its
@@ -1206,9 +1281,10 @@ figures, as ``CELL.area_um2``.
 Cell                     Generator  Width um  Height um
 =======================  =========  ========  =========
 mim_compensation         mimarray   18.580    18.720   
-mim_coupling             mimarray   26.230    26.160   
+mim_coupling             mimarray   19.950    22.930   
 mim_decoupling           mimarray   65.500    52.690   
 mim_minimum              mimarray   17.600    18.720   
+mim_stack_minimum        mimarray   23.900    42.040   
 mim_tail_bias            mimarray   49.360    49.120   
 mirror_cascode_bias      mirror     92.770    3.320    
 mirror_pfet              mirror     46.410    6.620    
@@ -1241,7 +1317,11 @@ capacitance that ``signoff extract`` puts between each pair of ports of
 every cell that the balun and its bias tree use, summed by
 ``tclsh scripts/port_capacitance.tcl build/extracted/CELL.spice``. Before is
 the library of revision e399553 and after that of revision 4913a3f, both
-extracted by ``make cell_extracted``. The substrate is the node through
+extracted by ``make cell_extracted``, except that after is the stacked
+unit for ``mim_coupling``, extracted by ``signoff extract``. The single
+24.35 um plate of revision 4913a3f extracted 12.91 fF from ``bottom1`` to
+the substrate, 51.86 fF between the plates and 3.64 fF from ``top1`` to
+the substrate. The substrate is the node through
 which Magic ties an untied substrate to ground, and ``b`` and ``dummy`` are
 on ``vss`` or, for ``mirror_pfet``, on ``vdd`` in the balun. Capacitance to
 inner nets, such as the cascode sources and the joints between resistor
@@ -1294,8 +1374,8 @@ pair_buffer              ga, s                   1.52        1.48
 pair_buffer              gb, s                   1.52        1.48
 mim_coupling             bottom1, bottom2        29.52
 mim_coupling             bottom1, dummy          9.44
-mim_coupling             bottom1, substrate      35.62       12.91
-mim_coupling             bottom1, top1           85.65       51.86
+mim_coupling             bottom1, substrate      35.62       10.69
+mim_coupling             bottom1, top1           85.65       47.37
 mim_coupling             bottom1, top2           4.93
 mim_coupling             bottom2, dummy          6.79
 mim_coupling             bottom2, substrate      30.17
@@ -1304,7 +1384,7 @@ mim_coupling             bottom2, top2           85.93
 mim_coupling             dummy, substrate        63.82
 mim_coupling             dummy, top1             9.59
 mim_coupling             dummy, top2             17.02
-mim_coupling             substrate, top1         4.85        3.64
+mim_coupling             substrate, top1         4.85        3.00
 mim_coupling             substrate, top2         6.34
 mim_coupling             top1, top2              27.73
 mirror_tail              b, in                   19.19

@@ -165,7 +165,7 @@ proc keaprim::paint_all {cell} {
     # low-threshold transistor types where they overlap.
     set order {
         nwell ndiff pdiff psubdiff nsubdiff poly xhrpoly ndc pdc psc nsc pc xpc
-        li mcon m1 via1 m2 via2 m3 via3 mimcap mimcc m4 nfetlvt pfetlvt
+        li mcon m1 via1 m2 via2 m3 via3 mimcap mimcc m4 via4 mimcap2 mim2cc m5 nfetlvt pfetlvt
     }
     foreach shape $shapes {
         if {[lindex $shape 0] ni $order} {

@@ -1,12 +1,13 @@
 namespace eval keaprim {
     variable mim_model sky130_fd_pr__cap_mim_m3_1
+    variable mim_stack_model sky130_fd_pr__cap_mim_m3_2
     # D marks a dummy in the reported grid, so capacitors stop at C
     variable mim_letters {A B C}
     variable mim_dummy dummy
 }
 
 proc keaprim::mimarray_defaults {} {
-    return {unit_side 2.35 units {4 4} columns 4 dummies 1}
+    return {unit_side 2.35 units {4 4} columns 4 dummies 1 stack 0}
 }
 
 # pattern
@@ -252,6 +253,7 @@ proc keaprim::mim_pattern {counts columns} {
 
 proc keaprim::mimarray_check {params} {
     variable mim_model
+    variable mim_stack_model
     variable mim_letters
     set p [merge_params mimarray $params]
 
@@ -263,9 +265,16 @@ proc keaprim::mimarray_check {params} {
     if {$side < $min - 1e-9} {
         error "unit_side: $side um is below the $min um of rule capm.1"
     }
-    set max [tech::capacitor $mim_model max_side]
-    if {$side > $max + 1e-9} {
-        error "unit_side: $side um is above the $max um of the largest $mim_model plate"
+    set stack [dict get $p stack]
+    if {$stack ni {0 1}} {
+        error "stack: $stack is neither 0 (one capacitor a unit) nor 1 (a $mim_stack_model\
+            stacked on each $mim_model)"
+    }
+    foreach model [mim_models $stack] {
+        set max [tech::capacitor $model max_side]
+        if {$side > $max + 1e-9} {
+            error "unit_side: $side um is above the $max um of the largest $model plate"
+        }
     }
     if {[catch {units $side} size]} {
         error "unit_side: $size"
@@ -275,6 +284,13 @@ proc keaprim::mimarray_check {params} {
         error "unit_side: $side um must be a multiple of 0.01 um"
     }
     dict set p side_units $size
+    if {$stack} {
+        set min [tech::um [mim_stack_side]]
+        if {$side < $min - 1e-9} {
+            error "unit_side: $side um is below the $min um that a stacked unit's metal 5\
+                needs (m5.1, m5.2)"
+        }
+    }
 
     set counts [dict get $p units]
     if {![string is list $counts] || [llength $counts] == 0} {
@@ -319,6 +335,68 @@ proc keaprim::mim_track {} {
     return [rule m4.1]
 }
 
+# the models of a unit from the bottom up
+proc keaprim::mim_models {stack} {
+    variable mim_model
+    variable mim_stack_model
+    return [expr {$stack ? [list $mim_model $mim_stack_model] : [list $mim_model]}]
+}
+
+# space between the plates of two units side by side
+proc keaprim::mim_gap {stack} {
+    set gap [expr {max([rule capm.2a], 2 * [rule capm.3] + [rule capm.2b], [rule capm.3] + [rule capm.11])}]
+    if {$stack} {
+        set gap [expr {max($gap, [rule cap2m.2a], 2 * [rule cap2m.3] + [rule cap2m.2b], \
+                               [rule cap2m.3] + [rule cap2m.11])}]
+    }
+    return $gap
+}
+
+# The metal 4 pad of a unit lies this far inside its plate edge. Over a
+# stacked unit it is the lower plate of the upper capacitor and reaches
+# beyond the plate instead.
+proc keaprim::mim_pad {stack} {
+    return [expr {$stack ? -[rule cap2m.3] : [rule capm.4] - [rule m4.3]}]
+}
+
+# Metal 5 of a stacked unit lies this far inside its plate, so that the
+# metal 5 of two units side by side keeps m5.2.
+proc keaprim::mim_m5_inset {} {
+    set short [expr {[rule m5.2] - [mim_gap 1]}]
+    return [expr {max(0, ($short + 1) / 2)}]
+}
+
+# The smallest stacked unit holds a metal 5 plate of m5.1, and the metal 5
+# strips of two units side by side keep m5.2.
+proc keaprim::mim_stack_side {} {
+    return [expr {max([rule m5.1] + 2 * [mim_m5_inset], [rule m5.1] + [rule m5.2] - [mim_gap 1])}]
+}
+
+# The join of a stacked unit, a via 3 under a via 4 on an island of metal 4
+# of the size of the via 4, brings the upper capacitor's top plate on metal
+# 5 down to the metal 3 bottom plate. Its metal 4 is no plate, so it keeps
+# cap2m.11 from every plate.
+proc keaprim::mim_join {} {
+    return [tech::drawn_contact via4]
+}
+
+proc keaprim::mim_join_reach {} {
+    return [expr {[rule cap2m.11] + [mim_join] + [rule m5.3] - [rule via4.4]}]
+}
+
+# the upper capacitor's contact, inside its plate
+proc keaprim::mim_upper_contact {} {
+    return [expr {max([mim_m5_inset] + [rule m5.3] - [rule via4.4], [rule cap2m.4] - [rule via4.4])}]
+}
+
+# A stacked dummy's via 4 lies beyond its via 3, and its cuts keep via4.2
+# from those that Magic puts under the upper capacitor's contact.
+proc keaprim::mim_dummy_via4 {} {
+    set via3 [expr {max([rule capm.5], [rule cap2m.8]) - [rule via3.4] + [mim_via3]}]
+    set cuts [expr {[rule via4.2] - 2 * [rule via4.4] - [mim_upper_contact]}]
+    return [expr {max([rule cap2m.5] - [rule via4.4], $cuts, $via3)}]
+}
+
 proc keaprim::mim_stub {} {
     # wide enough to cover a via 3 with its metal 4 overlap
     return [expr {max([rule m4.1], [mim_via3] + 2 * ([rule m4.3] - [rule via3.4]))}]
@@ -329,23 +407,50 @@ proc keaprim::mim_spine {} {
 }
 
 # A metal 4 track keeps m4.5a from the plate's metal 3: a dummy's metal 4
-# stub, which hangs on a plate wider than 3 um, ends at that edge.
-proc keaprim::mim_track_offset {} {
-    return [expr {max([mim_track], [rule m4.5a])}]
+# stub, which hangs on a plate wider than 3 um, ends at that edge. In a
+# stacked array it lies beyond the joins, which keep cap2m.11 from the
+# plate, and keeps cap2m.2b from a dummy's via 4 on the plate's metal 4.
+proc keaprim::mim_track_offset {stack} {
+    set offset [expr {max([mim_track], [rule m4.5a])}]
+    if {$stack} {
+        set join [expr {[rule cap2m.11] + [mim_join] + [rule m4.2]}]
+        set dummy [expr {[mim_dummy_via4] + [mim_join] + [rule cap2m.2b]}]
+        set offset [expr {max($offset, $join - [mim_margin], $dummy - [mim_margin])}]
+    }
+    return $offset
 }
 
-# channel between two rows of plates: a metal 2 track at each edge, the two
-# metal 4 tracks inside them
-proc keaprim::mim_channel {} {
-    set tracks [expr {2 * [mim_track_offset] + 2 * [mim_track] + [rule m4.2]}]
-    return [expr {max($tracks, [rule capm.2b], [rule capm.11] - [mim_margin])}]
+# Channel between two rows of plates: a metal 2 track at each edge, the two
+# metal 4 tracks inside them. In a stacked array the two metal 4 tracks
+# belong to different plates, which keep cap2m.2b.
+proc keaprim::mim_channel {stack} {
+    set between [expr {$stack ? [rule cap2m.2b] : [rule m4.2]}]
+    set tracks [expr {2 * [mim_track_offset $stack] + 2 * [mim_track] + $between}]
+    set channel [expr {max($tracks, [rule capm.2b], [rule capm.11] - [mim_margin])}]
+    if {$stack} {
+        set reach [expr {max([mim_join_reach], [mim_dummy_via4] + [mim_join] + [rule m5.3] - [rule via4.4])}]
+        set channel [expr {max($channel, 2 * $reach + [rule m5.2] - 2 * [mim_margin])}]
+    }
+    return $channel
 }
 
-proc keaprim::mim_pitch {side} {
-    set x [expr {$side + max([rule capm.2a], 2 * [rule capm.3] + [rule capm.2b], \
-                                 [rule capm.3] + [rule capm.11])}]
-    set y [expr {$side + 2 * [mim_margin] + [mim_channel]}]
+proc keaprim::mim_pitch {side stack} {
+    set x [expr {$side + [mim_gap $stack]}]
+    set y [expr {$side + 2 * [mim_margin] + [mim_channel $stack]}]
     return [list $x $y]
+}
+
+# from a plate to the nearest top plate spine, and between top plate spines
+proc keaprim::mim_spine_clearance {stack} {
+    set clearance [expr {[rule capm.3] + [rule m4.2]}]
+    if {$stack} {
+        set clearance [expr {max($clearance, [rule cap2m.11], [rule cap2m.3] + [rule cap2m.2b])}]
+    }
+    return $clearance
+}
+
+proc keaprim::mim_spine_space {stack} {
+    return [expr {$stack ? [rule cap2m.2b] : [rule m4.2]}]
 }
 
 # drawing
@@ -363,11 +468,12 @@ proc keaprim::mim_first {p} {
 # for their top plates.
 proc keaprim::mim_slot {p channel slot} {
     set side [dict get $p side_units]
-    lassign [mim_pitch $side] pitch_x pitch_y
+    set stack [dict get $p stack]
+    lassign [mim_pitch $side $stack] pitch_x pitch_y
     set floor [expr {($channel - [mim_first $p]) * $pitch_y + $side + [mim_margin]}]
     set track [mim_track]
-    set offset [mim_track_offset]
-    set channel_height [mim_channel]
+    set offset [mim_track_offset $stack]
+    set channel_height [mim_channel $stack]
     switch -- $slot {
         A { return [list $floor [expr {$floor + $track}]] }
         B { return [list [expr {$floor + $offset}] [expr {$floor + $offset + $track}]] }
@@ -382,31 +488,71 @@ proc keaprim::mim_slot {p channel slot} {
     }
 }
 
-proc keaprim::mim_plate {x y side} {
+# A unit's plates. A stacked unit adds the upper capacitor on its metal 4
+# pad, contacted up to a metal 5 plate.
+proc keaprim::mim_plate {p x y} {
+    set side [dict get $p side_units]
+    set stack [dict get $p stack]
     set margin [mim_margin]
     set side_margin [rule capm.3]
     set contact [expr {[rule capm.4] - [rule via3.4]}]
-    set pad [expr {[rule capm.4] - [rule m4.3]}]
+    set pad [mim_pad $stack]
     rect mim,plate $x $y [expr {$x + $side}] [expr {$y + $side}]
     rect m3 [expr {$x - $side_margin}] [expr {$y - $margin}] \
         [expr {$x + $side + $side_margin}] [expr {$y + $side + $margin}]
     rect mim,cont [expr {$x + $contact}] [expr {$y + $contact}] \
         [expr {$x + $side - $contact}] [expr {$y + $side - $contact}]
     rect m4 [expr {$x + $pad}] [expr {$y + $pad}] [expr {$x + $side - $pad}] [expr {$y + $side - $pad}]
+    if {!$stack} {
+        return
+    }
+    set inset [mim_m5_inset]
+    set contact [mim_upper_contact]
+    rect mim2,plate $x $y [expr {$x + $side}] [expr {$y + $side}]
+    rect mim2,cont [expr {$x + $contact}] [expr {$y + $contact}] \
+        [expr {$x + $side - $contact}] [expr {$y + $side - $contact}]
+    rect m5 [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $side - $inset}] [expr {$y + $side - $inset}]
+}
+
+# A via 4 of a stacked unit on its centre line, near from its plate below
+# or above it, under a metal 5 strip from the unit's metal 5 plate. Returns
+# the via's extent up the page.
+proc keaprim::mim_via4 {p x y way near} {
+    set side [dict get $p side_units]
+    set centre [expr {$x + $side / 2}]
+    set join [mim_join]
+    set half [expr {$join / 2}]
+    set over [expr {[rule m5.3] - [rule via4.4]}]
+    set half_strip [expr {max([rule m5.1], $join + 2 * $over) / 2}]
+    set inset [mim_m5_inset]
+    if {$way eq "down"} {
+        set extent [list [expr {$y - $near - $join}] [expr {$y - $near}]]
+        rect m5 [expr {$centre - $half_strip}] [expr {[lindex $extent 0] - $over}] \
+            [expr {$centre + $half_strip}] [expr {$y + $inset}]
+    } else {
+        set extent [list [expr {$y + $side + $near}] [expr {$y + $side + $near + $join}]]
+        rect m5 [expr {$centre - $half_strip}] [expr {$y + $side - $inset}] \
+            [expr {$centre + $half_strip}] [expr {[lindex $extent 1] + $over}]
+    }
+    rect via4 [expr {$centre - $half}] [lindex $extent 0] [expr {$centre + $half}] [lindex $extent 1]
+    return $extent
 }
 
 # An active unit: its top plate reaches the metal 4 track on one side, its
 # bottom plate the metal 2 track on the other through a via 2 in the margin.
+# A stacked unit's join lies on the bottom plate's side, on a metal 3
+# tongue of the island.
 proc keaprim::mim_active {p x y way top_track bottom_track} {
     set side [dict get $p side_units]
-    mim_plate $x $y $side
+    set stack [dict get $p stack]
+    mim_plate $p $x $y
     set centre [expr {$x + $side / 2}]
     set half_stub [expr {[mim_stub] / 2}]
     set via [tech::drawn_contact via2]
     set half_via [expr {$via / 2}]
     set clear [expr {[rule capm.8] - [rule via2.4]}]
     set over [expr {[rule via2.4a] - [rule via2.4]}]
-    set pad [expr {[rule capm.4] - [rule m4.3]}]
+    set pad [mim_pad $stack]
     lassign $top_track t1 t2
     lassign $bottom_track b1 b2
     if {$way eq "up"} {
@@ -420,20 +566,43 @@ proc keaprim::mim_active {p x y way top_track bottom_track} {
         rect via2 [expr {$centre - $half_via}] $v1 [expr {$centre + $half_via}] [expr {$v1 + $via}]
         rect m2 [expr {$centre - $half_via}] [expr {$v1 - $over}] [expr {$centre + $half_via}] $b2
     }
+    if {!$stack} {
+        return
+    }
+
+    # join
+    set bottom_side [expr {$way eq "up" ? "down" : "up"}]
+    lassign [mim_via4 $p $x $y $bottom_side [rule cap2m.11]] j1 j2
+    set half_join [expr {[mim_join] / 2}]
+    set half_via3 [expr {[mim_via3] / 2}]
+    set middle [expr {($j1 + $j2) / 2}]
+    rect via3 [expr {$centre - $half_via3}] [expr {$middle - $half_via3}] \
+        [expr {$centre + $half_via3}] [expr {$middle + $half_via3}]
+    set margin [mim_margin]
+    if {$bottom_side eq "down"} {
+        rect m3 [expr {$centre - $half_join}] $j1 [expr {$centre + $half_join}] [expr {$y - $margin}]
+    } else {
+        rect m3 [expr {$centre - $half_join}] [expr {$y + $side + $margin}] [expr {$centre + $half_join}] $j2
+    }
 }
 
 # A dummy: a via 3 in the margin joins its plates, and a metal 3 strip leads
-# outwards to the dummy ring. The strip box is given by the caller.
+# outwards to the dummy ring. The strip box is given by the caller. A
+# stacked dummy has a via 4 beside its via 3, which ties its metal 5 as well.
 proc keaprim::mim_dummy {p x y via_side strip} {
     set side [dict get $p side_units]
-    mim_plate $x $y $side
+    set stack [dict get $p stack]
+    mim_plate $p $x $y
     set centre [expr {$x + $side / 2}]
     set half_stub [expr {[mim_stub] / 2}]
     set via [mim_via3]
     set half_via [expr {$via / 2}]
     set clear [expr {[rule capm.5] - [rule via3.4]}]
+    if {$stack} {
+        set clear [expr {max([rule capm.5], [rule cap2m.8]) - [rule via3.4]}]
+    }
     set margin [mim_margin]
-    set pad [expr {[rule capm.4] - [rule m4.3]}]
+    set pad [mim_pad $stack]
     if {$via_side eq "down"} {
         set v2 [expr {$y - $clear}]
         rect via3 [expr {$centre - $half_via}] [expr {$v2 - $via}] [expr {$centre + $half_via}] $v2
@@ -445,6 +614,19 @@ proc keaprim::mim_dummy {p x y via_side strip} {
             [expr {$centre + $half_stub}] [expr {$y + $side + $margin}]
     }
     rect m3 {*}$strip
+    if {!$stack} {
+        return
+    }
+
+    # The via 4 hangs on metal 4 of its own width, which joins the pad. An
+    # edge of metal 4 that faced the plate across a gap would need cap2m.11.
+    lassign [mim_via4 $p $x $y $via_side [mim_dummy_via4]] v1 v2
+    set half_join [expr {[mim_join] / 2}]
+    if {$via_side eq "down"} {
+        rect m4 [expr {$centre - $half_join}] $v1 [expr {$centre + $half_join}] $y
+    } else {
+        rect m4 [expr {$centre - $half_join}] [expr {$y + $side}] [expr {$centre + $half_join}] $v2
+    }
 }
 
 proc keaprim::mimarray_shapes {cell p} {
@@ -455,7 +637,8 @@ proc keaprim::mimarray_shapes {cell p} {
     set rows [dict get $pattern rows]
     set columns [dict get $p columns]
     set counts [dict get $p units]
-    lassign [mim_pitch $side] pitch_x pitch_y
+    set stack [dict get $p stack]
+    lassign [mim_pitch $side $stack] pitch_x pitch_y
     set margin [mim_margin]
     set side_margin [rule capm.3]
     set spine [mim_spine]
@@ -486,18 +669,22 @@ proc keaprim::mimarray_shapes {cell p} {
 
     # spines: top plates on metal 4 left and right, bottom plates on metal 1
     # right of them, the dummy ring outside all
-    set grid_left [expr {-$side_margin}]
-    set grid_right [expr {($last_column - $first) * $pitch_x + $side + $side_margin}]
+    set plate_right [expr {($last_column - $first) * $pitch_x + $side}]
+    set top_clearance [mim_spine_clearance $stack]
+    set top_space [mim_spine_space $stack]
     set spines [dict create]
-    set x [expr {$grid_left - $space}]
+    set x [expr {-$top_clearance}]
     foreach capacitor [dict get $pattern left] {
         dict set spines top,$capacitor [list [expr {$x - $spine}] $x]
-        set x [expr {$x - $spine - $space}]
+        set x [expr {$x - $spine - $top_space}]
     }
-    set ring_left [expr {min($x, -$clearance)}]
-    set x [expr {$grid_right + $space}]
+    set ring_left [expr {min($x + $top_space - $space, -$clearance)}]
+    set x [expr {$plate_right + $side_margin + $space}]
+    set next_top [expr {$plate_right + $top_clearance}]
     foreach capacitor [dict get $pattern right] {
+        set x [expr {max($x, $next_top)}]
         dict set spines top,$capacitor [list $x [expr {$x + $spine}]]
+        set next_top [expr {$x + $spine + $top_space}]
         set x [expr {$x + $spine + $space}]
     }
     for {set capacitor 0} {$capacitor < [llength $counts]} {incr capacitor} {
@@ -601,9 +788,12 @@ proc keaprim::mimarray_shapes {cell p} {
         index [lsearch -all $counts *] {
         dict set capacitors $letter [dict create \
             top top[expr {$index + 1}] bottom bottom[expr {$index + 1}] units $count \
-            capacitance_fF [format %.3f [expr {$count * [mim_unit_capacitance [dict get $p unit_side]]}]]]
+            capacitance_fF [format %.3f [expr {$count * [mim_unit_capacitance [dict get $p unit_side] $stack]}]]]
     }
     set mim [expr {$dummies ? [dict create net $mim_dummy] : [dict create dummies 0]}]
+    if {$stack} {
+        dict set mim models [mim_models $stack]
+    }
     dict set mim grid $grid
     dict set mim origin {0.000 0.000}
     dict set mim pitch [um_box [list $pitch_x $pitch_y]]
@@ -613,20 +803,23 @@ proc keaprim::mimarray_shapes {cell p} {
                 ring {} rows {} mim $mim]
 }
 
-# nominal capacitance of one unit in fF, from the kit model's area value
-# and its growth of each side
-proc keaprim::mim_unit_capacitance {side} {
-    variable mim_model
-    set area [tech::capacitor $mim_model area_fF]
-    set grow [tech::capacitor $mim_model grow]
-    return [expr {$area * ($side + $grow) * ($side + $grow)}]
+# nominal capacitance of one unit in fF, from each model's area value and
+# its growth of each side, summed over the capacitors of a stacked unit
+proc keaprim::mim_unit_capacitance {side {stack 0}} {
+    set total 0.0
+    foreach model [mim_models $stack] {
+        set area [tech::capacitor $model area_fF]
+        set grow [tech::capacitor $model grow]
+        set total [expr {$total + $area * ($side + $grow) * ($side + $grow)}]
+    }
+    return $total
 }
 
 # Subcircuit from the parameters: one instance per unit, dummies included
 # where there are any, with w and l as Magic extracts them. The top plate
-# comes first.
+# comes first. A stacked unit has one instance of each model, and the upper
+# capacitor has its top plate on the unit's bottom plate net.
 proc keaprim::mimarray_spice {cell p} {
-    variable mim_model
     variable mim_letters
     variable mim_dummy
     set counts [dict get $p units]
@@ -647,9 +840,12 @@ proc keaprim::mimarray_spice {cell p} {
                 set letter [lindex $mim_letters $capacitor]
                 set nets [list top[expr {$capacitor + 1}] bottom[expr {$capacitor + 1}]]
             }
-            dict incr numbers $letter
-            lappend devices [dict create name X$letter[dict get $numbers $letter] nets $nets \
-                                 model $mim_model params [list w $side l $side]]
+            foreach model [mim_models [dict get $p stack]] {
+                dict incr numbers $letter
+                lappend devices [dict create name X$letter[dict get $numbers $letter] nets $nets \
+                                     model $model params [list w $side l $side]]
+                set nets [lreverse $nets]
+            }
         }
     }
     set ports {}

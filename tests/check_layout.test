@@ -702,6 +702,20 @@ test check_layout-mim-19 {a pattern with dummies 1 still needs its ring of three
     check_layout::read_mim mim_case.tcl {dummies 1 net dummy grid {DAD DDD} origin {0 0} pitch {4 4} side 2}
 } -returnCodes error -match glob -result {*a ring of dummies needs three at least}
 
+test check_layout-mim-20 {a stacked pattern with its models from the bottom up is read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 models {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_2} grid {AB} origin {0 0} pitch {4 4} side 2}
+} -result {}
+
+test check_layout-mim-21 {an empty list of models cannot be read} -body {
+    check_layout::read_mim mim_case.tcl {dummies 0 models {} grid {AB} origin {0 0} pitch {4 4} side 2}
+} -returnCodes error -result {mim_case.tcl: mim models is no list of model names}
+
+test check_layout-mim-22 {a garbled model name cannot be read} -body {
+    list [catch {check_layout::read_mim mim_case.tcl {dummies 0 models {sky130_fd_pr__cap_mim_m3_1 m3-2} grid {AB} origin {0 0} pitch {4 4} side 2}} first] \
+        $first [catch {check_layout::read_mim mim_case.tcl {dummies 0 models "\{a" grid {AB} origin {0 0} pitch {4 4} side 2}} second] \
+        $second
+} -result {1 {mim_case.tcl: mim model m3-2 is not a model name} 1 {mim_case.tcl: mim models is no list of model names}}
+
 test check_layout-mim-10 {report without a mim pattern cannot run the check} -body {
     check_layout::mim [check_layout::read_ext [check_layout_test::case mim_ok.ext]] \
         [check_layout::read_report [check_layout_test::case ring_case.tcl]]

@@ -29,6 +29,13 @@ proc mimarray_test::cell_params {cell} {
     return $params
 }
 
+proc mimarray_test::case_params {name} {
+    variable cases
+    set params [keaprim::read_cell [file join $cases $name.tcl]]
+    dict unset params generator
+    return $params
+}
+
 proc mimarray_test::library_cells {} {
     variable cells
     set names {}
@@ -389,6 +396,7 @@ test mim-check-dummies-taken {dummies of 1 and 0 are taken, and 1 is the default
 foreach {case parameter} {
     bad_mim_small_side unit_side bad_mim_off_grid unit_side bad_mim_zero_count units
     bad_mim_empty units bad_mim_unknown_key unit_count bad_mim_two_odd units bad_mim_dummies dummies
+    bad_mim_stack stack bad_mim_stack_side unit_side
 } {
     test mim-build-$case "the build of $case stops, names $parameter and writes nothing" -constraints magic -body {
         set folder [mimarray_test::fresh $case]
@@ -543,6 +551,155 @@ test mim-build-repeatable {the same parameters give byte-identical files} -const
     list $status_first $status_second $differ
 } -result {0 0 {}}
 
+# stacked arrays
+
+test mim-check-stack {a stack other than 0 or 1 is refused and named} -body {
+    lmap value {2 -1 yes {} 01 1.0} {mimarray_test::check_error [list unit_side 2 stack $value]}
+} -result [lmap value {2 -1 yes {} 01 1.0} {
+    string cat "stack: $value is neither 0 (one capacitor a unit) nor 1 (a sky130_fd_pr__cap_mim_m3_2\
+        stacked on each sky130_fd_pr__cap_mim_m3_1)"
+}]
+
+test mim-check-stack-taken {stack of 0 and 1 are taken, and 0 is the default} -body {
+    list [dict get [keaprim::mimarray_check {unit_side 2 stack 0}] stack] \
+        [dict get [keaprim::mimarray_check {unit_side 2 stack 1}] stack] \
+        [dict get [keaprim::mimarray_check {unit_side 2}] stack]
+} -result {0 1 0}
+
+# A stacked unit's metal 5 plate lies 0.06 um inside the plate on each side,
+# so that the plates of two units 1.48 um apart keep m5.2 (1.6 um), and is
+# at least 1.6 um wide (m5.1). The smallest side is 1.6 + 2 x 0.06 = 1.72 um.
+test mim-stack-side {a stacked unit side of 1.71 um is refused and named} -body {
+    mimarray_test::check_error {unit_side 1.71 stack 1}
+} -result {unit_side: 1.71 um is below the 1.72 um that a stacked unit's metal 5 needs (m5.1, m5.2)}
+
+test mim-stack-side-limit {a stacked unit side of exactly 1.72 um is taken, and 1.71 um without the stack} -body {
+    list [dict get [keaprim::mimarray_check {unit_side 1.72 stack 1}] side_units] \
+        [dict get [keaprim::mimarray_check {unit_side 1.71 stack 0}] side_units]
+} -result {344 342}
+
+test mim-stack-side-large {a stacked unit side of 30.01 um is refused and named} -body {
+    mimarray_test::check_error {unit_side 30.01 stack 1}
+} -match glob -result {unit_side: 30.01 um is above the 30 um*}
+
+# Each capacitor of a stacked unit is the kit's 2 fF/um2 times the square
+# of the side grown by 0.15 um, for sky130_fd_pr__cap_mim_m3_1 and
+# sky130_fd_pr__cap_mim_m3_2 alike. At 1.72 um that is
+# 2 x 2 x (1.72 + 0.15)^2 = 13.9876 fF a unit, twice the 6.9938 fF of a
+# single capacitor. The 17.17 um unit of mim_coupling holds
+# 2 x 2 x 17.32^2 = 1199.9296 fF, where the single 24.35 um unit held
+# 2 x 24.5^2 = 1200.5 fF.
+test mim-stack-capacitance {a stacked unit holds twice the capacitance of a single one, as calculated by hand} -body {
+    list [format %.4f [keaprim::mim_unit_capacitance 1.72 1]] [format %.4f [keaprim::mim_unit_capacitance 1.72 0]] \
+        [format %.4f [keaprim::mim_unit_capacitance 17.17 1]] [format %.4f [keaprim::mim_unit_capacitance 24.35 0]]
+} -result {13.9876 6.9938 1199.9296 1200.5000}
+
+# Units of 2 um in two columns of the stacked case, with their dummies,
+# make a grid of four by four. Across, the pitch is the plate and 1.48 um
+# between plates (0.14 um of metal 4 round each upper plate and 1.2 um
+# between, cap2m.2b), 3.48 um. Up the page it is the plate, 0.405 um of
+# margin on each side and a channel of 6.63 um: from each margin edge
+# 2.415 um to a metal 4 track, which passes the join 1.34 + 1.18 + 0.3 um
+# from the plate, then two tracks of 0.3 um, 1.2 um apart (cap2m.2b),
+# 9.44 um in all. The top plate spine of A lies 1.34 um left of the plates
+# (cap2m.11), from -1.84 to -1.34 um, and the dummy ring outside it ends
+# at -2.64 um. Right of the last plate at 3 x 3.48 + 2 = 12.44 um the spine
+# of B lies 1.34 um away, then the bottom plate spines of A and B, each
+# 0.5 um wide and 0.3 um apart, up to 16.18 um, and the ring to 16.68 um.
+# The ring's top side ends 3 x 9.44 + 2 + 1.34 + 0.5 = 32.16 um up.
+test mim-stack-size {the stacked case measures as calculated by hand} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check [mimarray_test::case_params mim_stack]]
+    set report [keaprim::mimarray_shapes mim_stack $p]
+    list [dict get $report bbox] [dict get $report mim pitch]
+} -result {{-2.640 -1.840 16.680 32.160} {3.480 9.440}}
+
+# All 16 units of the stacked case hold both capacitors, each with its
+# contact and a metal 5 plate. Every one has a metal 5 strip to a via 4 as
+# well: the 4 active units to their join, which has a via 3 under it, and
+# the 12 dummies to theirs, beside the via 3 that ties their plates.
+test mim-stack-shapes {the stacked case draws both capacitors, a via 4 and a via 3 in every unit} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check [mimarray_test::case_params mim_stack]]
+    keaprim::mimarray_shapes mim_stack $p
+    set counts [dict create]
+    foreach shape $keaprim::shapes {
+        dict incr counts [lindex $shape 0]
+    }
+    lmap layer {mimcap mimcc mimcap2 mim2cc m5 via4 via3} {dict get $counts $layer}
+} -result {16 16 16 16 32 16 16}
+
+test mim-stack-report {a stacked report names the models of a unit from the bottom up and the stacked capacitance} -body {
+    keaprim::reset
+    set p [keaprim::mimarray_check [mimarray_test::case_params mim_stack]]
+    set mim [dict get [keaprim::mimarray_shapes mim_stack $p] mim]
+    list [dict get $mim models] [dict get $mim grid] [dict get $mim side] [dict get $mim capacitors A]
+} -result {{sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_2} {DDDD DBAD DABD DDDD} 2.000 {top top1 bottom bottom1 units 2 capacitance_fF 36.980}}
+
+test mim-stack-unstacked {stack 0 draws and writes what the default does, and reports no models} -body {
+    set params [mimarray_test::cell_params mim_minimum]
+    set drawn {}
+    set written {}
+    foreach given [list $params [dict replace $params stack 0]] {
+        keaprim::reset
+        set p [keaprim::mimarray_check $given]
+        lappend drawn [list [keaprim::mimarray_shapes mim_minimum $p] $keaprim::shapes $keaprim::labels]
+        lappend written [keaprim::mimarray_spice mim_minimum $p]
+    }
+    list [expr {[lindex $drawn 0] eq [lindex $drawn 1]}] [expr {[lindex $written 0] eq [lindex $written 1]}] \
+        [dict exists [lindex $drawn 0 0] mim models]
+} -result {1 1 0}
+
+test mim-stack-spice {a stacked unit is one instance of each model, the upper one with its top plate on the bottom plate net} -body {
+    set p [keaprim::mimarray_check [mimarray_test::cell_params mim_coupling]]
+    set netlist [keaprim::mimarray_spice mim_coupling $p]
+    list [dict get $netlist ports] [lmap device [dict get $netlist devices] {
+        list [dict get $device name] [dict get $device nets] [dict get $device model] [dict get $device params]
+    }]
+} -result {{top1 bottom1} {{XA1 {top1 bottom1} sky130_fd_pr__cap_mim_m3_1 {w 17.17 l 17.17}} {XA2 {bottom1 top1} sky130_fd_pr__cap_mim_m3_2 {w 17.17 l 17.17}}}}
+
+test mim-stack-spice-dummies {a stacked array's subcircuit holds two instances for every unit, dummies included} -body {
+    set p [keaprim::mimarray_check [mimarray_test::case_params mim_stack]]
+    set netlist [keaprim::mimarray_spice mim_stack $p]
+    set nets [dict create]
+    foreach device [dict get $netlist devices] {
+        dict incr nets "[dict get $device model] [join [dict get $device nets]]"
+    }
+    lsort -stride 2 [dict get $nets]
+} -result {{sky130_fd_pr__cap_mim_m3_1 dummy dummy} 12 {sky130_fd_pr__cap_mim_m3_1 top1 bottom1} 2 {sky130_fd_pr__cap_mim_m3_1 top2 bottom2} 2 {sky130_fd_pr__cap_mim_m3_2 bottom1 top1} 2 {sky130_fd_pr__cap_mim_m3_2 bottom2 top2} 2 {sky130_fd_pr__cap_mim_m3_2 dummy dummy} 12}
+
+test mim-stack-check {a stacked array built from its case passes the own checks} -constraints magic -body {
+    set folder [mimarray_test::fresh mim_stack]
+    lassign [mimarray_test::build $mimarray_test::cases mim_stack $folder] status
+    set flattened [mimarray_test::flatten mim_stack $folder]
+    set check [file join $folder check mim_stack]
+    set ext [check_layout::read_ext [file join $check mim_stack_flat.ext]]
+    set report [check_layout::read_report [file join $folder report mim_stack.tcl]]
+    list $status $flattened [check_layout::mim $ext $report] \
+        [lindex [check_layout::units [check_layout::read_mag [file join $check mim_stack_flat.mag]] $ext] 0]
+} -result {0 0 {pass {4 by 4 units (2 A, 2 B, 12 D), each on its letter's plates as a stack of sky130_fd_pr__cap_mim_m3_1 under sky130_fd_pr__cap_mim_m3_2, dummies around the grid on dummy}} pass}
+
+test mim-stack-case {units of a stacked case, each with both capacitors on its letter's plates, pass} -body {
+    mimarray_test::check_case mim_stack_case.tcl mim_stack_ok.ext
+} -result {pass {2 by 2 units (2 A, 2 B), each on its letter's plates as a stack of sky130_fd_pr__cap_mim_m3_1 under sky130_fd_pr__cap_mim_m3_2, a plain array without dummies}}
+
+test mim-stack-single {a stacked unit that lost its upper capacitor fails there} -body {
+    mimarray_test::check_case mim_stack_case.tcl mim_stack_single.ext
+} -result {FAIL {unit B at column 2, row 1 from the bottom holds 1 capacitors, not 2}}
+
+test mim-stack-same-model {a stacked unit of two lower capacitors fails there} -body {
+    mimarray_test::check_case mim_stack_case.tcl mim_stack_same_model.ext
+} -result {FAIL {unit B at column 2, row 1 from the bottom does not hold one capacitor of each of sky130_fd_pr__cap_mim_m3_1, sky130_fd_pr__cap_mim_m3_2}}
+
+test mim-stack-unjoined {an upper capacitor whose top plate is not on the bottom plate net fails} -body {
+    mimarray_test::check_case mim_stack_case.tcl mim_stack_unjoined.ext
+} -result {FAIL {unit B at column 2, row 1 from the bottom has its sky130_fd_pr__cap_mim_m3_2 on top2 and bottom2, not bottom2 and top2}}
+
+test mim-stack-both-orders {a stacked extraction fails a plain report, and a plain extraction a stacked report} -body {
+    list [mimarray_test::check_case mim_plain_case.tcl mim_stack_ok.ext] \
+        [mimarray_test::check_case mim_stack_case.tcl mim_plain_ok.ext]
+} -result {{FAIL {unit A at column 1, row 1 from the bottom holds 2 capacitors, not one; unit B at column 2, row 1 from the bottom holds 2 capacitors, not one; unit B at column 1, row 2 from the bottom holds 2 capacitors, not one; unit A at column 2, row 2 from the bottom holds 2 capacitors, not one}} {FAIL {unit A at column 1, row 1 from the bottom holds 1 capacitors, not 2; unit B at column 2, row 1 from the bottom holds 1 capacitors, not 2; unit B at column 1, row 2 from the bottom holds 1 capacitors, not 2; unit A at column 2, row 2 from the bottom holds 1 capacitors, not 2}}}
+
 # capacitance in ngspice
 
 # An AC analysis at 1 MHz of a cell's subcircuit, with every top plate
@@ -632,14 +789,15 @@ test mim-ngspice-decoupling {mim_decoupling is 2 pF within 1 %} -constraints ngs
     mimarray_test::hand_faults mim_decoupling {2000.0}
 } -result {}
 
-# 2 fF/um2 x (9.5 + 0.15 um)^2 = 186.245 fF a unit, 6 units make
-# 1117.47 fF. The hand value follows the cell's side and count, which the
-# balun study sets.
+# Each of the two capacitors of the stacked unit is 2 fF/um2 x
+# (17.17 + 0.15 um)^2 = 599.9648 fF, 1199.9296 fF together. The hand value
+# follows the cell's side, count and stack, which the balun study sets.
 test mim-ngspice-coupling {mim_coupling is its units' hand value within 1 %} -constraints ngspice -body {
     set params [mimarray_test::cell_params mim_coupling]
-    set hand [expr {2.0 * ([dict get $params unit_side] + 0.15) ** 2 * [dict get $params units]}]
-    mimarray_test::hand_faults mim_coupling [list $hand]
-} -result {}
+    set stacked [expr {[dict exists $params stack] && [dict get $params stack] ? 2 : 1}]
+    set hand [expr {$stacked * 2.0 * ([dict get $params unit_side] + 0.15) ** 2 * [dict get $params units]}]
+    list $stacked [mimarray_test::hand_faults mim_coupling [list $hand]]
+} -result {2 {}}
 
 # 2 fF/um2 x (11.03 + 0.15 um)^2 = 249.985 fF a unit, 8 units make
 # 1999.88 fF on each of tail_gate and vcas.
@@ -654,14 +812,21 @@ test mim-ngspice-minimum {the three capacitors of mim_minimum match the hand val
     mimarray_test::hand_faults mim_minimum {7.935 5.29 10.58}
 } -result {}
 
-test mim-ngspice-report {the report's nominal values are those of the hand formula} -body {
+# 2 x 2 fF/um2 x (1.72 + 0.15 um)^2 = 13.9876 fF a stacked unit, so 3, 2
+# and 4 units make 41.9628, 27.9752 and 55.9504 fF.
+test mim-ngspice-stack-minimum {the three stacked capacitors of mim_stack_minimum match the hand values within 1 %} -constraints ngspice -body {
+    mimarray_test::hand_faults mim_stack_minimum {41.9628 27.9752 55.9504}
+} -result {}
+
+test mim-ngspice-report {the report's nominal values are those of the hand formula, twice over for a stacked unit} -body {
     set faults {}
     foreach cell [mimarray_test::library_cells] {
         keaprim::reset
         set p [keaprim::mimarray_check [mimarray_test::cell_params $cell]]
         set side [dict get $p unit_side]
+        set stacked [expr {[dict get $p stack] ? 2 : 1}]
         dict for {letter capacitor} [dict get [keaprim::mimarray_shapes $cell $p] mim capacitors] {
-            set hand [expr {2.0 * ($side + 0.15) ** 2 * [dict get $capacitor units]}]
+            set hand [expr {$stacked * 2.0 * ($side + 0.15) ** 2 * [dict get $capacitor units]}]
             if {abs([dict get $capacitor capacitance_fF] - $hand) > 0.001} {
                 lappend faults "$cell $letter"
             }

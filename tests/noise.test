@@ -255,11 +255,13 @@ proc noise_test::sides {text} {
 }
 
 # Each side has a mim_coupling instance of its own, so a gate is coupled
-# through that cell's units alone.
+# through that cell's units alone, two capacitors for a stacked unit.
 test noise-hand-coupled {each buffer gate is coupled through the units of its own mim_coupling and biased through 6 segments} -body {
-    set units [lindex [dict get [keaprim::read_cell [file join $noise_test::root cells mim_coupling.tcl]] units] 0]
+    set params [keaprim::read_cell [file join $noise_test::root cells mim_coupling.tcl]]
+    set stacked [expr {[dict exists $params stack] && [dict get $params stack] ? 2 : 1}]
+    set capacitors [expr {$stacked * [lindex [dict get $params units] 0]}]
     set found [noise_test::sides [noise_hand::schematic]]
-    expr {$found eq [list m4 xdut.buffer_gate_p $units 6 m5 xdut.buffer_gate_n $units 6] ? "as the cell" : $found}
+    expr {$found eq [list m4 xdut.buffer_gate_p $capacitors 6 m5 xdut.buffer_gate_n $capacitors 6] ? "as the cell" : $found}
 } -result {as the cell}
 
 test noise-hand-direct-found {a buffer with its gates on op1 and on1 has neither coupling nor bias chains} -body {

@@ -29,10 +29,14 @@ namespace eval keaprim::tech {
         m3              m3
         via3            via3
         m4              m4
+        via4            via4
+        m5              m5
         resistor,body   xhrpoly
         resistor,cont   xpc
         mim,plate       mimcap
         mim,cont        mimcc
+        mim2,plate      mimcap2
+        mim2,cont       mim2cc
     }
 
     # devices that the generators draw, with the limits that they enforce
@@ -69,6 +73,7 @@ namespace eval keaprim::tech {
     # dw), and the largest plate side in um
     variable capacitor {
         sky130_fd_pr__cap_mim_m3_1 {area_fF 2.0 grow 0.15 max_side 30}
+        sky130_fd_pr__cap_mim_m3_2 {area_fF 2.0 grow 0.15 max_side 30}
     }
 
     # rule values in um, each keyed by its name in the SKY130 rule manual
@@ -114,6 +119,12 @@ namespace eval keaprim::tech {
         m4.2        0.3
         m4.3        0.065
         m4.5a       0.4
+        via4.1      0.8
+        via4.2      0.8
+        via4.4      0.19
+        m5.1        1.6
+        m5.2        1.6
+        m5.3        0.31
         capm.1      1.0
         capm.2a     0.84
         capm.2b     1.2
@@ -122,6 +133,13 @@ namespace eval keaprim::tech {
         capm.5      0.14
         capm.8      0.14
         capm.11     1.34
+        cap2m.2a    0.84
+        cap2m.2b    1.2
+        cap2m.3     0.14
+        cap2m.4     0.2
+        cap2m.5     0.2
+        cap2m.8     0.14
+        cap2m.11    1.34
     }
 
     proc units {um} {
@@ -197,6 +215,7 @@ namespace eval keaprim::tech {
             mcon  { return [rule ct.1] }
             via1  { return [expr {[rule via.1a] + 2 * [rule via.4a]}] }
             via2  { return [expr {[rule via2.1a] + 2 * [rule via2.4]}] }
+            via4  { return [expr {[rule via4.1] + 2 * [rule via4.4]}] }
         }
         error "no drawn size for contact $name"
     }

@@ -1,13 +1,17 @@
 # Every unit of the reported grid holds one extracted capacitor: a dummy
 # with both plates on the dummy net, a unit of a capacitor on that
 # capacitor's own pair of nets. A plain array has neither dummies nor a
-# dummy net.
+# dummy net. A stacked array reports the models of a unit from the bottom
+# up, and each unit then holds one capacitor of each, every one with its
+# plates on the nets of the one below in reverse.
 proc check_layout::mim {ext report} {
     if {![dict exists $report mim]} {
         error "the report has no mim pattern"
     }
     set mim [dict get $report mim]
     set dummies [expr {[dict exists $mim dummies] ? [dict get $mim dummies] : 1}]
+    set models [expr {[dict exists $mim models] ? [dict get $mim models] : {}}]
+    set stacked [expr {max(1, [llength $models])}]
     set net [expr {$dummies ? [dict get $mim net] : {}}]
     set grid [dict get $mim grid]
     lassign [dict get $mim origin] origin_x origin_y
@@ -64,17 +68,35 @@ proc check_layout::mim {ext report} {
             set letter [string index $letters $column]
             set at "unit $letter at column [expr {$column + 1}], row [expr {$row + 1}] from the bottom"
             set found [expr {[dict exists $placed $column,$row] ? [dict get $placed $column,$row] : {}}]
-            if {[llength $found] != 1} {
-                lappend problems "$at holds [llength $found] capacitors, not one"
+            if {[llength $found] != $stacked} {
+                lappend problems "$at holds [llength $found] capacitors, not [expr {$stacked == 1 ? "one" : $stacked}]"
                 continue
             }
-            set device [lindex $found 0]
-            set ends [dict get $device terminals]
-            if {[llength $ends] != 1} {
-                lappend problems "$at has [llength $ends] bottom plate terminals, not one"
+            if {[llength $models] > 0} {
+                set found [stack_order $found $models]
+                if {[llength $found] == 0} {
+                    lappend problems "$at does not hold one capacitor of each of [join $models {, }]"
+                    continue
+                }
+            }
+            set pairs {}
+            foreach device $found {
+                set ends [dict get $device terminals]
+                if {[llength $ends] != 1} {
+                    lappend problems "$at has [llength $ends] bottom plate terminals, not one"
+                    break
+                }
+                lappend pairs [list [dict get $device gate] [lindex $ends 0]]
+            }
+            if {[llength $pairs] != $stacked} {
                 continue
             }
-            set pair [list [dict get $device gate] [lindex $ends 0]]
+            set pair [lindex $pairs 0]
+            set reversed [stack_faults $pairs $models]
+            if {[llength $reversed] > 0} {
+                lappend problems "$at [join $reversed {, }]"
+                continue
+            }
             dict incr counts $letter
             if {$letter eq "D"} {
                 if {$pair ne [list $net $net]} {
@@ -110,5 +132,33 @@ proc check_layout::mim {ext report} {
         lappend summary "[dict get $counts $letter] $letter"
     }
     set around [expr {$dummies ? "dummies around the grid on $net" : "a plain array without dummies"}]
-    return [list pass "$columns by $lines units ([join $summary {, }]), each on its letter's plates, $around"]
+    set stack [expr {[llength $models] > 1 ? " as a stack of [join $models { under }]" : ""}]
+    return [list pass "$columns by $lines units ([join $summary {, }]), each on its letter's plates$stack, $around"]
+}
+
+# The devices of a unit in the order of the models, or nothing when they
+# are not one of each.
+proc check_layout::stack_order {devices models} {
+    set ordered {}
+    foreach model $models {
+        set index [lsearch -exact [lmap device $devices {dict get $device model}] $model]
+        if {$index < 0} {
+            return {}
+        }
+        lappend ordered [lindex $devices $index]
+        set devices [lreplace $devices $index $index]
+    }
+    return $ordered
+}
+
+# Each capacitor of a stack whose plates are not those of the one below in
+# reverse.
+proc check_layout::stack_faults {pairs models} {
+    set faults {}
+    foreach below [lrange $pairs 0 end-1] above [lrange $pairs 1 end] model [lrange $models 1 end] {
+        if {$above ne [lreverse $below]} {
+            lappend faults "has its $model on [join $above { and }], not [join [lreverse $below] { and }]"
+        }
+    }
+    return $faults
 }

@@ -370,6 +370,17 @@ proc check_layout::read_mim {path mim} {
     if {![string is double -strict $side] || $side <= 0} {
         error "$path: mim side is not a positive length"
     }
+    if {[dict exists $mim models]} {
+        set models [dict get $mim models]
+        if {![string is list $models] || [llength $models] == 0} {
+            error "$path: mim models is no list of model names"
+        }
+        foreach model $models {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $model]} {
+                error "$path: mim model $model is not a model name"
+            }
+        }
+    }
     foreach step [dict get $mim pitch] {
         if {$step < $side} {
             error "$path: mim pitch $step is smaller than the unit side $side"
