@@ -1,7 +1,7 @@
 generator mirror
 device sky130_fd_pr__pfet_01v8_lvt
-finger_width 4
-length 1
+finger_width 8
+length 2
 unit_fingers 2
 reference 4
 outputs {10 2}

@@ -1,7 +1,7 @@
 generator mirror
 device sky130_fd_pr__nfet_01v8_lvt
-finger_width 1
-length 1
+finger_width 4
+length 4
 unit_fingers 2
 reference 1
 outputs {4 2}

@@ -4,7 +4,7 @@ finger_width 4
 length 0.5
 unit_fingers 2
 reference 1
-outputs {22}
+outputs {14}
 cascode 1
 cascode_length 0.35
 ring_width 0.5

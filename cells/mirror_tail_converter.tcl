@@ -4,7 +4,7 @@ finger_width 4
 length 0.5
 unit_fingers 2
 reference 0
-outputs {12}
+outputs {22}
 cascode 1
 cascode_length 0.35
 ring_width 0.7

@@ -1,6 +1,6 @@
 generator resarray
 width 1.41
-segment_length 5.73
+segment_length 5.395
 segments 10
 resistors 2
 connection parallel

@@ -1,6 +1,6 @@
 generator resarray
 width 1.41
-segment_length 14.40
+segment_length 9.74
 segments 6
 resistors 2
 connection parallel

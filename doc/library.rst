@@ -119,12 +119,12 @@ fingers of each device.
 The orders of the library cells, with the net of each stripe above the
 fingers (D is a dummy):
 
-``pair_converter``, 12 and 12 fingers, two rows::
+``pair_converter``, 16 and 16 fingers, two rows::
 
-    b   s   da  s   db  s   da  s   db  s   db  s   da  s   b
-      D   A   A   B   B   A   A   B   B   B   B   A   A   D
-    b   s   db  s   da  s   db  s   da  s   da  s   db  s   b
-      D   B   B   A   A   B   B   A   A   A   A   B   B   D
+    b   s   da  s   db  s   da  s   db  s   db  s   da  s   db  s   da  s   b
+      D   A   A   B   B   A   A   B   B   B   B   A   A   B   B   A   A   D
+    b   s   db  s   da  s   db  s   da  s   da  s   db  s   da  s   db  s   b
+      D   B   B   A   A   B   B   A   A   A   A   B   B   A   A   B   B   D
 
 ``pair_buffer``, 8 and 8 fingers, two rows::
 
@@ -454,8 +454,8 @@ Cell                       Units R, A, B              Unit order
 ``mirror_reference``       1, 4, 2                    ``ABARABA``
 ``mirror_pfet``            4, 10, 2                   ``AARAABARRABAARAA``
 ``mirror_pfet_cascode``    2, 2, 4                    ``BBARRABB``
-``mirror_tail_buffer``     1, 22                      ``AAAAAAAAAAARAAAAAAAAAAA``
-``mirror_tail_converter``  0, 12                      ``AAAAAAAAAAAA``
+``mirror_tail_buffer``     1, 14                      ``AAAAAAARAAAAAAA``
+``mirror_tail_converter``  0, 22                      ``AAAAAAAAAAAAAAAAAAAAAA``
 ``mirror_cascode_bias``    2, 1                       ``RAR``
 =========================  =========================  ========================================
 
@@ -468,16 +468,19 @@ operating point of one unit at the tt corner and 27 C, diode-connected at
 the unit current and, for the two tail cells, through the cascode with
 ``vcas`` at 1.0 V, and require an overdrive within 25 mV of 0.2 V. The
 table gives the values that ``tclsh tests/all.tcl -file mirror.test``
-printed at revision 4913a3f. Both tail cells have the unit of the earlier
-``mirror_tail`` and give its figures.
+printed with the cells of this table. Both tail cells have the unit of
+the earlier ``mirror_tail`` and give its figures. ``mirror_reference`` and
+``mirror_pfet`` have fingers four and two times as long as before at the
+same width over length, which flattens the current that feeds the tail
+diode over the corners (balun reference, section "Bias tree").
 
 ======================  ============  ============  ======  ==========  ==========  =========
 Cell                    Unit current  Finger width  L       Gate        Threshold   Overdrive
                         uA            um            um      V           V           V
 ======================  ============  ============  ======  ==========  ==========  =========
 tail cells              100           4             0.5     0.737       0.518       0.219
-``mirror_reference``    10            1             1       0.686       0.494       0.192
-``mirror_pfet``         10            4             1       0.660       0.442       0.218
+``mirror_reference``    10            4             4       0.634       0.444       0.190
+``mirror_pfet``         10            8             2       0.690       0.471       0.219
 ======================  ============  ============  ======  ==========  ==========  =========
 
 The cascode of the tail cells is 0.35 um long. In the same run its
@@ -486,13 +489,14 @@ than the mirror device has the smaller overdrive at the same width, which
 leaves more of the tail's drain voltage to the mirror device.
 
 ``mirror_tail_buffer`` takes 100 uA into its diode on ``in`` and carries
-the buffer tail of 2.2 mA on ``out1``, and ``mirror_tail_converter``
-mirrors the same diode into the converter tail of 1.2 mA on its ``out1``.
+the buffer tail of 1.4 mA on ``out1``, and ``mirror_tail_converter``
+mirrors the same diode into the converter tail of 2.2 mA on its ``out1``.
 ``mirror_reference`` takes the 10 uA reference and gives 40 uA to the pFET
 mirror and 20 uA for a bias branch, and ``mirror_pfet`` turns the 40 uA
 into 100 uA for the tail diode on ``out1`` and 20 uA for
 ``mirror_cascode_bias`` on ``out2``. The balun reference gives the reasons
-for these currents and sizes in section "Sizing within 4 mA".
+for these currents and sizes in sections "Sizing within 4 mA" and
+"Closure on the extracted cells".
 
 Cascode bias
 ~~~~~~~~~~~~
@@ -519,30 +523,31 @@ three cells together in the kit's ``tt``, ``ss`` and ``ff`` sections at
 outputs held at 0.55 V and 20 uA into the diode. They require every inner
 net of both tails to lie 50 mV or more above the Vdsat of its bottom
 device, every cascode to have Vds above Vdsat, and the tails to carry
-1.2 mA and 2.2 mA within 1 %. The bench holds no resistor, so its ss and ff
+2.2 mA and 1.4 mA within 1 %. The bench holds no resistor, so its ss and ff
 stand for the specification's ss, high R and ff, low R. In every run the
 least room of both kinds is in the converter tail. The table gives the
 lines "cascode bias ..." that ``tclsh tests/all.tcl -file mirror.test``
-printed at revision 4913a3f, which equal those of the single
-``mirror_tail`` before the split.
+printed with the converter tail of 22 units and the buffer tail of 14. Its
+voltages equal those of 12 and 22 units, and of the single ``mirror_tail``
+before the split, because the unit and its current are the same.
 
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 Corner  Temp    ``vcas``      Converter   Bottom       Cascode      Conv.     Buffer
         C       V             inner V     Vdsat V      Vds - Vdsat  tail mA   tail mA
                                                        V
 ======  ======  ============  ==========  ===========  ===========  ========  ========
-tt      0       1.007         0.248       0.178        0.155        1.1970    2.1945
-tt      65      1.053         0.300       0.215        0.066        1.1967    2.1940
-ss      0       1.043         0.253       0.181        0.146        1.1968    2.1941
-ss      65      1.093         0.307       0.218        0.055        1.1964    2.1934
-ff      0       0.971         0.243       0.176        0.162        1.1973    2.1950
-ff      65      1.015         0.294       0.212        0.077        1.1971    2.1947
+tt      0       1.007         0.248       0.178        0.155        2.1945    1.3965
+tt      65      1.053         0.300       0.215        0.066        2.1940    1.3962
+ss      0       1.043         0.253       0.181        0.146        2.1941    1.3962
+ss      65      1.093         0.307       0.218        0.055        2.1934    1.3958
+ff      0       0.971         0.243       0.176        0.162        2.1950    1.3968
+ff      65      1.015         0.294       0.212        0.077        2.1947    1.3966
 ======  ======  ============  ==========  ===========  ===========  ========  ========
 
 The converter tail's inner net therefore stays 68 mV or more above its
 Vdsat, at ff, 0 C, and its cascode 55 mV or more above its Vdsat, at ss,
 65 C. Both output currents lie between 0.2 % and 0.3 % below
-1.2 mA and 2.2 mA.
+2.2 mA and 1.4 mA.
 
 Subcircuit
 ~~~~~~~~~~
@@ -775,8 +780,8 @@ them:
 ==================  ===========  ========  ========  ======  ==============  ========
 Cell                Connection   Segments  w um      l um    Value ohm       Sigma %
 ==================  ===========  ========  ========  ======  ==============  ========
-res_load_converter  parallel     6         1.41      14.40   599.05 (x2)     0.220
-res_load_buffer     parallel     10        1.41      5.73    159.76 (x2)     0.305
+res_load_converter  parallel     6         1.41      9.74    420.18 (x2)     0.281
+res_load_buffer     parallel     10        1.41      5.395   152.04 (x2)     0.317
 res_bias            series       4         0.35      4.06    20011.12        1.063
 res_input_bias      series       12        0.35      7.405   99970.34        0.429
 res_gate_bias       series       2         0.35      24.15   49982.34 (x2)   0.533
@@ -787,10 +792,9 @@ The loads use 1.41 um segments, and each holds its sigma to 0.4 % or less
 by its segment count, as the test ``resarray-value-library`` requires.
 With two resistors in a row a segment count must be even. By the formula
 above, at the segment length on the 5 nm grid nearest to the load's value,
-eight segments of 4.345 um would give the 160 ohm load 0.405 %, so it has
-ten. For the 600 ohm load, two segments of 3.995 um would give 0.854 % and
-four of 9.20 um 0.357 %, which also meets the limit. It has six, which give
-0.220 %. The bias resistor is not a load and uses the narrowest width.
+eight segments of 4.05 um would give the 152 ohm load 0.423 %, so it has
+ten. For the 420 ohm load, four segments of 6.1 um would give 0.463 %, so
+it has six, which give 0.281 %. The bias resistor is not a load and uses the narrowest width.
 
 ``res_input_bias`` is RB of the balun, which biases ``in`` from ``vcm``. It
 carries no DC current, and only its value matters, 100 kohm with the heads

@@ -83,8 +83,20 @@ proc cell_extracted::cell_text {cell extracted_path schematic_path} {
 # Cells named in kept stay on their schematic, for studies that take the
 # parasitics of one cell at a time. A kept cell that top does not use is
 # left alone.
-proc cell_extracted::netlist {subcircuits top extracted_folder schematic_folder {kept {}}} {
-    set needed [needed $subcircuits $top]
+# One netlist can hold several tops, each subcircuit defined once, as the
+# trim of CF and CB needs balun and balun_uncomp together.
+proc cell_extracted::netlist {subcircuits tops extracted_folder schematic_folder {kept {}}} {
+    set needed [dict create designs {} cells {}]
+    foreach top $tops {
+        dict for {kind names} [needed $subcircuits $top] {
+            foreach name $names {
+                if {$name ni [dict get $needed $kind]} {
+                    dict lappend needed $kind $name
+                }
+            }
+        }
+    }
+    set top [join $tops " and "]
     set lines [list "* $top with every library cell replaced by its extracted netlist"]
     set used [lmap cell $kept {expr {$cell in [dict get $needed cells] ? $cell : [continue]}}]
     if {[llength $used] > 0} {
@@ -148,6 +160,9 @@ proc cell_extracted::run {kept} {
         write $path [netlist $subcircuits $top [file join build extracted] [file join build spice] $kept]
         puts "wrote $path"
     }
+    set path [file join build cell_extracted trim.spice]
+    write $path [netlist $subcircuits $tops [file join build extracted] [file join build spice] $kept]
+    puts "wrote $path"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

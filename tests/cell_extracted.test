@@ -74,4 +74,17 @@ test cell-extracted-balun-cells {the balun and its reference use the same librar
         [expr {"mim_compensation" in $balun}] [expr {"mim_compensation" in $uncomp}]
 } -result {1 1 0}
 
+test cell-extracted-two-tops {two tops that share cells define every subcircuit once, the first top's first} -body {
+    set subcircuits [cell_extracted::design [list [file join $cell_extracted_test::cases design.spice]]]
+    set text [cell_extracted::netlist $subcircuits {inner top} [file join $cell_extracted_test::cases extracted] \
+                  [file join $cell_extracted_test::cases schematic]]
+    list [cell_extracted_test::defined $text] [lindex [split $text \n] 0]
+} -result {{inner top beta alpha} {* inner and top with every library cell replaced by its extracted netlist}}
+
+test cell-extracted-two-tops-unknown {a second top that no design file defines is refused} -body {
+    set subcircuits [cell_extracted::design [list [file join $cell_extracted_test::cases design.spice]]]
+    cell_extracted::netlist $subcircuits {top balun} [file join $cell_extracted_test::cases extracted] \
+        [file join $cell_extracted_test::cases schematic]
+} -returnCodes error -result {no design subcircuit balun}
+
 cleanupTests

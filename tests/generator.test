@@ -462,19 +462,23 @@ proc case_faults {name {near 2000} {far 500} {mirror 20}} {
     return [gate_coupling_faults $caps $near $far $mirror]
 }
 
-# Limits from the redrawn cells' extraction: pair_converter 1.879 fF near
-# and 0.423 fF far, pair_buffer 1.292 and 0.300. The drawing before, with
-# the drains' tracks beside the gate buses and the gate straps beside the
-# drain straps, gave 2.620 and 0.528, and 1.883 and 0.399. Most of what
-# remains near is each gate's poly beside its own drain stripe, about
-# 0.11 fF a finger, which no wiring changes.
-foreach {cell near far} {pair_converter 2000 500 pair_buffer 1400 350} {
-    test coupling-$cell "$cell gates couple to the drains within their limits, A as B" -constraints magic -body {
+# Limits from the redrawn cells' extraction, per um of one side's gate
+# width, so that they hold a cell to its drawing whatever its size: at 48 um
+# pair_converter gave 1.879 fF near and 0.423 fF far, pair_buffer at 32 um
+# 1.292 and 0.300, under limits of 2.0 and 0.5 fF and of 1.4 and 0.35 fF.
+# The drawing before, with the drains' tracks beside the gate buses and the
+# gate straps beside the drain straps, gave 2.620 and 0.528, and 1.883 and
+# 0.399. Most of what remains near is each gate's poly beside its own drain
+# stripe, which no wiring changes.
+foreach {cell near far} {pair_converter 41.6 10.4 pair_buffer 43.7 10.9} {
+    test coupling-$cell "$cell gates couple to the drains within their limits per um of gate, A as B" -constraints magic -body {
         set folder [fresh_folder coupling_$cell]
         build [file join $root cells] $cell $folder
         magic_run flatten.tcl [list CELL $cell BUILD $folder]
         set caps [extracted_couplings [read_file [file join $folder check $cell ${cell}_flat.ext]]]
-        gate_coupling_faults $caps $near $far 20
+        set params [keaprim::read_cell [file join $root cells $cell.tcl]]
+        set width [expr {[dict get $params fingers_a] * [dict get $params finger_width]}]
+        gate_coupling_faults $caps [expr {$near * $width}] [expr {$far * $width}] 20
     } -result {}
 }
 
@@ -542,15 +546,16 @@ proc junction_per_width {cell} {
 # An inner stripe is 0.28 um wide, so a stripe between two fingers gives
 # each 0.14 um2 per um of width. The end stripes of a row border a dummy,
 # whose half of the stripe also lies on the net of that stripe.
-#   pair_converter: da has 4 inner stripes of 0.28 x 4 um, 4.48 um2, over
-#     6 fingers of 4 um: 0.1867; s has 6 stripes, 6.72 um2, over 48 um: 0.14
+#   pair_converter: s has 9 stripes a row, 18 x 0.28 x 8 = 40.32 um2 over
+#     32 fingers of 8 um: 0.1575; da has 8 stripes a row, 35.84 um2 over
+#     its 16 fingers of 8 um: 0.28 / 2 = 0.14
 #   pair_buffer: s has 5 stripes a row, 10 x 0.28 x 6 = 16.8 um2 over
 #     16 fingers of 6 um: 0.175; da has 4 stripes, 6.72 um2 over 48 um: 0.14
 #   pair_ratio: s has 6 stripes, 6.72 um2 over 10 fingers of 4 um: 0.168
 #   pair_minimum and pair_pfet: s has 5 stripes over 8 fingers: 0.175
 test spice-junction-per-width {drain and source area per um of gate width of each pair cell} -body {
     lmap cell [generator_cells pair] {list $cell {*}[junction_per_width $cell]}
-} -result {{pair_buffer 0.1400 0.1400 0.1750} {pair_converter 0.1400 0.1400 0.1633} {pair_minimum 0.1400 0.1400 0.1750} {pair_pfet 0.1400 0.1400 0.1750} {pair_ratio 0.1400 0.1400 0.1680}}
+} -result {{pair_buffer 0.1400 0.1400 0.1750} {pair_converter 0.1400 0.1400 0.1575} {pair_minimum 0.1400 0.1400 0.1750} {pair_pfet 0.1400 0.1400 0.1750} {pair_ratio 0.1400 0.1400 0.1680}}
 
 # shorted devices
 

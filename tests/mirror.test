@@ -345,7 +345,7 @@ test mirror-order-cells {the library cells' unit orders, as the library referenc
     lmap cell [mirror_test::library_cells] {
         mirror_test::letters [dict get [keaprim::mirror_check [mirror_test::cell_params $cell]] order]
     }
-} -result {RAR AARAABARRABAARAA BBARRABB ABARABA AAAAAAAAAAARAAAAAAAAAAA AAAAAAAAAAAA}
+} -result {RAR AARAABARRABAARAA BBARRABB ABARABA AAAAAAARAAAAAAA AAAAAAAAAAAAAAAAAAAAAA}
 
 test mirror-order-centre-odd {the odd branch takes the centre, in whichever place it is listed} -body {
     lmap counts {{2 11 24} {3 4 2} {2 4 5} {4 1}} {
@@ -572,7 +572,7 @@ test mirror-spice-count {a cascoded mirror has one instance per finger of both r
         set devices [dict get [keaprim::mirror_spice $cell $p] devices]
         list [llength $devices] [llength [lsearch -all -glob [lmap d $devices {dict get $d name}] Xdummy_*]]
     }
-} -result {{52 4} {96 4}}
+} -result {{92 4} {64 4}}
 
 test mirror-spice-no-shorted-device {no device of a written mirror subcircuit has its source and drain on one net} -body {
     set shorted {}
@@ -924,8 +924,8 @@ test mirror-least-garbled {a missing or garbled value fails} -body {
 # mirror_cascode_bias makes must keep each inner net 50 mV above the Vdsat
 # of its bottom device and each cascode saturated, with their outputs at
 # 0.55 V. The output targets are the unit counts over the buffer tail's
-# reference units times 100 uA: 12 x 0.1 mA = 1.2 mA on the converter tail
-# and 22 x 0.1 mA = 2.2 mA on the buffer tail.
+# reference units times 100 uA: 22 x 0.1 mA = 2.2 mA on the converter tail
+# and 14 x 0.1 mA = 1.4 mA on the buffer tail.
 foreach section {tt ss ff} {
     foreach temp {0 65} {
         test mirror-cascode-bias-$section-$temp "both tails under mirror_cascode_bias have room in every branch, $section at $temp C" -constraints ngspice -body {

@@ -280,7 +280,7 @@ test resarray-value-series {segments in series add up, and in parallel divide} -
 test resarray-value-library {the library cells meet their targets within 1 % and the loads hold 0.4 %} -body {
     set out {}
     foreach {cell target} {
-        res_load_converter 600 res_load_buffer 160 res_bias 20000 res_input_bias 100000 res_gate_bias 50000 res_vcm 2500
+        res_load_converter 420 res_load_buffer 152 res_bias 20000 res_input_bias 100000 res_gate_bias 50000 res_vcm 2500
     } {
         set p [keaprim::resarray_check [dict get [resarray_cells] $cell]]
         foreach resistor [keaprim::resarray_values $p] {
@@ -307,7 +307,7 @@ test resarray-spice-library {one instance per segment, dummies on b, fixed-width
         lappend out $cell [llength $devices] $dummies $shapes $tied
     }
     set out
-} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_gate_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 24.15}}} {b {b b b}} res_input_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.73}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 14.40}}} {b {b b b}} res_vcm 3 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.65}}} {b {b b b}}}
+} -result {res_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 4.06}}} {b {b b b}} res_gate_bias 6 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 24.15}}} {b {b b b}} res_input_bias 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_0p35 {l 7.405}}} {b {b b b}} res_load_buffer 22 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 5.395}}} {b {b b b}} res_load_converter 14 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.74}}} {b {b b b}} res_vcm 3 {XD1 XD2} {{sky130_fd_pr__res_high_po_1p41 {l 9.65}}} {b {b b b}}}
 
 test resarray-spice-no-multiplier {no instance carries m=} -body {
     set text [keaprim::spice::text [keaprim::resarray_spice cell [keaprim::resarray_check [resarray_params]]]]

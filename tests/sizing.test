@@ -567,11 +567,30 @@ test sizing-ngspice-one-instance {one instance of the trim's side has the capaci
     lmap name {one units} {expr {abs([operating_point::value $figures $name] - 38.0222) < 0.001}}
 } -result {1 1}
 
+# The netlist that the committed sizes were made from: the schematic, or
+# the balun on its extracted cells, which scripts/cell_extracted.tcl
+# writes when it is missing.
+proc sizing_test::committed_netlist {sizes} {
+    set netlist [dict get $sizes netlist]
+    if {$netlist eq "schematic"} {
+        return [sizing::schematic]
+    }
+    if {$netlist ne "build/cell_extracted/trim.spice"} {
+        error "the committed sizes come from $netlist, which no script here writes"
+    }
+    set path [file join $sizing::root $netlist]
+    if {![file exists $path]} {
+        exec tclsh [file join $sizing::root scripts cell_extracted.tcl] 2>@1
+    }
+    return [operating_point::read_text $path]
+}
+
 test sizing-ngspice-operating-point {the operating point at tt, 27 C gives the Cx, gm and overlap of the committed sizes} -constraints ngspice -body {
     set folder [file join $sizing_test::scratch operating_point]
     file delete -force $folder
-    set point [sizing::operating_point $folder [sizing::header tt 27] [sizing::schematic]]
-    set committed [dict get [sizing::read_sizes [file join $sizing::root design balun sizes.tcl]] operating_point]
+    set sizes [sizing::read_sizes [file join $sizing::root design balun sizes.tcl]]
+    set point [sizing::operating_point $folder [sizing::header tt 27] [sizing_test::committed_netlist $sizes]]
+    set committed [dict get $sizes operating_point]
     lmap name {cx_ff gm_ms overlap_x_ff fingers_on_x} {
         expr {abs([dict get $point $name] - [dict get $committed $name]) <= 0.001 * abs([dict get $committed $name])}
     }
@@ -579,13 +598,14 @@ test sizing-ngspice-operating-point {the operating point at tt, 27 C gives the C
 
 # A unit is 2.645 fF at tt, so each instance of the trim has 2.645 fF for
 # each unit of the committed counts.
-test sizing-ngspice-session {one ngspice runs two pairs of the trim, the committed one as committed} -constraints ngspice -body {
+test sizing-ngspice-session {one ngspice runs two pairs of the trim on the committed netlist, the committed one as committed} -constraints ngspice -body {
     set folder [file join $sizing_test::scratch session]
     file delete -force $folder
     set sizes [sizing::read_sizes [file join $sizing::root design balun sizes.tcl]]
     lassign [sizing_test::pair [dict get $sizes first_order]] first_cf first_cb
     lassign [sizing_test::pair [dict get $sizes trimmed]] cf cb
-    sizing::open_session $folder [sizing::header tt 27] [sizing::trim_netlist [sizing::schematic] in] $first_cf $first_cb
+    sizing::open_session $folder [sizing::header tt 27] [sizing::trim_netlist [sizing_test::committed_netlist $sizes] in] \
+        $first_cf $first_cb
     try {
         set first [sizing::simulate $first_cf $first_cb]
         set trimmed [sizing::simulate $cf $cb]
@@ -626,5 +646,9 @@ test sizing-ngspice-error {an ngspice error line fails the run} -constraints ngs
     }
     set message
 } -match glob -result {ngspice in *session_error: Error*no_such_vector*}
+
+test sizing-committed-netlist-unknown {committed sizes from a netlist that no script writes are refused} -body {
+    sizing_test::committed_netlist [dict create netlist /tmp/elsewhere.spice]
+} -returnCodes error -result {the committed sizes come from /tmp/elsewhere.spice, which no script here writes}
 
 cleanupTests

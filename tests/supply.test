@@ -241,7 +241,7 @@ test probe-sums {each tail's sum equals the current of a 0 V source in series wi
     }
     lappend result fingers [llength [dict get $found converter fingers]] [llength [dict get $found buffer fingers]] \
         hand [supply_test::within [dict get $figures rest_ma] 0.18 0.1]
-} -result {converter_tail_ma 1 buffer_tail_ma 1 idd_ma 1 rest_ma 1 fingers 28 48 hand 1}
+} -result {converter_tail_ma 1 buffer_tail_ma 1 idd_ma 1 rest_ma 1 fingers 48 32 hand 1}
 
 # the sign of a finger named the other way round
 

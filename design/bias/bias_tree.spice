@@ -13,7 +13,7 @@ Xsource pfet_gate tail_gate vcas vdd vdd mirror_pfet
 * cascode bias: both branches of the cell form one diode
 Xcascode_bias vcas vcas vss vss mirror_cascode_bias
 
-* tails: 1.2 mA for the converter, 2.2 mA for the buffer, both mirrored from
+* tails: 2.2 mA for the converter, 1.4 mA for the buffer, both mirrored from
 * the buffer tail's diode; the converter tail is a cell of its own so that x
 * keeps away from the diode and the buffer tail's bus
 Xtail_converter tail_gate tail_converter vcas vss vss mirror_tail_converter
