@@ -71,17 +71,17 @@ section Buffer coupling gives the study behind this choice.
 ============================  =================================  =============
 Element                       Size                               Value at tt
 ============================  =================================  =============
-M1, M2                        12 fingers of 4 by 0.35 um each    1.2 mA in all
-M4, M5                        8 fingers of 4 by 0.35 um each     2.2 mA in all
-R1, R2                        6 segments of 1.41 by 14.40 um     599.05 ohm
+M1, M2                        16 fingers of 8 by 0.35 um each    2.2 mA in all
+M4, M5                        8 fingers of 4 by 0.35 um each     1.4 mA in all
+R1, R2                        6 segments of 1.41 by 9.74 um      420.18 ohm
                               in parallel
-R4, R5                        10 segments of 1.41 by 5.73 um     159.76 ohm
+R4, R5                        10 segments of 1.41 by 5.395 um    152.04 ohm
                               in parallel
-CF                            4 units of 1 by 1 um               10.58 fF
+CF                            1 unit of 1 by 1 um                2.645 fF
 CB                            8 units of 1 by 1 um               21.16 fF
-CC                            one plate of 24.35 by 24.35 um     1200.5 fF
-                              each
-RG                            6 segments of 0.35 by 7.405 um     49985 ohm
+CC                            one stacked unit of 17.17 by       1199.9 fF
+                              17.17 um each
+RG                            2 segments of 0.35 by 24.15 um     49982 ohm
                               in series, each
 RB                            12 segments of 0.35 by 7.405 um    99970 ohm
                               in series
@@ -89,7 +89,9 @@ CD                            40 units of 4.85 by 4.85 um        2000 fF
 ============================  =================================  =============
 
 The counts of CF and CB come from ``design/balun/sizes.tcl``, which the
-sizing script writes (see Sizing of CF and CB). The values of the
+sizing script writes from the balun on its extracted cells (see Sizing of
+CF and CB). The sizes were set on the extracted cells as well, as section
+"Closure on the extracted cells" records. The values of the
 resistors and capacitors are those of the library's cell reports, from the
 kit's tt parameters at 27 C. RG and CC put the coupling's high-pass corner
 at 2.65 MHz, far below the band, where it costs 0.01 dB of gain at 50 MHz.
@@ -117,8 +119,8 @@ Xsource            ``mirror_pfet``          diode                       40 uA
 Xcascode_bias      ``mirror_cascode_bias``  both branches as one diode  20 uA
                                             on ``vcas``
 Xtail_buffer       ``mirror_tail_buffer``   reference on ``tail_gate``  100 uA
-                                            out1, buffer tail           2.2 mA
-Xtail_converter    ``mirror_tail_``         out1, converter tail        1.2 mA
+                                            out1, buffer tail           1.4 mA
+Xtail_converter    ``mirror_tail_``         out1, converter tail        2.2 mA
                    ``converter``
 Xtail_decoupling   ``mim_tail_bias``        2 pF, ``tail_gate`` to vss
                                             2 pF, ``vcas`` to vss
@@ -135,6 +137,15 @@ The converter tail is a cell of its own, mirrored from the diode in
 nor the buffer tail's bus, and ``mim_tail_bias`` holds ``tail_gate`` and
 ``vcas`` to AC ground at the tails (finding R19). Section "Isolation of
 the library cells" gives the reasons.
+
+The mirrors that feed ``tail_gate``, ``mirror_reference`` and
+``mirror_pfet``, have fingers 4 um and 2 um long at the width over length
+of the earlier 1 um fingers. Their outputs sit 0.34 V and 0.24 V further
+from the rail than their diodes at ff, 65 C (section "Operating point"), and the longer channel cuts the current that
+this costs, so the supply current spans 3.726 to 3.898 mA over the six
+points and the crossings on the extracted cells, against 3.470 to
+3.850 mA with 1 um fingers. The tails could therefore take 3.6 mA in all
+within 4 mA (section "Closure on the extracted cells").
 
 The branches other than the tails draw 0.18 mA from vdd. The cascode gate
 ``vcas`` of the tail mirror comes from a diode of its own, fed by a pFET
@@ -572,6 +583,10 @@ reach 0.55 V at ss, 0 C (finding R14).
 Sizing within 4 mA
 ------------------
 
+This section records the sizing on the schematic. The balun was sized
+again on its extracted cells (section "Closure on the extracted cells"),
+so the tables here, each naming its revision, give the earlier sizes.
+
 Gain is lowest at ff, low R, 65 C and bandwidth at ss, high R, 65 C, and
 scaling every load by s multiplies gain by s^2 and divides bandwidth by s
 (finding R1). The sizing therefore tracked G(ff, 65 C) x BW(ss, 65 C)^2,
@@ -727,51 +742,62 @@ ngspice with the settings that signoff gives it for sky130. The HSPICE
 compatibility mode among them moves the converter's phase at ss, 65 C by
 0.27 deg.
 
-The file at revision 4913a3f, written by ``tclsh scripts/size_balun.tcl``
-after the library cells were redrawn for isolation, gives at tt, 27 C:
+The file at revision fbb7759 was written by ``tclsh scripts/size_balun.tcl
+-netlist build/cell_extracted/trim.spice``, the balun and ``balun_uncomp``
+on their extracted cells from ``make cell_extracted``, and gives at tt,
+27 C:
 
 ========================================  ===========  =======
 Quantity                                  First order  Trimmed
 ========================================  ===========  =======
-CF, units                                 11           4
-CB, units                                 11           8
-CF, fF                                    29.1         10.6
-CB, fF                                    29.1         21.2
-converter phase error at 850 MHz, deg     0.12         -0.16
-converter magnitude error at 850 MHz, %   -1.46        -0.22
+CF, units                                 41           1
+CB, units                                 41           8
+CF, fF                                    108.4        2.6
+CB, fF                                    108.4        21.2
+converter phase error at 850 MHz, deg     4.19         0.05
+converter magnitude error at 850 MHz, %   -1.82        -0.08
 ========================================  ===========  =======
 
-The operating point of the same run gives Cx 57.42 fF from 52 fingers, gm
-6.323 mS, gmb/gm 0.123, Cgd of M1 12.69 fF and a gate overlap on ``x`` of
-28.79 fF. The uncompensated error is -3.18 deg at 850 MHz against 2.78 deg
-from equation 2-6, and the equation 2-10 term is 1.23 deg. The trim took
-12 runs.
+The operating point of the same run gives Cx 215.0 fF from 80 fingers, of
+which 91.7 fF is wiring, gm 13.54 mS, gmb/gm 0.122, Cgd of M1 35.5 fF and
+a gate overlap on ``x`` of 53.46 fF. The uncompensated error is -2.64 deg
+at 850 MHz against 4.86 deg from equation 2-6, and the equation 2-10 term
+is 1.61 deg. The trim took 8 runs, and one run lay on the line, which the
+check holds to a worst ``comp_over_pred`` of 0.635 at ff, high R and C,
+65 C. Cx/2 overcompensates by far here, because the wiring in Cx includes
+41.3 fF between ``x`` and the drains inside ``pair_converter``, which does
+not load ``x`` to ground (section "Closure on the extracted cells").
 
-Cx/2 already gives nearly zero phase error here. Zero phase error alone
-leaves a line of CF and CB pairs, and the trim of that revision took the
-one with the least converter magnitude error, 4 and 8 units. The file of
-revision c9f6fcb, before the tail mirror was split and the coupling redrawn, had settled on
-1 and 8 units with -0.70 %. A scratch run of the script with the new
-coupling alone still gave 1 and 8 units. The split tails, whose converter
-inner net has 35.8 um2 of junction instead of 40.8 um2, and the decoupled
-tail bias moved the converter's balance enough to shift the choice along
-the line. Those two changes were not run apart. The balun of revision 306c8fe, whose wider tail fingers gave Cx
-97.8 fF and an overlap of 45.8 fF, needed 8 and 32 units, and CB of
-84.6 fF on ``on1`` cost it 13 % of its bandwidth.
+The files of earlier revisions, trimmed on the schematic, chose 4 and 8
+units at revision 4913a3f, 1 and 8 units at revision c9f6fcb and 8 and 32
+units at revision 306c8fe, whose wider tail fingers gave Cx 97.8 fF and
+whose CB of 84.6 fF on ``on1`` cost 13 % of its bandwidth.
 
-The check rows of the file equal the ``balance`` figures of ``signoff run``
-at revision 4913a3f to four digits:
+The check rows of the file equal the ``balance`` figures of ``make
+cell_extracted`` at revision fbb7759 to three digits:
 
-============  ======  ======  =========  ============  ==========
-Point         Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
-============  ======  ======  =========  ============  ==========
-tt, 0 C       57.07   6.681   2.614      -0.011        0.004
-tt, 65 C      57.87   5.901   3.001      -0.439        0.146
-ss, 0 C       66.35   6.418   3.163      0.519         0.164
-ss, 65 C      67.30   5.672   3.631      -0.110        0.030
-ff, 0 C       47.18   6.955   2.076      -0.318        0.153
-ff, 65 C      47.83   6.146   2.381      -0.620        0.260
-============  ======  ======  =========  ============  ==========
+==========================  ======  ======  =========  ============  ==========
+Point                       Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
+==========================  ======  ======  =========  ============  ==========
+tt, 0 C                     214.4   14.38   4.562      0.149         0.033
+tt, 65 C                    215.8   12.52   5.274      -0.059        0.011
+ss, 0 C                     234.4   13.98   5.130      0.494         0.096
+ss, 65 C                    236.0   12.13   5.951      0.195         0.033
+ff, 0 C                     193.2   14.80   3.994      -0.030        0.007
+ff, 65 C                    194.3   12.92   4.603      -0.181        0.039
+ss, low R and C, 0 C        233.5   14.17   5.042      -1.315        0.261
+ss, low R and C, 65 C       235.0   12.41   5.795      -1.837        0.317
+ff, high R and C, 0 C       193.8   14.49   4.093      2.144         0.524
+ff, high R and C, 65 C      195.0   12.40   4.813      3.054         0.635
+ff, 1.425 V, 0 C            195.9   14.69   4.080      -0.164        0.040
+ff, 1.425 V, 65 C           197.0   12.83   4.698      -0.416        0.089
+ss, 1.425 V, 0 C            238.3   13.88   5.255      0.212         0.040
+ss, 1.425 V, 65 C           240.0   12.05   6.093      -0.438        0.072
+==========================  ======  ======  =========  ============  ==========
+
+The converter's own phase error reaches 3.05 deg at ff, high R and C,
+65 C, where R1 is high and gm low, but the buffer balances the outputs to
+0.074 deg there.
 
 CF from x
 ~~~~~~~~~
@@ -797,15 +823,17 @@ With ``-netlist`` the script reads an extracted ``balun_uncomp`` and
 ``balun`` instead of the schematic. Cx then includes the wiring
 capacitance of ``x`` and every MIM device from ``x`` to another net, both
 summed over the pieces of ``x``, and the compensation is found as MIM
-devices from ``in`` to ``op1`` and from ``on1`` to vss. It has not
-been run yet, because the balun has no layout.
+devices from ``in`` to ``op1`` and from ``on1`` to vss. ``make
+cell_extracted`` writes ``build/cell_extracted/trim.spice``, which holds
+``balun`` and ``balun_uncomp`` together on their extracted cells, each
+subcircuit once, and the design's counts are trimmed on it.
 
 In the balun with every library cell extracted, ``mim_compensation`` is an
 instance of its extracted subcircuit. The trim keeps that instance without
 the cell's MIM devices of CF and CB, so that the dummies and wiring of the
 cell load ``in``, ``op1`` and ``on1`` as they do in the balance bench.
 They are those of the cell at the counts that it was extracted with. With
-those counts, 4 and 8 units, the check rows equal the ``balance`` figures
+those counts, 4 and 8 units at revision 4913a3f, the check rows equal the ``balance`` figures
 of ``signoff sim signoff/cell_extracted.toml balance --samples 0`` at all
 14 points in every digit that signoff prints. Without the cell's wiring the converter's phase
 error lay 0.55 to 0.67 deg lower at every point.
@@ -816,40 +844,41 @@ Operating point
 The table gives the drain voltage of both tails and Vds against Vdsat of
 one finger of every device at the two points that bound headroom, as
 ``signoff sim signoff/keaprim.toml headroom --schematic --samples 0`` printed
-them at revision 7e7cf84 with ``--corner ss --at temp=0`` (ss, high R, 0 C)
+them at revision fbb7759 with ``--corner ss --at temp=0`` (ss, high R, 0 C)
 and ``--corner ff --at temp=65`` (ff, low R, 65 C). pFET values are
 magnitudes.
 
 ==============================  =========  =========  =========  =========
 Device                          ss Vds, V  ss Vdsat   ff Vds, V  ff Vdsat
 ==============================  =========  =========  =========  =========
-converter tail drain, ``x``     0.607                 0.680
-buffer tail drain               0.555                 0.602
-M1, M2                          0.494      0.149      0.479      0.181
-M4, M5                          0.746      0.218      0.728      0.264
-converter tail                  0.243      0.180      0.296      0.219
-converter tail cascode          0.361      0.149      0.380      0.181
-buffer tail                     0.242      0.180      0.294      0.219
-buffer tail cascode             0.310      0.150      0.304      0.183
-tail reference                  0.246      0.180      0.297      0.219
-tail reference cascode          0.520      0.147      0.409      0.180
-pFET diode                      0.780      0.177      0.529      0.236
-pFET feed of the tail           0.730      0.177      0.790      0.236
-pFET feed of the cascode bias   0.469      0.177      0.477      0.236
-reference diode                 0.724      0.170      0.643      0.196
-reference pull of the pFET      0.718      0.170      0.969      0.196
-reference pull of ``vcm``       1.438      0.170      1.451      0.196
-cascode bias diode              1.030      0.450      1.022      0.536
+converter tail drain, ``x``     0.642                 0.721
+buffer tail drain               0.612                 0.672
+M1, M2                          0.344      0.125      0.359      0.152
+M4, M5                          0.767      0.182      0.728      0.218
+converter tail                  0.250      0.180      0.297      0.215
+converter tail cascode          0.389      0.149      0.421      0.177
+buffer tail                     0.250      0.180      0.295      0.215
+buffer tail cascode             0.359      0.149      0.373      0.178
+tail reference                  0.253      0.180      0.296      0.215
+tail reference cascode          0.514      0.147      0.404      0.178
+pFET diode                      0.808      0.189      0.559      0.244
+pFET feed of the tail           0.730      0.189      0.796      0.244
+pFET feed of the cascode bias   0.461      0.189      0.483      0.244
+reference diode                 0.662      0.165      0.603      0.198
+reference pull of the pFET      0.691      0.165      0.941      0.198
+reference pull of ``vcm``       1.441      0.165      1.454      0.198
+cascode bias diode              1.038      0.457      1.016      0.531
 ==============================  =========  =========  =========  =========
 
 Every device is saturated at both points. The headroom budget asks at ss,
 0 C for tail drains of at least 0.55 V and a pair drain-source voltage of
-at least 0.3 V. The buffer tail has 0.555 V and the converter tail 0.607 V,
-and M1 and M2 have 0.494 V. The same deck run at all six points, with
-``--corner`` and ``--at temp`` for each, leaves the mirror device of either
-tail 61 mV or more above its Vdsat, as the library's cascode bias rule asks,
-and the cascodes 61 mV or more. The least room for a cascode is that of the
-buffer tail at ss, 65 C.
+at least 0.3 V. The buffer tail has 0.612 V and the converter tail 0.642 V,
+and M1 and M2 have 0.344 V. The converter tail of 2.2 mA through R1 of
+420 ohm leaves the pair less room than the 0.494 V of the sizing at
+revision 7e7cf84, and on the extracted cells the pair has its least,
+0.24 V, at ff, high R and C, 65 C (section "Closure on the extracted
+cells"). The tails keep the unit of revision 7e7cf84, whose room at all
+six points ``mirror-cascode-bias-*`` holds (library reference).
 
 Equation 2-6 agreement
 ----------------------
@@ -1050,6 +1079,12 @@ from ``in`` to ``op1`` 0.42 fF against 0.53 fF, so the net 1.46 fF is 14 %
 of the trimmed CF of 10.58 fF. Most of what is left lies inside the
 fingers, about 0.11 fF a finger, as the library reference explains.
 
+The pair of 16 fingers of 8 um at revision fbb7759 has 4.32 fF from
+``in`` to ``on1`` and 0.70 fF to ``op1``, 33.7 aF and 5.5 aF per um of
+gate against 39.1 aF and 8.8 aF in the redrawn pair of 48 um. The net 3.61 fF is more than the
+trimmed CF of 2.645 fF, and the trim on the extracted netlist, which sees
+it, still finds zero phase error at 1 and 8 units.
+
 Figures on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1081,48 +1116,207 @@ The redraw brings both errors well under their rows and G x BW^2 from
 0.808 to 1.781 GHz^2, but two rows still miss on the extracted cells.
 Bandwidth is 0.892 GHz at ss, 65 C and 0.912 GHz at ss, 0 C, short of
 1 GHz by 11 %. It is lost across the loads, the pairs, the coupling and
-CF and CB, a few percent each, and closing it with margin for the
-top-level routes is the next step of the study. ``uncomp_over_pred``
-falls to 0.620 and 0.650 at ff, under its 0.6667 floor. On the extracted
+CF and CB, a few percent each, and the next section closes it with margin
+for the top-level routes. ``uncomp_over_pred`` falls to 0.620 and 0.650
+at ff, under its 0.6667 floor. On the extracted
 cells Cx includes the wiring on x, 95 to 115 fF against 47 to 67 fF on the
 schematic, and part of that wiring is the 10.1 fF from ``s`` to each drain
 in ``pair_converter``, which does not act as a capacitance to ground as
 equation 2-6 assumes. This is recorded here and in ``signoff/pending`` and
-is not mended by this redraw.
+is not mended by this redraw (see the next section).
+
+Closure on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The balun was then sized on its extracted cells, with room kept for the
+top-level routes. At the six points and at the corner crossings of
+``signoff/crossings.toml``, 14 points in all, the bandwidth must reach
+1.1 GHz, the gain 6.5 dB and the magnitude error stay at 1.0 % or less,
+10 %, 0.5 dB and 0.5 % inside the rows, within the 4 mA of the supply row.
+As in section "Sizing within 4 mA", the study tracked G x BW^2. G is the
+lower gain of ff, low R, 65 C and ss, low R and C, 65 C, and BW the
+bandwidth of ss, high R, 65 C, so the margins need 2.557 GHz^2. A change
+can move the worst point, so the table also gives the least gain and the
+least bandwidth over the 14 points.
+
+Each step ran on a working copy with the cell changes listed, as ``tclsh
+scripts/cell_extracted.tcl`` and ``signoff sim CONFIG ac --samples 0`` and
+``op`` likewise, where CONFIG is a scratch copy of
+``signoff/cell_extracted.toml``. CF and CB stay at 4 and 8 units until
+step 13. The supply current is the greatest of the 14 points, always at
+ff, 65 C. Each step keeps the changes of the steps above it.
+
+====  ==========================================  =====  =====  =========  ======  =====  =====
+Step  Change                                      G      BW     G x BW^2   Supply  Least  Least
+                                                                                   G      BW
+                                                  dB     GHz    GHz^2      mA      dB     GHz
+====  ==========================================  =====  =====  =========  ======  =====  =====
+0     revision 7281930                            5.65   0.892  1.526      3.850   5.65   0.891
+1     loads with ``ends opposite``                5.65   0.922  1.631      3.850   5.65   0.921
+2     converter load tracks 0.5 um                5.65   0.928  1.651      3.850   5.65   0.927
+3     RG of two 24.15 um segments, revision       5.68   0.942  1.706      3.850   5.68   0.941
+      f01010a
+4     tails 1.6 and 1.8 mA                        5.89   0.986  1.915      3.851   5.89   0.984
+5     converter pair 16 fingers of 4 um           7.09   0.958  2.075      3.852   7.09   0.955
+6     tails 1.8 and 1.6 mA, R1 542.8 ohm          6.35   1.016  2.143      3.852   6.35   1.013
+7     converter fingers 6 um                      7.85   0.977  2.355      3.853   7.85   0.973
+8     tails 2.0 and 1.4 mA, R1 480.3 ohm,         7.80   0.999  2.452      3.854   7.80   0.996
+      converter fingers 8 um
+9     ``mirror_reference`` fingers 4 by 4 um,     7.73   0.997  2.423      3.692   7.73   0.997
+      ``mirror_pfet`` 8 by 2 um
+10    tails 2.2 and 1.4 mA, R1 440.5 ohm          7.46   1.043  2.570      3.898   7.46   1.043
+11    R1 420.2 ohm, R4 152.0 ohm                  6.76   1.081  2.546      3.898   6.76   1.081
+12    CC stacked, library of revision b9b3014     6.77   1.087  2.575      3.898   6.77   1.086
+13    CF and CB re-trimmed to 1 and 8 units,      6.77   1.108  2.676      3.898   6.77   1.107
+      revision fbb7759
+====  ==========================================  =====  =====  =========  ======  =====  =====
+
+Steps 1 to 3 take the capacitance between the two outputs of each load
+out of the cell, and between each buffer gate and its neighbours' tracks
+in RG (library reference, section "Extracted port capacitances"). Steps 4
+to 8 move current from the buffer to the converter and widen the
+converter pair, and lower R1 so that the pair keeps its drain voltage.
+The buffer holds the gain near unity, and on the extracted cells the
+converter's gm buys more than the buffer's. Step 9 takes out most of the
+spread of the current that feeds ``tail_gate`` (section "Bias tree"),
+which lowers the supply current at ff, 65 C by 0.16 mA, and step 10
+spends it on the converter tail. Step 11 trades gain for bandwidth with
+both loads. The stacked coupling of step 12 has 10.69 fF from its bottom
+plate to the substrate against 12.91 fF. The re-trim of step 13 on the
+extracted netlist lowers CF from 4 units to 1, which loads ``op1`` less
+(section "Sizing of CF and CB").
+
+Side steps that were run and not taken, each from the step named. Where
+the least gain lies at another point than G, the point is given.
+
+==================================================  ====  =====  =====  =========  ======
+Change                                              From  G      BW     G x BW^2   Least G
+                                                          dB     GHz    GHz^2      dB
+==================================================  ====  =====  =====  =========  ======
+buffer pair 24 um                                   3     4.23   1.001  1.631      4.23
+buffer pair 40 um                                   3     6.73   0.881  1.686      6.73
+converter pair 56 um                                3     6.29   0.913  1.718      6.29
+converter pair 40 um                                3     4.92   0.942  1.563      4.92
+tails 1.4 and 2.0 mA                                3     5.89   0.958  1.809      5.89
+tails 1.0 and 2.4 mA                                3     5.25   0.930  1.584      5.25
+tails 1.8 and 1.6 mA                                3     5.68   1.041  2.083      5.20
+tails 2.0 and 1.4 mA, converter pair 56 um          3     5.89   1.146  2.585      -1.11
+converter pair 56 um                                4     6.55   0.958  1.950      6.55
+tails 1.8 and 1.6 mA                                5     6.92   1.018  2.298      5.21
+converter fingers 5 um                              5     7.97   0.934  2.183      7.97
+buffer fingers 3.5 um                               5     6.39   0.985  2.024      6.39
+buffer fingers 4.5 um                               5     7.68   0.932  2.102      7.68
+R1 559.9 ohm                                        6     6.54   1.012  2.173      6.54
+converter fingers 5 um                              6     7.27   0.992  2.273      7.27
+R1 500.0 ohm                                        7     7.34   0.995  2.304      7.34
+buffer fingers 3.5 um                               7     7.16   1.001  2.284      7.16
+converter fingers 8 um                              7     8.68   0.943  2.418      8.68
+converter fingers 10 um                             8     8.40   0.962  2.436      8.40
+tails 2.2 and 1.2 mA, R1 440.5 ohm                  8     6.98   1.046  2.446      6.98
+buffer fingers 3.5 um                               8     7.13   1.021  2.370      7.13
+buffer pair 24 um                                   8     6.45   1.041  2.276      6.45
+``mirror_pfet`` out1 of 11 units, 110 uA            9     8.24   1.042  2.801      7.76
+converter fingers 4 um                              10    4.91   1.116  2.194      4.91
+converter fingers 6 um                              10    6.54   1.077  2.463      6.54
+converter fingers 10 um                             10    8.10   1.006  2.573      8.10
+converter fingers 10 um, R1 405.2 ohm, R4 147.0     10    6.88   1.071  2.535      6.88
+ohm
+==================================================  ====  =====  =====  =========  ======
+
+The least gain of -1.11 dB and of 5.2 dB lie at ff, high R and C, 65 C,
+where a converter tail of 1.8 or 2.0 mA through the high R1 leaves the
+pair in triode. The 110 uA feed of step 9's side step reaches 4.049 mA at
+ff, 65 C and breaks the supply row. The flat feed was first tried as an
+ideal 111.9 uA source into ``tail_gate`` on step 3, a scratch netlist with
+``mirror_pfet``'s out1 on vdd. It gave 6.24 dB, 0.949 GHz and 1.849 GHz^2
+at 3.995 mA, and at 110 uA on step 8 it gave 2.750 GHz^2 at 3.933 mA,
+which showed that flattening the feed was worth more than spending the
+last 0.15 mA at step 3. The library has lvt transistors only, so a
+converter pair of shorter regular-threshold devices was not run.
+
+The figures of the balun at revision fbb7759, printed by ``make
+cell_extracted``, at the six points and the crossings. ss and ff alone
+stand for ss with high R and C and ff with low R and C, and the 1.425 V
+points take those resistor and capacitor corners as well.
+
+==========================  =====  =====  ======  ======  ======  ======  ======
+Point                       Phase  Magn.  Gain    BW      Supply  Uncomp  Comp
+                            deg    %      dB      GHz     mA      ratio   ratio
+==========================  =====  =====  ======  ======  ======  ======  ======
+tt, 0 C                     0.032  0.110  11.48   1.271   3.812   0.549   0.033
+tt, 65 C                    0.035  0.127  9.42    1.250   3.853   0.529   0.011
+ss, 0 C                     0.048  0.084  12.92   1.124   3.764   0.610   0.096
+ss, 65 C                    0.040  0.100  10.73   1.108   3.809   0.588   0.033
+ff, 0 C                     0.043  0.148  9.56    1.470   3.860   0.474   0.007
+ff, 65 C                    0.045  0.167  7.63    1.442   3.898   0.458   0.039
+ss, low R and C, 0 C        0.040  0.240  8.62    1.468   3.764   0.625   0.261
+ss, low R and C, 65 C       0.043  0.326  6.77    1.437   3.810   0.645   0.317
+ff, high R and C, 0 C       0.056  0.085  13.44   1.142   3.859   0.368   0.524
+ff, high R and C, 65 C      0.074  0.098  10.63   1.141   3.898   0.125   0.635
+ff, 1.425 V, 0 C            0.045  0.166  9.44    1.468   3.823   0.496   0.040
+ff, 1.425 V, 65 C           0.049  0.202  7.52    1.442   3.866   0.498   0.089
+ss, 1.425 V, 0 C            0.043  0.096  12.80   1.122   3.726   0.647   0.040
+ss, 1.425 V, 65 C           0.034  0.183  10.61   1.107   3.775   0.677   0.072
+limit                       1.5    1.5    6.0     1.0     4.0     0.6667  1.0
+                                                                  to 1.5
+==========================  =====  =====  ======  ======  ======  ======  ======
+
+Every row but ``prediction_agreement`` is met at all 14 points with the
+margins. The bandwidth is 1.107 GHz at worst, at ss, 1.425 V, 65 C, 10.7 %
+above the row, the gain 6.77 dB at ss, low R and C, 65 C, 0.77 dB above
+it, the magnitude error 0.33 % at the same point and the supply current
+3.898 mA at ff, 65 C. The phase error is 0.074 deg at worst and
+``comp_over_pred`` 0.635, at ff, high R and C, 65 C. The wiring between
+the cells is still ideal, and the margins are for it.
+
+``uncomp_over_pred`` misses at 13 of the 14 points, from 0.125 at ff, high
+R and C, 65 C to 0.677 at ss, 1.425 V, 65 C, while the schematic meets it
+with 0.806 at worst (section "Figures on the schematic"). Two effects of
+the extracted cells take the uncompensated error below equation 2-6. Cx
+counts all wiring on ``x``, 91.7 fF of 215 fF at tt, 27 C, and 41.3 fF of
+it lies between ``s`` and the two drains inside ``pair_converter``, which
+carry the signal and do not act as a capacitance to ground. At ff, high R
+and C, 65 C the pair also has only 0.24 V from drain to source, the
+least of all points, where equation 2-6, which takes M2 in saturation,
+holds least. Before the sizing, at step 3, the ratio missed at 6 of the
+14 points, 0.599 at worst at ff, 0 C. The row is judged on the extracted ``balun_uncomp`` once its layout
+exists, and until then it is listed in ``signoff/pending`` with these
+figures. Mending it needs either a converter pair with less coupling from
+its source to its drains or a prediction that counts that coupling apart,
+and neither was done here.
 
 Figures on the schematic
 ------------------------
 
 The figures below were printed by ``signoff run signoff/keaprim.toml`` at
-revision 4913a3f. ss stands for ss with high R and C, ff for ff with low R
+revision fbb7759. ss stands for ss with high R and C, ff for ff with low R
 and C.
 
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 Point       Phase  Magn.  Gain     BW       Supply   Uncomp   Comp     Noise
             deg    %      dB       GHz      mA       ratio    ratio    nV/rtHz
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
-tt, 0 C     0.03   0.11   10.87    1.380    3.652    1.123    0.004    10.62
-tt, 65 C    0.03   0.16   9.04     1.350    3.742    1.191    0.146    10.62
-ss, 0 C     0.04   0.08   12.29    1.191    3.546    1.145    0.164    12.31
-ss, 65 C    0.03   0.12   10.46    1.166    3.641    1.251    0.030    12.27
-ff, 0 C     0.04   0.15   8.96     1.640    3.761    1.106    0.153    8.74
-ff, 65 C    0.04   0.20   7.16     1.604    3.850    1.152    0.260    8.78
+tt, 0 C     0.03   0.11   11.60    1.526    3.812    0.904    0.006    8.12
+tt, 65 C    0.03   0.13   9.55     1.497    3.853    0.866    0.068    8.05
+ss, 0 C     0.03   0.08   13.04    1.344    3.764    0.951    0.125    9.38
+ss, 65 C    0.02   0.09   10.84    1.321    3.809    0.915    0.032    9.16
+ff, 0 C     0.04   0.15   9.70     1.766    3.860    0.839    0.100    6.72
+ff, 65 C    0.04   0.16   7.76     1.734    3.898    0.806    0.145    6.76
 limit       1.5    1.5    6.0      1.0      4.0      0.6667   1.0
                                                      to 1.5
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 
-Every binding row is met at all six points. Gain has 1.16 dB of margin at
-ff, 65 C, bandwidth 16.6 % at ss, 65 C, the supply current 0.15 mA at ff,
-65 C, and the magnitude error 1.30 % at ff, 65 C. The decoupled tail bias
-took the output errors from 0.26 deg and 0.87 % at revision 7e7cf84 to
-0.04 deg and 0.20 %, because it also shunts the gate overlap of the
-converter tail's cascode, which couples ``x`` into ``vcas`` on the
-schematic too (section "Tail bias" gives the run without it). The smaller CC deepens the coupling divider and costs
-0.23 dB of gain against revision 7e7cf84. A working copy of revision
-4913a3f with CC of two 21.43 um plates a side, 1837 fF, gave 7.39 dB and
-1.587 GHz at ff, 65 C, against 7.16 dB and 1.604 GHz. The rows become binding only
-when signoff runs them on the extracted balun, so ``signoff/pending``
-keeps each of them open until the layout exists.
+Every binding row is met at all six points. Gain has 1.76 dB of margin at
+ff, 65 C, bandwidth 32 % at ss, 65 C, the supply current 0.10 mA at ff,
+65 C, and the magnitude error 1.34 % at ff, 65 C. The sizing on the
+extracted cells raised the schematic's G x BW^2 from 3.25 GHz^2
+(revision 4913a3f, 7.16 dB and 1.166 GHz) to 4.27 GHz^2, because the
+converter's gm now carries more of the gain and the wider pair's own
+capacitance was in the extracted study from the start. The CF and CB of
+the schematic are those that the re-trim chose on the extracted cells,
+and ``comp_over_pred`` stays at 0.145 or less here. The rows become
+binding only when signoff runs them on the extracted balun, so
+``signoff/pending`` keeps each of them open until the layout exists.
 
 Monte Carlo
 ~~~~~~~~~~~
@@ -1135,13 +1329,15 @@ the same run:
 Point       Phase error      Phase error      Magnitude        Magnitude
             worst, deg       mean, deg        error worst, %   error mean, %
 ==========  ===============  ===============  ===============  ===============
-tt, 0 C     0.265            0.083            1.053            0.385
-tt, 65 C    0.248            0.081            1.024            0.396
+tt, 0 C     0.307            0.085            1.294            0.393
+tt, 65 C    0.296            0.084            1.294            0.394
 limit       2.5                               2.5
 ==========  ===============  ===============  ===============  ===============
 
-The worst sample is sample 36 for both errors at both temperatures. The
-split of the tail mirror renamed and added devices, so the samples draw
-their mismatch on other devices than at revision 7e7cf84, and sample
-numbers of the two revisions do not correspond. The loads have a sigma of
-0.220 % and 0.305 % (library reference, resarray).
+The worst sample is sample 26 for the phase error and sample 21 for the
+magnitude error, at both temperatures. The resized cells have other
+devices than before, so the samples draw their mismatch on other devices
+than at earlier revisions, and sample numbers of different revisions do
+not correspond. The loads have a sigma of 0.281 % and 0.317 % (library
+reference, resarray). The worst magnitude error rose from 1.053 % at
+revision 4913a3f to 1.294 %, with 1.21 % left to the row.

@@ -468,7 +468,7 @@ operating point of one unit at the tt corner and 27 C, diode-connected at
 the unit current and, for the two tail cells, through the cascode with
 ``vcas`` at 1.0 V, and require an overdrive within 25 mV of 0.2 V. The
 table gives the values that ``tclsh tests/all.tcl -file mirror.test``
-printed with the cells of this table. Both tail cells have the unit of
+printed at revision fbb7759. Both tail cells have the unit of
 the earlier ``mirror_tail`` and give its figures. ``mirror_reference`` and
 ``mirror_pfet`` have fingers four and two times as long as before at the
 same width over length, which flattens the current that feeds the tail
@@ -1294,7 +1294,7 @@ must name that dummy.
 Library cells
 -------------
 
-The cells and their drawn sizes, as ``make`` prints them.
+The cells and their drawn sizes, as ``make`` prints them at revision fbb7759.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, ``mim_minimum`` the smallest MIM unit and
@@ -1307,32 +1307,32 @@ figures, as ``CELL.area_um2``.
 =======================  =========  ========  =========
 Cell                     Generator  Width um  Height um
 =======================  =========  ========  =========
-mim_compensation         mimarray   18.580    18.720   
-mim_coupling             mimarray   19.950    22.930   
-mim_decoupling           mimarray   65.500    52.690   
-mim_minimum              mimarray   17.600    18.720   
-mim_stack_minimum        mimarray   23.900    42.040   
-mim_tail_bias            mimarray   49.360    49.120   
-mirror_cascode_bias      mirror     92.770    3.320    
-mirror_pfet              mirror     46.410    6.620    
-mirror_pfet_cascode      mirror     27.660    19.520   
-mirror_reference         mirror     23.010    3.700    
-mirror_tail_buffer       mirror     41.650    11.100   
-mirror_tail_converter    mirror     23.140    11.440   
-pair_buffer              pair       11.450    11.780   
-pair_converter           pair       13.970    11.780   
-pair_minimum             pair       7.910     3.240    
-pair_pfet                pair       8.650     6.860    
-pair_ratio               pair       9.590     6.480    
-res_bias                 resarray   6.460     10.180   
-res_gate_bias            resarray   6.460     30.270   
-res_input_bias           resarray   13.100    13.525   
-res_load_buffer          resarray   43.060    11.850   
-res_load_converter       resarray   27.940    20.520   
-res_vcm                  resarray   7.150     15.770   
-ring_ntap_medium         guardring  7.320     5.320    
-ring_ptap_large          guardring  15.400    9.400    
-ring_ptap_small          guardring  2.580     2.580    
+mim_compensation         mimarray   16.100    18.720
+mim_coupling             mimarray   19.950    22.930
+mim_decoupling           mimarray   65.500    52.690
+mim_minimum              mimarray   17.600    18.720
+mim_stack_minimum        mimarray   23.900    42.040
+mim_tail_bias            mimarray   49.360    49.120
+mirror_cascode_bias      mirror     92.770    3.320
+mirror_pfet              mirror     80.410    10.620
+mirror_pfet_cascode      mirror     27.660    19.520
+mirror_reference         mirror     71.010    6.230
+mirror_tail_buffer       mirror     29.170    11.100
+mirror_tail_converter    mirror     38.740    11.440
+pair_buffer              pair       11.450    11.780
+pair_converter           pair       16.490    19.780
+pair_minimum             pair       7.910     3.240
+pair_pfet                pair       8.650     6.860
+pair_ratio               pair       9.590     6.480
+res_bias                 resarray   6.460     10.180
+res_gate_bias            resarray   6.460     30.270
+res_input_bias           resarray   13.100    13.525
+res_load_buffer          resarray   43.060    11.515
+res_load_converter       resarray   27.940    15.860
+res_vcm                  resarray   7.150     15.770
+ring_ntap_medium         guardring  7.320     5.320
+ring_ptap_large          guardring  15.400    9.400
+ring_ptap_small          guardring  2.580     2.580
 =======================  =========  ========  =========
 
 Extracted port capacitances
@@ -1511,6 +1511,71 @@ res_gate_bias            n2, p2                              0.38
 res_gate_bias            p1, p2                  0.38
 =======================  ======================  ==========  =========
 
+The sizing of the balun on its extracted cells, at revision fbb7759,
+widened ``pair_converter`` to 16 fingers of 8 um a side, lengthened the
+loads' segments, the fingers of ``mirror_reference`` and ``mirror_pfet``
+and changed the unit counts of the tail cells. The drawing of each cell is
+that of the tables above, at its new size. These cells now extract,
+summed as above:
+
+=======================  ======================  ========
+Cell                     Nets                    fF
+=======================  ======================  ========
+pair_converter           b, da                   1.30
+pair_converter           b, db                   1.30
+pair_converter           b, ga                   4.41
+pair_converter           b, gb                   4.29
+pair_converter           b, s                    6.90
+pair_converter           da, db                  2.25
+pair_converter           da, ga                  4.32
+pair_converter           da, gb                  0.70
+pair_converter           da, s                   20.63
+pair_converter           db, ga                  0.70
+pair_converter           db, gb                  4.32
+pair_converter           db, s                   20.63
+pair_converter           ga, gb                  1.87
+pair_converter           ga, s                   4.64
+pair_converter           gb, s                   4.64
+mirror_reference         b, in                   27.69
+mirror_reference         b, out1                 1.02
+mirror_reference         b, out2                 0.84
+mirror_reference         b, s                    4.44
+mirror_reference         in, out1                12.95
+mirror_reference         in, out2                3.59
+mirror_reference         in, s                   10.70
+mirror_reference         out1, out2              8.72
+mirror_reference         out1, s                 2.31
+mirror_reference         out2, s                 9.58
+mirror_pfet              b, in                   29.40
+mirror_pfet              b, out1                 4.32
+mirror_pfet              b, out2                 1.37
+mirror_pfet              b, s                    9.35
+mirror_pfet              b, substrate            110.24
+mirror_pfet              in, out1                20.17
+mirror_pfet              in, out2                7.09
+mirror_pfet              in, s                   30.15
+mirror_pfet              in, substrate           4.62
+mirror_pfet              out1, out2              4.55
+mirror_pfet              out1, s                 9.71
+mirror_pfet              out2, s                 6.77
+mirror_pfet              s, substrate            0.61
+mirror_tail_converter    b, in                   9.03
+mirror_tail_converter    b, out1                 1.92
+mirror_tail_converter    b, s                    2.89
+mirror_tail_converter    b, vcas                 8.07
+mirror_tail_converter    in, s                   9.50
+mirror_tail_converter    in, vcas                0.98
+mirror_tail_converter    out1, vcas              7.38
+mirror_tail_buffer       b, in                   8.55
+mirror_tail_buffer       b, out1                 0.44
+mirror_tail_buffer       b, s                    2.55
+mirror_tail_buffer       b, vcas                 5.65
+mirror_tail_buffer       in, out1                4.69
+mirror_tail_buffer       in, s                   6.39
+mirror_tail_buffer       in, vcas                2.14
+mirror_tail_buffer       out1, vcas              3.71
+=======================  ======================  ========
+
 The cells that were redrawn in neither step extract the same before and
 after:
 
@@ -1527,29 +1592,6 @@ mim_decoupling           bottom1, top1           102.84
 mim_decoupling           dummy, substrate        38.42
 mim_decoupling           dummy, top1             10.22
 mim_decoupling           substrate, top1         8.39
-mirror_reference         b, in                   8.62
-mirror_reference         b, out1                 0.40
-mirror_reference         b, out2                 0.27
-mirror_reference         b, s                    1.62
-mirror_reference         in, out1                3.44
-mirror_reference         in, out2                0.71
-mirror_reference         in, s                   2.46
-mirror_reference         out1, out2              2.64
-mirror_reference         out1, s                 1.13
-mirror_reference         out2, s                 3.12
-mirror_pfet              b, in                   16.02
-mirror_pfet              b, out1                 1.93
-mirror_pfet              b, out2                 0.70
-mirror_pfet              b, s                    4.25
-mirror_pfet              b, substrate            41.81
-mirror_pfet              in, out1                12.34
-mirror_pfet              in, out2                2.73
-mirror_pfet              in, s                   14.45
-mirror_pfet              in, substrate           2.22
-mirror_pfet              out1, out2              6.45
-mirror_pfet              out1, s                 7.85
-mirror_pfet              out2, s                 8.21
-mirror_pfet              s, substrate            0.52
 mirror_cascode_bias      b, in                   33.28
 mirror_cascode_bias      b, out1                 1.00
 mirror_cascode_bias      b, s                    4.64
