@@ -15,7 +15,9 @@ exist as schematics, with the ``op``, ``ac``, ``balance_uncomp``,
 ``stages`` decks for the study, and the sizing script sets CF and CB. The
 balun is sized so that every binding row holds on the schematic at the six
 corner and temperature points, and ``make cell_extracted`` runs its
-benches with every library cell replaced by its extracted netlist. The findings that the library and the
+benches with every library cell replaced by its extracted netlist, at the
+six points and the corner crossings. The balun was sized and CF and CB
+trimmed on that netlist. The findings that the library and the
 schematic cover name their tests and runs. The others name the later part
 that is to cover them. The balun reference gives every run named here.
 
@@ -44,10 +46,18 @@ that is to cover them. The balun reference gives every run named here.
        (Sizing within 4 mA) tracked G x BW^2 over nine steps and eleven side
        steps, from 1.77 GHz^2 at revision 306c8fe to 3.25 GHz^2 at revision
        c9f6fcb, with gain bought by gm and by less capacitance on x,
-       ``op1`` and ``on1``, and R1 raised once. ``signoff run --only spec``
-       at revision 7e7cf84 gives 7.39 dB at ff, low R, hot and 1.178 GHz at
-       ss, high R, hot, 17.8 % above the row. The rows after extraction
-       are still to come.
+       ``op1`` and ``on1``, and R1 raised once. Covered on the extracted
+       cells as well. The closure on the extracted cells (balun reference)
+       tracked G x BW^2 over 14 steps and 27 side steps on the balun with
+       every library cell extracted, with G the lower of ff, low R, hot and
+       ss, low R and C, hot, from 1.53 GHz^2 at revision 7281930 to
+       2.68 GHz^2 at revision fbb7759, above the 2.56 GHz^2 that the rows
+       need with 10 % of bandwidth and 0.5 dB of gain kept for the routes.
+       ``make cell_extracted`` at revision fbb7759 gives 6.77 dB and
+       1.107 GHz at worst over the six points and the corner crossings.
+       Gain was bought with the converter's gm and current, and R1 was
+       lowered with each rise of the converter tail. The rows on the
+       extracted layout are still to come.
    * - R2
      - With direct coupling at ss, high R, cold, a load R1 raised for gain
        leaves the buffer tail drain near 0.33 V, too little for the low-voltage
@@ -78,12 +88,14 @@ that is to cover them. The balun reference gives every run named here.
        none stays listed with its figures, and the design is never changed to
        make a fault show.
      - Partly covered. ``scripts/size_balun.tcl`` trims CF and CB after
-       their first-order values. In the sized balun the first-order 11 and
-       11 units leave -0.08 deg at tt, 27 C, and the trim settles on 1 and
-       8 units with 0.10 deg and less converter magnitude error, as the
-       balun reference gives. The fault study of CF removed and CB doubled
-       is still to come, with a ``[[fault]]`` entry wherever a crossing is
-       shown.
+       their first-order values, on the balun with its extracted cells at
+       revision fbb7759. There the first-order 41 and 41 units give
+       4.19 deg at tt, 27 C, and the trim settles on 1 and 8 units with
+       0.05 deg, the pair on the line of zero phase error whose worst
+       ``comp_over_pred`` over the six points and the crossings is least,
+       0.635. The tests ``sizing-rank-*`` cover that ranking. The fault
+       study of CF removed and CB doubled is still to come, with a
+       ``[[fault]]`` entry wherever a crossing is shown.
    * - R4
      - Under the plan's sign convention the uncompensated converter error is
        negative while the phase prediction (equation 2-6 of *CMOS Front-End
@@ -254,12 +266,14 @@ that is to cover them. The balun reference gives every run named here.
      - minor
      - The two poles are budgeted jointly, so that their product gives 3 dB
        at 1.15 GHz or higher.
-     - Covered on the schematic. R4 is 160 ohm. The ``stages`` deck at
-       revision 7e7cf84 gives 2.039 and 1.719 GHz at ss, high R, hot, which
-       as single poles reach the 3 dB point at 1.199 GHz, against the
-       1.178 GHz of the ``ac`` bench. The bandwidth keeps 17.8 % for
-       extraction, more than the 15 % of the plan. The row after
-       extraction is still to come.
+     - Covered on the schematic and on the extracted cells. The ``stages``
+       deck at revision 7e7cf84 gave 2.039 and 1.719 GHz at ss, high R,
+       hot, which as single poles reach the 3 dB point at 1.199 GHz,
+       against the 1.178 GHz of the ``ac`` bench. At revision fbb7759 R4 is
+       152 ohm, and the balun with its extracted cells reaches 1.107 GHz at
+       worst over the six points and the crossings, 10.7 % above the row,
+       which is kept for the top-level routes. The row on the extracted
+       layout is still to come.
    * - R17
      - For a device whose source and drain are one net, Magic's ext2spice
        gives the terminal without an area of its own the whole diffusion
@@ -349,11 +363,15 @@ the fixes.
        alone extracted now costs 5 % of the bandwidth at ss, high R, hot,
        against 40 % before (``make cell_extracted`` with
        ``SCHEMATIC_CELLS``, at revision 4913a3f). The tests ``mim-plain-*``
-       and ``mim-ngspice-coupling`` cover the plain array. The balun on its
-       extracted cells still misses ``bandwidth``, 0.892 GHz at ss, high
-       R, hot, which the closure of the balun on its extracted cells is to
-       buy back. The mirror-image placement of the two arrays is for the
-       balun layout.
+       and ``mim-ngspice-coupling`` cover the plain array, and the tests
+       ``mim-stack-*`` the stacked unit. At revision
+       fbb7759 each side is one stacked unit of 17.17 um, 1.20 pF, with
+       10.69 fF from its bottom plate to the substrate against 12.91 fF,
+       and the balun on its extracted cells gives 1.107 GHz at worst over
+       the six points and the corner crossings, against 0.892 GHz at ss,
+       high R, hot before the closure (balun reference, Closure on the
+       extracted cells). The mirror-image placement of the two arrays is
+       for the balun layout.
    * - R19
      - ``mirror_tail`` ran the converter tail's drain, x, along its 70 um
        row beside the buffer tail's bus and the shared ``tail_gate`` and
@@ -367,9 +385,11 @@ the fixes.
        buffer tail. ``mim_tail_bias`` decouples ``tail_gate`` and ``vcas``
        to vss with 2 pF each. Bias lines of the buffer's own were run too
        and gave 0.69 % for 0.108 mA more.
-     - Covered on the extracted cells. x to ``tail_gate`` is 0.01 fF and x
-       to the buffer tail nothing, and the balun on its extracted cells
-       gives 0.19 % at ff, low R, hot. The tests
+     - Covered on the extracted cells. x to ``tail_gate`` is under 0.1 fF
+       and x to the buffer tail nothing, also in the tail cells of 22 and
+       14 units of revision fbb7759, and the balun on its extracted cells
+       gives 0.17 % at ff, low R, hot and 0.33 % at worst over the six
+       points and the crossings. The tests
        ``mirror-output-only-*``, ``mirror-ratio-tails`` and
        ``mirror-cascode-bias-*`` cover the split cells. The bias tree's
        layout, whose routes must keep x away from the bias lines as well,
@@ -384,8 +404,8 @@ the fixes.
        the compensation array turned into CB units, the CF units turned
        into dummies, and 4 of M1's 12 gates tied to the bulk rail.
      - Not covered yet. The fault study on the extracted balun is to
-       cover it. The re-trim on the new cells raised CF to four units,
-       which CF removed must now turn into dummies.
+       cover it. The re-trim on the extracted cells at revision fbb7759
+       set CF to one unit, which CF removed must turn into a dummy.
    * - R21
      - The regions of the floorplan side by side are 219 um wide and at
        least 85 um tall, 18,572 um2 before any channel, against the
@@ -394,8 +414,10 @@ the fixes.
      - The short columns stack beside the coupling, the bias tree under
        them, and the bounding box is computed before drawing.
      - Not covered yet. The balun layout is to cover it, with the
-       ``area`` row. Each side of the coupling is now 686 um2 where both
-       had taken 5899 um2, and ``mim_tail_bias`` adds 2425 um2.
+       ``area`` row. Each side of the coupling is now 457 um2 where both
+       had taken 5899 um2, and ``mim_tail_bias`` adds 2425 um2. The sizing
+       on the extracted cells grew ``pair_converter`` to 326 um2,
+       ``mirror_pfet`` to 854 um2 and ``mirror_reference`` to 442 um2.
    * - R22
      - In ``pair_converter`` the ``ga`` strap (``in``) lay 0.185 um from
        the ``da`` strap (``on1``), and the ``ga`` bus beside the ``da``
@@ -405,8 +427,10 @@ the fixes.
      - The straps run gate, source and drain from the outside in, each
        drain's bus stops at its own strap, and in two rows the track slot
        beside each gate bus stays empty.
-     - Covered. ``in`` to ``on1`` is 1.88 fF and ``in`` to ``op1``
-       0.42 fF. About 0.11 fF a finger lies inside the fingers, where no
-       strap reaches. The tests ``coupling-pair_converter`` and
-       ``coupling-pair_buffer`` extract both pairs and hold these figures.
-       The re-trim on the extracted balun is to set CF with the rest.
+     - Covered. ``in`` to ``on1`` was 1.88 fF and ``in`` to ``op1``
+       0.42 fF in the pair of 48 um. In the pair of 128 um of revision
+       fbb7759 they are 4.32 and 0.70 fF, less per um of gate. The tests
+       ``coupling-pair_converter`` and ``coupling-pair_buffer`` extract
+       both pairs and hold them to the redrawn pairs' couplings per um of
+       gate. The re-trim on the extracted balun sees this coupling and set
+       CF to one unit with 0.05 deg at tt, 27 C.

@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until their layouts exist, and whose output noise the `noise` bench prints. The schematic meets every binding row at the six corner and temperature points. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells are judged before the top level is drawn. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until their layouts exist, and whose output noise the `noise` bench prints. The schematic meets every binding row at the six corner and temperature points, and the balun with every library cell extracted meets every binding row but `prediction_agreement` at those points and at the corner crossings, with room kept for the top-level routes. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells are judged before the top level is drawn. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -32,7 +32,7 @@ make cell_extracted
 make cell_extracted SCHEMATIC_CELLS="mim_coupling pair_converter"
 ```
 
-The target extracts every library cell that the balun and its bias tree use with `signoff extract`, writes `build/cell_extracted/balun.spice` and `balun_uncomp.spice`, and runs `signoff sim signoff/cell_extracted.toml` for `op`, `ac`, `balance_uncomp` and `balance` at the six points without mismatch. Each bench's lines are printed and kept in `build/cell_extracted/`. The target fails when a row is missed or a run fails. `SCHEMATIC_CELLS` keeps the named cells on their schematic, to see one cell's parasitics at a time. CI does not run it. `tclsh scripts/port_capacitance.tcl build/extracted/CELL.spice` prints an extracted cell's wiring capacitance between each pair of ports.
+The target extracts every library cell that the balun and its bias tree use with `signoff extract`, writes `build/cell_extracted/balun.spice`, `balun_uncomp.spice` and `trim.spice`, which holds both for the sizing script, and runs `signoff sim signoff/cell_extracted.toml` for `op`, `ac`, `balance_uncomp` and `balance` at the six points and the corner crossings of `signoff/crossings.toml` without mismatch. Each bench's lines are printed and kept in `build/cell_extracted/`. The target fails when a row is missed or a run fails. `SCHEMATIC_CELLS` keeps the named cells on their schematic, to see one cell's parasitics at a time. CI does not run it. `tclsh scripts/port_capacitance.tcl build/extracted/CELL.spice` prints an extracted cell's wiring capacitance between each pair of ports.
 
 A generator can also be called from Magic started with the kit's `sky130A.magicrc`:
 
@@ -47,11 +47,13 @@ This draws `build/mag/my_pair.mag`, writes `build/spice/my_pair.spice` and retur
 ### Sizing CF and CB
 
 ```
-tclsh scripts/size_balun.tcl
+make cells
+tclsh scripts/cell_extracted.tcl
+tclsh scripts/size_balun.tcl -netlist build/cell_extracted/trim.spice
 make
 ```
 
-The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks the pairs on the line of zero phase error at the six corner and temperature points and at the four corner crossings at 0 C and 65 C, and writes the pair of least worst compensated ratio to `design/balun/sizes.tcl` when that ratio is at most 1. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes`, `-runs` and `-candidates` change the point, the netlist, where CF is tied, the file written, the number of trim runs and the number of pairs checked. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
+The design's counts are trimmed on the balun with its extracted cells, which `scripts/cell_extracted.tcl` writes. The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks the pairs on the line of zero phase error at the six corner and temperature points and at the four corner crossings at 0 C and 65 C, and writes the pair of least worst compensated ratio to `design/balun/sizes.tcl` when that ratio is at most 1. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes`, `-runs` and `-candidates` change the point, the netlist, where CF is tied, the file written, the number of trim runs and the number of pairs checked. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
 
 ## Repository
 
