@@ -764,7 +764,10 @@ a gate overlap on ``x`` of 53.46 fF. The uncompensated error is -2.64 deg
 at 850 MHz against 4.86 deg from equation 2-6, and the equation 2-10 term
 is 1.61 deg. The trim took 8 runs, and one run lay on the line, which the
 check holds to a worst ``comp_over_pred`` of 0.635 at ff, high R and C,
-65 C. Cx/2 overcompensates by far here, because the wiring in Cx includes
+65 C. Because the trim keeps the wiring of the compensation cell as it was
+extracted, it was run twice. The first run, on the cell of 4 and 8 units,
+chose 1 and 8, and the second, on the cell rebuilt at 1 and 8 units and
+extracted again, chose the same counts and wrote this file. Cx/2 overcompensates by far here, because the wiring in Cx includes
 41.3 fF between ``x`` and the drains inside ``pair_converter``, which does
 not load ``x`` to ground (section "Closure on the extracted cells").
 

@@ -799,9 +799,8 @@ test mim-ngspice-coupling {mim_coupling is its units' hand value within 1 %} -co
     list $stacked [mimarray_test::hand_faults mim_coupling [list $hand]]
 } -result {2 {}}
 
-# 2 fF/um2 x (11.03 + 0.15 um)^2 = 249.985 fF a unit, 8 units make
-# 1999.88 fF on each of tail_gate and vcas.
-# 2 fF/um2 x (22.2 + 0.15 um)^2 = 999.045 fF a unit, two units each
+# 2 fF/um2 x (22.2 + 0.15 um)^2 = 999.045 fF a unit, two units make
+# 1998.09 fF on each of tail_gate and vcas.
 test mim-ngspice-tail-bias {both capacitors of mim_tail_bias are 2 pF within 1 %} -constraints ngspice -body {
     mimarray_test::hand_faults mim_tail_bias {1998.09 1998.09}
 } -result {}
