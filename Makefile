@@ -6,13 +6,15 @@ TCLSH ?= tclsh
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
-.PHONY: all cells check test signoff cell_extracted lock clean
+.PHONY: all cells blocks check test signoff cell_extracted lock clean
 .DELETE_ON_ERROR:
 
-all: cells
+all: cells blocks
 	@$(TCLSH) scripts/cell_table.tcl $(CELLS)
 
 cells: $(CELLS:%=build/mag/%.mag)
+
+blocks: build/mag/bias_tree.mag
 
 # one magic run writes the layout, the subcircuit and the report together
 build/mag/%.mag: cells/%.tcl $(LIBRARY) scripts/build_cell.tcl
@@ -23,6 +25,15 @@ build/mag/%.mag: cells/%.tcl $(LIBRARY) scripts/build_cell.tcl
 
 # the compensation takes its unit counts from the sizing script's file
 build/mag/mim_compensation.mag: design/balun/sizes.tcl
+
+BIAS_CELLS := mirror_reference res_vcm mirror_pfet mirror_cascode_bias \
+	mirror_tail_converter mirror_tail_buffer mim_tail_bias
+
+build/mag/bias_tree.mag: design/bias/bias_tree.tcl $(LIBRARY) $(BIAS_CELLS:%=build/mag/%.mag)
+	@mkdir -p build/log
+	@$(MAGIC) design/bias/bias_tree.tcl > build/log/bias_tree.build.log 2>&1 \
+		|| { grep -h "^bias_tree:" build/log/bias_tree.build.log >&2; exit 1; }
+	@echo "built bias_tree"
 
 build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 	@mkdir -p build/log
@@ -37,7 +48,7 @@ check: $(CELLS:%=build/check/%/flat.done)
 test: build/check/pair_ratio/flat.done
 	@$(TCLSH) tests/all.tcl
 
-signoff: cells
+signoff: cells blocks
 	signoff run signoff/keaprim.toml
 
 # A design study outside CI: the balun with every library cell extracted,

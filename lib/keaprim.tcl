@@ -13,6 +13,7 @@ source [file join $keaprim::home pair.tcl]
 source [file join $keaprim::home mirror.tcl]
 source [file join $keaprim::home resarray.tcl]
 source [file join $keaprim::home mimarray.tcl]
+source [file join $keaprim::home assembly.tcl]
 
 namespace eval keaprim {
     namespace import ::keaprim::tech::units ::keaprim::tech::rule

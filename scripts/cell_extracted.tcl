@@ -5,6 +5,8 @@ namespace eval cell_extracted {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable designs {design/bias/bias_tree.spice design/balun/balun.spice design/balun/balun_uncomp.spice}
     variable tops {balun balun_uncomp}
+    # blocks with a layout of their own, extracted whole like a library cell
+    variable blocks {bias_tree design/bias/bias_tree.spice}
     variable configuration signoff/keaprim.toml
 }
 
@@ -82,10 +84,11 @@ proc cell_extracted::cell_text {cell extracted_path schematic_path} {
 
 # Cells named in kept stay on their schematic, for studies that take the
 # parasitics of one cell at a time. A kept cell that top does not use is
-# left alone.
+# left alone. Blocks, a dict of name and design file, are cells whose
+# schematic is that file.
 # One netlist can hold several tops, each subcircuit defined once, as the
 # trim of CF and CB needs balun and balun_uncomp together.
-proc cell_extracted::netlist {subcircuits tops extracted_folder schematic_folder {kept {}}} {
+proc cell_extracted::netlist {subcircuits tops extracted_folder schematic_folder {kept {}} {blocks {}}} {
     set needed [dict create designs {} cells {}]
     foreach top $tops {
         dict for {kind names} [needed $subcircuits $top] {
@@ -97,10 +100,15 @@ proc cell_extracted::netlist {subcircuits tops extracted_folder schematic_folder
         }
     }
     set top [join $tops " and "]
-    set lines [list "* $top with every library cell replaced by its extracted netlist"]
+    set what "every library cell"
+    set laid [lmap cell [dict keys $blocks] {expr {$cell in [dict get $needed cells] ? $cell : [continue]}}]
+    if {[llength $laid] > 0} {
+        append what " and [join $laid {, }]"
+    }
+    set lines [list "* $top with $what replaced by its extracted netlist"]
     set used [lmap cell $kept {expr {$cell in [dict get $needed cells] ? $cell : [continue]}}]
     if {[llength $used] > 0} {
-        set lines [list "* $top with every library cell but [join $used {, }] replaced by its extracted netlist"]
+        set lines [list "* $top with $what but [join $used {, }] replaced by its extracted netlist"]
     }
     foreach name [dict get $needed designs] {
         set subcircuit [dict get $subcircuits $name]
@@ -108,6 +116,9 @@ proc cell_extracted::netlist {subcircuits tops extracted_folder schematic_folder
     }
     foreach cell [dict get $needed cells] {
         set schematic [file join $schematic_folder $cell.spice]
+        if {[dict exists $blocks $cell]} {
+            set schematic [dict get $blocks $cell]
+        }
         if {$cell in $kept} {
             set text [cell_text $cell $schematic $schematic]
         } else {
@@ -130,8 +141,13 @@ proc cell_extracted::run {kept} {
     variable designs
     variable tops
     variable configuration
+    variable blocks
     cd $root
-    set subcircuits [design $designs]
+
+    # A kept block stays a design, so that its own cells are extracted.
+    set laid [dict filter $blocks script {name path} {expr {$name ni $kept}}]
+    set paths [lmap path $designs {expr {$path in [dict values $laid] ? [continue] : $path}}]
+    set subcircuits [design $paths]
     set cells {}
     foreach top $tops {
         foreach cell [dict get [needed $subcircuits $top] cells] {
@@ -142,7 +158,7 @@ proc cell_extracted::run {kept} {
     }
 
     foreach cell $kept {
-        if {$cell ni $cells} {
+        if {$cell ni $cells && ![dict exists $blocks $cell]} {
             error "$cell is kept on its schematic, but no design uses it"
         }
     }
@@ -157,11 +173,11 @@ proc cell_extracted::run {kept} {
 
     foreach top $tops {
         set path [file join build cell_extracted $top.spice]
-        write $path [netlist $subcircuits $top [file join build extracted] [file join build spice] $kept]
+        write $path [netlist $subcircuits $top [file join build extracted] [file join build spice] $kept $laid]
         puts "wrote $path"
     }
     set path [file join build cell_extracted trim.spice]
-    write $path [netlist $subcircuits $tops [file join build extracted] [file join build spice] $kept]
+    write $path [netlist $subcircuits $tops [file join build extracted] [file join build spice] $kept $laid]
     puts "wrote $path"
 }
 

@@ -1,0 +1,169 @@
+namespace eval keaprim {
+    # instances of the block being assembled, in placing order
+    variable instances {}
+}
+
+# A block is drawn from library cells that are already built. Each cell is
+# placed from the bounding box and ports of its report, and every wire is
+# drawn from the ports of the placed cells. Lengths here are in um.
+
+proc keaprim::assembly_reset {} {
+    variable instances
+    reset
+    set instances {}
+}
+
+proc keaprim::cell_report {cell {build build}} {
+    set report [read_dict [file join $build report $cell.tcl] report]
+    foreach key {cell bbox ports ring rows} {
+        if {![dict exists $report $key]} {
+            error "report: the report of $cell has no $key"
+        }
+    }
+    if {[dict get $report cell] ne $cell} {
+        error "report: the report of $cell describes [dict get $report cell]"
+    }
+    return $report
+}
+
+proc keaprim::shift_box {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [lmap value [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {
+        format %.3f $value
+    }]
+}
+
+# Places a built cell with the lower left corner of its bounding box at
+# x y, unrotated, and returns its report moved there.
+proc keaprim::place {instance cell x y {build build}} {
+    variable instances
+    set report [cell_report $cell $build]
+    lassign [dict get $report bbox] bx1 by1
+    set dx [expr {$x - $bx1}]
+    set dy [expr {$y - $by1}]
+    set placed [dict create instance $instance cell $cell origin [list $dx $dy]]
+    dict set placed bbox [shift_box [dict get $report bbox] $dx $dy]
+    set ports [dict create]
+    dict for {net port} [dict get $report ports] {
+        dict set ports $net [dict create layer [dict get $port layer] \
+                                 box [shift_box [dict get $port box] $dx $dy]]
+    }
+    dict set placed ports $ports
+    set ring [dict get $report ring]
+    if {[llength $ring] > 0} {
+        foreach key {inner outer} {
+            dict set ring $key [shift_box [dict get $ring $key] $dx $dy]
+        }
+    }
+    dict set placed ring $ring
+    dict set placed rows [lmap row [dict get $report rows] {
+        lassign [dict get $row y] low high
+        dict set row y [list [format %.3f [expr {$low + $dy}]] [format %.3f [expr {$high + $dy}]]]
+    }]
+    foreach instance_placed $instances {
+        if {[dict get $instance_placed instance] eq $instance} {
+            error "place: instance $instance is placed twice"
+        }
+    }
+    lappend instances $placed
+    return $placed
+}
+
+proc keaprim::port_box {placed net} {
+    set ports [dict get $placed ports]
+    if {![dict exists $ports $net]} {
+        error "place: [dict get $placed cell] has no port $net"
+    }
+    return [dict get $ports $net box]
+}
+
+proc keaprim::port_layer {placed net} {
+    port_box $placed $net
+    return [dict get $placed ports $net layer]
+}
+
+# drawing in um
+
+proc keaprim::draw {layer x1 y1 x2 y2} {
+    rect $layer [units [format %.3f $x1]] [units [format %.3f $y1]] \
+        [units [format %.3f $x2]] [units [format %.3f $y2]]
+}
+
+proc keaprim::horizontal {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    draw $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc keaprim::vertical {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    draw $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# A contact of Magic's drawn size, centred at x y, with the cut's enclosure
+# folded in. The metal around it is drawn by the caller, because a bus that
+# is no wider than the contact must not grow across the gap to its
+# neighbour.
+proc keaprim::contact {name x y} {
+    switch -- $name {
+        via3 { set side [expr {[rule via3.1] + 2 * [rule via3.4]}] }
+        default { set side [tech::drawn_contact $name] }
+    }
+    set half [expr {[tech::um $side] / 2.0}]
+    draw $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc keaprim::contact_side {name} {
+    switch -- $name {
+        via3 { return [tech::um [expr {[rule via3.1] + 2 * [rule via3.4]}]] }
+        default { return [tech::um [tech::drawn_contact $name]] }
+    }
+}
+
+proc keaprim::block_label {net layer x1 y1 x2 y2} {
+    port_label $net $layer [units [format %.3f $x1]] [units [format %.3f $y1]] \
+        [units [format %.3f $x2]] [units [format %.3f $y2]]
+}
+
+# Paints the block, places its instances under their names and saves it.
+# Inner labels name nets for probing and are no ports.
+proc keaprim::assembly_write {block inner {build build}} {
+    variable instances
+    addpath [file join $build mag]
+    paint_all $block
+    foreach item $inner {
+        lassign $item net layer x1 y1 x2 y2
+        box values {*}[lmap value [list $x1 $y1 $x2 $y2] {units [format %.3f $value]}]
+        label $net FreeSans 0.1 0 0 0 c [tech::layer $layer]
+    }
+    foreach placed $instances {
+        lassign [dict get $placed origin] dx dy
+        box values 0 0 0 0
+        set name [getcell [dict get $placed cell] child 0 0 parent \
+                      [units [format %.3f $dx]] [units [format %.3f $dy]]]
+        select cell $name
+        identify [dict get $placed instance]
+    }
+    select clear
+    return [write_mag $block [file join $build mag]]
+}
+
+proc keaprim::assembly_report {block folder extra} {
+    variable instances
+    lassign [um_box [bbox]] x1 y1 x2 y2
+    foreach placed $instances {
+        lassign [dict get $placed bbox] a1 b1 a2 b2
+        set x1 [expr {min($x1, $a1)}]
+        set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    set box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
+    set report [dict create generator assembly cell $block bbox $box ring {} rows {}]
+    dict set report instances [lmap placed $instances {
+        dict create instance [dict get $placed instance] cell [dict get $placed cell] \
+            bbox [dict get $placed bbox] ring [dict get $placed ring] rows [dict get $placed rows]
+    }]
+    write_report $block $folder [dict merge $report $extra]
+}
