@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until their layouts exist, and whose output noise the `noise` bench prints. The schematic meets every binding row at the six corner and temperature points, and the balun with every library cell extracted meets every binding row but `prediction_agreement` at those points and at the corner crossings, with room kept for the top-level routes. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells are judged before the top level is drawn. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The balun and its bias tree exist as schematics built from library cells, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until their layouts exist, and whose output noise the `noise` bench prints. The `bias` bench measures the bias tree's six branch currents at the end of a supply ramp against their targets for the `bias_branch` stretch row, which the schematic misses at all six points. The schematic meets every binding row at the six corner and temperature points, and the balun with every library cell extracted meets every binding row but `prediction_agreement` at those points and at the corner crossings, with room kept for the top-level routes. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells are judged before the top level is drawn. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst` and `doc/balun.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -64,7 +64,7 @@ The design's counts are trimmed on the balun with its extracted cells, which `sc
 | `cells/` | parameter sets of the library cells, one dict per cell, or a pointer to the sizes file |
 | `design/` | hand-written SPICE of the balun and its bias tree, and the generated sizes of CF and CB |
 | `benches/` | ngspice decks that signoff runs, and the headroom and stages decks of the design study |
-| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench, the balance and supply benches, the sizing script, the hand value of the output noise, the cell-extracted balun and the port capacitance report |
+| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench, the balance, supply and bias benches, the sizing script, the hand value of the output noise, the cell-extracted balun and the port capacitance report |
 | `signoff/` | sign-off configuration, its benches, the cell-extracted study configuration, the copied specification, the pending list |
 | `tests/` | `all.tcl`, test files, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | library reference, balun reference and the design review table |
