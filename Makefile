@@ -45,7 +45,7 @@ check: $(CELLS:%=build/check/%/flat.done)
 	@$(TCLSH) scripts/check_layout.tcl $(CELLS)
 
 # the tests also run the layout checks on one real cell
-test: build/check/pair_ratio/flat.done
+test: build/check/pair_ratio/flat.done build/mag/bias_tree.mag
 	@$(TCLSH) tests/all.tcl
 
 signoff: cells blocks

@@ -104,7 +104,8 @@ Bias tree
 
 ``bias_tree`` in ``design/bias/bias_tree.spice`` mirrors every branch from
 the 10 uA at ``iref``. Its pins are ``vdd vss iref tail_converter
-tail_buffer vcm tail_gate vcas``.
+tail_buffer vcm tail_gate vcas``. Its layout, checks and bench are in the
+bias tree reference.
 
 =================  =======================  ==========================  =======
 Instance           Cell                     Branch                      Current
@@ -306,80 +307,9 @@ Sizing within 4 mA were made with it.
 Bias bench
 ~~~~~~~~~~
 
-``bias`` runs on ``bias_tree`` as a command bench, ``tclsh
-scripts/bias.tcl``, and gives the ``bias_branch`` stretch row its figure,
-the worst error of the six branch currents against the targets of the bias
-tree's table. A tail's current depends on its drain voltage, so the script
-first solves the balun's operating point with the ``op`` bench's elements
-and reads the voltages that the balun gives both tails, on ``x`` and
-``buffer_tail``. That balun takes the bias tree of the netlist that signoff
-hands over, and every other cell from ``build/spice/``.
-
-The script then simulates the bias tree alone. A source holds each tail
-output at its drain voltage, ``iref`` is fed 10 uA, and vdd ramps from 0 V
-to 1.5 V in 20 us and settles for 40 us more, as in the ``op`` bench.
-``vcm``, ``tail_gate`` and ``vcas`` keep their own loads, because a source
-on them would feed the tails from the bench and hide a tree that does not
-start. The tails' currents are those of their sources. The four inner
-branches are read from 0 V sources that the script puts into the netlist.
-The schematic is hierarchical and the extracted netlist flat, so the script
-flattens the netlist first and names an inner net of instance X1 as
-``x1_NET``, as extraction does. It then finds each inner branch's fingers
-by polarity, gate net and diffusion nets, with drain and source either way
-round, and moves their output terminals to a sense net. A branch without a
-finger fails the run.
-
-==============  ===================================================  =======
-Branch          Fingers                                              Target
-==============  ===================================================  =======
-converter       the source on ``tail_converter``                     2.2 mA
-buffer          the source on ``tail_buffer``                        1.4 mA
-pfet_diode      nFET, gate on ``iref``, from ``pfet_gate`` to vss    40 uA
-vcm             nFET, gate on ``iref``, from ``vcm`` to vss          20 uA
-tail_gate       pFET, gate on ``pfet_gate``, from vdd to             100 uA
-                ``tail_gate``
-cascode_bias    pFET, gate on ``pfet_gate``, from vdd to ``vcas``    20 uA
-==============  ===================================================  =======
-
-Every current is taken at the operating point and at the end of the ramp.
-The figures are printed only when both agree within 0.01 % of the target
-for every branch. Otherwise the script names each branch that disagrees
-and prints no figure, so the row fails at that point (finding R11). On the
-schematic the two agree within 5e-5 % at all six points, which is the
-rounding of the seven digits that ``meas`` keeps.
-
-==========================  ==============================================
-Figure                      Definition
-==========================  ==============================================
-``branch_BRANCH_ma``,       current of each branch at the end of the
-``branch_BRANCH_ua``        ramp, in mA for the tails and uA for the rest
-``converter_drain_v``,      drain voltages of the tails in the balun
-``buffer_drain_v``
-``ramp_tolerance_pct``      the agreement asked of the ramp's end
-``branch_err_pct``          greatest abs(I / target - 1) x 100 over the six
-                            branches
-==========================  ==============================================
-
-The test ``sense-unchanged`` runs the deck at tt, 27 C on the sensed netlist
-and on the schematic as it is, and the tail currents agree within 1e-8.
-``signoff sim signoff/keaprim.toml bias --schematic --samples 0`` gave these
-currents on the schematic.
-
-==========  =========  ========  ==========  ======  =========  =======  =====
-Point       converter  buffer    pfet_diode  vcm     tail_gate  cascode  error
-            mA         mA        uA          uA      uA         uA       %
-==========  =========  ========  ==========  ======  =========  =======  =====
-tt, 0 C     2.2189     1.4114    40.314      20.967  100.94     19.837   4.84
-tt, 65 C    2.2432     1.4267    40.498      20.829  102.01     19.961   4.15
-ss, 0 C     2.1904     1.3934    40.071      20.927  99.701     19.558   4.64
-ss, 65 C    2.2175     1.4103    40.292      20.794  100.90     19.686   3.97
-ff, 0 C     2.2468     1.4291    40.554      21.008  102.14     20.105   5.04
-ff, 65 C    2.2696     1.4435    40.702      20.865  103.15     20.229   4.32
-==========  =========  ========  ==========  ======  =========  =======  =====
-
-The ``vcm`` branch is the worst at every point and misses the 2 % row. At
-tt, 0 C its drain sits at 1.448 V, 0.81 V above the reference diode's
-0.641 V, while the ``pfet_diode`` branch's drain sits 0.13 V above it.
+The ``bias`` bench holds the bias tree's branch currents to their targets
+at the end of a supply ramp. It is described, with its figures, in the bias
+tree reference (section "Bias bench").
 
 Headroom deck
 ~~~~~~~~~~~~~

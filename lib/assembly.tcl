@@ -121,6 +121,88 @@ proc keaprim::contact_side {name} {
     }
 }
 
+# wiring onto the ports of placed cells
+
+proc keaprim::middle {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc keaprim::top {box} {
+    return [lindex $box 3]
+}
+
+proc keaprim::bottom {box} {
+    return [lindex $box 1]
+}
+
+# A via 2 from a metal 3 trunk at x down onto a metal 2 bus. The bus must
+# take the whole contact, and it keeps its own outline.
+proc keaprim::land {x placed net} {
+    set box [port_box $placed $net]
+    if {[port_layer $placed $net] ne "m2"} {
+        error "land: port $net of [dict get $placed cell] is not on metal 2"
+    }
+    lassign $box x1 y1 x2 y2
+    set side [contact_side via2]
+    if {$y2 - $y1 < $side - 1e-6 || $x < $x1 + $side - 1e-6 || $x > $x2 - $side + 1e-6} {
+        error "land: a via 2 at x $x um does not fit on port $net of [dict get $placed cell]"
+    }
+    set y [lindex [middle $box] 1]
+    contact via2 $x $y
+    return $y
+}
+
+# A trunk at x ties the bottom side of a cell's guard ring: a via 1 beside
+# a via 2 on one metal 2 pad over the ring's metal 1.
+proc keaprim::tie_ring {x placed} {
+    set ring [dict get $placed ring]
+    if {[llength $ring] == 0} {
+        error "tie_ring: [dict get $placed cell] has no guard ring"
+    }
+    set y1 [lindex [dict get $ring outer] 1]
+    set y2 [lindex [dict get $ring inner] 1]
+    set y [expr {($y1 + $y2) / 2.0}]
+    set via1 [contact_side via1]
+    set via2 [contact_side via2]
+    if {$y2 - $y1 < $via2 + 0.1 - 1e-6} {
+        error "tie_ring: the ring of [dict get $placed cell] is too narrow for a via 2 on its pad"
+    }
+    set offset [expr {($via1 + $via2) / 2.0 + 0.17}]
+    contact via1 [expr {$x - $offset}] $y
+    contact via2 $x $y
+    draw m2 [expr {$x - $offset - $via1 / 2.0 - 0.06}] [expr {$y - $via2 / 2.0 - 0.05}] \
+        [expr {$x + $via2 / 2.0 + 0.06}] [expr {$y + $via2 / 2.0 + 0.05}]
+    return $y
+}
+
+# A via 1 at one end of a metal 1 gate bus and a metal 2 wire from it to
+# height y. The wire keeps to the contact's outline on the side that faces
+# the bus's neighbour.
+proc keaprim::tap_gate {placed net end y} {
+    set box [port_box $placed $net]
+    if {[port_layer $placed $net] ne "m1"} {
+        error "tap_gate: port $net of [dict get $placed cell] is not on metal 1"
+    }
+    if {$end ni {left right}} {
+        error "tap_gate: end $end is neither left nor right"
+    }
+    lassign $box x1 y1 x2 y2
+    set side [contact_side via1]
+    if {$y2 - $y1 < $side - 1e-6} {
+        error "tap_gate: port $net of [dict get $placed cell] is narrower than a via 1"
+    }
+    set inset [expr {$side / 2.0 + 0.03}]
+    set x [expr {$end eq "right" ? $x2 - $inset : $x1 + $inset}]
+    set centre [lindex [middle $box] 1]
+    contact via1 $x $centre
+    set half [expr {$side / 2.0}]
+    set from [expr {$y < $centre ? $centre + $half : $centre - $half}]
+    draw m2 [expr {$x - $half - 0.06}] [expr {min($from, $y)}] \
+        [expr {$x + $half + 0.06}] [expr {max($from, $y)}]
+    return $x
+}
+
 proc keaprim::block_label {net layer x1 y1 x2 y2} {
     port_label $net $layer [units [format %.3f $x1]] [units [format %.3f $y1]] \
         [units [format %.3f $x2]] [units [format %.3f $y2]]

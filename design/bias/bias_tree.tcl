@@ -15,74 +15,6 @@ namespace eval bias_tree {
     variable clearance 0.5
 }
 
-proc bias_tree::middle {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc bias_tree::top {box} {
-    return [lindex $box 3]
-}
-
-proc bias_tree::bottom {box} {
-    return [lindex $box 1]
-}
-
-# A via 2 from a metal 3 trunk at x down onto a metal 2 bus. The bus must
-# take the whole contact, and it keeps its own outline.
-proc bias_tree::land {x placed net} {
-    set box [keaprim::port_box $placed $net]
-    if {[keaprim::port_layer $placed $net] ne "m2"} {
-        error "land: port $net of [dict get $placed cell] is not on metal 2"
-    }
-    lassign $box x1 y1 x2 y2
-    set side [keaprim::contact_side via2]
-    if {$y2 - $y1 < $side - 1e-6 || $x < $x1 + $side || $x > $x2 - $side} {
-        error "land: a via 2 at x $x um does not fit on port $net of [dict get $placed cell]"
-    }
-    set y [lindex [middle $box] 1]
-    keaprim::contact via2 $x $y
-    return $y
-}
-
-# A trunk at x ties the bottom side of a cell's guard ring: a via 1 beside
-# a via 2 on one metal 2 pad over the ring's metal 1.
-proc bias_tree::tie_ring {x placed} {
-    set ring [dict get $placed ring]
-    set y1 [lindex [dict get $ring outer] 1]
-    set y2 [lindex [dict get $ring inner] 1]
-    set y [expr {($y1 + $y2) / 2.0}]
-    set via1 [keaprim::contact_side via1]
-    set via2 [keaprim::contact_side via2]
-    set offset [expr {($via1 + $via2) / 2.0 + 0.17}]
-    keaprim::contact via1 [expr {$x - $offset}] $y
-    keaprim::contact via2 $x $y
-    keaprim::draw m2 [expr {$x - $offset - $via1 / 2.0 - 0.06}] [expr {$y - $via2 / 2.0 - 0.05}] \
-        [expr {$x + $via2 / 2.0 + 0.06}] [expr {$y + $via2 / 2.0 + 0.05}]
-    return $y
-}
-
-# A via 1 at one end of a metal 1 gate bus and a metal 2 wire from it to
-# height y. The wire keeps to the contact's outline on the side that faces
-# the bus's neighbour.
-proc bias_tree::tap_gate {placed net end y} {
-    set box [keaprim::port_box $placed $net]
-    if {[keaprim::port_layer $placed $net] ne "m1"} {
-        error "tap_gate: port $net of [dict get $placed cell] is not on metal 1"
-    }
-    lassign $box x1 y1 x2 y2
-    set side [keaprim::contact_side via1]
-    set inset [expr {$side / 2.0 + 0.03}]
-    set x [expr {$end eq "right" ? $x2 - $inset : $x1 + $inset}]
-    set centre [lindex [middle $box] 1]
-    keaprim::contact via1 $x $centre
-    set half [expr {$side / 2.0}]
-    set from [expr {$y < $centre ? $centre + $half : $centre - $half}]
-    keaprim::draw m2 [expr {$x - $half - 0.06}] [expr {min($from, $y)}] \
-        [expr {$x + $half + 0.06}] [expr {max($from, $y)}]
-    return $x
-}
-
 proc bias_tree::build {} {
     variable build
     variable channel
@@ -110,12 +42,12 @@ proc bias_tree::build {} {
     set strap_y [expr {$rail + $clearance + $strap / 2.0}]
     set row_y [expr {$rail + 2 * $clearance + $strap}]
     set cascode [keaprim::place Xcascode_bias mirror_cascode_bias 0 $row_y $build]
-    set row_y [expr {[top [dict get $cascode bbox]] + $channel}]
+    set row_y [expr {[keaprim::top [dict get $cascode bbox]] + $channel}]
     set reference [keaprim::place Xreference mirror_reference 0 $row_y $build]
     set vcm_row_y $row_y
-    set row_y [expr {[top [dict get $reference bbox]] + $channel}]
+    set row_y [expr {[keaprim::top [dict get $reference bbox]] + $channel}]
     set source [keaprim::place Xsource mirror_pfet 0 $row_y $build]
-    set row_y [expr {[top [dict get $source bbox]] + $channel}]
+    set row_y [expr {[keaprim::top [dict get $source bbox]] + $channel}]
     set converter [keaprim::place Xtail_converter mirror_tail_converter 0 $row_y $build]
     set buffer [keaprim::place Xtail_buffer mirror_tail_buffer \
                     [expr {[lindex [dict get $converter bbox] 2] + $gap}] $row_y $build]
@@ -126,7 +58,7 @@ proc bias_tree::build {} {
                         [expr {$stack_right + $gap}] [expr {$rail + 2 * $clearance + $strap}] $build]
 
     set block_top [tcl::mathfunc::max {*}[lmap placed [list $converter $buffer $decoupling] {
-        top [dict get $placed bbox]
+        keaprim::top [dict get $placed bbox]
     }]]
     set block_right [expr {[lindex [dict get $decoupling bbox] 2] + 2 * $clearance + $track}]
 
@@ -143,14 +75,14 @@ proc bias_tree::build {} {
         set ys [list $rail_y]
         keaprim::contact via2 $x $rail_y
         foreach placed [list $cascode $reference $tail] {
-            lappend ys [land $x $placed s] [tie_ring $x $placed]
+            lappend ys [keaprim::land $x $placed s] [keaprim::tie_ring $x $placed]
         }
         keaprim::vertical m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $trunk
     }
 
     # res_vcm's ring, and both plates of the decoupling array, to the rail
     set drop_x [expr {[lindex [dict get $drop bbox] 2] - 1.2}]
-    set ring_y [tie_ring $drop_x $drop]
+    set ring_y [keaprim::tie_ring $drop_x $drop]
     keaprim::contact via2 $drop_x $rail_y
     keaprim::vertical m3 $drop_x $rail_y $ring_y $trunk
     lassign [keaprim::port_box $decoupling bottom1] x1 y1 x2 y2
@@ -166,9 +98,9 @@ proc bias_tree::build {} {
     # ring, and over the top of res_vcm to its upper end
     set source_s [keaprim::port_box $source s]
     set vdd_x [expr {[lindex $source_s 2] - 1.5}]
-    set ys [list [expr {$trunk / 2.0}] [land $vdd_x $source s] [tie_ring $vdd_x $source]]
+    set ys [list [expr {$trunk / 2.0}] [keaprim::land $vdd_x $source s] [keaprim::tie_ring $vdd_x $source]]
     lassign [keaprim::port_box $drop p1] x1 y1 x2 y2
-    set over_y [expr {[top [dict get $drop bbox]] + $clearance + $track / 2.0}]
+    set over_y [expr {[keaprim::top [dict get $drop bbox]] + $clearance + $track / 2.0}]
     keaprim::draw m2 $x1 $y1 $x2 [expr {$over_y + $track / 2.0}]
     set p1_x [expr {($x1 + $x2) / 2.0}]
     keaprim::contact via2 $p1_x $over_y
@@ -179,24 +111,24 @@ proc bias_tree::build {} {
 
     # iref from the reference's diode down to the bottom edge
     set iref_x [expr {[lindex [keaprim::port_box $reference in] 0] + 10.0}]
-    set y [land $iref_x $reference in]
+    set y [keaprim::land $iref_x $reference in]
     keaprim::vertical m3 $iref_x [expr {$trunk / 2.0}] $y $trunk
     dict set pins iref [list m3 [expr {$iref_x - $trunk / 2.0}] 0 [expr {$iref_x + $trunk / 2.0}] $rail]
 
     # pfet_gate from the reference's 40 uA output up to the pFET diode
     set gate_x [expr {$iref_x + 10.0}]
-    set y1 [land $gate_x $reference out1]
-    set y2 [land $gate_x $source in]
+    set y1 [keaprim::land $gate_x $reference out1]
+    set y2 [keaprim::land $gate_x $source in]
     keaprim::vertical m3 $gate_x $y1 $y2 $trunk
-    set label_y [expr {[top [dict get $reference bbox]] + $channel / 2.0}]
+    set label_y [expr {[keaprim::top [dict get $reference bbox]] + $channel / 2.0}]
     set inner [list [list pfet_gate m3 [expr {$gate_x - $trunk / 2.0}] [expr {$label_y - 0.25}] \
                          [expr {$gate_x + $trunk / 2.0}] [expr {$label_y + 0.25}]]]
 
     # vcm: the reference's 20 uA output through the channel under the
     # reference to res_vcm, and up past the decoupling array to the top edge
     set vcm_x [expr {[lindex [keaprim::port_box $reference out2] 2] - 1.5}]
-    set vcm_y [expr {[top [dict get $cascode bbox]] + $channel / 2.0}]
-    set y [land $vcm_x $reference out2]
+    set vcm_y [expr {[keaprim::top [dict get $cascode bbox]] + $channel / 2.0}]
+    set y [keaprim::land $vcm_x $reference out2]
     keaprim::contact via2 $vcm_x $vcm_y
     keaprim::vertical m3 $vcm_x $vcm_y $y $trunk
     set rise_x [expr {[lindex [dict get $decoupling bbox] 0] - $gap / 2.0}]
@@ -220,8 +152,8 @@ proc bias_tree::build {} {
     # tail's diode from the left, the pFET mirror's 100 uA output and the
     # decoupling array's first top plate
     set ys {}
-    set below_y [expr {[bottom [dict get $converter bbox]] - $channel / 2.0}]
-    set x [tap_gate $converter in right $below_y]
+    set below_y [expr {[keaprim::bottom [dict get $converter bbox]] - $channel / 2.0}]
+    set x [keaprim::tap_gate $converter in right $below_y]
     keaprim::horizontal m2 $below_y $x $gate_trunk $track
     keaprim::contact via2 $gate_trunk $below_y
     lappend ys $below_y
@@ -229,7 +161,7 @@ proc bias_tree::build {} {
     keaprim::draw m2 [expr {$gate_trunk - $track / 2.0}] $y1 [expr {$x1 + 0.1}] $y2
     set y [expr {($y1 + $y2) / 2.0}]
     keaprim::contact via2 $gate_trunk $y
-    lappend ys $y [land $gate_trunk $source out1]
+    lappend ys $y [keaprim::land $gate_trunk $source out1]
     lassign [keaprim::port_box $decoupling top1] x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2.0}]
     keaprim::contact via3 $gate_trunk $y
@@ -242,14 +174,14 @@ proc bias_tree::build {} {
     # vcas: both tails' cascode gate buses from above, the pFET mirror's
     # 20 uA output, the cascode bias diode and, along the bottom, the
     # decoupling array's second top plate
-    set above_y [expr {max([top [dict get $converter bbox]], [top [dict get $buffer bbox]]) \
+    set above_y [expr {max([keaprim::top [dict get $converter bbox]], [keaprim::top [dict get $buffer bbox]]) \
                            + $clearance + $track / 2.0}]
-    set x1 [tap_gate $converter vcas right $above_y]
-    set x2 [tap_gate $buffer vcas left $above_y]
+    set x1 [keaprim::tap_gate $converter vcas right $above_y]
+    set x2 [keaprim::tap_gate $buffer vcas left $above_y]
     keaprim::horizontal m2 $above_y $x1 $x2 $track
     keaprim::contact via2 $cascode_trunk $above_y
-    set ys [list $above_y [land $cascode_trunk $source out2] \
-                [land $cascode_trunk $cascode in] [land $cascode_trunk $cascode out1] $strap_y]
+    set ys [list $above_y [keaprim::land $cascode_trunk $source out2] \
+                [keaprim::land $cascode_trunk $cascode in] [keaprim::land $cascode_trunk $cascode out1] $strap_y]
     keaprim::contact via3 $cascode_trunk $strap_y
     keaprim::vertical m3 $cascode_trunk [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $trunk
     lassign [keaprim::port_box $decoupling top2] x1 y1 x2 y2
@@ -262,8 +194,8 @@ proc bias_tree::build {} {
     # both tail outputs rise straight to the top edge
     foreach placed [list $converter $buffer] net {tail_converter tail_buffer} {
         set box [keaprim::port_box $placed out1]
-        set x [lindex [middle $box] 0]
-        set y [land $x $placed out1]
+        set x [lindex [keaprim::middle $box] 0]
+        set y [keaprim::land $x $placed out1]
         keaprim::vertical m3 $x $y [expr {$block_top - $trunk / 2.0}] $trunk
         dict set pins $net [list m3 [expr {$x - $trunk / 2.0}] [expr {$block_top - $rail}] \
                                 [expr {$x + $trunk / 2.0}] $block_top]
