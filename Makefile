@@ -4,6 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+BLOCKS := bias_tree
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
 .PHONY: all cells blocks check test signoff cell_extracted lock clean
@@ -14,7 +15,7 @@ all: cells blocks
 
 cells: $(CELLS:%=build/mag/%.mag)
 
-blocks: build/mag/bias_tree.mag
+blocks: $(BLOCKS:%=build/mag/%.mag)
 
 # one magic run writes the layout, the subcircuit and the report together
 build/mag/%.mag: cells/%.tcl $(LIBRARY) scripts/build_cell.tcl
@@ -41,11 +42,11 @@ build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 		|| { grep -h "^$*:" build/log/$*.flatten.log >&2; exit 1; }
 	@touch $@
 
-check: $(CELLS:%=build/check/%/flat.done)
-	@$(TCLSH) scripts/check_layout.tcl $(CELLS)
+check: $(CELLS:%=build/check/%/flat.done) $(BLOCKS:%=build/check/%/flat.done)
+	@$(TCLSH) scripts/check_layout.tcl $(CELLS) $(BLOCKS)
 
-# the tests also run the layout checks on one real cell
-test: build/check/pair_ratio/flat.done
+# the tests also run the layout checks on one real cell and on the bias tree
+test: build/check/pair_ratio/flat.done build/check/bias_tree/flat.done
 	@$(TCLSH) tests/all.tcl
 
 signoff: cells blocks

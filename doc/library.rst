@@ -1225,8 +1225,9 @@ cap2m.5, cap2m.8        a via 4 0.2 um and a via 3 0.14 um from an upper
 Own layout checks
 -----------------
 
-``make check`` flattens every built cell in Magic, extracts it, and runs
-``scripts/check_layout.tcl`` on the result with the generator's report.
+``make check`` flattens every built cell and the bias tree in Magic,
+extracts them, and runs ``scripts/check_layout.tcl`` on the result with the
+generator's report.
 
 =============  ==============================================================
 Check          Passes when
@@ -1262,7 +1263,7 @@ A row of the report names its kind, ``fet`` or ``resistor``. The dummy and
 order checks run on cells with rows, the MIM check on cells that report a
 MIM grid, and the netlist check on the rest. The script keeps its readers of
 the ``.mag``, ``.ext`` and report files in ``scripts/check/read.tcl`` and
-the ring, row and MIM checks in files of their own beside it.
+the ring, row, MIM and assembly checks in files of their own beside it.
 
 The ring check holds the tap diffusion and the metal 1 strap, its mcon and
 via1 included, to the band between the reported inner and outer boxes, so
@@ -1285,11 +1286,36 @@ has come off the ring, the ring net has no port in the extraction, or its
 port reaches no device of the rows. The dummy check then says so instead of
 reporting every dummy as missing.
 
-Two deliberate test bugs in ``tests/faults/`` are planted by signoff as
+A block drawn as an assembly of library cells, so far the bias tree, is
+checked instance by instance on its flattened layout. Its report lists each
+instance with its cell's ring and rows moved into the block. They are read
+as a cell's ring and rows are, and they must lie inside the instance's
+bounding box. The units check runs on the whole block. The ring check of an
+instance runs on the layout inside its box and looks for the label that
+flattening gives the ring port, such as ``Xreference.b``. The dummy and
+order checks of an instance run on the extracted devices whose corner lies
+in its box. Because the extraction names each net after the block's label,
+the ring net and the ports are replaced by the block nets that the block's
+schematic connects to them, ``vss`` for the ring of ``Xreference`` and
+``vdd`` for that of ``Xsource``. A missing schematic, an instance that the
+schematic lacks or places as another cell, and a ring net that is no port
+of the cell fail these checks. ``Xtail_decoupling`` has a MIM array and
+neither ring nor rows, so its line leaves it to the MIM check of
+``mim_tail_bias``.
+
+Note that the source and the ring of each nFET mirror in the bias tree are
+one net, ``vss``. A dummy tied to the source instead of the ring therefore
+passes in the block, and only the cell's own check, where the two are
+separate ports, reports it.
+
+Three deliberate test bugs in ``tests/faults/`` are planted by signoff as
 faults. ``guard_ring_gap.patch`` leaves out one side of every ring, and the
 ring check must report the ring open. ``dummy_stripe_floating.patch`` leaves
 the outer stripe of each left pair dummy unconnected, and the dummy check
-must name that dummy.
+must name that dummy. ``bias_tree_ring_gap.patch`` flattens ``Xreference``
+into the bias tree in place and erases its tap diffusion across the bottom
+of its ring, and the ring check of that instance must report the ring open
+while the cell ``mirror_reference`` still passes.
 
 Library cells
 -------------

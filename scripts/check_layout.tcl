@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval check_layout {}
 
-foreach part {read ring rows mim} {
+foreach part {read ring rows mim assembly} {
     source [file join [file dirname [file normalize [info script]]] check $part.tcl]
 }
 unset part
@@ -92,6 +92,9 @@ proc check_layout::run {cell {build build}} {
     if {[dict get $report cell] ne $cell} {
         puts "FAIL report $cell: cannot run: $report_path describes cell [dict get $report cell]"
         return 1
+    }
+    if {[dict get $report generator] eq "assembly"} {
+        return [assembly $cell $report $build $mag_path $ext_path]
     }
 
     set inputs [dict create report [list 0 $report]]

@@ -164,11 +164,12 @@ proc check_layout::parse_device {words} {
 
 proc check_layout::read_ext {path} {
     set lines [read_lines $path]
-    set known {timestamp version tech resistclasses parameters node substrate
+    set known {timestamp version tech resistclasses parameters
                cap equiv attr killnode resist distance subcap}
     set lscale ""
     set style ""
     set ports {}
+    set nodes {}
     set devices {}
     set number 0
     foreach line $lines {
@@ -179,6 +180,12 @@ proc check_layout::read_ext {path} {
         }
         set keyword [lindex $words 0]
         switch -- $keyword {
+            node - substrate {
+                if {[catch {node_name [lindex $words 1]} name]} {
+                    garbled $path $number $line
+                }
+                lappend nodes $name
+            }
             scale {
                 if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]]
                         || [lindex $words 3] <= 0} {
@@ -218,7 +225,8 @@ proc check_layout::read_ext {path} {
     if {$style eq ""} {
         error "$path has no style line"
     }
-    return [dict create path $path lscale $lscale style $style ports $ports devices $devices]
+    return [dict create path $path lscale $lscale style $style ports $ports nodes $nodes \
+                devices $devices]
 }
 
 proc check_layout::ext_unit {ext} {
@@ -259,67 +267,143 @@ proc check_layout::read_report {path} {
         }
     }
 
-    set ring [dict get $report ring]
+    read_ring $path [dict get $report ring]
+    read_rows $path [dict get $report rows]
+    if {[dict get $report generator] eq "assembly"} {
+        foreach key {schematic instances} {
+            if {![dict exists $report $key]} {
+                error "$path has no key $key"
+            }
+        }
+        if {[llength [dict get $report ring]] > 0 || [llength [dict get $report rows]] > 0} {
+            error "$path: an assembly is checked by its instances and may have no ring or rows of its own"
+        }
+        read_instances $path [dict get $report instances]
+    }
+    if {[dict exists $report mim]} {
+        read_mim $path [dict get $report mim]
+    }
+    return $report
+}
+
+proc check_layout::read_ring {where ring} {
     if {![string is list $ring] || [llength $ring] % 2} {
-        error "$path: ring is not a dict"
+        error "$where: ring is not a dict"
     }
     if {[llength $ring] > 0} {
         foreach key {tap net inner outer} {
             if {![dict exists $ring $key]} {
-                error "$path: ring has no key $key"
+                error "$where: ring has no key $key"
             }
         }
         if {[dict get $ring tap] ni {ptap ntap}} {
-            error "$path: ring tap [dict get $ring tap] is neither ptap nor ntap"
+            error "$where: ring tap [dict get $ring tap] is neither ptap nor ntap"
         }
         foreach key {inner outer} {
             if {![is_box [dict get $ring $key]]} {
-                error "$path: ring $key is not a box"
+                error "$where: ring $key is not a box"
             }
         }
         lassign [dict get $ring inner] inner_x1 inner_y1 inner_x2 inner_y2
         lassign [dict get $ring outer] outer_x1 outer_y1 outer_x2 outer_y2
         if {!($outer_x1 < $inner_x1 && $outer_y1 < $inner_y1
               && $outer_x2 > $inner_x2 && $outer_y2 > $inner_y2)} {
-            error "$path: ring inner box does not lie inside the outer box"
+            error "$where: ring inner box does not lie inside the outer box"
         }
     }
+}
 
+proc check_layout::read_rows {where rows} {
+    if {![string is list $rows]} {
+        error "$where: rows is not a list"
+    }
     set number 0
-    foreach row [dict get $report rows] {
+    foreach row $rows {
         incr number
         if {![string is list $row] || [llength $row] % 2} {
-            error "$path: row $number is not a dict"
+            error "$where: row $number is not a dict"
         }
         foreach key {kind y order fingers dummies_left dummies_right} {
             if {![dict exists $row $key]} {
-                error "$path: row $number has no key $key"
+                error "$where: row $number has no key $key"
             }
         }
         if {[dict get $row kind] ni {fet resistor}} {
-            error "$path: row $number kind [dict get $row kind] is neither fet nor resistor"
+            error "$where: row $number kind [dict get $row kind] is neither fet nor resistor"
         }
         set y [dict get $row y]
         if {[llength $y] != 2 || ![string is double -strict [lindex $y 0]]
                 || ![string is double -strict [lindex $y 1]] || [lindex $y 1] <= [lindex $y 0]} {
-            error "$path: row $number has no y range"
+            error "$where: row $number has no y range"
         }
         if {![string is integer -strict [dict get $row fingers]] || [dict get $row fingers] < 1} {
-            error "$path: row $number fingers is not a positive count"
+            error "$where: row $number fingers is not a positive count"
         }
         foreach key {dummies_left dummies_right} {
             if {![string is integer -strict [dict get $row $key]] || [dict get $row $key] < 0} {
-                error "$path: row $number $key is not a count"
+                error "$where: row $number $key is not a count"
             }
         }
         if {![regexp {^[[:alnum:]]+$} [dict get $row order]]} {
-            error "$path: row $number order is not a string of finger letters"
+            error "$where: row $number order is not a string of finger letters"
         }
     }
-    if {[dict exists $report mim]} {
-        read_mim $path [dict get $report mim]
+}
+
+# Each instance of an assembly carries its cell's ring and rows moved into
+# the block, and they must lie inside the instance's box because the checks
+# take the devices and the layout of the instance from that box.
+proc check_layout::read_instances {path instances} {
+    if {![string is list $instances] || [llength $instances] == 0} {
+        error "$path: instances is no list of placed cells"
     }
-    return $report
+    set names {}
+    set number 0
+    foreach instance $instances {
+        incr number
+        if {![string is list $instance] || [llength $instance] % 2} {
+            error "$path: instance $number is not a dict"
+        }
+        foreach key {instance cell bbox ring rows} {
+            if {![dict exists $instance $key]} {
+                error "$path: instance $number has no key $key"
+            }
+        }
+        set name [dict get $instance instance]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "$path: instance $number name $name is not an instance name"
+        }
+        if {$name in $names} {
+            error "$path: instance $name is listed twice"
+        }
+        lappend names $name
+        set where "$path: instance $name"
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $instance cell]]} {
+            error "$where: cell [dict get $instance cell] is not a cell name"
+        }
+        if {![is_box [dict get $instance bbox]]} {
+            error "$where: bbox is not a box"
+        }
+        lassign [dict get $instance bbox] x1 y1 x2 y2
+        set ring [dict get $instance ring]
+        read_ring $where $ring
+        if {[llength $ring] > 0} {
+            lassign [dict get $ring outer] outer_x1 outer_y1 outer_x2 outer_y2
+            if {$outer_x1 < $x1 || $outer_y1 < $y1 || $outer_x2 > $x2 || $outer_y2 > $y2} {
+                error "$where: ring outer box does not lie inside the bbox"
+            }
+        }
+        set rows [dict get $instance rows]
+        read_rows $where $rows
+        set row_number 0
+        foreach row $rows {
+            incr row_number
+            lassign [dict get $row y] low high
+            if {$low < $y1 || $high > $y2} {
+                error "$where: row $row_number does not lie inside the bbox"
+            }
+        }
+    }
 }
 
 proc check_layout::read_mim {path mim} {
@@ -388,7 +472,7 @@ proc check_layout::read_mim {path mim} {
     }
 }
 
-proc check_layout::read_subckt_ports {path cell} {
+proc check_layout::read_cards {path} {
     set lines {}
     foreach line [read_lines $path] {
         if {[string match +* $line] && [llength $lines] > 0} {
@@ -397,8 +481,12 @@ proc check_layout::read_subckt_ports {path cell} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+proc check_layout::read_subckt_ports {path cell} {
     set found {}
-    foreach line $lines {
+    foreach line [read_cards $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             lappend found [lsearch -all -inline -not [lrange $words 2 end] *=*]
@@ -420,4 +508,35 @@ proc check_layout::to_units {box unit} {
         lappend result [expr {round($value / $unit)}]
     }
     return $result
+}
+
+# the nets and the cell of each subcircuit instance in the subcircuit cell
+proc check_layout::read_subckt_instances {path cell} {
+    set instances [dict create]
+    set found 0
+    set inside 0
+    foreach line [read_cards $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+        } elseif {$keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match {[Xx]*} $keyword]} {
+            set words [lsearch -all -inline -not $words *=*]
+            set name [lindex $words 0]
+            if {[llength $words] < 3} {
+                error "$path: instance $name has no nets or no cell"
+            }
+            if {[dict exists $instances $name]} {
+                error "$path: instance $name appears twice in $cell"
+            }
+            dict set instances $name [dict create cell [lindex $words end] nets [lrange $words 1 end-1]]
+        }
+    }
+    if {$found != 1} {
+        error "$path holds $found subcircuits named $cell, not one"
+    }
+    return $instances
 }
