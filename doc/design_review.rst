@@ -210,8 +210,13 @@ that is to cover them. The balun reference gives every run named here.
        of its supply ramp agrees with the operating point, at six points in
        ``signoff run``. The test ``dead-start`` runs it on a bias tree whose
        pFET branch and cascode bias feed each other, and at ss, 0 C the ramp
-       ends dead and no figure is printed. The ``bias`` bench of the issue
-       of the bias tree is still to come.
+       ends dead and no figure is printed. The ``bias`` bench takes every
+       branch current of the extracted ``bias_tree`` at the end of its own
+       supply ramp and prints no figure unless each agrees with the
+       operating point within 0.01 % of its target, which it did at all
+       six points (bias tree reference, Branch currents after extraction).
+       That bench's refusal is tested on logs only, because the
+       ``dead-start`` tree has no pFET diode feed for it to sense.
    * - R12
      - A load R4 of 165 ohm in four segments 1.41 um wide has segments
        short enough that the head is a third of each, so its sigma is near
@@ -327,7 +332,9 @@ recorded. One case is listed so far.
        ``ramp-*``. The test ``dead-start`` shows a tree that ends its ramp
        dead at ss, 0 C printing no ``idd_ma``. The tail currents are not
        compared directly, because extraction renames the devices, but they
-       set ``x``, ``op1``, ``on1`` and the supply current.
+       set ``x``, ``op1``, ``on1`` and the supply current. The ``bias``
+       bench compares them directly on the bias tree alone, tails held at
+       the balun's drain voltages, for the ``bias_branch`` stretch row.
 
 Review of the layout plan
 -------------------------
@@ -391,9 +398,13 @@ the fixes.
        gives 0.17 % at ff, low R, hot and 0.33 % at worst over the six
        points and the crossings. The tests
        ``mirror-output-only-*``, ``mirror-ratio-tails`` and
-       ``mirror-cascode-bias-*`` cover the split cells. The bias tree's
-       layout, whose routes must keep x away from the bias lines as well,
-       is still to come.
+       ``mirror-cascode-bias-*`` cover the split cells. In the layout of
+       ``bias_tree`` both tail outputs rise straight to the top edge and
+       ``tail_gate`` and ``vcas`` come down the gap between the tails, so
+       the block adds 0.11 fF from x to ``vcas``, 0.04 fF to ``tail_gate``
+       and nothing to the buffer tail, and the balun with the extracted
+       bias tree gives 0.171 % at ff, 65 C against 0.167 % on its cells
+       (bias tree reference, Isolation of x).
    * - R20
      - No balun fault builds as the plan planted it: CB doubled and CF
        removed give unit counts that ``mimarray`` refuses or that change
@@ -415,7 +426,10 @@ the fixes.
        them, and the bounding box is computed before drawing.
      - Not covered yet. The balun layout is to cover it, with the
        ``area`` row. Each side of the coupling is now 457 um2 where both
-       had taken 5899 um2, and ``mim_tail_bias`` adds 2425 um2. The sizing
+       had taken 5899 um2, and ``mim_tail_bias`` adds 2425 um2. The laid
+       out ``bias_tree`` is 146.63 um by 52.12 um, 7649 um2 by signoff's
+       measure, of which its rows leave an empty band about 8 um tall
+       above the tails and beside the decoupling array. The sizing
        on the extracted cells grew ``pair_converter`` to 326 um2,
        ``mirror_pfet`` to 854 um2 and ``mirror_reference`` to 442 um2.
    * - R22
