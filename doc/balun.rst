@@ -775,7 +775,17 @@ check holds to a worst ``comp_over_pred`` of 0.635 at ff, high R and C,
 65 C. Because the trim keeps the wiring of the compensation cell as it was
 extracted, it was run twice. The first run, on the cell of 4 and 8 units,
 chose 1 and 8, and the second, on the cell rebuilt at 1 and 8 units and
-extracted again, chose the same counts and wrote this file. Cx/2 overcompensates by far here, because the wiring in Cx includes
+extracted again, chose the same counts. Once ``bias_tree`` was laid out,
+``scripts/cell_extracted.tcl`` put its extracted netlist into the trim's
+netlist in place of its cells, and the trim run on that netlist at
+revision 9d101a5 chose 1 and 8 units again and wrote the committed file.
+The table and the figures above are those of the run at revision
+fbb7759. The committed file's run gives Cx 216.1 fF, of which 92.75 fF is
+wiring, 1.1 fF more than on the cells, because the converter tail's output
+now rises through the block. Its converter phase error after the trim is
+0.02 deg and its worst ``comp_over_pred`` 0.624 at ff, high R and C,
+65 C.
+Cx/2 overcompensates by far here, because the wiring in Cx includes
 41.3 fF between ``x`` and the drains inside ``pair_converter``, which does
 not load ``x`` to ground (section "Closure on the extracted cells").
 

@@ -3,36 +3,36 @@ corner tt
 temp 27
 cf_node in
 netlist build/cell_extracted/trim.spice
-operating_point {cx_ff 215 wiring_ff 91.7 capacitors_ff 0 gm_ms 13.54 gmb_over_gm 0.1224 cgd_ff 35.5 overlap_x_ff 53.46 fingers_on_x 80 uncomp_phase_deg -2.635 pred_deg 4.859 uncomp_over_pred 0.5424}
+operating_point {cx_ff 216.1 wiring_ff 92.75 capacitors_ff 0 gm_ms 13.54 gmb_over_gm 0.1224 cgd_ff 35.5 overlap_x_ff 53.46 fingers_on_x 80 uncomp_phase_deg -2.661 pred_deg 4.883 uncomp_over_pred 0.545}
 unit_ff 2.645
 prediction {
-    {frequency_mhz 50 eq_2_6_deg 0.2858 eq_2_10_deg 0.09439}
-    {frequency_mhz 250 eq_2_6_deg 1.429 eq_2_10_deg 0.4719}
-    {frequency_mhz 450 eq_2_6_deg 2.572 eq_2_10_deg 0.8495}
-    {frequency_mhz 650 eq_2_6_deg 3.716 eq_2_10_deg 1.227}
-    {frequency_mhz 850 eq_2_6_deg 4.859 eq_2_10_deg 1.605}
+    {frequency_mhz 50 eq_2_6_deg 0.2872 eq_2_10_deg 0.09439}
+    {frequency_mhz 250 eq_2_6_deg 1.436 eq_2_10_deg 0.4719}
+    {frequency_mhz 450 eq_2_6_deg 2.585 eq_2_10_deg 0.8495}
+    {frequency_mhz 650 eq_2_6_deg 3.734 eq_2_10_deg 1.227}
+    {frequency_mhz 850 eq_2_6_deg 4.883 eq_2_10_deg 1.605}
 }
-first_order {cf_units 41 cb_units 41 conv_phase_deg 4.186 conv_mag_pct -1.822}
-trimmed {cf_units 1 cb_units 8 conv_phase_deg 0.04748 conv_mag_pct -0.0768 worst_comp_over_pred 0.6345 worst_point {ff_high 65}}
+first_order {cf_units 41 cb_units 41 conv_phase_deg 4.158 conv_mag_pct -1.833}
+trimmed {cf_units 1 cb_units 8 conv_phase_deg 0.02133 conv_mag_pct -0.08389 worst_comp_over_pred 0.6244 worst_point {ff_high 65}}
 trim_runs 8
 band_deg 0.1492
 candidates {
-    {cf_units 1 cb_units 8 conv_phase_deg 0.04748 conv_mag_pct -0.0768 worst_comp_over_pred 0.6345 worst_point {ff_high 65}}
+    {cf_units 1 cb_units 8 conv_phase_deg 0.02133 conv_mag_pct -0.08389 worst_comp_over_pred 0.6244 worst_point {ff_high 65}}
 }
 check {
-    {corner tt temp 0 conv_phase_deg 0.1492 cx_ff 214.4 gm_ms 14.38 pred_deg 4.562 comp_over_pred 0.03271}
-    {corner tt temp 65 conv_phase_deg -0.05923 cx_ff 215.8 gm_ms 12.52 pred_deg 5.274 comp_over_pred 0.01123}
-    {corner ss temp 0 conv_phase_deg 0.4936 cx_ff 234.4 gm_ms 13.98 pred_deg 5.13 comp_over_pred 0.09623}
-    {corner ss temp 65 conv_phase_deg 0.195 cx_ff 236 gm_ms 12.13 pred_deg 5.951 comp_over_pred 0.03276}
-    {corner ff temp 0 conv_phase_deg -0.02972 cx_ff 193.2 gm_ms 14.8 pred_deg 3.994 comp_over_pred 0.00744}
-    {corner ff temp 65 conv_phase_deg -0.1811 cx_ff 194.3 gm_ms 12.92 pred_deg 4.603 comp_over_pred 0.03934}
-    {corner ss_low temp 0 conv_phase_deg -1.315 cx_ff 233.5 gm_ms 14.17 pred_deg 5.042 comp_over_pred 0.2607}
-    {corner ss_low temp 65 conv_phase_deg -1.837 cx_ff 235 gm_ms 12.41 pred_deg 5.795 comp_over_pred 0.3169}
-    {corner ff_high temp 0 conv_phase_deg 2.144 cx_ff 193.8 gm_ms 14.49 pred_deg 4.093 comp_over_pred 0.5239}
-    {corner ff_high temp 65 conv_phase_deg 3.054 cx_ff 195 gm_ms 12.4 pred_deg 4.813 comp_over_pred 0.6345}
-    {corner ff_low_1v425 temp 0 conv_phase_deg -0.1636 cx_ff 195.9 gm_ms 14.69 pred_deg 4.08 comp_over_pred 0.04009}
-    {corner ff_low_1v425 temp 65 conv_phase_deg -0.4162 cx_ff 197 gm_ms 12.83 pred_deg 4.698 comp_over_pred 0.08859}
-    {corner ss_high_1v425 temp 0 conv_phase_deg 0.2116 cx_ff 238.3 gm_ms 13.88 pred_deg 5.255 comp_over_pred 0.04028}
-    {corner ss_high_1v425 temp 65 conv_phase_deg -0.4377 cx_ff 240 gm_ms 12.05 pred_deg 6.093 comp_over_pred 0.07184}
+    {corner tt temp 0 conv_phase_deg 0.1246 cx_ff 215.5 gm_ms 14.38 pred_deg 4.584 comp_over_pred 0.02718}
+    {corner tt temp 65 conv_phase_deg -0.08758 cx_ff 216.9 gm_ms 12.52 pred_deg 5.3 comp_over_pred 0.01653}
+    {corner ss temp 0 conv_phase_deg 0.468 cx_ff 235.4 gm_ms 13.98 pred_deg 5.153 comp_over_pred 0.09083}
+    {corner ss temp 65 conv_phase_deg 0.1654 cx_ff 237.1 gm_ms 12.13 pred_deg 5.978 comp_over_pred 0.02767}
+    {corner ff temp 0 conv_phase_deg -0.05345 cx_ff 194.2 gm_ms 14.8 pred_deg 4.016 comp_over_pred 0.01331}
+    {corner ff temp 65 conv_phase_deg -0.2082 cx_ff 195.3 gm_ms 12.92 pred_deg 4.628 comp_over_pred 0.04499}
+    {corner ss_low temp 0 conv_phase_deg -1.338 cx_ff 234.5 gm_ms 14.17 pred_deg 5.065 comp_over_pred 0.2641}
+    {corner ss_low temp 65 conv_phase_deg -1.863 cx_ff 236.1 gm_ms 12.41 pred_deg 5.821 comp_over_pred 0.32}
+    {corner ff_high temp 0 conv_phase_deg 2.117 cx_ff 194.9 gm_ms 14.49 pred_deg 4.115 comp_over_pred 0.5145}
+    {corner ff_high temp 65 conv_phase_deg 3.021 cx_ff 196.1 gm_ms 12.4 pred_deg 4.839 comp_over_pred 0.6244}
+    {corner ff_low_1v425 temp 0 conv_phase_deg -0.1872 cx_ff 196.9 gm_ms 14.69 pred_deg 4.102 comp_over_pred 0.04565}
+    {corner ff_low_1v425 temp 65 conv_phase_deg -0.4432 cx_ff 198.1 gm_ms 12.83 pred_deg 4.723 comp_over_pred 0.09383}
+    {corner ss_high_1v425 temp 0 conv_phase_deg 0.1862 cx_ff 239.3 gm_ms 13.88 pred_deg 5.278 comp_over_pred 0.03527}
+    {corner ss_high_1v425 temp 65 conv_phase_deg -0.4669 cx_ff 241.1 gm_ms 12.05 pred_deg 6.12 comp_over_pred 0.0763}
 }
 mim_compensation {unit_side 1 units {1 8} columns 3}
