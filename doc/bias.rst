@@ -129,7 +129,11 @@ Layout checks
 of the cell's report: the ring check on every instance with a guard ring,
 and the dummy and order checks on the devices inside each instance with
 rows. ``mim_tail_bias`` has neither, and its array is checked on the cell
-itself.
+itself. In the nFET mirrors the ring and the source are both vss in the
+block, so a dummy tied to the source in place of the ring passes here and
+only the cell's own check finds it. The planted fault
+``bias_tree_ring_gap`` opens the ring of Xreference in the block, and the
+ring check of that instance alone fails on it.
 
 Bias bench
 ----------
@@ -222,6 +226,42 @@ channel still moves the current by 4.8 % over that difference. Without the
 worst in the converter tail at ff, 65 C. The tails inherit the errors of
 the ``pfet_diode`` and ``tail_gate`` feeds, whose drains do not sit at the
 voltages of their diodes. Closing the row needs the feeds' drain voltages
-matched to their diodes, for example by cascoding the reference and pFET
-mirrors with a start-up path. No such change was tried, and the row stands
-in ``signoff/pending`` with these figures.
+matched to their diodes.
+
+Branch accuracy study
+~~~~~~~~~~~~~~~~~~~~~
+
+Four changes of the tree were run on the schematic with ``signoff sim
+signoff/keaprim.toml bias --schematic --samples 0``, each on top of the one
+before it. They are the commits of branch ``study/bias-branch`` and are not
+in the design. The supply ramp started at every point of every attempt.
+
+=======  ==========================================  ========  ==========
+Attempt  Change                                      Revision  Worst, %
+=======  ==========================================  ========  ==========
+1        a diode-connected nFET between ``vcm`` and  a4097c5   3.17,
+         the reference's 20 uA sink, a cell of its             ff, 65 C
+         own
+2        ``mirror_pfet`` at 10 um by 4 um fingers,   959c655   1.81,
+         half the current density                              ff, 65 C
+3        ``mirror_reference`` at 8 um by 8 um        32125fe   1.50,
+         fingers                                               ff, 65 C
+4        ``mirror_pfet`` back at 8 um by 2 um with   3a7bd2a   1.62,
+         a cascode, the level shift a pFET diode               ff, 65 C
+         whose drain biases the pFET cascodes
+=======  ==========================================  ========  ==========
+
+The level shift alone brings the ``vcm`` branch within 0.3 % of its
+target, and the feeds then set the worst error. Attempts 2 and 3 break the
+library's rule of a unit overdrive near 0.2 V in ``mirror_pfet`` (0.308 V),
+which its test ``mirror-unit-overdrive-mirror_pfet`` holds. Attempt 4
+meets the row at all six points, 0.60 to 1.62 %, and the balun's binding
+rows stay met on the schematic. It is not taken yet, for three reasons
+that need their own work. The cell grows from 7649 um2 to 11266 um2. The
+balun's phase error rises from 0.038 deg to 0.087 deg at ff, 65 C, and
+the cause was not found. A likely path is the pFET cascodes' gate overlap,
+which couples ``tail_gate`` into their gate node, which the level shift
+ties to ``vcm``, but this was not verified. A side run near attempt 4,
+with the level shift 3 um wide, left the cascode of the ``vcas`` feed
+only about 0.1 V at ss, 65 C. The row stands in
+``signoff/pending`` with the figures of this design and of attempt 4.
