@@ -6,17 +6,13 @@ proc check_layout::inside {x y box tolerance} {
 
 # the layout with every shape clipped to the box, in um
 proc check_layout::clipped_mag {mag box} {
-    lassign [to_units $box [dict get $mag unit]] box_x1 box_y1 box_x2 box_y2
+    set units [to_units $box [dict get $mag unit]]
     set layers [dict create]
     dict for {layer rectangles} [dict get $mag layers] {
         foreach rectangle $rectangles {
-            lassign $rectangle x1 y1 x2 y2
-            set x1 [expr {max($x1, $box_x1)}]
-            set y1 [expr {max($y1, $box_y1)}]
-            set x2 [expr {min($x2, $box_x2)}]
-            set y2 [expr {min($y2, $box_y2)}]
-            if {$x2 > $x1 && $y2 > $y1} {
-                dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            set part [clip $rectangle $units]
+            if {[llength $part] > 0} {
+                dict lappend layers $layer $part
             }
         }
     }

@@ -16,6 +16,20 @@ proc check_layout::overlap {a b} {
     return [list $width $height]
 }
 
+# the part of a rectangle inside a box, or nothing
+proc check_layout::clip {rectangle box} {
+    lassign $rectangle x1 y1 x2 y2
+    lassign $box box_x1 box_y1 box_x2 box_y2
+    set x1 [expr {max($x1, $box_x1)}]
+    set y1 [expr {max($y1, $box_y1)}]
+    set x2 [expr {min($x2, $box_x2)}]
+    set y2 [expr {min($y2, $box_y2)}]
+    if {$x2 > $x1 && $y2 > $y1} {
+        return [list $x1 $y1 $x2 $y2]
+    }
+    return {}
+}
+
 proc check_layout::connected {a b} {
     lassign [overlap $a $b] width height
     return [expr {$width >= 0 && $height >= 0 && ($width > 0 || $height > 0)}]
@@ -144,14 +158,10 @@ proc check_layout::thinnest {rectangles box} {
     set clipped {}
     set xs [list $box_x1 $box_x2]
     foreach rectangle $rectangles {
-        lassign $rectangle x1 y1 x2 y2
-        set x1 [expr {max($x1, $box_x1)}]
-        set y1 [expr {max($y1, $box_y1)}]
-        set x2 [expr {min($x2, $box_x2)}]
-        set y2 [expr {min($y2, $box_y2)}]
-        if {$x2 > $x1 && $y2 > $y1} {
-            lappend clipped [list $x1 $y1 $x2 $y2]
-            lappend xs $x1 $x2
+        set part [clip $rectangle $box]
+        if {[llength $part] > 0} {
+            lappend clipped $part
+            lappend xs [lindex $part 0] [lindex $part 2]
         }
     }
     set xs [lsort -integer -unique $xs]
