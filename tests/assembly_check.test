@@ -326,9 +326,14 @@ test assembly_check-schematic-5 {an instance absent from the schematic, of anoth
 
 # capacitor arrays
 
-test assembly_check-mim-1 {an instance of a MIM array without ring or rows is left to its cell} -body {
-    check_layout::left_to_mim {instance Xdecoupling cell mim_case bbox {0 0 1 1} ring {} rows {}} \
-        [assembly_check_test::case assembly]
+test assembly_check-mim-1 {an instance of a MIM array without ring or rows is left to its cell} -setup {
+    set build [assembly_check_test::temporary mim_build]
+    file mkdir [file join $build report]
+    file copy [assembly_check_test::case mim_case.tcl] [file join $build report]
+} -body {
+    check_layout::left_to_mim {instance Xdecoupling cell mim_case bbox {0 0 1 1} ring {} rows {}} $build
+} -cleanup {
+    file delete -force $build
 } -result {left {mim_case holds a MIM array without ring or rows, so the mim check of mim_case covers it}}
 
 test assembly_check-mim-2 {an instance of a cell with nothing to check, or without a report, fails} -body {
