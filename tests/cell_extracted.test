@@ -52,6 +52,30 @@ test cell-extracted-missing {a cell without an extraction is refused, not taken 
     cell_extracted_test::netlist schematic_only
 } -returnCodes error -match glob -result {missing file */schematic_only/alpha.spice}
 
+# A block is a cell whose schematic is a design file of its own, here the
+# schematic folder's alpha.spice standing in for one.
+test cell-extracted-block {a block takes its ports from its design file, the other cells from the schematic folder} -body {
+    set cases $cell_extracted_test::cases
+    set subcircuits [cell_extracted::design [list [file join $cases design.spice]]]
+    cell_extracted::netlist $subcircuits top [file join $cases extracted] \
+        [file join $cases no_schematics] {} [list alpha [file join $cases schematic alpha.spice]]
+} -returnCodes error -match glob -result {missing file */no_schematics/beta.spice}
+
+test cell-extracted-block-header {the header names the blocks that are extracted whole} -body {
+    set cases $cell_extracted_test::cases
+    set subcircuits [cell_extracted::design [list [file join $cases design.spice]]]
+    set text [cell_extracted::netlist $subcircuits top [file join $cases extracted] \
+                  [file join $cases schematic] {} [list alpha [file join $cases schematic alpha.spice]]]
+    list [regexp {Cw0 p b 1.5e-15} $text] [lindex [split $text \n] 0]
+} -result {1 {* top with every library cell and alpha replaced by its extracted netlist}}
+
+test cell-extracted-block-ports {a block whose extraction has its ports in another order is refused} -body {
+    set cases $cell_extracted_test::cases
+    set subcircuits [cell_extracted::design [list [file join $cases design.spice]]]
+    cell_extracted::netlist $subcircuits top [file join $cases extracted_swapped] \
+        [file join $cases schematic] {} [list alpha [file join $cases schematic alpha.spice]]
+} -returnCodes error -match glob -result {alpha: *has ports {n p b}, the schematic {p n b}}
+
 test cell-extracted-no-model {an instance line without a model is refused} -body {
     cell_extracted_test::netlist extracted {} design_unknown.spice
 } -returnCodes error -result {instance line without nets and model: xfirst a}
