@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
-BLOCKS := bias_tree
+BLOCKS := bias_tree balun balun_uncomp
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
 .PHONY: all cells blocks check test signoff cell_extracted lock clean
@@ -35,6 +35,17 @@ build/mag/bias_tree.mag: design/bias/bias_tree.tcl $(LIBRARY) $(BIAS_CELLS:%=bui
 	@$(MAGIC) design/bias/bias_tree.tcl > build/log/bias_tree.build.log 2>&1 \
 		|| { grep -h "^bias_tree:" build/log/bias_tree.build.log >&2; exit 1; }
 	@echo "built bias_tree"
+
+BALUN_CELLS := res_input_bias mim_compensation pair_converter res_load_converter \
+	mim_coupling res_gate_bias pair_buffer res_load_buffer mim_decoupling
+
+# one magic run draws both blocks from the same floorplan
+build/mag/balun.mag build/mag/balun_uncomp.mag &: design/balun/balun.tcl $(LIBRARY) \
+		build/mag/bias_tree.mag $(BALUN_CELLS:%=build/mag/%.mag)
+	@mkdir -p build/log
+	@$(MAGIC) design/balun/balun.tcl > build/log/balun.build.log 2>&1 \
+		|| { grep -h "^balun" build/log/balun.build.log >&2; exit 1; }
+	@echo "built balun and balun_uncomp"
 
 build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 	@mkdir -p build/log

@@ -33,32 +33,67 @@ proc keaprim::shift_box {box dx dy} {
     }]
 }
 
-# Places a built cell with the lower left corner of its bounding box at
-# x y, unrotated, and returns its report moved there.
-proc keaprim::place {instance cell x y {build build}} {
+# Orientations are Magic's: 0, h (mirrored left to right), v (mirrored top
+# to bottom), 180, 90 (turned clockwise), 270, and 90v and 90h, which are
+# the two mirrors about a diagonal. Each is about the cell's origin.
+proc keaprim::orient_point {orientation x y} {
+    switch -- $orientation {
+        0 { return [list $x $y] }
+        h { return [list [expr {-$x}] $y] }
+        v { return [list $x [expr {-$y}]] }
+        180 { return [list [expr {-$x}] [expr {-$y}]] }
+        90 { return [list $y [expr {-$x}]] }
+        270 { return [list [expr {-$y}] $x] }
+        90v { return [list $y $x] }
+        90h { return [list [expr {-$y}] [expr {-$x}]] }
+        default { error "place: orientation $orientation is none of 0 h v 180 90 270 90v 90h" }
+    }
+}
+
+proc keaprim::orient_box {orientation box} {
+    lassign $box x1 y1 x2 y2
+    lassign [orient_point $orientation $x1 $y1] a1 b1
+    lassign [orient_point $orientation $x2 $y2] a2 b2
+    return [list [expr {min($a1, $a2)}] [expr {min($b1, $b2)}] [expr {max($a1, $a2)}] [expr {max($b1, $b2)}]]
+}
+
+# a box of the cell's own drawing where the placed cell puts it
+proc keaprim::placed_box {placed box} {
+    lassign [dict get $placed origin] dx dy
+    return [shift_box [orient_box [dict get $placed orientation] $box] $dx $dy]
+}
+
+# Places a built cell in the given orientation with the lower left corner
+# of its bounding box at x y, and returns its report moved there. The rows
+# of a turned cell run upwards and keep their span in x.
+proc keaprim::place {instance cell x y {build build} {orientation 0}} {
     variable instances
     set report [cell_report $cell $build]
-    lassign [dict get $report bbox] bx1 by1
+    lassign [orient_box $orientation [dict get $report bbox]] bx1 by1
     set dx [expr {$x - $bx1}]
     set dy [expr {$y - $by1}]
-    set placed [dict create instance $instance cell $cell origin [list $dx $dy]]
-    dict set placed bbox [shift_box [dict get $report bbox] $dx $dy]
+    set placed [dict create instance $instance cell $cell origin [list $dx $dy] orientation $orientation]
+    dict set placed bbox [placed_box $placed [dict get $report bbox]]
     set ports [dict create]
     dict for {net port} [dict get $report ports] {
         dict set ports $net [dict create layer [dict get $port layer] \
-                                 box [shift_box [dict get $port box] $dx $dy]]
+                                 box [placed_box $placed [dict get $port box]]]
     }
     dict set placed ports $ports
     set ring [dict get $report ring]
     if {[llength $ring] > 0} {
         foreach key {inner outer} {
-            dict set ring $key [shift_box [dict get $ring $key] $dx $dy]
+            dict set ring $key [placed_box $placed [dict get $ring $key]]
         }
     }
     dict set placed ring $ring
+    set axis [expr {$orientation in {90 270 90v 90h} ? "x" : "y"}]
     dict set placed rows [lmap row [dict get $report rows] {
         lassign [dict get $row y] low high
-        dict set row y [list [format %.3f [expr {$low + $dy}]] [format %.3f [expr {$high + $dy}]]]
+        set span [placed_box $placed [list 0 $low 0 $high]]
+        set row [dict remove $row y]
+        lassign $span x1 y1 x2 y2
+        dict set row $axis [expr {$axis eq "y" ? [list $y1 $y2] : [list $x1 $x2]}]
     }]
     foreach instance_placed $instances {
         if {[dict get $instance_placed instance] eq $instance} {
@@ -67,6 +102,26 @@ proc keaprim::place {instance cell x y {build build}} {
     }
     lappend instances $placed
     return $placed
+}
+
+# A port of an instance inside a placed block, where the block puts it.
+proc keaprim::inner_port {placed instance net {build build}} {
+    set report [read_dict [file join $build report [dict get $placed cell].tcl] report]
+    if {![dict exists $report instances]} {
+        error "place: [dict get $placed cell] is no assembled block"
+    }
+    foreach inner [dict get $report instances] {
+        if {[dict get $inner instance] ne $instance} {
+            continue
+        }
+        set port [dict get [cell_report [dict get $inner cell] $build] ports]
+        if {![dict exists $port $net]} {
+            error "place: [dict get $inner cell] has no port $net"
+        }
+        set box [placed_box $inner [dict get $port $net box]]
+        return [dict create layer [dict get $port $net layer] box [placed_box $placed $box]]
+    }
+    error "place: [dict get $placed cell] has no instance $instance"
 }
 
 proc keaprim::port_box {placed net} {
@@ -208,6 +263,22 @@ proc keaprim::block_label {net layer x1 y1 x2 y2} {
         [units [format %.3f $x2]] [units [format %.3f $y2]]
 }
 
+# Labels the pins in the order of the subcircuit and returns them as the
+# ports of the block's report.
+proc keaprim::block_pins {pins order} {
+    set ports [dict create]
+    foreach net $order {
+        if {![dict exists $pins $net]} {
+            error "pins: no pin drawn for $net"
+        }
+        lassign [dict get $pins $net] layer x1 y1 x2 y2
+        block_label $net $layer $x1 $y1 $x2 $y2
+        dict set ports $net [dict create layer $layer \
+                                 box [lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]]
+    }
+    return $ports
+}
+
 # Paints the block, places its instances under their names and saves it.
 # Inner labels name nets for probing and are no ports.
 proc keaprim::assembly_write {block inner {build build}} {
@@ -222,7 +293,7 @@ proc keaprim::assembly_write {block inner {build build}} {
     foreach placed $instances {
         lassign [dict get $placed origin] dx dy
         box values 0 0 0 0
-        set name [getcell [dict get $placed cell] child 0 0 parent \
+        set name [getcell [dict get $placed cell] [dict get $placed orientation] child 0 0 parent \
                       [units [format %.3f $dx]] [units [format %.3f $dy]]]
         select cell $name
         identify [dict get $placed instance]
@@ -245,6 +316,7 @@ proc keaprim::assembly_report {block folder extra} {
     set report [dict create generator assembly cell $block bbox $box ring {} rows {}]
     dict set report instances [lmap placed $instances {
         dict create instance [dict get $placed instance] cell [dict get $placed cell] \
+            origin [dict get $placed origin] orientation [dict get $placed orientation] \
             bbox [dict get $placed bbox] ring [dict get $placed ring] rows [dict get $placed rows]
     }]
     write_report $block $folder [dict merge $report $extra]

@@ -202,18 +202,16 @@ proc bias_tree::build {} {
     }
 
     # ports in the order of the subcircuit
-    foreach net {vdd vss iref tail_converter tail_buffer vcm tail_gate vcas} {
-        keaprim::block_label $net {*}[dict get $pins $net]
-    }
-    return $inner
+    set ports [keaprim::block_pins $pins {vdd vss iref tail_converter tail_buffer vcm tail_gate vcas}]
+    return [dict create inner $inner ports $ports]
 }
 
 set status 0
 if {[catch {
-    set inner [bias_tree::build]
-    keaprim::assembly_write bias_tree $inner $bias_tree::build
+    set drawn [bias_tree::build]
+    keaprim::assembly_write bias_tree [dict get $drawn inner] $bias_tree::build
     keaprim::assembly_report bias_tree [file join $bias_tree::build report] \
-        [dict create schematic design/bias/bias_tree.spice]
+        [dict create schematic design/bias/bias_tree.spice ports [dict get $drawn ports]]
 } message]} {
     puts stderr "bias_tree: $message"
     set status 1

@@ -1,0 +1,451 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require keaprim
+
+namespace eval balun {
+    variable build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+
+    # clearances between cells and wire widths, in um
+    variable channel 3.0
+    variable gap 1.5
+    variable trunk_gap 4.0
+    variable clearance 0.5
+    variable track 0.5
+    variable output 1.0
+    variable rail 1.0
+}
+
+# A stack of vias at x y from one metal to another, with a square pad of
+# each metal above metal 1, because a lone via leaves too little metal 3
+# and metal 4 for their minimum area.
+proc balun::stack {x y from to} {
+    set metals {m1 m2 m3 m4}
+    set vias {via1 via2 via3}
+    set low [lsearch $metals $from]
+    set high [lsearch $metals $to]
+    if {$low < 0 || $high < 0 || $low == $high} {
+        error "stack: no vias from $from to $to"
+    }
+    if {$low > $high} {
+        lassign [list $low $high] high low
+    }
+    for {set index $low} {$index <= $high} {incr index} {
+        if {$index < $high} {
+            keaprim::contact [lindex $vias $index] $x $y
+        }
+        if {$index > 0} {
+            keaprim::draw [lindex $metals $index] [expr {$x - 0.25}] [expr {$y - 0.25}] \
+                [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+}
+
+proc balun::centre_x {box} {
+    return [lindex [keaprim::middle $box] 0]
+}
+
+proc balun::centre_y {box} {
+    return [lindex [keaprim::middle $box] 1]
+}
+
+proc balun::width {report} {
+    lassign [dict get $report bbox] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+proc balun::height {report} {
+    lassign [dict get $report bbox] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# The side of a ring, as the span of its band across the side.
+proc balun::ring_side {ring side} {
+    lassign [dict get $ring outer] ox1 oy1 ox2 oy2
+    lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+    switch -- $side {
+        bottom { return [list $oy1 $iy1] }
+        top { return [list $iy2 $oy2] }
+        default { error "ring_side: side $side is neither bottom nor top" }
+    }
+}
+
+# A metal 3 tie at x from the side of one ring to the side of another.
+proc balun::tie_rings {x from from_side to to_side} {
+    variable track
+    set ys {}
+    foreach ring [list $from $to] side [list $from_side $to_side] {
+        lassign [ring_side $ring $side] y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        stack $x $y m1 m3
+        lappend ys $y
+    }
+    keaprim::vertical m3 $x {*}$ys $track
+}
+
+# a ring inside the bias tree, where the balun puts it
+proc balun::inner_ring {bias instance} {
+    variable build
+    set report [keaprim::read_dict [file join $build report bias_tree.tcl] report]
+    foreach inner [dict get $report instances] {
+        if {[dict get $inner instance] eq $instance} {
+            set ring [dict get $inner ring]
+            foreach key {inner outer} {
+                dict set ring $key [keaprim::placed_box $bias [dict get $ring $key]]
+            }
+            return $ring
+        }
+    }
+    error "bias_tree has no instance $instance"
+}
+
+proc balun::build {block} {
+    variable build
+    variable channel
+    variable gap
+    variable trunk_gap
+    variable clearance
+    variable track
+    variable output
+    variable rail
+
+    if {$block ni {balun balun_uncomp}} {
+        error "block $block is neither balun nor balun_uncomp"
+    }
+    set compensated [expr {$block eq "balun"}]
+    keaprim::assembly_reset
+    set pins [dict create]
+    set inner {}
+
+    foreach cell {bias_tree res_input_bias mim_compensation pair_converter res_load_converter
+                  mim_coupling res_gate_bias pair_buffer res_load_buffer mim_decoupling} {
+        set report($cell) [keaprim::cell_report $cell $build]
+    }
+
+    # the bias tree along the bottom edge, the decoupling array at its right end above
+    set bias [keaprim::place Xbias bias_tree 0 0 $build]
+    lassign [dict get $bias bbox] block_left bias_bottom block_right bias_top
+    set base [expr {$bias_top + $channel}]
+    set decoupling [keaprim::place Xdecoupling mim_decoupling \
+                        [expr {$block_right - [width $report(mim_decoupling)]}] $base $build]
+
+    # The axis of the converter and buffer is as far right as the input
+    # row needs, and the coupling row must then clear the decoupling array
+    # with room for the vdd and vcm risers between them.
+    set pair_half [expr {[width $report(pair_converter)] / 2.0}]
+    set load_half [expr {[width $report(res_load_converter)] / 2.0}]
+    set coupling_width [width $report(mim_coupling)]
+    set input_axis [expr {$block_left + [width $report(res_input_bias)] + $gap \
+                              + [width $report(mim_compensation)] + $gap + $pair_half}]
+    set coupling_reach [expr {$load_half + $trunk_gap + $coupling_width}]
+    set axis [expr {max($input_axis, $block_left + $clearance + $coupling_reach)}]
+    set coupling_right [expr {$axis + $coupling_reach}]
+    set decoupling_left [lindex [dict get $decoupling bbox] 0]
+    set vdd_riser [expr {$coupling_right + $clearance + $track / 2.0}]
+    set vcm_riser [expr {$vdd_riser + $track + 0.4}]
+    if {$vcm_riser + $track / 2.0 + $clearance > $decoupling_left + 1e-6} {
+        error "the coupling row reaches [format %.3f $coupling_right] um, too near the decoupling array at $decoupling_left um"
+    }
+
+    # input row: RB turned over so that its ends face down, CF and CB, the pair
+    set converter_x [expr {$axis - $pair_half}]
+    set converter [keaprim::place Xconverter pair_converter $converter_x $base $build]
+    set input_bias [keaprim::place Xinput_bias res_input_bias $block_left $base $build v]
+    set compensation_x [expr {$block_left + [width $report(res_input_bias)] + $gap}]
+
+    # the input wire crosses the compensation site between the array's metal 2 lines
+    set gate_a [keaprim::port_box $converter ga]
+    lassign [dict get $report(mim_compensation) bbox] cx1 cy1 cx2 cy2
+    set in_offset [expr {10.5 - $cy1}]
+    set in_y [expr {[lindex $gate_a 1] + 4.0}]
+    set compensation_y [expr {$in_y - $in_offset}]
+    if {$compensation_y < $base} {
+        error "the input wire at $in_y um leaves the compensation site below the row"
+    }
+    set site [list $compensation_x $compensation_y [expr {$compensation_x + $cx2 - $cx1}] \
+                  [expr {$compensation_y + $cy2 - $cy1}]]
+    if {$compensated} {
+        set compensation [keaprim::place Xcompensation mim_compensation $compensation_x $compensation_y $build]
+    }
+
+    # coupling row: the converter load with RG above it, a coupling array on each side
+    set row_y [expr {max([keaprim::top [dict get $converter bbox]], [lindex $site 3]) + $channel}]
+    set load [keaprim::place Xconverter_load res_load_converter [expr {$axis - $load_half}] $row_y $build]
+    set coupling_n [keaprim::place Xcoupling_n mim_coupling \
+                        [expr {$axis - $coupling_reach}] $row_y $build 180]
+    set coupling_p [keaprim::place Xcoupling_p mim_coupling \
+                        [expr {$axis + $load_half + $trunk_gap}] $row_y $build v]
+    set row_top [keaprim::top [dict get $coupling_p bbox]]
+    set gate_bias [keaprim::place Xgate_bias res_gate_bias \
+                       [expr {$axis - [height $report(res_gate_bias)] / 2.0}] \
+                       [expr {$row_top - [width $report(res_gate_bias)]}] $build 90v]
+    if {[keaprim::bottom [dict get $gate_bias bbox]] < [keaprim::top [dict get $load bbox]] + $clearance} {
+        error "RG does not fit above the converter load"
+    }
+
+    # buffer and its load
+    set buffer_y [expr {$row_top + $channel}]
+    set buffer [keaprim::place Xbuffer pair_buffer [expr {$axis - [width $report(pair_buffer)] / 2.0}] \
+                    $buffer_y $build h]
+    set buffer_load_y [expr {[keaprim::top [dict get $buffer bbox]] + $channel}]
+    set buffer_load [keaprim::place Xbuffer_load res_load_buffer \
+                         [expr {$axis - [width $report(res_load_buffer)] / 2.0}] $buffer_load_y $build]
+    set rail_y [expr {[keaprim::top [dict get $buffer_load bbox]] + $clearance + $rail / 2.0}]
+    set block_top [expr {$rail_y + $rail / 2.0}]
+
+    # x: straight up from the converter tail's output bus to the pair's source strap
+    set source [keaprim::port_box $converter s]
+    set x_x [centre_x $source]
+    set tail_out [keaprim::inner_port $bias Xtail_converter out1 $build]
+    lassign [dict get $tail_out box] ox1 oy1 ox2 oy2
+    set side [keaprim::contact_side via2]
+    if {$x_x < $ox1 + $side || $x_x > $ox2 - $side} {
+        error "the converter pair's source at $x_x um is not above the converter tail's output bus"
+    }
+    set out_y [expr {($oy1 + $oy2) / 2.0}]
+    keaprim::contact via2 $x_x $out_y
+    set strap [expr {[lindex $source 2] - [lindex $source 0]}]
+    keaprim::vertical m3 $x_x $out_y [expr {[lindex $source 1] + 0.5}] $strap
+    lappend inner [list x m3 [expr {$x_x - $strap / 2.0}] [expr {$bias_top + 0.5}] \
+                       [expr {$x_x + $strap / 2.0}] [expr {$bias_top + 1.0}]]
+
+    # vcm: along the bottom channel to RB, the pair's second gate and the decoupling array
+    set vcm_pin [keaprim::port_box $bias vcm]
+    set vcm_y [expr {$bias_top + $clearance + $track / 2.0}]
+    set vcm_x [centre_x $vcm_pin]
+    keaprim::vertical m3 $vcm_x [lindex $vcm_pin 1] $vcm_y $track
+    keaprim::contact via2 $vcm_x $vcm_y
+    set rb_vcm [keaprim::port_box $input_bias p1]
+    set rb_vcm_x [centre_x $rb_vcm]
+    keaprim::horizontal m2 $vcm_y $rb_vcm_x [expr {max($vcm_x, $vcm_riser)}] $track
+    keaprim::vertical m2 $rb_vcm_x $vcm_y [centre_y $rb_vcm] $track
+    set gate_b [keaprim::port_box $converter gb]
+    keaprim::draw m2 [lindex $gate_b 0] [expr {$vcm_y - $track / 2.0}] [lindex $gate_b 2] [expr {[lindex $gate_b 1] + 0.5}]
+    keaprim::contact via2 $vcm_riser $vcm_y
+    set vcm_top [keaprim::port_box $decoupling top1]
+    set vcm_top_y [centre_y $vcm_top]
+    keaprim::vertical m3 $vcm_riser $vcm_y $vcm_top_y $track
+    stack $vcm_riser $vcm_top_y m3 m4
+    keaprim::horizontal m4 $vcm_top_y $vcm_riser [centre_x $vcm_top] $track
+    lappend inner [list vcm m2 [expr {$vcm_riser - 2.0}] [expr {$vcm_y - $track / 2.0}] \
+                       [expr {$vcm_riser - 1.5}] [expr {$vcm_y + $track / 2.0}]]
+
+    # in: from RB's lower end up the gap beside the compensation site, across
+    # the site to M1's gate, and to the pin at the left edge
+    set rb_in [keaprim::port_box $input_bias n1]
+    set gap_x [expr {$compensation_x - $gap / 2.0}]
+    keaprim::horizontal m2 [centre_y $rb_in] [centre_x $rb_in] $gap_x $track
+    keaprim::vertical m2 $gap_x [centre_y $rb_in] $in_y $track
+    keaprim::horizontal m2 $in_y $gap_x [centre_x $gate_a] 0.3
+    keaprim::contact via2 $gap_x $in_y
+    keaprim::draw m3 [expr {$gap_x - 0.25}] [expr {$in_y - 0.25}] [expr {$gap_x + 0.25}] [expr {$in_y + 0.25}]
+    keaprim::draw m3 $block_left [expr {$in_y - $track / 2.0}] $gap_x [expr {$in_y + $track / 2.0}]
+    dict set pins in [list m3 $block_left [expr {$in_y - $track / 2.0}] [expr {$block_left + 1.0}] \
+                          [expr {$in_y + $track / 2.0}]]
+
+    # on1 and op1 rise from the drain straps over the load to its buses
+    set drain_n [keaprim::port_box $converter da]
+    set drain_p [keaprim::port_box $converter db]
+    set on1_x [centre_x $drain_n]
+    set op1_x [centre_x $drain_p]
+    set on1_bus [keaprim::port_box $load n1]
+    set op1_bus [keaprim::port_box $load n2]
+    keaprim::vertical m3 $on1_x [expr {[lindex $drain_n 3] - 0.5}] [centre_y $on1_bus] $strap
+    keaprim::vertical m3 $op1_x [expr {[lindex $drain_p 3] - 0.5}] [centre_y $op1_bus] $strap
+    keaprim::land $on1_x $load n1
+    keaprim::land $op1_x $load n2
+
+    # each reaches its coupling array on a mirrored branch through the channel below the row
+    set branch_y [expr {[keaprim::top [dict get $converter bbox]] + $channel / 2.0}]
+    foreach x [list $on1_x $op1_x] placed [list $coupling_n $coupling_p] net {on1 op1} {
+        set plate [keaprim::port_box $placed top1]
+        keaprim::draw m3 [expr {$x - 0.25}] [expr {$branch_y - 0.25}] [expr {$x + 0.25}] [expr {$branch_y + 0.25}]
+        keaprim::contact via3 $x $branch_y
+        keaprim::horizontal m4 $branch_y $x [centre_x $plate] $track
+        keaprim::vertical m4 [centre_x $plate] $branch_y [centre_y $plate] $track
+        lappend inner [list $net m3 [expr {$x - $strap / 2.0}] [expr {$branch_y + 0.5}] \
+                           [expr {$x + $strap / 2.0}] [expr {$branch_y + 1.0}]]
+    }
+
+    # buffer gates: from each array's far corner up into the channel above
+    # the row and in to the buffer pair's gate straps at one height
+    set gate_y [expr {$row_top + $channel / 3.0}]
+    set gate_p [keaprim::port_box $buffer ga]
+    set gate_n [keaprim::port_box $buffer gb]
+    set entry_y [expr {max([lindex $gate_p 1], [lindex $gate_n 1]) + 0.5}]
+    if {$entry_y > min([lindex $gate_p 3], [lindex $gate_n 3]) - 0.5} {
+        error "the buffer's gate straps share no height"
+    }
+    lassign [dict get $buffer bbox] bx1 by1 bx2 by2
+    foreach placed [list $coupling_n $coupling_p] strap_box [list $gate_n $gate_p] \
+        entry_x [list [expr {$bx1 - $clearance - $track / 2.0}] [expr {$bx2 + $clearance + $track / 2.0}]] {
+        set plate [keaprim::port_box $placed bottom1]
+        set plate_x [centre_x $plate]
+        keaprim::contact via1 $plate_x [centre_y $plate]
+        keaprim::vertical m2 $plate_x [centre_y $plate] $gate_y $track
+        keaprim::horizontal m2 $gate_y $plate_x $entry_x $track
+        keaprim::vertical m2 $entry_x $gate_y $entry_y $track
+        keaprim::horizontal m2 $entry_y $entry_x [centre_x $strap_box] $track
+    }
+
+    # RG ties each gate to vdd from its ends
+    foreach net {n1 n2} {
+        set end [keaprim::port_box $gate_bias $net]
+        keaprim::draw m2 [lindex $end 0] [lindex $end 1] [lindex $end 2] [expr {$gate_y + $track / 2.0}]
+    }
+
+    # buffer tail: up the gap right of the converter load and in over the buffer
+    set tail_pin [keaprim::port_box $bias tail_buffer]
+    set tail_riser [expr {$axis + $load_half + $trunk_gap / 2.0}]
+    set tail_y [expr {$row_top + 2.0 * $channel / 3.0}]
+    set tail_source [keaprim::port_box $buffer s]
+    set tail_x [centre_x $tail_source]
+    set jog_y [expr {$vcm_y + $track + 0.4}]
+    keaprim::vertical m3 [centre_x $tail_pin] [lindex $tail_pin 1] $jog_y $track
+    keaprim::horizontal m3 $jog_y [centre_x $tail_pin] $tail_riser $track
+    keaprim::vertical m3 $tail_riser $jog_y $tail_y $track
+    stack $tail_riser $tail_y m3 m4
+    keaprim::horizontal m4 $tail_y $tail_riser $tail_x $track
+    stack $tail_x $tail_y m3 m4
+    keaprim::vertical m3 $tail_x $tail_y [expr {[lindex $tail_source 1] + 0.5}] \
+        [expr {[lindex $tail_source 2] - [lindex $tail_source 0]}]
+
+    # outputs: straight up from the buffer's drain straps over its load to
+    # the top edge, widened towards the axis, where the pair has no metal 3
+    # above its drains
+    foreach net {outn outp} port {da db} bus {n1 n2} {
+        lassign [keaprim::port_box $buffer $port] x1 y1 x2 y2
+        if {($x1 + $x2) / 2.0 < $axis} {
+            set x2 [expr {$x1 + $output}]
+        } else {
+            set x1 [expr {$x2 - $output}]
+        }
+        keaprim::draw m3 $x1 $y2 $x2 $block_top
+        keaprim::land [expr {($x1 + $x2) / 2.0}] $buffer_load $bus
+        dict set pins $net [list m3 $x1 [expr {$block_top - $output}] $x2 $block_top]
+    }
+
+    # vdd: a rail along the top edge on metal 4, drops on each side of the
+    # axis to both loads and RG, and a riser down to the bias tree's vdd
+    set drop [expr {$load_half - 6.5}]
+    foreach x [list [expr {$axis - $drop}] [expr {$axis + $drop}]] {
+        set ys [list $rail_y]
+        foreach placed [list $buffer_load $load] {
+            lappend ys [keaprim::land $x $placed p1] [keaprim::land $x $placed p2]
+        }
+        keaprim::vertical m3 $x [tcl::mathfunc::min {*}$ys] $rail_y $track
+        stack $x $rail_y m3 m4
+    }
+    foreach net {p1 p2} x [list [expr {$axis + $drop}] [expr {$axis - $drop}]] {
+        set end [keaprim::port_box $gate_bias $net]
+        set end_x [centre_x $end]
+        set end_y [centre_y $end]
+        keaprim::contact via2 $end_x $end_y
+        keaprim::horizontal m3 $end_y $end_x $x $track
+    }
+    # a vdd trunk in the gap left of the converter load, where the buffer
+    # tail rises on the right, so that both coupling arrays have a quiet
+    # neighbour
+    set gap_vdd [expr {$axis - $load_half - $trunk_gap / 2.0}]
+    keaprim::land $gap_vdd $buffer_load p1
+    keaprim::land $gap_vdd $buffer_load p2
+    keaprim::vertical m3 $gap_vdd $row_y $rail_y $track
+    stack $gap_vdd $rail_y m3 m4
+    keaprim::horizontal m4 $rail_y $gap_vdd $vdd_riser $rail
+    stack $vdd_riser $rail_y m3 m4
+    set bias_vdd [keaprim::port_box $bias vdd]
+    set bias_vdd_x [centre_x $bias_vdd]
+    set vdd_jog_y [expr {$jog_y + $track + 0.4}]
+    keaprim::vertical m3 $vdd_riser $vdd_jog_y $rail_y $track
+    keaprim::horizontal m3 $vdd_jog_y $bias_vdd_x $vdd_riser $track
+    keaprim::vertical m3 $bias_vdd_x [lindex $bias_vdd 1] $vdd_jog_y $track
+
+    # vss: each ring tied to the one below it along the axis, the input row
+    # to the tails' rings in the bias tree, and the decoupling array to the
+    # tail bias array's bottom plate
+    set converter_tail_ring [inner_ring $bias Xtail_converter]
+    tie_rings [expr {[lindex [dict get $converter bbox] 0] + 0.6}] \
+        [dict get $converter ring] bottom $converter_tail_ring top
+    tie_rings [expr {$block_left + [width $report(res_input_bias)] / 2.0}] \
+        [dict get $input_bias ring] bottom $converter_tail_ring top
+    tie_rings $axis [dict get $load ring] bottom [dict get $converter ring] top
+    tie_rings $axis [dict get $buffer ring] bottom [dict get $gate_bias ring] top
+    tie_rings $axis [dict get $buffer_load ring] bottom [dict get $buffer ring] top
+    lassign [ring_side [dict get $load ring] top] y1 y2
+    lassign [ring_side [dict get $gate_bias ring] bottom] y3 y4
+    keaprim::vertical m1 $axis [expr {($y1 + $y2) / 2.0}] [expr {($y3 + $y4) / 2.0}] $track
+
+    set tail_plate [dict get [keaprim::inner_port $bias Xtail_decoupling bottom1 $build] box]
+    set plate [keaprim::port_box $decoupling bottom1]
+    set plate_x [centre_x $tail_plate]
+    set dummy [keaprim::port_box $decoupling dummy]
+    set dummy_y [centre_y $dummy]
+    keaprim::vertical m1 $plate_x [lindex $tail_plate 3] $dummy_y $track
+    stack $plate_x $dummy_y m1 m3
+    keaprim::horizontal m1 $dummy_y $plate_x [centre_x $plate] $track
+    keaprim::vertical m1 [centre_x $plate] $dummy_y [lindex $plate 1] $track
+
+    # the compensation array and its two stubs, CF's top plate on op1
+    # through the bottom channel, CB's on on1 straight to M1's drain strap
+    if {$compensated} {
+        set cf_in [keaprim::port_box $compensation bottom1]
+        set stub_x [expr {[lindex $site 2] - 0.46}]
+        keaprim::horizontal m2 [centre_y $cf_in] [lindex $cf_in 2] $stub_x 0.3
+        keaprim::vertical m2 $stub_x [centre_y $cf_in] $in_y 0.3
+
+        set cb_top [keaprim::port_box $compensation top2]
+        set cb_y [expr {[lindex $cb_top 1] + 0.3}]
+        keaprim::horizontal m4 $cb_y [lindex $cb_top 2] $on1_x $track
+        keaprim::contact via3 $on1_x $cb_y
+
+        set cf_top [keaprim::port_box $compensation top1]
+        set cf_y [centre_y $cf_top]
+        set down_x [expr {$block_left + [width $report(res_input_bias)] / 2.0 + 1.0}]
+        set stub_y [expr {$vcm_y + $track + 0.4}]
+        keaprim::horizontal m4 $cf_y $down_x [centre_x $cf_top] $track
+        keaprim::vertical m4 $down_x $stub_y $cf_y $track
+        keaprim::horizontal m4 $stub_y $down_x $op1_x $track
+        stack $op1_x $stub_y m3 m4
+        keaprim::vertical m3 $op1_x $stub_y [expr {[lindex $drain_p 1] + 0.5}] $strap
+
+        set compensation_dummy [keaprim::port_box $compensation dummy]
+        set cb_bottom [keaprim::port_box $compensation bottom2]
+        set dummy_y [centre_y $compensation_dummy]
+        set x [centre_x $cb_bottom]
+        keaprim::vertical m1 $x $dummy_y [expr {[lindex $cb_bottom 1] + 0.2}] $track
+        stack $x $dummy_y m1 m3
+        set x [expr {[lindex $site 0] + 3.0}]
+        lassign [ring_side $converter_tail_ring top] y1 y2
+        stack $x [expr {($y1 + $y2) / 2.0}] m1 m3
+        keaprim::vertical m3 $x [expr {($y1 + $y2) / 2.0}] $dummy_y $track
+    }
+
+    # probed nets of the bias tree, and the pins along the bottom edge
+    foreach net {tail_gate vcas} {
+        set box [keaprim::port_box $bias $net]
+        keaprim::draw m3 {*}$box
+        lappend inner [list $net m3 {*}$box]
+    }
+    foreach net {vdd vss iref} {
+        set box [keaprim::port_box $bias $net]
+        set layer [keaprim::port_layer $bias $net]
+        keaprim::draw $layer {*}$box
+        dict set pins $net [list $layer {*}$box]
+    }
+
+    set ports [keaprim::block_pins $pins {vdd vss iref in outp outn}]
+    return [dict create inner $inner ports $ports]
+}
+
+set status 0
+foreach block {balun balun_uncomp} {
+    if {[catch {
+        set drawn [balun::build $block]
+        keaprim::assembly_write $block [dict get $drawn inner] $balun::build
+        keaprim::assembly_report $block [file join $balun::build report] \
+            [dict create schematic design/balun/$block.spice ports [dict get $drawn ports]]
+    } message]} {
+        puts stderr "$block: $message"
+        set status 1
+    }
+}
+exit $status
