@@ -181,15 +181,41 @@ proc cell_extracted::run {kept} {
     puts "wrote $path"
 }
 
+# The trim of CF and CB on the laid-out blocks: both extracted whole by
+# signoff, in one netlist.
+proc cell_extracted::layout_trim {} {
+    variable root
+    variable tops
+    variable configuration
+    cd $root
+    foreach top $tops {
+        file delete [file join build extracted $top.spice]
+    }
+    if {[catch {exec signoff extract $configuration {*}$tops 2>@1} output]} {
+        error "signoff extract failed:\n$output"
+    }
+    set lines [list "* [join $tops { and }] extracted from their layouts"]
+    foreach top $tops {
+        set text [cell_text $top [file join build extracted $top.spice] [file join design balun $top.spice]]
+        lappend lines "" [string trimright $text]
+    }
+    set path [file join build layout trim.spice]
+    write $path "[join $lines \n]\n"
+    puts "wrote $path"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set kept {}
+    set command {cell_extracted::run $kept}
     if {[llength $argv] == 2 && [lindex $argv 0] eq "-schematic"} {
         set kept [lindex $argv 1]
+    } elseif {$argv eq "-layout"} {
+        set command cell_extracted::layout_trim
     } elseif {[llength $argv] > 0} {
-        puts stderr "usage: tclsh scripts/cell_extracted.tcl ?-schematic {CELL ...}?"
+        puts stderr "usage: tclsh scripts/cell_extracted.tcl ?-schematic {CELL ...}? | -layout"
         exit 2
     }
-    if {[catch {cell_extracted::run $kept} message]} {
+    if {[catch $command message]} {
         puts stderr "cell_extracted: $message"
         exit 1
     }

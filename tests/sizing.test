@@ -567,20 +567,21 @@ test sizing-ngspice-one-instance {one instance of the trim's side has the capaci
     lmap name {one units} {expr {abs([operating_point::value $figures $name] - 38.0222) < 0.001}}
 } -result {1 1}
 
-# The netlist that the committed sizes were made from: the schematic, or
-# the balun on its extracted cells, which scripts/cell_extracted.tcl
-# writes when it is missing.
+# The netlist that the committed sizes were made from: the schematic, the
+# balun on its extracted cells, or both blocks extracted from their layouts,
+# which scripts/cell_extracted.tcl writes when they are missing.
 proc sizing_test::committed_netlist {sizes} {
     set netlist [dict get $sizes netlist]
     if {$netlist eq "schematic"} {
         return [sizing::schematic]
     }
-    if {$netlist ne "build/cell_extracted/trim.spice"} {
+    set writers {build/cell_extracted/trim.spice {} build/layout/trim.spice -layout}
+    if {![dict exists $writers $netlist]} {
         error "the committed sizes come from $netlist, which no script here writes"
     }
     set path [file join $sizing::root $netlist]
     if {![file exists $path]} {
-        exec tclsh [file join $sizing::root scripts cell_extracted.tcl] 2>@1
+        exec tclsh [file join $sizing::root scripts cell_extracted.tcl] {*}[dict get $writers $netlist] 2>@1
     }
     return [operating_point::read_text $path]
 }

@@ -7,8 +7,14 @@ namespace eval balun {
 
     # clearances between cells and wire widths, in um
     variable channel 3.0
-    variable gap 1.5
-    variable trunk_gap 4.0
+    variable gap 1.0
+    variable trunk_gap 3.5
+
+    # The compensation array stands in a fixed site, so that a new trim of
+    # CF and CB moves no other cell. The site holds sixteen 1 um units with
+    # their dummy ring.
+    variable site_width 18.6
+    variable site_height 22.25
     variable clearance 0.5
     variable track 0.5
     variable output 1.0
@@ -103,6 +109,8 @@ proc balun::build {block} {
     variable channel
     variable gap
     variable trunk_gap
+    variable site_width
+    variable site_height
     variable clearance
     variable track
     variable output
@@ -130,45 +138,41 @@ proc balun::build {block} {
 
     # The axis of the converter and buffer is as far right as the input
     # row needs, and the coupling row must then clear the decoupling array
-    # with room for the vdd and vcm risers between them.
+    # with room for the vdd riser between them.
     set pair_half [expr {[width $report(pair_converter)] / 2.0}]
     set load_half [expr {[width $report(res_load_converter)] / 2.0}]
     set coupling_width [width $report(mim_coupling)]
     set input_axis [expr {$block_left + [width $report(res_input_bias)] + $gap \
-                              + [width $report(mim_compensation)] + $gap + $pair_half}]
+                              + $site_width + $gap + $pair_half}]
     set coupling_reach [expr {$load_half + $trunk_gap + $coupling_width}]
     set axis [expr {max($input_axis, $block_left + $clearance + $coupling_reach)}]
     set coupling_right [expr {$axis + $coupling_reach}]
     set decoupling_left [lindex [dict get $decoupling bbox] 0]
     set vdd_riser [expr {$coupling_right + $clearance + $track / 2.0}]
-    set vcm_riser [expr {$vdd_riser + $track + 0.4}]
-    if {$vcm_riser + $track / 2.0 + $clearance > $decoupling_left + 1e-6} {
+    if {$vdd_riser + $track / 2.0 + $clearance > $decoupling_left + 1e-6} {
         error "the coupling row reaches [format %.3f $coupling_right] um, too near the decoupling array at $decoupling_left um"
     }
 
-    # input row: RB turned over so that its ends face down, CF and CB, the pair
+    # input row: RB turned over so that its ends face down, the compensation
+    # site raised over the input wire, the converter pair
     set converter_x [expr {$axis - $pair_half}]
     set converter [keaprim::place Xconverter pair_converter $converter_x $base $build]
     set input_bias [keaprim::place Xinput_bias res_input_bias $block_left $base $build v]
-    set compensation_x [expr {$block_left + [width $report(res_input_bias)] + $gap}]
-
-    # the input wire crosses the compensation site between the array's metal 2 lines
-    set gate_a [keaprim::port_box $converter ga]
-    lassign [dict get $report(mim_compensation) bbox] cx1 cy1 cx2 cy2
-    set in_offset [expr {10.5 - $cy1}]
-    set in_y [expr {[lindex $gate_a 1] + 4.0}]
-    set compensation_y [expr {$in_y - $in_offset}]
-    if {$compensation_y < $base} {
-        error "the input wire at $in_y um leaves the compensation site below the row"
+    set in_low [expr {$base + $clearance + $track / 2.0}]
+    set site_x [expr {$block_left + [width $report(res_input_bias)] + $gap}]
+    set site_y [expr {$in_low + $track / 2.0 + $clearance}]
+    set site [list $site_x $site_y [expr {$site_x + $site_width}] [expr {$site_y + $site_height}]]
+    if {[width $report(mim_compensation)] > $site_width + 1e-6
+        || [height $report(mim_compensation)] > $site_height + 1e-6} {
+        error "mim_compensation is [width $report(mim_compensation)] by [height $report(mim_compensation)] um,\
+            larger than its $site_width by $site_height um site"
     }
-    set site [list $compensation_x $compensation_y [expr {$compensation_x + $cx2 - $cx1}] \
-                  [expr {$compensation_y + $cy2 - $cy1}]]
     if {$compensated} {
-        set compensation [keaprim::place Xcompensation mim_compensation $compensation_x $compensation_y $build]
+        set compensation [keaprim::place Xcompensation mim_compensation $site_x $site_y $build]
     }
 
     # coupling row: the converter load with RG above it, a coupling array on each side
-    set row_y [expr {max([keaprim::top [dict get $converter bbox]], [lindex $site 3]) + $channel}]
+    set row_y [expr {max([keaprim::top [dict get $converter bbox]] + $channel, [lindex $site 3] + $channel / 2.0 + $track)}]
     set load [keaprim::place Xconverter_load res_load_converter [expr {$axis - $load_half}] $row_y $build]
     set coupling_n [keaprim::place Xcoupling_n mim_coupling \
                         [expr {$axis - $coupling_reach}] $row_y $build 180]
@@ -208,7 +212,8 @@ proc balun::build {block} {
     lappend inner [list x m3 [expr {$x_x - $strap / 2.0}] [expr {$bias_top + 0.5}] \
                        [expr {$x_x + $strap / 2.0}] [expr {$bias_top + 1.0}]]
 
-    # vcm: along the bottom channel to RB, the pair's second gate and the decoupling array
+    # vcm: along the bottom channel to RB, the pair's second gate and the
+    # decoupling array, whose top plate spine is carried down on metal 4
     set vcm_pin [keaprim::port_box $bias vcm]
     set vcm_y [expr {$bias_top + $clearance + $track / 2.0}]
     set vcm_x [centre_x $vcm_pin]
@@ -216,31 +221,33 @@ proc balun::build {block} {
     keaprim::contact via2 $vcm_x $vcm_y
     set rb_vcm [keaprim::port_box $input_bias p1]
     set rb_vcm_x [centre_x $rb_vcm]
-    keaprim::horizontal m2 $vcm_y $rb_vcm_x [expr {max($vcm_x, $vcm_riser)}] $track
+    set vcm_top [keaprim::port_box $decoupling top1]
+    set spine_x [centre_x $vcm_top]
+    keaprim::horizontal m2 $vcm_y $rb_vcm_x [expr {max($vcm_x, $spine_x)}] $track
     keaprim::vertical m2 $rb_vcm_x $vcm_y [centre_y $rb_vcm] $track
     set gate_b [keaprim::port_box $converter gb]
     keaprim::draw m2 [lindex $gate_b 0] [expr {$vcm_y - $track / 2.0}] [lindex $gate_b 2] [expr {[lindex $gate_b 1] + 0.5}]
-    keaprim::contact via2 $vcm_riser $vcm_y
-    set vcm_top [keaprim::port_box $decoupling top1]
-    set vcm_top_y [centre_y $vcm_top]
-    keaprim::vertical m3 $vcm_riser $vcm_y $vcm_top_y $track
-    stack $vcm_riser $vcm_top_y m3 m4
-    keaprim::horizontal m4 $vcm_top_y $vcm_riser [centre_x $vcm_top] $track
-    lappend inner [list vcm m2 [expr {$vcm_riser - 2.0}] [expr {$vcm_y - $track / 2.0}] \
-                       [expr {$vcm_riser - 1.5}] [expr {$vcm_y + $track / 2.0}]]
+    stack $spine_x $vcm_y m2 m4
+    keaprim::draw m4 [lindex $vcm_top 0] $vcm_y [lindex $vcm_top 2] [lindex $vcm_top 1]
+    lappend inner [list vcm m2 [expr {$spine_x - 3.0}] [expr {$vcm_y - $track / 2.0}] \
+                       [expr {$spine_x - 2.5}] [expr {$vcm_y + $track / 2.0}]]
 
-    # in: from RB's lower end up the gap beside the compensation site, across
-    # the site to M1's gate, and to the pin at the left edge
+    # in: from RB's lower end along the bottom of the row under the
+    # compensation site, up the gap beside the pair to M1's gate, and over
+    # RB to the pin at the left edge
     set rb_in [keaprim::port_box $input_bias n1]
-    set gap_x [expr {$compensation_x - $gap / 2.0}]
-    keaprim::horizontal m2 [centre_y $rb_in] [centre_x $rb_in] $gap_x $track
-    keaprim::vertical m2 $gap_x [centre_y $rb_in] $in_y $track
-    keaprim::horizontal m2 $in_y $gap_x [centre_x $gate_a] 0.3
-    keaprim::contact via2 $gap_x $in_y
-    keaprim::draw m3 [expr {$gap_x - 0.25}] [expr {$in_y - 0.25}] [expr {$gap_x + 0.25}] [expr {$in_y + 0.25}]
-    keaprim::draw m3 $block_left [expr {$in_y - $track / 2.0}] $gap_x [expr {$in_y + $track / 2.0}]
-    dict set pins in [list m3 $block_left [expr {$in_y - $track / 2.0}] [expr {$block_left + 1.0}] \
-                          [expr {$in_y + $track / 2.0}]]
+    set gate_a [keaprim::port_box $converter ga]
+    set rise_x [expr {[lindex $site 2] + $gap / 2.0}]
+    set entry_in [expr {[lindex $gate_a 1] + 0.5}]
+    set rb_in_y [centre_y $rb_in]
+    keaprim::vertical m2 [centre_x $rb_in] $rb_in_y $in_low $track
+    keaprim::horizontal m2 $in_low [centre_x $rb_in] $rise_x $track
+    keaprim::vertical m2 $rise_x $in_low $entry_in $track
+    keaprim::horizontal m2 $entry_in $rise_x [centre_x $gate_a] 0.3
+    stack [centre_x $rb_in] $rb_in_y m2 m3
+    keaprim::draw m3 $block_left [expr {$rb_in_y - $track / 2.0}] [centre_x $rb_in] [expr {$rb_in_y + $track / 2.0}]
+    dict set pins in [list m3 $block_left [expr {$rb_in_y - $track / 2.0}] [expr {$block_left + 1.0}] \
+                          [expr {$rb_in_y + $track / 2.0}]]
 
     # on1 and op1 rise from the drain straps over the load to its buses
     set drain_n [keaprim::port_box $converter da]
@@ -255,7 +262,7 @@ proc balun::build {block} {
     keaprim::land $op1_x $load n2
 
     # each reaches its coupling array on a mirrored branch through the channel below the row
-    set branch_y [expr {[keaprim::top [dict get $converter bbox]] + $channel / 2.0}]
+    set branch_y [expr {$row_y - $channel / 2.0}]
     foreach x [list $on1_x $op1_x] placed [list $coupling_n $coupling_p] net {on1 op1} {
         set plate [keaprim::port_box $placed top1]
         keaprim::draw m3 [expr {$x - 0.25}] [expr {$branch_y - 0.25}] [expr {$x + 0.25}] [expr {$branch_y + 0.25}]
@@ -357,7 +364,7 @@ proc balun::build {block} {
     set vdd_jog_y [expr {$jog_y + $track + 0.4}]
     keaprim::vertical m3 $vdd_riser $vdd_jog_y $rail_y $track
     keaprim::horizontal m3 $vdd_jog_y $bias_vdd_x $vdd_riser $track
-    keaprim::vertical m3 $bias_vdd_x [lindex $bias_vdd 1] $vdd_jog_y $track
+    keaprim::vertical m3 $bias_vdd_x [lindex $bias_vdd 3] $vdd_jog_y $track
 
     # vss: each ring tied to the one below it along the axis, the input row
     # to the tails' rings in the bias tree, and the decoupling array to the
@@ -388,18 +395,21 @@ proc balun::build {block} {
     # through the bottom channel, CB's on on1 straight to M1's drain strap
     if {$compensated} {
         set cf_in [keaprim::port_box $compensation bottom1]
-        set stub_x [expr {[lindex $site 2] - 0.46}]
-        keaprim::horizontal m2 [centre_y $cf_in] [lindex $cf_in 2] $stub_x 0.3
-        keaprim::vertical m2 $stub_x [centre_y $cf_in] $in_y 0.3
+        keaprim::contact via1 [centre_x $cf_in] [centre_y $cf_in]
+        keaprim::horizontal m2 [centre_y $cf_in] [expr {[centre_x $cf_in] - 0.1}] $rise_x 0.3
+        keaprim::vertical m2 $rise_x [centre_y $cf_in] $entry_in $track
 
         set cb_top [keaprim::port_box $compensation top2]
-        set cb_y [expr {[lindex $cb_top 1] + 0.3}]
+        set cb_y [expr {max([lindex $cb_top 1], [lindex $drain_n 1]) + 0.5}]
+        if {$cb_y > min([lindex $cb_top 3], [lindex $drain_n 3]) - 0.5} {
+            error "CB's top plate spine and M1's drain strap share no height"
+        }
         keaprim::horizontal m4 $cb_y [lindex $cb_top 2] $on1_x $track
         keaprim::contact via3 $on1_x $cb_y
 
         set cf_top [keaprim::port_box $compensation top1]
         set cf_y [centre_y $cf_top]
-        set down_x [expr {$block_left + [width $report(res_input_bias)] / 2.0 + 1.0}]
+        set down_x [expr {[lindex $site 0] - $gap / 2.0}]
         set stub_y [expr {$vcm_y + $track + 0.4}]
         keaprim::horizontal m4 $cf_y $down_x [centre_x $cf_top] $track
         keaprim::vertical m4 $down_x $stub_y $cf_y $track
