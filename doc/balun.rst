@@ -404,7 +404,7 @@ from the kit's model file and requires one value of each in every bin,
 long-channel 4kT (2/3) gm in its place gave 7.49 nV/rtHz instead of 9.78,
 24 % below the bench, on the directly coupled balun of revision bbab3ba.
 
-At revision c0bfec1, ``tclsh scripts/noise_hand.tcl tt 27`` gave the terms
+At revision 715c286, ``tclsh scripts/noise_hand.tcl tt 27`` gave the terms
 below. The last column is the same term in the simulator's noise summary,
 which the script prints from its summary run, summed in power over the
 fingers or resistor parts of the term and over every noise source of a
@@ -414,63 +414,75 @@ FET.
 Term    Density          Transfer   Hand        Share of the  Simulator
         A^2/Hz           V^2/A^2    nV/rtHz     hand power    nV/rtHz
 ======  ===============  =========  ==========  ============  ==========
-R4      1.038e-22        22762      1.537       1.96 %        1.522
-R5      1.038e-22        22762      1.537       1.96 %        1.521
-M4      1.572e-22        22762      1.892       2.97 %        1.953
-M5      1.572e-22        22762      1.892       2.97 %        1.955
-RG4     3.312e-25        301460     0.316       0.08 %        0.305
-RG5     3.312e-25        303250     0.317       0.08 %        0.312
-R1      2.767e-23        265170     2.709       6.10 %        2.647
-R2      2.767e-23        268360     2.725       6.17 %        2.613
-M1      1.753e-22        266700     6.837       38.85 %       6.509
-M2      1.753e-22        266700     6.837       38.85 %       6.684
-total                               10.970                    10.804
+R4      1.090e-22        21119      1.517       3.31 %        1.506
+R5      1.090e-22        21119      1.517       3.31 %        1.505
+M4      1.417e-22        21119      1.730       4.30 %        1.745
+M5      1.417e-22        21119      1.730       4.30 %        1.748
+RG4     3.311e-25        117080     0.197       0.06 %        0.185
+RG5     3.311e-25        118600     0.198       0.06 %        0.196
+R1      3.945e-23        70271      1.665       3.99 %        1.632
+R2      3.945e-23        70741      1.671       4.01 %        1.513
+M1      3.782e-22        70499      5.164       38.33 %       4.656
+M2      3.782e-22        70499      5.164       38.33 %       4.983
+total                               8.340                     8.080
 ======  ===============  =========  ==========  ============  ==========
 
 ==================  ===========  ======  ======  ==========
 Node                R            C, fF   CC, fF  abs(Z), ohm
 ==================  ===========  ======  ======  ==========
-``outn``, ``outp``  159.75 ohm   514.5           150.9
-``on1``             599.06 ohm   43.4            533.0
-``op1``             599.06 ohm   24.9            536.2
-``buffer_gate_p``   50.06 kohm   83.8    1862    543.8
-``buffer_gate_n``   50.06 kohm   83.8    1862    545.4
+``outn``, ``outp``  152.04 ohm   514.3           145.3
+``on1``             420.18 ohm   81.4            350.9
+``op1``             420.18 ohm   62.9            352.1
+``buffer_gate_p``   50.06 kohm   80.6    1199.9  424.5
+``buffer_gate_n``   50.06 kohm   80.6    1199.9  427.2
 ==================  ===========  ======  ======  ==========
 
 abs(Z) of a converter output is its driving-point impedance with the
-coupling and the gate, and that of a gate is abs(Zg). abs(Zc) is 513 ohm on
-``op1`` and 510 ohm on ``on1``, so the coupling passes 95.7 % of the
-converter output's voltage to the gate. gm is 6.692 mS on each side.
+coupling and the gate, and that of a gate is abs(Zg). abs(Zc) is 329.9 ohm
+on ``op1`` and 328.8 ohm on ``on1``, so the coupling passes 93.7 % of the
+converter output's voltage to the gate. gm is 5.547 mS on each side.
 
-RG4 and RG5 together are 0.17 % of the hand power and 0.08 % of its
+RG4 and RG5 together are 0.11 % of the hand power and 0.06 % of its
 amplitude. The bench comparison cannot see them, so no test removes them
 from the sum. The test ``noise-hand-terms`` instead holds each of the ten
 terms to the simulator's within 10 % in amplitude, which catches a factor
 of 2 in the power of any one of them, and ``noise-hand-terms-doubled`` and
 ``noise-hand-terms-halved`` show that RG5 doubled and RG4 halved are found.
+Note that the M1 term of the simulator lies 9.8 % below the hand's, close
+to that bound, for the reason given below.
 
 The summary also gives the size of what the hand value leaves out. The
-simulator's other sources are 2.9 % of its power. Of these, the noise of
+simulator's other sources are 4.8 % of its power. Of these, the noise of
 ``vcm``, which reaches the gate of M2 from ``res_vcm`` and from the mirror
-that pulls ``vcm``, is 2.8 %, the tails 0.06 % and RB 0.05 %. Within the
+that pulls ``vcm``, is 4.4 %, the tails 0.28 % and RB 0.09 %. Within the
 FET terms of the simulator, flicker noise and the series and body
-resistances of the four pair devices are 0.07 % of the power.
+resistances of the four pair devices are 0.06 % of the power.
 
-Within the terms, the hand value puts M4 and M5 3 % low in amplitude,
-because it leaves out the velocity saturation factors of rnoia and rnoib.
-It puts R1, R2, M1 and M2 2 to 5 % high, 3.5 % on average. A separate AC
-run at tt, 27 C, with a differential test current into the converter
-outputs, which the script does not make, places 1.7 % of this in the
-converter outputs and 1.6 % in the buffer's gain. The converter outputs
-have 1.1 % more conductance than the hand value gives, because the Cgd of
-M1 and M2 feeds them back to ``in`` and ``vcm``, which the source's 10 pF
-and CD hold at AC ground only in part. They also have 7 to 9 fF more
-capacitance, of which 7.4 fF is the end capacitance of R1 or R2. The
-buffer's gain is lowered by the feedback of the outputs through the Cgd of
-M4 and M5, which also puts R4 and R5 1 % high. RG4 and RG5 are 1 to 5 %
-high against the simulator at the three tt points. The resistance of their
-chains leaves out the body's temperature coefficient, which is 1.8 % at
-65 C.
+The hand value leaves out the velocity saturation terms of rnoia and
+rnoib. Against the simulator it puts M4 and M5 1 % low in amplitude and
+R4 and R5 1 % high. The simulator's terms of R1 and M2 lie 2.0 % and 3.5 %
+below the hand's, and those of R2 and M1 9.5 % and 9.8 % below. The hand
+value holds ``in`` and ``vcm`` at AC ground, while the source's 10 pF and
+CD hold them there only in part, and the Cgd and gate-source capacitance
+of M1 and M2 couple the converter outputs and x into them. An ngspice AC
+run at tt, 27 C of the script's netlist and header at revision 715c286,
+with the noise bench's elements, the input source off and a unit current
+at 500 MHz, gave the transfers of R1, R2, M1 and M2 as a current into
+``on1``, into ``op1``, from ``on1`` to x and from ``op1`` to x. They lie
+3.9 %, 18.0 %, 17.0 % and 5.1 % below the hand's in power. With 1 uF added
+from ``vcm`` and from ``in`` to vss, all four lie 2.9 to 3.2 % below, the
+same on both sides. The decks of this run were not kept. At revision
+c0bfec1, before the balun was sized on its extracted cells, a differential
+AC run placed the hand value's excess on these terms in the conductance
+and capacitance of the converter outputs, among them the end capacitance
+of R1 and R2, and in the buffer's gain, which the Cgd of M4 and M5 lowers.
+That run was not made again, so the part common to both sides at revision
+715c286, 1.5 % in amplitude, is not split.
+
+RG4 and RG5 are 6 to 8 % and 1 to 2 % high against the simulator at the
+three tt points. RG4 lies on the side of ``op1``, as R2 does. The
+resistance of their chains leaves out the body's temperature coefficient,
+which is 1.8 % at 65 C.
 
 The script refuses a buffer whose gates are neither on ``op1`` and ``on1``
 nor coupled to them through capacitors, a coupled gate whose bias chain
@@ -478,30 +490,31 @@ ends elsewhere than at vdd, a bias segment of a resistor whose parts it
 does not know, and any resistor, capacitor, gate, drain or source on its
 nodes that its terms do not cover. The directly coupled buffer still
 works. With the coupling and the gate bias removed and the buffer's gates
-on ``op1`` and ``on1``, the same run gives 11.425 nV/rtHz against 11.251
-from the bench (test ``noise-hand-direct``).
+on ``op1`` and ``on1``, the run of the test ``noise-hand-direct`` gives
+8.644 nV/rtHz against 8.375 from the bench at revision 715c286.
 
 The table compares the bench's figure with the hand value at the six
 points. The figures were printed by ``signoff sim signoff/keaprim.toml
-noise --schematic`` at revision c0bfec1, the hand values by ``tclsh
-scripts/noise_hand.tcl`` at the same revision, whose own noise run gives
-the same figures.
+noise --schematic --samples 0 --at temp=0,65`` at revision 715c286, the
+hand values by ``tclsh scripts/noise_hand.tcl CORNER TEMP`` at the same
+revision, whose own noise run gives the same figures.
 
 ==========  ===========  ===========  ======
 Point       Bench        Hand         Ratio
             nV/rtHz      nV/rtHz
 ==========  ===========  ===========  ======
-tt, 0 C     10.834       10.972       0.987
-tt, 65 C    10.828       11.029       0.982
-ss, 0 C     12.545       12.795       0.980
-ss, 65 C    12.501       12.811       0.976
-ff, 0 C     8.929        8.953        0.997
-ff, 65 C    8.962        9.051        0.990
+tt, 0 C     8.116        8.349        0.972
+tt, 65 C    8.055        8.354        0.964
+ss, 0 C     9.377        9.727        0.964
+ss, 65 C    9.160        9.585        0.956
+ff, 0 C     6.722        6.825        0.985
+ff, 65 C    6.761        6.929        0.976
 ==========  ===========  ===========  ======
 
 The test ``noise-hand`` holds the bench at tt, 27 C to the hand value within
 5 % in amplitude, which catches a factor of 2 in power and a missing or
-doubled M1 or M2 term. Further tests show that an operating point or a
+doubled M1 or M2 term. At revision 715c286 the bench lies 3.1 % below the
+hand value there. Further tests show that an operating point or a
 noise summary without a value or with a value that is no number fails, and
 that the script refuses the netlists above and a model that the kit's file
 does not hold.
@@ -522,7 +535,8 @@ Buffer coupling
 
 The output errors are set mostly by the buffer, and the buffer needs a
 cascoded tail with room to work (finding R2). Three ways of biasing the
-buffer gates were run on the sized balun at ss, high R, 0 C and 65 C.
+buffer gates were run on the balun as sized at revision 7e7cf84, at ss,
+high R, 0 C and 65 C.
 
 ==========  ===============================================================
 Variant     Netlist
@@ -539,7 +553,10 @@ The figures below come from ``signoff sim signoff/keaprim.toml BENCH
 ``supply`` and ``headroom`` at revision 7e7cf84, the direct and bleed
 variants with ``design/balun/balun.spice`` changed as the table above says.
 Room is Vds less Vdsat of one finger, in mV. The variants' netlists are not
-kept, because no test uses them.
+kept, because no test uses them. The balun has been sized again since, on
+its extracted cells, with other tails, pairs and loads, so the AC columns
+are not the present design's. Its present figures are in sections
+"Operating point" and "Figures on the schematic".
 
 ===================================  ======  ======  ======  ======  ======  ======
 Figure                               AC      AC      direct  direct  bleed   bleed
@@ -593,7 +610,9 @@ Sizing within 4 mA
 
 This section records the sizing on the schematic. The balun was sized
 again on its extracted cells (section "Closure on the extracted cells"),
-so the tables here, each naming its revision, give the earlier sizes.
+so the tables of the steps, each naming its revision, give the earlier
+sizes. The split by stage and the supply current at the end of the
+section are those of the present sizes.
 
 Gain is lowest at ff, low R, 65 C and bandwidth at ss, high R, 65 C, and
 scaling every load by s multiplies gain by s^2 and divides bandwidth by s
@@ -660,49 +679,56 @@ cascode bias diode 10 um                      6     7.50   1.179  3.29       3.9
 A tail mirror of 2 um fingers for 1.1 mA from 100 uA would need 72 units,
 more than the 64 that one mirror row takes, and was not run.
 
-The stages deck at revision 7e7cf84 gives the split of gain and bandwidth
-between the stages. The buffer holds the gain near unity and drives the
-500 fF loads, and the converter carries the gain.
+The split of gain and bandwidth between the stages was printed by
+``signoff sim signoff/keaprim.toml stages --schematic --samples 0 --at
+temp=0,65`` at revision 715c286. The converter carries the gain, and the
+buffer, whose figures include the coupling divider, loses 1.1 to 3.9 dB
+while it drives the 500 fF loads.
 
 ==========  =========  =========  =========  =========
 Point       Converter  Converter  Buffer     Buffer
             dB         GHz        dB         GHz
 ==========  =========  =========  =========  =========
-tt, 0 C     10.81      2.456      0.27       2.000
-tt, 65 C    9.96       2.419      -0.72      1.944
-ss, 0 C     11.48      2.068      1.00       1.768
-ss, 65 C    10.63      2.039      0.02       1.719
-ff, 0 C     9.91       2.991      -0.71      2.327
-ff, 65 C    9.08       2.945      -1.69      2.263
+tt, 0 C     13.50      2.995      -1.90      2.092
+tt, 65 C    12.36      2.971      -2.81      2.032
+ss, 0 C     14.11      2.576      -1.08      1.847
+ss, 65 C    12.84      2.569      -2.00      1.794
+ff, 0 C     12.67      3.557      -2.97      2.438
+ff, 65 C    11.64      3.523      -3.88      2.368
 ==========  =========  =========  =========  =========
 
 The two poles are budgeted jointly (finding R16). Taken as single poles at
-2.039 and 1.719 GHz, the stages of ss, 65 C give (1 + (f/p1)^2)(1 +
-(f/p2)^2) = 1.908 at 1.15 GHz, below 2, and reach 2 at 1.199 GHz, against
-the 1.178 GHz that the ``ac`` bench measures. The difference of 1.8 % is
-the stages' departure from single poles, mostly the zero of CF.
+2.569 and 1.794 GHz, the stages of ss, 65 C give (1 + (f/p1)^2)(1 +
+(f/p2)^2) = 1.950 at the 1.321 GHz that the ``ac`` bench measures there
+(``signoff sim signoff/keaprim.toml ac --schematic --samples 0 --at
+temp=0,65`` at the same revision), and reach 2 at 1.351 GHz. The
+difference of 2.2 % is the stages' departure from single poles, whose
+parts were not studied at this revision.
 
 The supply current at the six points, from ``signoff sim
-signoff/keaprim.toml supply --schematic --at temp=0,65 --samples 0`` at
-revision 7e7cf84, with the tails apart from the rest (finding R13):
+signoff/keaprim.toml supply --schematic --samples 0 --at temp=0,65`` at
+revision 715c286, with the tails apart from the rest (finding R13):
 
 ==========  =========  =========  =========  =========
 Point       Converter  Buffer     Rest       Supply
             tail, mA   tail, mA   mA         mA
 ==========  =========  =========  =========  =========
-tt, 0 C     1.2245     2.2430     0.1843     3.6519
-tt, 65 C    1.2555     2.2988     0.1874     3.7417
-ss, 0 C     1.1885     2.1771     0.1800     3.5456
-ss, 65 C    1.2214     2.2359     0.1834     3.6407
-ff, 0 C     1.2614     2.3105     0.1887     3.7606
-ff, 65 C    1.2923     2.3664     0.1917     3.8504
+tt, 0 C     2.2189     1.4114     0.1821     3.8123
+tt, 65 C    2.2432     1.4267     0.1833     3.8532
+ss, 0 C     2.1904     1.3934     0.1803     3.7640
+ss, 65 C    2.2175     1.4103     0.1817     3.8095
+ff, 0 C     2.2468     1.4291     0.1838     3.8598
+ff, 65 C    2.2696     1.4435     0.1849     3.8981
 ==========  =========  =========  =========  =========
 
-The tails run from 1 % below to 8 % above their 1.2 and 2.2 mA. At ff,
-65 C the outputs of ``mirror_reference`` and ``mirror_pfet`` that feed the
-tail reference sit 0.33 V and 0.26 V further from the rail than their
-diodes, against less than 0.05 V at ss, 0 C. The margin to the 4 mA row is
-0.15 mA at ff, 65 C.
+The tails run from 0.5 % below to 3.2 % above their 2.2 and 1.4 mA. At
+ff, 65 C the outputs of ``mirror_reference`` and ``mirror_pfet`` that feed
+the tail reference sit 0.34 V and 0.24 V further from the rail than their
+diodes, while at ss, 0 C the first sits 0.03 V further and the second
+0.08 V nearer (``signoff sim signoff/keaprim.toml headroom --schematic
+--samples 0`` with ``--corner ff --at temp=65`` and ``--corner ss --at
+temp=0`` at the same revision). The margin to the 4 mA row is 0.10 mA at
+ff, 65 C.
 
 Sizing of CF and CB
 -------------------
@@ -906,38 +932,56 @@ Equation 2-6 agreement
 
 The balance benches of ``signoff sim signoff/keaprim.toml balance_uncomp``
 and ``balance`` with ``--schematic --at temp=0,65 --samples 0`` at revision
-7e7cf84 printed the figures below. The measured error is
-``uncomp_over_pred`` times ``pred_deg``.
+715c286 printed the figures below. The measured error is
+``uncomp_over_pred`` times ``pred_deg``, with the sign of ``uncomp_sign``.
 
 ==========  ======  =======  ======  =====  =========  ======  =====
 Point       Cx      Overlap  gm      Pred.  Uncomp.    Uncomp  Comp
             fF      fF       mS      deg    error deg  ratio   ratio
 ==========  ======  =======  ======  =====  =========  ======  =====
-tt, 0 C     57.07   28.78    6.681   2.614  -3.04      1.165   0.103
-tt, 65 C    57.87   28.79    5.901   3.001  -3.64      1.212   0.067
-ss, 0 C     66.35   27.78    6.418   3.163  -3.71      1.172   0.331
-ss, 65 C    67.30   27.78    5.672   3.631  -4.55      1.252   0.098
-ff, 0 C     47.18   29.83    6.955   2.076  -2.42      1.167   0.111
-ff, 65 C    47.83   29.84    6.146   2.381  -2.84      1.192   0.233
+tt, 0 C     122.74  53.46    14.385  2.611  -2.36      0.904   0.006
+tt, 65 C    124.11  53.47    12.521  3.033  -2.63      0.866   0.068
+ss, 0 C     142.66  51.60    13.980  3.123  -2.97      0.951   0.125
+ss, 65 C    144.31  51.60    12.135  3.639  -3.33      0.915   0.032
+ff, 0 C     101.49  55.40    14.800  2.098  -1.76      0.839   0.100
+ff, 65 C    102.59  55.41    12.917  2.430  -1.96      0.806   0.145
 limit                                                  0.6667  1.0
                                                        to 1.5
 ==========  ======  =======  ======  =====  =========  ======  =====
 
-Both rows are met at all six points on the schematic. The ratio stays above
-1 because the gate overlap of the converter tail's cascode loads ``x`` as a
-junction would, yet Cx as the specification defines it counts only the
-junctions. Its drains are on ``x`` and its gates on ``vcas``, an AC ground.
-gmb and the gate-drain term of M1 pull the other way (finding R10).
+Both rows are met at all six points on the schematic. The ratio lies below
+1 at every point, from 0.806 at ff, 65 C to 0.951 at ss, 0 C. The gate
+overlap of the converter tail's cascode loads ``x`` as a junction would and
+raises the measured error, yet Cx as the specification defines it counts
+only the junctions. Its drains are on ``x`` and its gates on ``vcas``, an
+AC ground. gmb and the gate-drain term of M1 pull the other way (finding
+R10), and at the present sizes they outweigh the overlap. At tt, 27 C
+``tclsh scripts/size_balun.tcl -sizes build/sizing/sizes_schematic.tcl``
+at revision 715c286 gives 1.605 deg at 850 MHz for the equation 2-10 term
+of the 35.5 fF Cgd of M1, against 2.787 deg from equation 2-6 for a Cx of
+123.3 fF, and a gmb/gm of 0.122.
+
+The same run shows that the compensation does not hold at every corner
+crossing on the schematic. Its check of CF and CB at 1 and 8 units gives a
+``comp_over_pred`` of 1.15 at ff, high R and C, 65 C, where the
+converter's own phase error is 2.93 deg against a prediction of 2.55 deg,
+and 0.93 at the same corner at 0 C. The script therefore exits with
+status 1 and writes no file. The crossings are not among the points of
+the schematic's rows, and on the extracted cells, whose Cx includes the
+wiring of ``x``, the committed sizes file gives 0.624 at the same point
+(section "Sizing of CF and CB").
 
 At revision 0068ae6 the row missed at four points, with ratios up to 1.733
 at ss, 65 C. The tail fingers were then 8 um wide and 1 um long, so their
 overlap of 44 to 48 fF was half of Cx, and the converter tail's cascode,
 with the diode of ``mirror_cascode_bias`` 9 um long, had only 84 mV of room
 at ss, 65 C, so its inner net loaded ``x`` more as the temperature rose.
-The sizing of the previous section halved the width of the tail fingers and
-gave the cascode a shorter channel, which lowered the overlap to 28 to 30
-fF, and the 11 um diode left the cascode 128 mV or more. The ratio now
-moves by 0.08 between 0 C and 65 C at ss, against 0.30 at revision 0068ae6.
+The sizing on the schematic halved the width of the tail fingers and gave
+the cascode a shorter channel, which lowered the overlap to 28 to 30 fF at
+revision 7e7cf84, and the 11 um diode left the cascode 128 mV or more. At
+the present sizes the overlap is 51.6 to 55.4 fF against a Cx of 101 to
+144 fF. The ratio now moves by 0.04 between 0 C and 65 C at ss, against
+0.30 at revision 0068ae6.
 
 Isolation of the library cells
 ------------------------------
@@ -1290,19 +1334,27 @@ it, the magnitude error 0.33 % at the same point and the supply current
 ``comp_over_pred`` 0.635, at ff, high R and C, 65 C. The wiring between
 the cells is still ideal, and the margins are for it.
 
-``uncomp_over_pred`` misses at 13 of the 14 points, from 0.125 at ff, high
-R and C, 65 C to 0.677 at ss, 1.425 V, 65 C, while the schematic meets it
-with 0.806 at worst (section "Figures on the schematic"). Two effects of
-the extracted cells take the uncompensated error below equation 2-6. Cx
-counts all wiring on ``x``, 91.7 fF of 215 fF at tt, 27 C, and 41.3 fF of
-it lies between ``s`` and the two drains inside ``pair_converter``, which
-carry the signal and do not act as a capacitance to ground. At ff, high R
-and C, 65 C the pair also has only 0.24 V from drain to source, the
-least of all points, where equation 2-6, which takes M2 in saturation,
-holds least. Before the sizing, at step 3, the ratio missed at 6 of the
-14 points, 0.599 at worst at ff, 0 C. The row is judged on the extracted ``balun_uncomp`` once its layout
-exists, and until then it is listed in ``signoff/pending`` with these
-figures. Mending it needs either a converter pair with less coupling from
+``uncomp_over_pred`` misses at 13 of the 14 points of the table, from 0.125
+at ff, high R and C, 65 C to 0.677 at ss, 1.425 V, 65 C, while the
+schematic meets it with 0.806 at worst (section "Figures on the
+schematic"). Since revision 39b7f40 the study's netlists hold the laid-out
+bias tree, extracted whole, in place of its cells. At revision 715c286 the
+worst point alone was run again, by ``tclsh scripts/cell_extracted.tcl``
+and ``signoff sim signoff/cell_extracted.toml balance_uncomp --samples 0
+--corner ff_high --at temp=65``, and gave 0.1306 against 0.125 in the
+table. Its Cx of 196.1 fF is 1.1 fF above that of revision fbb7759, as
+section "Sizing of CF and CB" explains. The other points of the table were
+not run again. Two effects of the extracted cells take the uncompensated
+error below equation 2-6. Cx counts all wiring on ``x``, 91.7 fF of 215 fF
+at tt, 27 C, and 41.3 fF of it lies between ``s`` and the two drains inside
+``pair_converter``, which carry the signal and do not act as a capacitance
+to ground. At ff, high R and C, 65 C the pair also has only 0.24 V from
+drain to source, the least of all points, where equation 2-6, which takes
+M2 in saturation, holds least. Before the sizing, at step 3, the ratio
+missed at 6 of the 14 points, 0.599 at worst at ff, 0 C. The row is judged
+on the extracted ``balun_uncomp`` once its layout exists, and until then it
+is listed in ``signoff/pending`` with the figure of the run at revision
+715c286. Mending it needs either a converter pair with less coupling from
 its source to its drains or a prediction that counts that coupling apart,
 and neither was done here.
 
