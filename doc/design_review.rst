@@ -448,3 +448,105 @@ the fixes.
        both pairs and hold them to the redrawn pairs' couplings per um of
        gate. The re-trim on the extracted balun sees this coupling and set
        CF to one unit with 0.05 deg at tt, 27 C.
+
+Review of the Cx count and the top-level budgets
+------------------------------------------------
+
+The plan's sections on sizing and layout were changed after the balun was
+closed on its extracted cells and the bias tree was signed off, so that
+Cx for equation 2-6 counts only the capacitance from x to AC ground. A
+review of that change against the project's figures found the cases
+below. The plan was corrected, and no requirement was eased. None of the
+cases is covered at revision 715c286. Each row names the planned test or
+run that is to cover it.
+
+.. list-table:: Cases of the review of the Cx count and the top-level budgets
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R23
+     - The new count left out the gate overlap on x, 53.46 fF, most of it
+       the converter tail's cascode, whose gates are on ``vcas``, held to
+       AC ground by 2 pF, 94 ohm at 850 MHz. Wiring from x to ``vcas``
+       was counted all the same, so one class of capacitance to AC ground
+       was taken and another dropped, and the plan's expected ratio of
+       0.85 rested on that choice. With both counted, Cx at tt, cold is
+       193.5 fF, equation 2-6 gives 4.12 deg and ``uncomp_over_pred``
+       falls to 0.61, under its 0.6667 floor, and 5 of the 6 points miss.
+     - serious
+     - Every capacitance from x to a net at AC ground counts alike,
+       whether junction, gate overlap, capacitor or wiring. The gate terms
+       of M1 and M2 cancel as the thesis takes them, so wiring from x to
+       ``vcm`` counts as to ground and wiring to ``in`` with a negative
+       sign. The rule is fixed, and tested class by class, before any
+       ratio is looked at. The row is then mended in the design or
+       recorded as out of reach.
+     - Not covered yet. The per-class Cx cases, each a netlist with a
+       known capacitance of one class on x, are to cover the count, and
+       the ``prediction_agreement`` row on the extracted
+       ``balun_uncomp`` the ratio.
+   * - R24
+     - Without the overlap the new count broke the ``compensation`` row
+       at a corner crossing. At ff, high R and C, hot the trimmed
+       converter is 3.02 deg out, and a Cx of 120.6 fF gives a prediction
+       of 2.98 deg and a ``comp_over_pred`` of 1.015.
+       ``scripts/size_balun.tcl`` writes no ``sizes.tcl`` while any point
+       lies above 1.0, so the trim stops.
+     - serious
+     - With the count of R23 the ratio there is about 0.70. The trim's
+       check at the 14 points is run again with the new count before its
+       result is taken, and the headroom mend of R26 comes first, because
+       CB overcompensates where the pair has only 0.24 V.
+     - Not covered yet. The trim's check at the 14 points, run with the
+       new count, is to cover it. The schematic, whose Cx holds no wiring,
+       shows the same stop at revision 715c286, a ``comp_over_pred`` of
+       1.15 at ff, high R and C, hot (balun reference, Equation 2-6
+       agreement).
+   * - R25
+     - The planted W cut was stale against the sized pair. The plan tied
+       4 of M1's 12 gates to the bulk rail, but ``pair_converter`` now has
+       16 fingers a device, so 4 is a quarter, and no whole number of
+       fingers is a third, since 5 is 31 % and 6 is 37.5 %. By the square
+       law a quarter costs 0.76 dB and a third 1.15 dB, which leaves
+       6.01 dB against 5.62 dB at ss, low R and C, hot, so the fraction
+       decides whether the fault crosses the ``gain`` row.
+     - serious
+     - The patch narrows each of M1's fingers to 5.335 um inside the
+       unchanged outline, in the drawing and in the subcircuit, so that W
+       is two thirds within 0.1 %.
+     - Not covered yet. The fault study on the extracted balun, with its
+       ``pair_w_cut`` fault, is to cover it.
+   * - R26
+     - A lower drop across the loads, as the mend of the pair's headroom,
+       costs the ``gain`` row. x sits at 0.721 V at ff, hot, so at ff,
+       high R and C, hot R1 drops 0.539 V. A drain-source voltage of
+       0.30 V needs R1 at 0.889 of its value, 1.02 dB, which takes the
+       least gain to 5.75 dB at ss, low R and C, hot.
+     - serious
+     - x is lowered by about 60 mV through ``vcm`` instead. That leaves
+       the converter tail's drain 0.58 V at ss, cold against the 0.55 V
+       budget, and about 0.51 V at ss, 1.425 V, cold, where its cascode
+       keeps 0.25 V against a saturation voltage of 0.149 V. Those points
+       are run again.
+     - Not covered yet. The runs at the corner crossings on the extracted
+       layout are to cover it.
+   * - R27
+     - The area allowance added up the instance boxes, while signoff
+       measures the bounding box. With the decoupling array beside the
+       bias tree, which is 146.6 um wide, the block is 212.1 um wide and
+       the band above the tree at most 41.6 um tall, which leaves 22 % for
+       the routes and 2,724 um2 unused. With the array in the band the box
+       is at least 146.6 by 104.8 um, 15,364 um2 before the channels.
+       Neither leaves 40 % for the routes.
+     - minor
+     - The box is budgeted from the cells' reports with fixed channels.
+       The decoupling array stands in the band above the bias tree, within
+       its width, at most 136.4 um tall in all, and a bias tree that grows
+       takes that room first.
+     - Not covered yet. The ``area`` stretch row on the extracted balun
+       is to cover it, once the balun layout exists.
