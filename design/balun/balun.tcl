@@ -18,7 +18,8 @@ namespace eval balun {
     variable clearance 0.5
     variable track 0.5
     variable output 1.0
-    variable rail 1.0
+    variable rail 2.0
+    variable drop 0.8
 }
 
 # A stack of vias at x y from one metal to another, with a square pad of
@@ -44,6 +45,24 @@ proc balun::stack {x y from to} {
                 [expr {$x + 0.25}] [expr {$y + 0.25}]
         }
     }
+}
+
+# Lands a metal 3 wire at x on a metal 2 bus of a placed cell through a
+# pad of the given length along the bus, filled with via 2 cuts, because
+# one cut is 3.4 ohm in series with the load behind the bus.
+proc balun::land {x placed net length} {
+    set box [keaprim::port_box $placed $net]
+    if {[keaprim::port_layer $placed $net] ne "m2"} {
+        error "land: port $net of [dict get $placed cell] is not on metal 2"
+    }
+    lassign $box x1 y1 x2 y2
+    set half [expr {$length / 2.0}]
+    if {$x - $half < $x1 - 1e-6 || $x + $half > $x2 + 1e-6} {
+        error "land: a pad of $length um at x $x um leaves port $net of [dict get $placed cell]"
+    }
+    keaprim::draw m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    keaprim::draw via2 [expr {$x - $half + 0.1}] [expr {$y1 + 0.05}] [expr {$x + $half - 0.1}] [expr {$y2 - 0.05}]
+    return [expr {($y1 + $y2) / 2.0}]
 }
 
 proc balun::centre_x {box} {
@@ -115,6 +134,7 @@ proc balun::build {block} {
     variable track
     variable output
     variable rail
+    variable drop
 
     if {$block ni {balun balun_uncomp}} {
         error "block $block is neither balun nor balun_uncomp"
@@ -258,8 +278,8 @@ proc balun::build {block} {
     set op1_bus [keaprim::port_box $load n2]
     keaprim::vertical m3 $on1_x [expr {[lindex $drain_n 3] - 0.5}] [centre_y $on1_bus] $strap
     keaprim::vertical m3 $op1_x [expr {[lindex $drain_p 3] - 0.5}] [centre_y $op1_bus] $strap
-    keaprim::land $on1_x $load n1
-    keaprim::land $op1_x $load n2
+    land $on1_x $load n1 1.2
+    land $op1_x $load n2 1.2
 
     # each reaches its coupling array on a mirrored branch through the channel below the row
     set branch_y [expr {$row_y - $channel / 2.0}]
@@ -327,37 +347,40 @@ proc balun::build {block} {
             set x1 [expr {$x2 - $output}]
         }
         keaprim::draw m3 $x1 $y2 $x2 $block_top
-        keaprim::land [expr {($x1 + $x2) / 2.0}] $buffer_load $bus
+        land [expr {($x1 + $x2) / 2.0}] $buffer_load $bus 4.0
         dict set pins $net [list m3 $x1 [expr {$block_top - $output}] $x2 $block_top]
     }
 
-    # vdd: a rail along the top edge on metal 4, drops on each side of the
-    # axis to both loads and RG, and a riser down to the bias tree's vdd
-    set drop [expr {$load_half - 6.5}]
-    foreach x [list [expr {$axis - $drop}] [expr {$axis + $drop}]] {
+    # vdd: the pin on a rail along the top edge on metal 4, drops on each
+    # side of the axis to both loads and RG, and a riser down to the bias
+    # tree's vdd
+    set drop_x [expr {$load_half - 6.37}]
+    foreach x [list [expr {$axis - $drop_x}] [expr {$axis + $drop_x}]] {
         set ys [list $rail_y]
         foreach placed [list $buffer_load $load] {
-            lappend ys [keaprim::land $x $placed p1] [keaprim::land $x $placed p2]
+            lappend ys [land $x $placed p1 1.0] [land $x $placed p2 1.0]
         }
-        keaprim::vertical m3 $x [tcl::mathfunc::min {*}$ys] $rail_y $track
+        keaprim::vertical m3 $x [tcl::mathfunc::min {*}$ys] $rail_y $drop
         stack $x $rail_y m3 m4
     }
-    foreach net {p1 p2} x [list [expr {$axis + $drop}] [expr {$axis - $drop}]] {
+    foreach net {p1 p2} x [list [expr {$axis + $drop_x}] [expr {$axis - $drop_x}]] {
         set end [keaprim::port_box $gate_bias $net]
         set end_x [centre_x $end]
         set end_y [centre_y $end]
         keaprim::contact via2 $end_x $end_y
         keaprim::horizontal m3 $end_y $end_x $x $track
     }
+
     # a vdd trunk in the gap left of the converter load, where the buffer
     # tail rises on the right, so that both coupling arrays have a quiet
     # neighbour
     set gap_vdd [expr {$axis - $load_half - $trunk_gap / 2.0}]
-    keaprim::land $gap_vdd $buffer_load p1
-    keaprim::land $gap_vdd $buffer_load p2
+    land $gap_vdd $buffer_load p1 1.0
+    land $gap_vdd $buffer_load p2 1.0
     keaprim::vertical m3 $gap_vdd $row_y $rail_y $track
     stack $gap_vdd $rail_y m3 m4
     keaprim::horizontal m4 $rail_y $gap_vdd $vdd_riser $rail
+    dict set pins vdd [list m4 [expr {$axis - 1.0}] [expr {$block_top - 1.0}] [expr {$axis + 1.0}] $block_top]
     stack $vdd_riser $rail_y m3 m4
     set bias_vdd [keaprim::port_box $bias vdd]
     set bias_vdd_x [centre_x $bias_vdd]
@@ -435,7 +458,7 @@ proc balun::build {block} {
         keaprim::draw m3 {*}$box
         lappend inner [list $net m3 {*}$box]
     }
-    foreach net {vdd vss iref} {
+    foreach net {vss iref} {
         set box [keaprim::port_box $bias $net]
         set layer [keaprim::port_layer $bias $net]
         keaprim::draw $layer {*}$box

@@ -3,7 +3,7 @@ corner tt
 temp 27
 cf_node in
 netlist build/layout/trim.spice
-operating_point {cx_ff 218.8 wiring_ff 95.52 capacitors_ff 0 gm_ms 13.54 gmb_over_gm 0.1224 cgd_ff 35.5 overlap_x_ff 53.46 fingers_on_x 80 uncomp_phase_deg -2.94 pred_deg 4.945 uncomp_over_pred 0.5945}
+operating_point {cx_ff 218.8 wiring_ff 95.52 capacitors_ff 0 gm_ms 13.54 gmb_over_gm 0.1224 cgd_ff 35.5 overlap_x_ff 53.46 fingers_on_x 80 uncomp_phase_deg -2.947 pred_deg 4.945 uncomp_over_pred 0.5958}
 unit_ff 2.645
 prediction {
     {frequency_mhz 50 eq_2_6_deg 0.2909 eq_2_10_deg 0.09439}
@@ -12,27 +12,27 @@ prediction {
     {frequency_mhz 650 eq_2_6_deg 3.782 eq_2_10_deg 1.227}
     {frequency_mhz 850 eq_2_6_deg 4.945 eq_2_10_deg 1.605}
 }
-first_order {cf_units 41 cb_units 41 conv_phase_deg 3.635 conv_mag_pct -2.471}
-trimmed {cf_units 4 cb_units 12 conv_phase_deg 0.07544 conv_mag_pct -0.3172 worst_comp_over_pred 0.6895 worst_point {ff_high 65}}
+first_order {cf_units 41 cb_units 41 conv_phase_deg 3.63 conv_mag_pct -2.476}
+trimmed {cf_units 4 cb_units 12 conv_phase_deg 0.06846 conv_mag_pct -0.3205 worst_comp_over_pred 0.6879 worst_point {ff_high 65}}
 trim_runs 10
-band_deg 0.1456
+band_deg 0.1455
 candidates {
-    {cf_units 4 cb_units 12 conv_phase_deg 0.07544 conv_mag_pct -0.3172 worst_comp_over_pred 0.6895 worst_point {ff_high 65}}
+    {cf_units 4 cb_units 12 conv_phase_deg 0.06846 conv_mag_pct -0.3205 worst_comp_over_pred 0.6879 worst_point {ff_high 65}}
 }
 check {
-    {corner tt temp 0 conv_phase_deg 0.1496 cx_ff 218.6 gm_ms 14.38 pred_deg 4.649 comp_over_pred 0.03217}
-    {corner tt temp 65 conv_phase_deg 0.01146 cx_ff 219.9 gm_ms 12.52 pred_deg 5.375 comp_over_pred 0.002133}
-    {corner ss temp 0 conv_phase_deg 0.6571 cx_ff 238.5 gm_ms 13.98 pred_deg 5.22 comp_over_pred 0.1259}
-    {corner ss temp 65 conv_phase_deg 0.4696 cx_ff 240.1 gm_ms 12.13 pred_deg 6.055 comp_over_pred 0.07756}
-    {corner ff temp 0 conv_phase_deg -0.1433 cx_ff 197.3 gm_ms 14.8 pred_deg 4.08 comp_over_pred 0.03512}
-    {corner ff temp 65 conv_phase_deg -0.2526 cx_ff 198.4 gm_ms 12.92 pred_deg 4.7 comp_over_pred 0.05374}
-    {corner ss_low temp 0 conv_phase_deg -1.421 cx_ff 237.6 gm_ms 14.17 pred_deg 5.131 comp_over_pred 0.277}
-    {corner ss_low temp 65 conv_phase_deg -1.907 cx_ff 239.2 gm_ms 12.41 pred_deg 5.897 comp_over_pred 0.3233}
-    {corner ff_high temp 0 conv_phase_deg 2.322 cx_ff 198 gm_ms 14.49 pred_deg 4.18 comp_over_pred 0.5555}
-    {corner ff_high temp 65 conv_phase_deg 3.389 cx_ff 199.1 gm_ms 12.4 pred_deg 4.915 comp_over_pred 0.6895}
-    {corner ff_low_1v425 temp 0 conv_phase_deg -0.2745 cx_ff 200 gm_ms 14.69 pred_deg 4.166 comp_over_pred 0.0659}
-    {corner ff_low_1v425 temp 65 conv_phase_deg -0.4847 cx_ff 201.1 gm_ms 12.83 pred_deg 4.796 comp_over_pred 0.101}
-    {corner ss_high_1v425 temp 0 conv_phase_deg 0.3803 cx_ff 242.4 gm_ms 13.88 pred_deg 5.346 comp_over_pred 0.07114}
-    {corner ss_high_1v425 temp 65 conv_phase_deg -0.1541 cx_ff 244.1 gm_ms 12.05 pred_deg 6.198 comp_over_pred 0.02487}
+    {corner tt temp 0 conv_phase_deg 0.1426 cx_ff 218.6 gm_ms 14.38 pred_deg 4.649 comp_over_pred 0.03068}
+    {corner tt temp 65 conv_phase_deg 0.004442 cx_ff 219.9 gm_ms 12.52 pred_deg 5.375 comp_over_pred 0.0008265}
+    {corner ss temp 0 conv_phase_deg 0.6492 cx_ff 238.5 gm_ms 13.98 pred_deg 5.22 comp_over_pred 0.1244}
+    {corner ss temp 65 conv_phase_deg 0.4617 cx_ff 240.1 gm_ms 12.13 pred_deg 6.055 comp_over_pred 0.07624}
+    {corner ff temp 0 conv_phase_deg -0.1492 cx_ff 197.3 gm_ms 14.8 pred_deg 4.08 comp_over_pred 0.03657}
+    {corner ff temp 65 conv_phase_deg -0.2586 cx_ff 198.4 gm_ms 12.92 pred_deg 4.7 comp_over_pred 0.05503}
+    {corner ss_low temp 0 conv_phase_deg -1.427 cx_ff 237.6 gm_ms 14.17 pred_deg 5.131 comp_over_pred 0.2781}
+    {corner ss_low temp 65 conv_phase_deg -1.913 cx_ff 239.2 gm_ms 12.41 pred_deg 5.897 comp_over_pred 0.3244}
+    {corner ff_high temp 0 conv_phase_deg 2.314 cx_ff 198 gm_ms 14.49 pred_deg 4.18 comp_over_pred 0.5536}
+    {corner ff_high temp 65 conv_phase_deg 3.381 cx_ff 199.1 gm_ms 12.4 pred_deg 4.915 comp_over_pred 0.6879}
+    {corner ff_low_1v425 temp 0 conv_phase_deg -0.2805 cx_ff 200 gm_ms 14.69 pred_deg 4.166 comp_over_pred 0.06732}
+    {corner ff_low_1v425 temp 65 conv_phase_deg -0.4907 cx_ff 201.1 gm_ms 12.83 pred_deg 4.796 comp_over_pred 0.1023}
+    {corner ss_high_1v425 temp 0 conv_phase_deg 0.3724 cx_ff 242.4 gm_ms 13.88 pred_deg 5.346 comp_over_pred 0.06966}
+    {corner ss_high_1v425 temp 65 conv_phase_deg -0.162 cx_ff 244.1 gm_ms 12.05 pred_deg 6.198 comp_over_pred 0.02613}
 }
 mim_compensation {unit_side 1 units {4 12} columns 4}
