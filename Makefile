@@ -7,7 +7,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 BLOCKS := bias_tree balun balun_uncomp
 LIBRARY := $(wildcard lib/*.tcl lib/tech/*.tcl)
 
-.PHONY: all cells blocks check test signoff cell_extracted lock clean
+.PHONY: all cells blocks check test signoff cell_extracted wire_resistance lock clean
 .DELETE_ON_ERROR:
 
 all: cells blocks
@@ -78,6 +78,21 @@ cell_extracted: cells
 		cat build/cell_extracted/$$bench.txt; \
 	done; \
 	if [ -n "$$failed" ]; then echo "missed a row or failed:$$failed" >&2; exit 1; fi
+
+# A study outside CI: the balun extracted with wire resistance, the
+# resistance from each output pin to its drains and to its load, and the
+# ac bench at tt, 65 C.
+ROUTES := outp outn
+
+wire_resistance: blocks
+	rm -f build/extracted/balun.spice
+	signoff extract signoff/wire_resistance.toml balun
+	@mkdir -p build/wire_resistance
+	mv build/extracted/balun.spice build/wire_resistance/balun.spice
+	@for net in $(ROUTES); do for kind in fet resistor; do \
+		$(TCLSH) scripts/route_resistance.tcl build/wire_resistance/balun.spice balun $$net $$kind || exit 1; \
+	done; done
+	signoff sim signoff/wire_resistance.toml ac --corner tt --at temp=65 --samples 0
 
 lock:
 	cp ../shared/lock/signoff/keaprim.limits.toml signoff/keaprim.limits.toml
