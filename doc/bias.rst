@@ -231,37 +231,79 @@ matched to their diodes.
 Branch accuracy study
 ~~~~~~~~~~~~~~~~~~~~~
 
-Four changes of the tree were run on the schematic with ``signoff sim
-signoff/keaprim.toml bias --schematic --samples 0``, each on top of the one
-before it. They are the commits of branch ``study/bias-branch`` and are not
-in the design. The supply ramp started at every point of every attempt.
+Four changes of the tree were tried, each on top of the one before it.
+Their original revisions, a4097c5, 959c655, 32125fe and 3a7bd2a, are in no
+branch of the repository and cannot be recovered. The attempts are redrawn
+from their descriptions as the patch series in ``studies/bias_branch/``,
+which applies in order to revision 715c286 of main and is not in the
+design. Each patch's commit message gives its changes and its figures.
 
-=======  ==========================================  ========  ==========
-Attempt  Change                                      Revision  Worst, %
-=======  ==========================================  ========  ==========
-1        a diode-connected nFET between ``vcm`` and  a4097c5   3.17,
-         the reference's 20 uA sink, a cell of its             ff, 65 C
-         own
-2        ``mirror_pfet`` at 10 um by 4 um fingers,   959c655   1.81,
-         half the current density                              ff, 65 C
-3        ``mirror_reference`` at 8 um by 8 um        32125fe   1.50,
-         fingers                                               ff, 65 C
-4        ``mirror_pfet`` back at 8 um by 2 um with   3a7bd2a   1.62,
-         a cascode, the level shift a pFET diode               ff, 65 C
-         whose drain biases the pFET cascodes
-=======  ==========================================  ========  ==========
+The redrawn figures are the worst ``branch_err_pct`` of ``signoff sim
+signoff/keaprim.toml bias --schematic --samples 0``, run after ``make`` on
+revision 715c286 with the patches up to each attempt applied. The lost
+revisions' figures came from the same command on the schematic and stand
+beside them. The supply ramp started at every point of every attempt, in
+the lost revisions and in the patches.
 
-The level shift alone brings the ``vcm`` branch within 0.3 % of its
-target, and the feeds then set the worst error. Attempts 2 and 3 break the
-library's rule of a unit overdrive near 0.2 V in ``mirror_pfet`` (0.308 V),
-which its test ``mirror-unit-overdrive-mirror_pfet`` holds. Attempt 4
-meets the row at all six points, 0.60 to 1.62 %, and the balun's binding
-rows stay met on the schematic. It is not taken yet, for three reasons
-that need their own work. The cell grows from 7649 um2 to 11266 um2. The
-balun's phase error rises from 0.038 deg to 0.087 deg at ff, 65 C, and
-the cause was not found. A likely path is the pFET cascodes' gate overlap,
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Patch
+     - Redrawn, worst %
+     - Lost revision, worst %
+   * - 1
+     - a diode-connected nFET between ``vcm`` and the reference's 20 uA
+       sink, a cell of its own
+     - ``studies/bias_branch/0001-Bias-branch-attempt-1-an-nFET-level-shift-between-vcm-and-its-sink.patch``
+     - 3.17, ff, 65 C
+     - 3.17, ff, 65 C
+   * - 2
+     - ``mirror_pfet`` at 10 um by 4 um fingers
+     - ``studies/bias_branch/0002-Bias-branch-attempt-2-mirror_pfet-at-10-um-by-4-um-fingers.patch``
+     - 1.81, ff, 65 C
+     - 1.81, ff, 65 C
+   * - 3
+     - ``mirror_reference`` at 8 um by 8 um fingers
+     - ``studies/bias_branch/0003-Bias-branch-attempt-3-mirror_reference-at-8-um-by-8-um-fingers.patch``
+     - 1.50, ff, 65 C
+     - 1.50, ff, 65 C
+   * - 4
+     - ``mirror_pfet`` back at 8 um by 2 um with a cascode, the level shift
+       a pFET diode whose drain biases the pFET cascodes
+     - ``studies/bias_branch/0004-Bias-branch-attempt-4-cascoded-mirror_pfet-biased-by-a-pFET-level-shift.patch``
+     - 1.87, ff, 65 C
+     - 1.62, ff, 65 C
+
+The level shift alone brings the ``vcm`` branch within 0.37 % of its
+target, against 0.3 % in the lost revision, and the feeds then set the
+worst error. Attempts 2 and 3 break the library's rule of a unit overdrive
+near 0.2 V in ``mirror_pfet``. On both patched copies ``tclsh tests/all.tcl
+-file mirror.test`` fails ``mirror-unit-overdrive-mirror_pfet`` with an
+overdrive of 0.308 V, the figure of the lost revisions.
+
+The redrawn attempt 4 meets the row at all six points, 0.62 to 1.87 %,
+where the lost revision gave 0.60 to 1.62 %. It is not taken, for three
+reasons that need their own work. First, the balun's phase error rises at
+ff, 65 C from 0.038 deg on 715c286 to 0.102 deg with the four patches, in
+``signoff sim signoff/keaprim.toml ac --schematic --samples 0``. The lost
+revision gave 0.087 deg. Every row of that bench, the phase error's
+included, and the ``supply_current`` row of the ``op`` bench stay met at
+all six points. The
+cause was not found. A likely path is the pFET cascodes' gate overlap,
 which couples ``tail_gate`` into their gate node, which the level shift
-ties to ``vcm``, but this was not verified. A side run near attempt 4,
-with the level shift 3 um wide, left the cascode of the ``vcas`` feed
-only about 0.1 V at ss, 65 C. The row stands in
-``signoff/pending`` with the figures of this design and of attempt 4.
+ties to ``vcm``, but this was not verified. Second, the pFET feeds have
+little headroom. At ss, 65 C the cascode of the ``vcas`` feed has 0.137 V
+across it, no more than its Vdsat, in the operating point of the bench's
+deck for that point, rerun in ngspice with the finger's ``vds`` and
+``vdsat`` printed. A side run near the lost attempt 4, with the level shift
+3 um wide, left that cascode only about 0.1 V. Third, no layout holds the
+change. The lost revision grew the cell from 7649 um2 to 11266 um2 with a
+layout of its own. The patches leave ``design/bias/bias_tree.tcl`` as it
+is, so that area is not rebuilt, and ``signoff extract`` of ``bias_tree``
+fails on the patched copies because the layout does not match the
+schematic.
+
+The row stands in ``signoff/pending`` with the figures of this design and
+of the redrawn attempt 4.
