@@ -5,11 +5,11 @@ The balun is the single-to-differential converter of Section 2.3 of *CMOS
 Front-End Amplifier for Broadband DTV Tuner*, followed by the fully
 differential buffer of Section 2.4, coupled to the converter through MIM
 capacitors. It is built only from library cells and is biased from one
-10 uA pin through the bias tree. This chapter describes
-the schematic, which signoff holds to the specification at every corner and
-temperature until the layout exists, and the same circuit with every
-library cell replaced by its extracted netlist, on which the cells are
-judged before the top level is drawn.
+10 uA pin through the bias tree. This chapter describes the circuit, its
+layout, which signoff holds to the specification at every corner and
+temperature after extraction, the schematic, and the study of the same
+circuit with every library cell replaced by its extracted netlist, on
+which the cells were judged before the top level was drawn.
 
 Pins
 ----
@@ -77,8 +77,8 @@ R1, R2                        6 segments of 1.41 by 9.74 um      420.18 ohm
                               in parallel
 R4, R5                        10 segments of 1.41 by 5.395 um    152.04 ohm
                               in parallel
-CF                            1 unit of 1 by 1 um                2.645 fF
-CB                            8 units of 1 by 1 um               21.16 fF
+CF                            4 units of 1 by 1 um               10.58 fF
+CB                            12 units of 1 by 1 um              31.74 fF
 CC                            one stacked unit of 17.17 by       1199.9 fF
                               17.17 um each
 RG                            2 segments of 0.35 by 24.15 um     49982 ohm
@@ -89,9 +89,9 @@ CD                            40 units of 4.85 by 4.85 um        2000 fF
 ============================  =================================  =============
 
 The counts of CF and CB come from ``design/balun/sizes.tcl``, which the
-sizing script writes from the balun on its extracted cells (see Sizing of
-CF and CB). The sizes were set on the extracted cells as well, as section
-"Closure on the extracted cells" records. The values of the
+sizing script writes from the extracted layouts of ``balun`` and
+``balun_uncomp`` (see Sizing of CF and CB). The other sizes were set on
+the extracted cells, as section "Closure on the extracted cells" records. The values of the
 resistors and capacitors are those of the library's cell reports, from the
 kit's tt parameters at 27 C. RG and CC put the coupling's high-pass corner
 at 2.65 MHz, far below the band, where it costs 0.01 dB of gain at 50 MHz.
@@ -157,6 +157,207 @@ no start-up path. A cascode bias taken from a branch that the same cascode
 carries would form such a loop and could rest with no current (finding
 R11).
 
+Layout
+------
+
+``design/balun/balun.tcl`` draws ``balun`` and ``balun_uncomp`` from one
+floorplan, and ``make`` runs it once the library cells and the bias tree
+are built. Every cell is placed from the bounding box and ports of its
+report, turned where the floorplan needs it, and every wire is drawn from
+the ports of the placed cells. The script holds only clearances, wire
+widths and the size of the compensation site. Both blocks are 146.63 um
+wide and 135.60 um tall, and signoff measures 19,899 um2 for the ``area``
+row, at most 20,000 um2 (finding R27 of the design review).
+
+=================  ========================  ============  ====================================
+Instance           Cell                      Orientation   Place
+=================  ========================  ============  ====================================
+Xbias              ``bias_tree``             as drawn      along the bottom edge
+Xdecoupling        ``mim_decoupling``        as drawn      right end of the band above the bias
+                                                           tree
+Xinput_bias        ``res_input_bias``        upside down   left edge, input row
+Xcompensation      ``mim_compensation``      as drawn      fixed site between RB and the
+                                                           converter pair
+Xconverter         ``pair_converter``        as drawn      on the axis, over the converter tail
+Xconverter_load    ``res_load_converter``    as drawn      on the axis, above the pair
+Xcoupling_n        ``mim_coupling``          turned 180    left of the converter load
+Xcoupling_p        ``mim_coupling``          upside down   right of the converter load, the
+                                                           mirror image of Xcoupling_n
+Xgate_bias         ``res_gate_bias``         diagonal      on the axis, above the converter
+                                                           load
+Xbuffer            ``pair_buffer``           mirrored      on the axis, above the coupling row
+Xbuffer_load       ``res_load_buffer``       as drawn      on the axis, at the top
+=================  ========================  ============  ====================================
+
+The converter, the coupling row and the buffer share one vertical axis,
+41.95 um from the left edge, about which the signal routes are mirror
+images. ``res_gate_bias`` is mirrored about a diagonal, so that its two
+resistors' ends face left and right. The axis lies as far right as the input row of RB, the
+compensation site and the converter pair needs, and the coupling row must
+then leave room for the vdd riser before the decoupling array. The script
+stops with a message when a cell of another size no longer fits.
+
+=======  =======  ================  ==========================
+Pin      Layer    Edge              Centre, um
+=======  =======  ================  ==========================
+vdd      metal 4  top, on the rail  41.95
+vss      metal 2  bottom            0.50
+iref     metal 3  bottom            11.30
+in       metal 3  left              57.18 from the bottom
+outp     metal 3  top               38.70
+outn     metal 3  top               45.20
+=======  =======  ================  ==========================
+
+The nets ``x``, ``op1``, ``on1``, ``vcm``, ``tail_gate`` and ``vcas`` are
+labelled in the top cell, so that the benches probe them on the extracted
+netlist.
+
+Routes
+~~~~~~
+
+``x`` rises on metal 3 straight from the converter tail's output bus
+inside the bias tree to the source strap of ``pair_converter``, which
+stands over it. The bias tree's own ``tail_converter`` pin rises from the
+same bus 15.84 um further left and is left as it is.
+
+``on1`` and ``op1`` rise from the pair's drain straps on metal 3 over the
+converter load to its buses, ``on1`` to the lower and ``op1`` to the upper
+one. In the channel below the coupling row each turns outwards on metal 4
+to the top plate of its own coupling array. The two branches are mirror
+images, of one length, width and layer, with one via 3 each. Each coupling
+array's bottom plate leaves at its outer upper corner and reaches its
+buffer gate through the channel above the row on metal 2, again as mirror
+images, entering both gate straps of the buffer pair at one height. RG
+lies between the arrays above the converter load, turned so that its ends
+face the gates, and ties each gate to vdd from there.
+
+``outp`` and ``outn`` run on 1 um of metal 3 from the buffer's drain
+straps straight over the buffer load to their pins. The buffer tail rises
+from the bias tree in the gap right of the converter load and turns in
+above the coupling row, and a vdd trunk stands in the same place in the
+gap on the left, so that both coupling arrays have a quiet neighbour.
+
+``in`` runs from RB's lower end along the bottom of the input row, under
+the compensation site, and up the gap beside the converter pair to M1's
+gate strap, and to its pin at the left edge over RB. It crosses no wire
+of ``on1`` except CB's stub, which crosses it once. ``vcm`` runs along the
+channel above the bias tree to RB, to M2's gate strap and to the
+decoupling array, whose top plate spine is carried down to it on
+metal 4.
+
+vdd enters on a 2 um rail of metal 4 along the top edge. Two drops of
+0.8 um metal 3 on each side of the axis feed both loads and RG, and a
+riser right of the coupling row feeds the bias tree. Every landing on a
+load's bus is a pad filled with via 2 cuts, because one cut is 3.4 ohm in
+series with the load. The guard rings are tied to one another along the
+axis, the input row's rings to the tails' rings in the bias tree, and the
+decoupling array to the bottom plate of ``mim_tail_bias``.
+
+Compensation site
+~~~~~~~~~~~~~~~~~
+
+``mim_compensation`` stands in a fixed site of 18.6 by 22.25 um, which
+holds sixteen 1 um units with their ring of dummies, so that a new trim of
+CF and CB moves no other cell. ``balun_uncomp`` leaves the site empty and
+drops the array's four stubs: CF's top plate to ``op1`` along the channel
+above the bias tree, CF's bottom plate to ``in``, CB's top plate to
+``on1``'s drain strap, and the array's ties to vss. The rest of the
+drawing is the same, so the two extracted netlists differ by CF, CB and
+those stubs only.
+
+Route resistances
+~~~~~~~~~~~~~~~~~
+
+The output routes were measured on ``balun`` extracted with wire
+resistance (section "Wire resistance"), by ``tclsh
+scripts/route_resistance.tcl NETLIST balun NET fet|resistor``. It gives
+the resistance from the pin to all terminals of the named kind on the
+net, joined into one node, from the net's resistor network.
+
+=======  =====================  =========================
+Net      Pin to drains, ohm     Pin to load terminals, ohm
+=======  =====================  =========================
+outp     8.796                  0.737
+outn     8.717                  2.235
+=======  =====================  =========================
+
+The routes from the drains to the pins differ by 0.079 ohm. The two
+metal 3 trunks are 20.77 and 19.14 um long from the tops of the drain
+straps to the top edge, 1 um wide, with no via on the way, and the
+pads on the buses are the same on both. By hand their difference is
+1.63 squares of 0.047 ohm, 0.077 ohm, against the extracted 0.079 ohm. By
+hand each trunk is 0.94 and 0.87 ohm with the pads taken off, so most of
+the 8.8 ohm from pin to drains lies in the buffer pair's straps and finger
+wiring. The load side is not matched: R4's segments reach ``outn``
+through 1.5 ohm more than R5's reach ``outp``, inside
+``res_load_buffer``, whose bus on ``outn`` is the inner one. That is 1 %
+of R4 and appears only with wire resistance.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+Signoff extracts ``balun`` and ``balun_uncomp`` with parasitics "c"
+only, and ``signoff/pending`` keeps the "rc" extraction open under a
+'tool:' row. With "rc" signoff's netlist of ``balun`` holds 25,163
+resistors, 22,204 of them on vss with values up to 8.8e14 ohm, and one
+run of the ``ac`` bench on it takes about 2 minutes against 5 s with
+"c", so the benches at six points and the 80 Monte Carlo samples cannot
+end within the 60 minutes that CI has on two cores.
+
+``make wire_resistance`` extracts ``balun`` with "rc" through
+``signoff/wire_resistance.toml``, prints the route resistances above and
+runs the ``ac`` bench at tt, 65 C. At revision 94c868d it gave, beside
+the same bench with ``--corner ss``:
+
+==========  =====  =====  =====  =====  ======  ======  =====  =====
+Point       Phase  Phase  Magn.  Magn.  Gain    Gain    BW     BW
+            deg    deg    %      %      dB      dB      GHz    GHz
+            "c"    "rc"   "c"    "rc"   "c"     "rc"    "c"    "rc"
+==========  =====  =====  =====  =====  ======  ======  =====  =====
+tt, 65 C    0.033  0.540  0.125  0.668  9.39    9.29    1.169  1.017
+ss, 65 C    0.027  0.532  0.099  0.718  10.69   10.57   1.033  0.910
+limit       1.5           1.5           6.0             1.0
+==========  =====  =====  =====  =====  ======  ======  =====  =====
+
+With wire resistance the bandwidth misses its row at ss, 65 C by 9 %,
+and the other rows hold at both points. The split below ran on scratch
+copies of the same netlist, each keeping the resistors of one group of
+nets and joining every other net's pieces into one node, under the deck
+that signoff wrote for the ``ac`` bench at tt, 65 C.
+
+==========================  ======  ======  ======  ======  ======
+Resistors kept              Phase   Magn.   Conv.   Gain    BW
+                            deg     %       deg     dB      GHz
+==========================  ======  ======  ======  ======  ======
+none, as "c"                0.033   0.125   0.102   9.387   1.169
+``outp``, ``outn``          0.211   0.787   0.100   9.439   1.163
+vdd                         0.146   0.666   0.144   9.421   1.165
+vss                         0.554   0.533   2.082   9.381   1.135
+``op1``, ``on1``, ``in``    0.033   0.125   0.119   9.365   1.122
+buffer gates                0.033   0.127   0.104   9.384   1.152
+``x``, buffer tail          0.035   0.139   0.107   9.233   1.171
+``vcm`` and bias nets       0.034   0.146   0.303   9.365   1.119
+all                         0.540   0.668   2.506   9.285   1.017
+==========================  ======  ======  ======  ======  ======
+
+The outputs' share of the magnitude error is the load imbalance of the
+previous section. The vdd share was 0.65 dB of gain before the pin moved
+to the top rail and the drops were widened. The bandwidth is lost in
+small shares that add up, most of it in the gates of the two pairs and in
+the converter's drains. Magic lumps the poly of each gate finger into one
+resistor, about 750 to 930 ohm from each of M2's fingers to ``vcm`` and
+likewise on ``in``, because the pairs contact each gate at one end only,
+while the resistance that a finger's distributed gate shows is about a
+third of its end-to-end value. The vss share comes from the substrate
+terminal of every transistor, which Magic puts behind the ring's
+diffusion and local interconnect, 120 to 410 ohm from the pin for the
+buffer pair's bulk, and which raises the converter's phase error from
+0.10 to 2.1 deg. The real substrate also conducts under the devices,
+which the extraction does not model. Neither effect is taken at its
+extracted value, but both point at the pairs' gate contacts and at the
+loads' local interconnect as the places to mend before the bandwidth can
+be signed off with wire resistance.
+
 Benches
 -------
 
@@ -164,8 +365,8 @@ The benches are ngspice decks in ``benches/``, listed in
 ``signoff/benches.toml``, which ``signoff/keaprim.toml`` includes. Each drives ``in`` from an ideal source through
 10 pF, feeds ``iref`` from an ideal 10 uA source and loads each output with
 500 fF. These elements belong to the benches. Signoff supplies the models,
-corner and temperature, and runs the decks on the schematic until the
-layout exists.
+corner and temperature, and runs the decks on the netlists that it
+extracts from the layouts of ``balun`` and ``balun_uncomp``.
 
 ========  ======================  =================================================
 Bench     Figure                  Definition
@@ -846,6 +1047,74 @@ The converter's own phase error reaches 3.05 deg at ff, high R and C,
 65 C, where R1 is high and gm low, but the buffer balances the outputs to
 0.074 deg there.
 
+Trim on the extracted layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once ``balun`` and ``balun_uncomp`` were laid out, CF and CB were trimmed
+on their extracted netlists by ``tclsh scripts/cell_extracted.tcl
+-layout``, which extracts both blocks with ``signoff extract`` and writes
+them into ``build/layout/trim.spice``, and ``tclsh scripts/size_balun.tcl
+-netlist build/layout/trim.spice``. The committed ``sizes.tcl`` names that
+netlist. The flat netlist of ``balun`` loses its MIM devices from ``in``
+to ``op1`` and from ``on1`` to vss, and the trim's two devices take their
+place, while the array's dummies and wiring stay as extracted.
+
+The first trim, on the first floorplan with the array of 1 and 8 units
+(revision d573065), chose 4 and 12 units. That array did not fit the
+place that the first floorplan left between RB and the converter pair, so
+the floorplan was given the fixed site of section "Compensation site". A
+trim on the new floorplan with the array of 1 and 8 units still in it
+chose 3 and 12 units, an array of 5 columns, 21.06 um wide, which the site
+does not hold. The array of 4 and 12 units was built instead, and the
+trim on it chose 4 and 12 units again, so the counts are at a fixed point.
+After the vdd rail and the pads of revision a9d0d4c the trim chose 4 and
+12 units once more and wrote the committed file. Against the counts
+trimmed on the extracted cells CF moved from 1 to 4 units, 7.9 fF more,
+and CB from 8 to 12 units, 10.6 fF more. The layout adds wiring to
+``op1`` that ``on1`` does not carry, mostly CF's stub along the channel
+above the bias tree, 5.2 fF of it to ``vcm`` against 0.7 fF from ``on1``,
+and CB grows to slow ``on1`` by as much.
+
+The committed file's run gives at tt, 27 C:
+
+========================================  ===========  =======
+Quantity                                  First order  Trimmed
+========================================  ===========  =======
+CF, units                                 41           4
+CB, units                                 41           12
+CF, fF                                    108.4        10.6
+CB, fF                                    108.4        31.7
+converter phase error at 850 MHz, deg     3.63         0.07
+converter magnitude error at 850 MHz, %   -2.48        -0.32
+========================================  ===========  =======
+
+Its operating point gives Cx 218.8 fF, of which 95.52 fF is wiring, gm
+13.54 mS and an uncompensated error of -2.947 deg against 4.945 deg from
+equation 2-6. The trim took 10 runs, and one lay on the line. Its check:
+
+==========================  ======  ======  =========  ============  ==========
+Point                       Cx, fF  gm, mS  pred, deg  conv., deg    comp ratio
+==========================  ======  ======  =========  ============  ==========
+tt, 0 C                     218.6   14.38   4.649      0.143         0.031
+tt, 65 C                    219.9   12.52   5.375      0.004         0.001
+ss, 0 C                     238.5   13.98   5.220      0.649         0.124
+ss, 65 C                    240.1   12.13   6.055      0.462         0.076
+ff, 0 C                     197.3   14.80   4.080      -0.149        0.037
+ff, 65 C                    198.4   12.92   4.700      -0.259        0.055
+ss, low R and C, 0 C        237.6   14.17   5.131      -1.427        0.278
+ss, low R and C, 65 C       239.2   12.41   5.897      -1.913        0.324
+ff, high R and C, 0 C       198.0   14.49   4.180      2.314         0.554
+ff, high R and C, 65 C      199.1   12.40   4.915      3.381         0.688
+ff, 1.425 V, 0 C            200.0   14.69   4.166      -0.281        0.067
+ff, 1.425 V, 65 C           201.1   12.83   4.796      -0.491        0.102
+ss, 1.425 V, 0 C            242.4   13.88   5.346      0.372         0.070
+ss, 1.425 V, 65 C           244.1   12.05   6.198      -0.162        0.026
+==========================  ======  ======  =========  ============  ==========
+
+The first six rows equal the ``balance`` figures of signoff's run at
+revision a9d0d4c to three digits. The crossings of the last eight rows
+were run only by the trim's check, not by signoff.
+
 CF from x
 ~~~~~~~~~
 
@@ -1351,52 +1620,103 @@ at tt, 27 C, and 41.3 fF of it lies between ``s`` and the two drains inside
 to ground. At ff, high R and C, 65 C the pair also has only 0.24 V from
 drain to source, the least of all points, where equation 2-6, which takes
 M2 in saturation, holds least. Before the sizing, at step 3, the ratio
-missed at 6 of the 14 points, 0.599 at worst at ff, 0 C. The row is judged
-on the extracted ``balun_uncomp`` once its layout exists, and until then it
-is listed in ``signoff/pending`` with the figure of the run at revision
-715c286. Mending it needs either a converter pair with less coupling from
+missed at 6 of the 14 points, 0.599 at worst at ff, 0 C. The row is now
+judged on the extracted layout of ``balun_uncomp`` (section "Figures after
+extraction"). Mending it needs either a converter pair with less coupling from
 its source to its drains or a prediction that counts that coupling apart,
 and neither was done here.
+
+Figures after extraction
+------------------------
+
+``signoff run signoff/keaprim.toml`` at revision a9d0d4c printed the
+figures below, on ``balun`` and ``balun_uncomp`` extracted from their
+layouts with parasitics "c". ss stands for ss with high R and C, ff for
+ff with low R and C. The columns marked "cells" are those of ``make
+cell_extracted`` at revision fbb7759, with ideal wiring between the cells
+and CF and CB of 1 and 8 units (section "Closure on the extracted cells").
+
+==========  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =======
+Point       Phase  Phase  Magn.  Magn.  Gain    Gain    BW     BW     Supp.  Uncomp  Comp    Noise
+            deg    deg    %      %      dB      dB      GHz    GHz    mA     ratio   ratio   nV/rtHz
+            cells         cells         cells           cells
+==========  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =======
+tt, 0 C     0.032  0.030  0.110  0.112  11.48   11.44   1.271  1.189  3.812  0.605   0.031   7.79
+tt, 65 C    0.035  0.033  0.127  0.125  9.42    9.39    1.250  1.169  3.853  0.579   0.001   7.75
+ss, 0 C     0.048  0.023  0.084  0.084  12.92   12.89   1.124  1.047  3.764  0.663   0.124   8.96
+ss, 65 C    0.040  0.027  0.100  0.099  10.73   10.69   1.108  1.033  3.810  0.635   0.076   8.77
+ff, 0 C     0.043  0.041  0.148  0.158  9.56    9.52    1.470  1.379  3.860  0.532   0.037   6.47
+ff, 65 C    0.045  0.043  0.167  0.175  7.63    7.58    1.442  1.353  3.898  0.511   0.055   6.53
+limit       1.5           1.5           6.0             1.0           4.0    0.6667  1.0
+                                                                             to 1.5
+==========  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =======
+
+Every binding row but ``prediction_agreement`` is met at all six points.
+The top-level routes and the re-trim cost 6.2 to 6.9 % of bandwidth, the
+least 1.033 GHz at ss, 65 C, 3.3 % above the row, and 0.03 to 0.05 dB of
+gain, the least 7.58 dB at ff, 65 C. The phase error falls at ss by 0.013
+and 0.025 deg and by 0.002 deg elsewhere, and the magnitude error moves by
+0.010 % at most. G x BW^2 is 2.557 GHz^2. Part of the bandwidth
+goes to the larger CF and CB: on the first floorplan, at revision d573065
+with 1 and 8 units, ``signoff sim signoff/keaprim.toml ac --samples 0``
+gave 1.079 GHz at ss, 65 C. The supply current is that of the schematic,
+because extraction adds no DC path. ``area`` is met at 19,899 um2.
+
+``prediction_agreement`` misses at all six points, 0.511 at ff, 65 C to
+0.663 at ss, 0 C, because Cx counts all wiring on ``x``, 95.5 fF of
+218.8 fF at tt, 27 C, part of which runs to the drains and to the tail
+cascode's inner node and does not load ``x`` to ground. It stays in
+``signoff/pending``. ``compensation`` is 0.124 at worst.
+
+In the same run the 40 samples of mismatch at tt gave:
+
+==========  ===============  ===============  ===============  ===============
+Point       Phase error      Phase error      Magnitude        Magnitude
+            worst, deg       mean, deg        error worst, %   error mean, %
+==========  ===============  ===============  ===============  ===============
+tt, 0 C     0.287            0.092            0.963            0.410
+tt, 65 C    0.265            0.093            0.956            0.406
+limit       2.5                               2.5
+==========  ===============  ===============  ===============  ===============
+
+The worst sample is sample 26 for the phase error and sample 18 for the
+magnitude error, at both temperatures.
 
 Figures on the schematic
 ------------------------
 
-The figures below were printed by ``signoff run signoff/keaprim.toml`` at
-revision fbb7759. ss stands for ss with high R and C, ff for ff with low R
-and C.
+The figures below were printed by ``signoff sim signoff/keaprim.toml ac op
+balance_uncomp balance noise --schematic --samples 0`` at revision
+a9d0d4c, with CF and CB of 4 and 12 units. ss stands for ss with high R
+and C, ff for ff with low R and C.
 
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 Point       Phase  Magn.  Gain     BW       Supply   Uncomp   Comp     Noise
             deg    %      dB       GHz      mA       ratio    ratio    nV/rtHz
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
-tt, 0 C     0.03   0.11   11.60    1.526    3.812    0.904    0.006    8.12
-tt, 65 C    0.03   0.13   9.55     1.497    3.853    0.866    0.068    8.05
-ss, 0 C     0.03   0.08   13.04    1.344    3.764    0.951    0.125    9.38
-ss, 65 C    0.02   0.09   10.84    1.321    3.809    0.915    0.032    9.16
-ff, 0 C     0.04   0.15   9.70     1.766    3.860    0.839    0.100    6.72
-ff, 65 C    0.04   0.16   7.76     1.734    3.898    0.806    0.145    6.76
+tt, 0 C     0.03   0.10   11.60    1.490    3.812    0.904    0.273    8.12
+tt, 65 C    0.03   0.11   9.55     1.463    3.853    0.866    0.198    8.05
+ss, 0 C     0.04   0.07   13.04    1.305    3.764    0.951    0.442    9.37
+ss, 65 C    0.04   0.09   10.84    1.283    3.810    0.915    0.336    9.15
+ff, 0 C     0.04   0.13   9.70     1.735    3.860    0.839    0.144    6.72
+ff, 65 C    0.04   0.14   7.76     1.702    3.898    0.806    0.088    6.76
 limit       1.5    1.5    6.0      1.0      4.0      0.6667   1.0
                                                      to 1.5
 ==========  =====  =====  =======  =======  =======  =======  =======  =======
 
-Every binding row is met at all six points. Gain has 1.76 dB of margin at
-ff, 65 C, bandwidth 32 % at ss, 65 C, the supply current 0.10 mA at ff,
-65 C, and the magnitude error 1.34 % at ff, 65 C. The sizing on the
-extracted cells raised the schematic's G x BW^2 from 3.25 GHz^2
-(revision 4913a3f, 7.16 dB and 1.166 GHz) to 4.27 GHz^2, because the
-converter's gm now carries more of the gain and the wider pair's own
-capacitance was in the extracted study from the start. The CF and CB of
-the schematic are those that the re-trim chose on the extracted cells,
-and ``comp_over_pred`` stays at 0.145 or less here. The rows become
-binding only when signoff runs them on the extracted balun, so
-``signoff/pending`` keeps each of them open until the layout exists.
+Every binding row holds on the schematic as well. The CF and CB trimmed on
+the layout overcompensate the schematic, which lacks the layout's wiring
+on ``op1``, and ``comp_over_pred`` is 0.442 at worst here, positive in
+sign, against 0.145 with 1 and 8 units at revision fbb7759. Signoff no
+longer judges the schematic, since both blocks are laid out.
 
 Monte Carlo
 ~~~~~~~~~~~
 
 The rows ``mc_phase_error`` and ``mc_magnitude_error`` run 40 samples of
-the kit's mismatch at tt, at 0 C and 65 C, with signoff's fixed seeds. In
-the same run:
+the kit's mismatch at tt, at 0 C and 65 C, with signoff's fixed seeds. On
+the schematic at revision fbb7759, with CF and CB of 1 and 8 units, they
+gave:
 
 ==========  ===============  ===============  ===============  ===============
 Point       Phase error      Phase error      Magnitude        Magnitude

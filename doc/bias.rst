@@ -20,8 +20,10 @@ wire from the bounding boxes and port boxes of the cells' reports in
 clearances between cells (3 um) and the wire widths are. The script writes
 ``build/mag/bias_tree.mag`` and ``build/report/bias_tree.tcl``, which lists
 each instance with its bounding box, ring and rows moved into the cell's
-coordinates for ``make check``. The placing and drawing procs are in
-``lib/assembly.tcl``, so that the balun assembly can use them as well.
+coordinates for ``make check``, and the eight pins as the block's ports in
+the form of a cell's report, so that the balun places the bias tree whole.
+The placing and drawing procs are in ``lib/assembly.tcl``, which the balun
+assembly uses as well.
 
 The cells stand in rows, from the bottom edge up.
 

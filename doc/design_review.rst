@@ -548,5 +548,5 @@ run that is to cover it.
        The decoupling array stands in the band above the bias tree, within
        its width, at most 136.4 um tall in all, and a bias tree that grows
        takes that room first.
-     - Not covered yet. The ``area`` stretch row on the extracted balun
-       is to cover it, once the balun layout exists.
+     - The ``area`` stretch row on the laid-out balun, 19,899 um2 at
+       146.63 by 135.60 um in ``signoff run`` at revision a9d0d4c.

@@ -2,7 +2,7 @@
 
 keaprim is a library of matched layout primitives for SKY130, written as Magic Tcl generators. Each generator draws a cell and writes the SPICE subcircuit of the same cell from its parameters, so that LVS holds the drawing against what was asked for. The library is proved on a broadband active balun, the single-to-differential converter of the thesis "CMOS Front-End Amplifier for Broadband DTV Tuner" (Section 2.3) with the buffer of Section 2.4, and on the mirror tree that biases it from one 10 uA pin.
 
-The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The bias tree is laid out from library cells by the assembly script `design/bias/bias_tree.tcl` and signed off as the cell `bias_tree`. The balun exists as a schematic built from library cells and that cell, which signoff holds to the specification with the `op`, `ac`, `balance_uncomp` and `balance` benches until its layout exists, and whose output noise the `noise` bench prints. The `bias` bench measures the bias tree's six branch currents on its extracted netlist at the end of a supply ramp against their targets for the `bias_branch` stretch row, which is missed at all six points. The schematic meets every binding row at the six corner and temperature points, and the balun with every library cell extracted meets every binding row but `prediction_agreement` at those points and at the corner crossings, with room kept for the top-level routes. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells are judged before the top level is drawn. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl`. The reference manuals are `doc/library.rst`, `doc/balun.rst` and `doc/bias.rst`. What is not built or not met yet is listed in `signoff/pending`.
+The library holds the common-centroid `pair`, the `guardring`, the cascoded current `mirror`, the interdigitated poly resistor array `resarray` and the unit MIM capacitor array `mimarray`. The bias tree is laid out from library cells by the assembly script `design/bias/bias_tree.tcl` and signed off as the cell `bias_tree`. The balun and its uncompensated reference `balun_uncomp` are laid out from library cells and the bias tree by `design/balun/balun.tcl` and signed off after extraction. The `op`, `ac`, `balance_uncomp` and `balance` benches hold them to the specification, and the `noise` bench prints the output noise. Every binding row but `prediction_agreement` is met at the six corner and temperature points. The `bias` bench measures the bias tree's six branch currents on its extracted netlist at the end of a supply ramp against their targets for the `bias_branch` stretch row, which is missed at all six points. The `supply`, `headroom` and `stages` decks split the supply current, the headroom and the bandwidth for the design study, and are run with `signoff sim`. `make cell_extracted` runs the `op`, `ac` and balance benches on the balun with every library cell replaced by its extracted netlist, the study by which the cells were judged before the top level was drawn, and `make wire_resistance` runs the study of the balun's wire resistance, which CI does not afford. The compensation capacitors CF and CB are sized by `scripts/size_balun.tcl` on the extracted layouts. The reference manuals are `doc/library.rst`, `doc/balun.rst` and `doc/bias.rst`. What is not built or not met yet is listed in `signoff/pending`.
 
 ## Requirements
 
@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds every cell of `cells/` from source into `build/`, then the bias tree from those cells (target `blocks`), and prints a table of the cells and their sizes. `make test` runs `tests/all.tcl`, whose last line counts the tests that passed and failed. `make check` runs the project's own layout checks on every built cell and on the bias tree, and `make signoff` runs `signoff run signoff/keaprim.toml`. `.ci/run` does all four in that order and prints the pending list.
+`make` builds every cell of `cells/` from source into `build/`, then the bias tree from those cells and the balun and `balun_uncomp` from those cells and the bias tree (target `blocks`), and prints a table of the cells and their sizes. `make test` runs `tests/all.tcl`, whose last line counts the tests that passed and failed. `make check` runs the project's own layout checks on every built cell and on every instance of the bias tree, the balun and `balun_uncomp`, and `make signoff` runs `signoff run signoff/keaprim.toml`. `.ci/run` does all four in that order and prints the pending list.
 
 ### The balun on extracted cells
 
@@ -47,13 +47,21 @@ This draws `build/mag/my_pair.mag`, writes `build/spice/my_pair.spice` and retur
 ### Sizing CF and CB
 
 ```
-make cells
-tclsh scripts/cell_extracted.tcl
-tclsh scripts/size_balun.tcl -netlist build/cell_extracted/trim.spice
+make blocks
+tclsh scripts/cell_extracted.tcl -layout
+tclsh scripts/size_balun.tcl -netlist build/layout/trim.spice
 make
 ```
 
-The design's counts are trimmed on the balun with its extracted cells, which `scripts/cell_extracted.tcl` writes. The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks the pairs on the line of zero phase error at the six corner and temperature points and at the four corner crossings at 0 C and 65 C, and writes the pair of least worst compensated ratio to `design/balun/sizes.tcl` when that ratio is at most 1. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes`, `-runs` and `-candidates` change the point, the netlist, where CF is tied, the file written, the number of trim runs and the number of pairs checked. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
+The design's counts are trimmed on `balun` and `balun_uncomp` extracted from their layouts, which `scripts/cell_extracted.tcl -layout` writes into one netlist with `signoff extract`. The sizing script reads Cx and gm from an operating point of `balun_uncomp` at tt, 27 C, trims CF and CB by simulation, checks the pairs on the line of zero phase error at the six corner and temperature points and at the four corner crossings at 0 C and 65 C, and writes the pair of least worst compensated ratio to `design/balun/sizes.tcl` when that ratio is at most 1. `make` then rebuilds `mim_compensation`, which takes its unit counts from that file, inside its fixed site in the balun. The options `-corner`, `-temp`, `-netlist` (an extracted netlist), `-cf_node in|x`, `-sizes`, `-runs` and `-candidates` change the point, the netlist, where CF is tied, the file written, the number of trim runs and the number of pairs checked. With `-cf_node x` the file goes to `build/sizing/sizes_cf_x.tcl` and the design is left alone. `doc/balun.rst` describes the method.
+
+### Wire resistance
+
+```
+make wire_resistance
+```
+
+The target extracts the balun with wire resistance through `signoff/wire_resistance.toml`, prints the resistance from each output pin to its drains and to its load with `scripts/route_resistance.tcl`, and runs the `ac` bench at tt, 65 C. One run of the bench takes minutes on that netlist, so CI signs the balun off with capacitance only, and `signoff/pending` keeps the wire resistance open under a 'tool:' row.
 
 ## Repository
 
@@ -62,9 +70,9 @@ The design's counts are trimmed on the balun with its extracted cells, which `sc
 | `lib/` | the `keaprim` package, one file per generator, the subcircuit writer, the placing and drawing procs of assembly scripts |
 | `lib/tech/` | layers, grid and rule values of sky130A |
 | `cells/` | parameter sets of the library cells, one dict per cell, or a pointer to the sizes file |
-| `design/` | hand-written SPICE of the balun and its bias tree, the bias tree's assembly script, and the generated sizes of CF and CB |
+| `design/` | hand-written SPICE of the balun and its bias tree, the assembly scripts of both, and the generated sizes of CF and CB |
 | `benches/` | ngspice decks that signoff runs, and the headroom and stages decks of the design study |
-| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench, the balance, supply and bias benches, the sizing script, the hand value of the output noise, the cell-extracted balun and the port capacitance report |
-| `signoff/` | sign-off configuration, its benches, the cell-extracted study configuration, the copied specification, the pending list |
+| `scripts/` | cell build, flattening, layout checks, cell table, the ramp check of the `op` bench, the balance, supply and bias benches, the sizing script, the hand value of the output noise, the cell-extracted balun, the port capacitance report and the route resistance |
+| `signoff/` | sign-off configuration, its benches, the configurations of the cell-extracted and wire-resistance studies, the copied specification, the pending list |
 | `tests/` | `all.tcl`, test files, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | library reference, balun reference, bias tree reference and the design review table |
