@@ -688,7 +688,7 @@ test size-pair {the one-row pair of 4 and 6 fingers measures as calculated by ha
 # configuration
 
 test signoff-cells {signoff lists exactly the parameter sets of cells/} -body {
-    set text [read_file [file join $root signoff keaprim.toml]]
+    set text [read_file [file join $root signoff cells.toml]]
     regexp {cells = \[([^]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {[a-z0-9_]+} $listed]]
     set sets [lsort [lmap path [glob -directory [file join $root cells] *.tcl] {file rootname [file tail $path]}]]

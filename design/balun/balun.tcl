@@ -9,17 +9,17 @@ namespace eval balun {
     variable channel 3.0
     variable gap 1.0
     variable trunk_gap 3.5
+    variable clearance 0.5
+    variable track 0.5
+    variable output 1.0
+    variable rail 2.0
+    variable drop 0.8
 
     # The compensation array stands in a fixed site, so that a new trim of
     # CF and CB moves no other cell. The site holds sixteen 1 um units with
     # their dummy ring.
     variable site_width 18.6
     variable site_height 22.25
-    variable clearance 0.5
-    variable track 0.5
-    variable output 1.0
-    variable rail 2.0
-    variable drop 0.8
 }
 
 # A stack of vias at x y from one metal to another, with a square pad of
@@ -191,8 +191,11 @@ proc balun::build {block} {
         set compensation [keaprim::place Xcompensation mim_compensation $site_x $site_y $build]
     }
 
-    # coupling row: the converter load with RG above it, a coupling array on each side
-    set row_y [expr {max([keaprim::top [dict get $converter bbox]] + $channel, [lindex $site 3] + $channel / 2.0 + $track)}]
+    # coupling row: the converter load with RG above it, a coupling array on
+    # each side, high enough that the branches to the arrays, in the middle
+    # of the channel below the row, clear the compensation site
+    set row_y [expr {max([keaprim::top [dict get $converter bbox]] + $channel,
+                         [lindex $site 3] + $channel / 2.0 + $track)}]
     set load [keaprim::place Xconverter_load res_load_converter [expr {$axis - $load_half}] $row_y $build]
     set coupling_n [keaprim::place Xcoupling_n mim_coupling \
                         [expr {$axis - $coupling_reach}] $row_y $build 180]
