@@ -285,6 +285,12 @@ proc keaprim::assembly_write {block inner {build build}} {
     variable instances
     addpath [file join $build mag]
     paint_all $block
+    # Magic names no instance when getcell reads a cell whose subcells have
+    # mismatched timestamps, so every cell is read before any is placed.
+    foreach cell [lsort -unique [lmap placed $instances {dict get $placed cell}]] {
+        load $cell -silent
+    }
+    load $block -silent
     foreach item $inner {
         lassign $item net layer x1 y1 x2 y2
         box values {*}[lmap value [list $x1 $y1 $x2 $y2] {units [format %.3f $value]}]
@@ -295,6 +301,9 @@ proc keaprim::assembly_write {block inner {build build}} {
         box values 0 0 0 0
         set name [getcell [dict get $placed cell] [dict get $placed orientation] child 0 0 parent \
                       [units [format %.3f $dx]] [units [format %.3f $dy]]]
+        if {$name eq ""} {
+            error "assembly: magic placed [dict get $placed cell] without an instance name"
+        }
         select cell $name
         identify [dict get $placed instance]
     }

@@ -13,10 +13,10 @@ namespace eval assembly_test {
 }
 testConstraint magic [expr {[auto_execok magic] ne ""}]
 
-proc assembly_test::sample {{x 10} {y 20}} {
+proc assembly_test::sample {{x 10} {y 20} {orientation 0}} {
     variable cases
     keaprim::assembly_reset
-    return [keaprim::place Xsample sample_mirror $x $y $cases]
+    return [keaprim::place Xsample sample_mirror $x $y $cases $orientation]
 }
 
 # shapes of one layer, in um
@@ -123,6 +123,51 @@ test assembly-tap-layer {a metal 2 bus takes no gate tap} -body {
     keaprim::tap_gate [assembly_test::sample] s right 20
 } -returnCodes error -result {tap_gate: port s of sample_mirror is not on metal 1}
 
+test assembly-place-mirrored {a cell mirrored top to bottom keeps its lower left corner where asked} -body {
+    set placed [assembly_test::sample 10 20 v]
+    list [dict get $placed bbox] [keaprim::port_box $placed vcas] [dict get [lindex [dict get $placed rows] 0] y] \
+        [dict get $placed origin]
+} -result {{10.000 20.000 31.000 27.000} {12.000 20.740 29.000 21.000} {22.000 26.000} {11.0 26.0}}
+
+test assembly-place-diagonal {a cell mirrored about its diagonal turns its rows upright} -body {
+    set placed [assembly_test::sample 10 20 90v]
+    set row [lindex [dict get $placed rows] 0]
+    list [dict get $placed bbox] [keaprim::port_box $placed vcas] [dict get $row x] [dict exists $row y]
+} -result {{10.000 20.000 17.000 41.000} {16.000 22.000 16.260 39.000} {11.000 15.000} 0}
+
+test assembly-place-orientation {an orientation that Magic has not is refused} -body {
+    assembly_test::sample 10 20 45
+} -returnCodes error -result {place: orientation 45 is none of 0 h v 180 90 270 90v 90h}
+
+test assembly-orient-both-ways {each orientation and its inverse bring a point back} -body {
+    set inverse {0 0 h h v v 180 180 90 270 270 90 90v 90v 90h 90h}
+    lmap {orientation back} $inverse {
+        keaprim::orient_point $back {*}[keaprim::orient_point $orientation 3 7]
+    }
+} -result {{3 7} {3 7} {3 7} {3 7} {3 7} {3 7} {3 7} {3 7}}
+
+# blocks inside blocks and their pins
+
+test assembly-inner-port {a port of an instance inside a placed block moves with the block} -body {
+    keaprim::assembly_reset
+    set bias [keaprim::place Xbias bias_tree 5 10 [file join $root build]]
+    dict get [keaprim::inner_port $bias Xtail_converter out1 [file join $root build]] box
+} -result {6.000 51.140 42.740 52.140}
+
+test assembly-inner-port-missing {an instance that the block lacks, and a cell that is no block, are refused} -body {
+    keaprim::assembly_reset
+    set bias [keaprim::place Xbias bias_tree 0 0 [file join $root build]]
+    set pair [keaprim::place Xpair pair_buffer 0 60 [file join $root build]]
+    list [catch {keaprim::inner_port $bias Xnone out1 [file join $root build]} first] $first \
+        [catch {keaprim::inner_port $pair Xnone out1 [file join $root build]} second] $second
+} -result {1 {place: bias_tree has no instance Xnone} 1 {place: pair_buffer is no assembled block}}
+
+test assembly-block-pins {pins become the ports of the report, and a pin not drawn is refused} -body {
+    keaprim::reset
+    set ports [keaprim::block_pins {a {m2 0 0 1 1}} {a}]
+    list $ports [catch {keaprim::block_pins {a {m2 0 0 1 1}} {a b}} message] $message
+} -result {{a {layer m2 box {0.000 0.000 1.000 1.000}}} 1 {pins: no pin drawn for b}}
+
 # the bias tree
 
 proc assembly_test::bias_tree_build {drop} {
@@ -172,5 +217,112 @@ test assembly-bias-tree-ports {the bias tree labels its ports on metal in the or
     }
     lsort -integer -index 0 $ports
 } -result {{1 vdd metal3} {2 vss metal2} {3 iref metal3} {4 tail_converter metal3} {5 tail_buffer metal3} {6 vcm metal3} {7 tail_gate metal3} {8 vcas metal3}}
+
+# the balun
+
+proc assembly_test::labels {block} {
+    variable root
+    set channel [open [file join $root build mag $block.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set ports {}
+    set label ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "flabel"} {
+            set label [list [lindex $words end] [lindex $words 1]]
+        } elseif {[lindex $words 0] eq "port"} {
+            lappend ports [list [lindex $words 1] {*}$label]
+        }
+    }
+    return [lsort -integer -index 0 $ports]
+}
+
+# the instances of a block, each with its transform and box
+proc assembly_test::uses {block} {
+    variable root
+    set channel [open [file join $root build mag $block.mag]]
+    set text [read $channel]
+    close $channel
+    return [lsort [regexp -all -inline -line {^use .*\n(?:timestamp .*\n)?transform .*\nbox .*} $text]]
+}
+
+test assembly-balun-ports {both blocks label their six pins on metal in the order of the subcircuit} -body {
+    list [assembly_test::labels balun] [assembly_test::labels balun_uncomp]
+} -result [lrepeat 2 {{1 vdd metal4} {2 vss metal2} {3 iref metal3} {4 in metal3} {5 outp metal3} {6 outn metal3}}]
+
+test assembly-balun-uncomp {balun_uncomp places every instance of balun but the compensation, in the same place} -body {
+    set balun [assembly_test::uses balun]
+    set uncomp [assembly_test::uses balun_uncomp]
+    set left [lsearch -all -inline $balun "use mim_compensation *"]
+    list [llength $left] [expr {[lsearch -all -inline -not $balun "use mim_compensation *"] eq $uncomp}] [llength $uncomp]
+} -result {1 1 10}
+
+# The balun built in a scratch folder, with the bounding boxes of some cell
+# reports widened by the given amounts in um, so that the fit checks of the
+# floorplan can be tried just inside and just past their limits.
+proc assembly_test::balun_build {widen} {
+    variable root
+    variable scratch
+    variable magicrc
+    file delete -force $scratch
+    foreach folder {mag report} {
+        file mkdir [file join $scratch $folder]
+        foreach path [glob [file join $root build $folder *]] {
+            file copy $path [file join $scratch $folder]
+        }
+    }
+    foreach block {balun balun_uncomp} {
+        file delete [file join $scratch mag $block.mag] [file join $scratch report $block.tcl]
+    }
+    dict for {cell amount} $widen {
+        set path [file join $scratch report $cell.tcl]
+        set report [keaprim::read_dict $path report]
+        lassign [dict get $report bbox] x1 y1 x2 y2
+        dict set report bbox [list $x1 $y1 [format %.3f [expr {$x2 + $amount}]] $y2]
+        keaprim::write_report $cell [file join $scratch report] $report
+    }
+    set ::env(BUILD) $scratch
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $magicrc [file join $root design balun balun.tcl] \
+            2> [file join $scratch stderr.txt] > /dev/null
+    }]
+    unset ::env(BUILD)
+    # Magic warns about the zero timestamps of the subcells, so only the
+    # script's own lines are kept.
+    set channel [open [file join $scratch stderr.txt]]
+    set errors [join [lsearch -all -inline -regexp [split [read $channel] \n] {^balun}] \n]
+    close $channel
+    return [list $status $errors [file exists [file join $scratch mag balun.mag]]]
+}
+
+# The site is 18.6 um wide and the compensation array 18.58 um.
+test assembly-balun-site {a compensation array 0.02 um wider still fits its site, 0.03 um wider does not} -constraints magic -body {
+    list [assembly_test::balun_build {mim_compensation 0.02}] [assembly_test::balun_build {mim_compensation 0.03}]
+} -result {{0 {} 1} {1 {balun: mim_compensation is 18.61 by 22.23 um, larger than its 18.6 by 22.25 um site
+balun_uncomp: mim_compensation is 18.61 by 22.23 um, larger than its 18.6 by 22.25 um site} 0}}
+
+# The vdd riser right of the coupling row leaves 0.265 um to the decoupling
+# array, and each coupling array widens the row by its own growth.
+test assembly-balun-coupling {coupling arrays 0.26 um wider still clear the decoupling array, 0.27 um wider do not} -constraints magic -body {
+    set inside [assembly_test::balun_build {mim_coupling 0.26}]
+    set past [assembly_test::balun_build {mim_coupling 0.27}]
+    list [lindex $inside 0] [lindex $inside 2] [lindex $past 0] \
+        [regexp {^balun: the coupling row reaches 79\.635 um, too near the decoupling array at 81\.130 um} [lindex $past 1]] \
+        [lindex $past 2]
+} -result {0 1 1 1 0}
+
+test assembly-balun-missing-cell {the balun is not written when one cell has no report} -constraints magic -body {
+    assembly_test::balun_build {}
+    file delete [file join $assembly_test::scratch report res_gate_bias.tcl] \
+        [file join $assembly_test::scratch mag balun.mag] [file join $assembly_test::scratch mag balun_uncomp.mag]
+    set ::env(BUILD) $assembly_test::scratch
+    set status [catch {
+        exec magic -dnull -noconsole -rcfile $assembly_test::magicrc [file join $root design balun balun.tcl] \
+            2> [file join $assembly_test::scratch stderr.txt] > /dev/null
+    }]
+    unset ::env(BUILD)
+    list $status [file exists [file join $assembly_test::scratch mag balun.mag]]
+} -result {1 0}
 
 cleanupTests
