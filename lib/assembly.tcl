@@ -279,6 +279,14 @@ proc keaprim::block_pins {pins order} {
     return $ports
 }
 
+# the uses in the block being written
+proc keaprim::uses {} {
+    select top cell
+    set names [instance list children]
+    select clear
+    return $names
+}
+
 # Paints the block, places its instances under their names and saves it.
 # Inner labels name nets for probing and are no ports.
 proc keaprim::assembly_write {block inner {build build}} {
@@ -290,15 +298,31 @@ proc keaprim::assembly_write {block inner {build build}} {
         box values {*}[lmap value [list $x1 $y1 $x2 $y2] {units [format %.3f $value]}]
         label $net FreeSans 0.1 0 0 0 c [tech::layer $layer]
     }
+
+    # The new use is found by its absence before getcell, because getcell
+    # returns an empty name when reading the cell makes Magic process
+    # timestamp mismatches of its subcells, as the bias tree's do.
     foreach placed $instances {
         lassign [dict get $placed origin] dx dy
+        set before [uses]
         box values 0 0 0 0
-        set name [getcell [dict get $placed cell] [dict get $placed orientation] child 0 0 parent \
-                      [units [format %.3f $dx]] [units [format %.3f $dy]]]
-        select cell $name
+        getcell [dict get $placed cell] [dict get $placed orientation] child 0 0 parent \
+            [units [format %.3f $dx]] [units [format %.3f $dy]]
+        set added [lmap name [uses] {expr {$name in $before ? [continue] : $name}}]
+        if {[llength $added] != 1} {
+            error "write: placing [dict get $placed instance] added the uses {$added}, not one"
+        }
+        select cell [lindex $added 0]
         identify [dict get $placed instance]
+        select clear
     }
-    select clear
+
+    # identify only warns when it leaves a name unchanged
+    set named [lsort [uses]]
+    set expected [lsort [lmap placed $instances {dict get $placed instance}]]
+    if {$named ne $expected} {
+        error "write: $block holds the uses $named, not the instances $expected"
+    }
     return [write_mag $block [file join $build mag]]
 }
 
