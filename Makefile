@@ -56,8 +56,8 @@ build/check/%/flat.done: build/mag/%.mag scripts/flatten.tcl
 check: $(CELLS:%=build/check/%/flat.done) $(BLOCKS:%=build/check/%/flat.done)
 	@$(TCLSH) scripts/check_layout.tcl $(CELLS) $(BLOCKS)
 
-# the tests also run the layout checks on one real cell and on the bias tree
-test: build/check/pair_ratio/flat.done build/check/bias_tree/flat.done
+# the tests also run the layout checks on one real cell, the bias tree and the balun
+test: build/check/pair_ratio/flat.done build/check/bias_tree/flat.done build/check/balun/flat.done
 	@$(TCLSH) tests/all.tcl
 
 signoff: cells blocks

@@ -470,6 +470,18 @@ test check_layout-dummies-16 {missing .ext cannot be read} -body {
     check_layout::read_ext [check_layout_test::case no_such_cell.ext]
 } -returnCodes error -match glob -result {missing file *}
 
+test check_layout-equiv-1 {equiv lines give a node its other names, in any order and through one another} -body {
+    set ext [check_layout::read_ext [check_layout_test::case equiv_ok.ext]]
+    lmap name {Xfirst.source Xfirst.s Xfirst.drain ga Xfirst.none} {check_layout::net_of $ext $name}
+} -result {s s da ga {}}
+
+test check_layout-equiv-2 {an equiv line of one name, or joining two nodes, or naming no node cannot be read} -body {
+    lmap name {garbled two_nodes no_node} {
+        catch {check_layout::read_ext [check_layout_test::case equiv_$name.ext]} message
+        regsub {^.*/} $message {}
+    }
+} -result {{equiv_garbled.ext line 21 is garbled: equiv "s"} {equiv_two_nodes.ext line 21 joins the separate nodes da and db} {equiv_no_node.ext line 21 names no node that the extraction lists}}
+
 test check_layout-dummies-17 {report without rows cannot run the dummy check} -body {
     check_layout::dummies [check_layout::read_ext [check_layout_test::case row_ok.ext]] \
         [check_layout::read_report [check_layout_test::case ring_case.tcl]]

@@ -165,11 +165,12 @@ proc check_layout::parse_device {words} {
 proc check_layout::read_ext {path} {
     set lines [read_lines $path]
     set known {timestamp version tech resistclasses parameters
-               cap equiv attr killnode resist distance subcap}
+               cap attr killnode resist distance subcap}
     set lscale ""
     set style ""
     set ports {}
     set nodes {}
+    set equivs {}
     set devices {}
     set number 0
     foreach line $lines {
@@ -203,6 +204,13 @@ proc check_layout::read_ext {path} {
                 }
                 lappend ports [list $name {*}[lrange $words 3 6]]
             }
+            equiv {
+                if {[llength $words] != 3 || [catch {node_name [lindex $words 1]} name]
+                        || [catch {node_name [lindex $words 2]} other]} {
+                    garbled $path $number $line
+                }
+                lappend equivs [list $name $other $number]
+            }
             device - fet {
                 if {[catch {parse_device $words} device]} {
                     error "$path line $number is garbled ($device): [string trim $line]"
@@ -226,7 +234,49 @@ proc check_layout::read_ext {path} {
         error "$path has no style line"
     }
     return [dict create path $path lscale $lscale style $style ports $ports nodes $nodes \
-                devices $devices]
+                names [net_names $path $ports $nodes $equivs] devices $devices]
+}
+
+# Every name of each net, the labels of subcells among them, mapped to the
+# node name that the devices use. An equiv line gives a node another name,
+# and may reach the node through a name that a later line gives it.
+proc check_layout::net_names {path ports nodes equivs} {
+    set names [dict create]
+    foreach name [concat [lmap port $ports {lindex $port 0}] $nodes] {
+        dict set names $name $name
+    }
+    set waiting $equivs
+    while {[llength $waiting] > 0} {
+        set left {}
+        foreach equiv $waiting {
+            lassign $equiv name other number
+            set known [lmap part [list $name $other] {dict exists $names $part}]
+            if {$known eq "1 1" && [dict get $names $name] ne [dict get $names $other]} {
+                error "$path line $number joins the separate nodes [dict get $names $name]\
+                    and [dict get $names $other]"
+            } elseif {$known eq "1 0"} {
+                dict set names $other [dict get $names $name]
+            } elseif {$known eq "0 1"} {
+                dict set names $name [dict get $names $other]
+            } elseif {$known eq "0 0"} {
+                lappend left $equiv
+            }
+        }
+        if {[llength $left] == [llength $waiting]} {
+            error "$path line [lindex $left 0 2] names no node that the extraction lists"
+        }
+        set waiting $left
+    }
+    return $names
+}
+
+# the name that the devices use for a net, or nothing
+proc check_layout::net_of {ext name} {
+    set names [dict get $ext names]
+    if {[dict exists $names $name]} {
+        return [dict get $names $name]
+    }
+    return ""
 }
 
 proc check_layout::ext_unit {ext} {
@@ -313,7 +363,9 @@ proc check_layout::read_ring {where ring} {
     }
 }
 
-proc check_layout::read_rows {where rows} {
+# The rows of a cell span a range in y. Those of an instance turned by a
+# quarter span a range in x, given as key x.
+proc check_layout::read_rows {where rows {axis y}} {
     if {![string is list $rows]} {
         error "$where: rows is not a list"
     }
@@ -323,7 +375,7 @@ proc check_layout::read_rows {where rows} {
         if {![string is list $row] || [llength $row] % 2} {
             error "$where: row $number is not a dict"
         }
-        foreach key {kind y order fingers dummies_left dummies_right} {
+        foreach key [list kind $axis order fingers dummies_left dummies_right] {
             if {![dict exists $row $key]} {
                 error "$where: row $number has no key $key"
             }
@@ -331,10 +383,10 @@ proc check_layout::read_rows {where rows} {
         if {[dict get $row kind] ni {fet resistor}} {
             error "$where: row $number kind [dict get $row kind] is neither fet nor resistor"
         }
-        set y [dict get $row y]
-        if {[llength $y] != 2 || ![string is double -strict [lindex $y 0]]
-                || ![string is double -strict [lindex $y 1]] || [lindex $y 1] <= [lindex $y 0]} {
-            error "$where: row $number has no y range"
+        set span [dict get $row $axis]
+        if {[llength $span] != 2 || ![string is double -strict [lindex $span 0]]
+                || ![string is double -strict [lindex $span 1]] || [lindex $span 1] <= [lindex $span 0]} {
+            error "$where: row $number has no $axis range"
         }
         if {![string is integer -strict [dict get $row fingers]] || [dict get $row fingers] < 1} {
             error "$where: row $number fingers is not a positive count"
@@ -354,6 +406,8 @@ proc check_layout::read_rows {where rows} {
 # the block, and they must lie inside the instance's box because the checks
 # take the devices and the layout of the instance from that box.
 proc check_layout::read_instances {path instances} {
+    variable orientations
+    variable quarter_turns
     if {![string is list $instances] || [llength $instances] == 0} {
         error "$path: instances is no list of placed cells"
     }
@@ -364,7 +418,7 @@ proc check_layout::read_instances {path instances} {
         if {![string is list $instance] || [llength $instance] % 2} {
             error "$path: instance $number is not a dict"
         }
-        foreach key {instance cell bbox ring rows} {
+        foreach key {instance cell origin orientation bbox ring rows} {
             if {![dict exists $instance $key]} {
                 error "$path: instance $number has no key $key"
             }
@@ -381,6 +435,16 @@ proc check_layout::read_instances {path instances} {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $instance cell]]} {
             error "$where: cell [dict get $instance cell] is not a cell name"
         }
+        set origin [dict get $instance origin]
+        if {![string is list $origin] || [llength $origin] != 2
+                || ![string is double -strict [lindex $origin 0]]
+                || ![string is double -strict [lindex $origin 1]]} {
+            error "$where: origin is not an x and y pair"
+        }
+        set orientation [dict get $instance orientation]
+        if {![dict exists $orientations $orientation]} {
+            error "$where: orientation $orientation is none of [dict keys $orientations]"
+        }
         if {![is_box [dict get $instance bbox]]} {
             error "$where: bbox is not a box"
         }
@@ -394,12 +458,13 @@ proc check_layout::read_instances {path instances} {
             }
         }
         set rows [dict get $instance rows]
-        read_rows $where $rows
+        set axis [expr {$orientation in $quarter_turns ? "x" : "y"}]
+        read_rows $where $rows $axis
         set row_number 0
         foreach row $rows {
             incr row_number
-            lassign [dict get $row y] low high
-            if {$low < $y1 || $high > $y2} {
+            lassign [dict get $row $axis] low high
+            if {$axis eq "y" ? $low < $y1 || $high > $y2 : $low < $x1 || $high > $x2} {
                 error "$where: row $row_number does not lie inside the bbox"
             }
         }

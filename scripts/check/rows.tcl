@@ -219,9 +219,12 @@ proc check_layout::dummies {ext report} {
     return [list pass "[join $summaries {; }], dummies tied to $net with their terminals on ports or on nets of another row"]
 }
 
+# A report may list as joined the nets on which a block joins ports of the
+# cell. Letters may share those, as only the cell itself keeps them apart.
 proc check_layout::order {ext report} {
     set rows [dict get $report rows]
     set net [row_net $report]
+    set joined [expr {[dict exists $report joined] ? [dict get $report joined] : {}}]
     lassign [row_devices $ext $report] members
 
     set problems {}
@@ -239,7 +242,7 @@ proc check_layout::order {ext report} {
             continue
         }
         if {[dict get $row kind] eq "resistor"} {
-            lappend problems {*}[segment_order $name $order $active $net]
+            lappend problems {*}[segment_order $name $order $active $net $joined]
             continue
         }
         set gates [dict create]
@@ -261,13 +264,17 @@ proc check_layout::order {ext report} {
         return [list FAIL [join $problems {; }]]
     }
     set orders [lmap row $rows {dict get $row order}]
-    return [list pass "devices follow [join $orders {, }], one gate net or one resistor per letter"]
+    set shared ""
+    if {[llength $joined] > 0 && "resistor" in [lmap row $rows {dict get $row kind}]} {
+        set shared ", letters may share [join $joined {, }], which the block joins"
+    }
+    return [list pass "devices follow [join $orders {, }], one gate net or one resistor per letter$shared"]
 }
 
 # The segments of one letter must form one resistor, joined through their
 # ends in series or in parallel, that shares no net with another letter or
 # with the ring.
-proc check_layout::segment_order {name order segments net} {
+proc check_layout::segment_order {name order segments net {joined {}}} {
     set problems {}
     set owner [dict create]
     set groups [dict create]
@@ -280,6 +287,9 @@ proc check_layout::segment_order {name order segments net} {
             continue
         }
         foreach end $ends {
+            if {$end in $joined} {
+                continue
+            }
             if {[dict exists $owner $end] && [dict get $owner $end] ne $letter} {
                 lappend problems "$name segment $position ($letter) shares net $end with\
                     [dict get $owner $end]"
