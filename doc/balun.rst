@@ -157,6 +157,47 @@ no start-up path. A cascode bias taken from a branch that the same cascode
 carries would form such a loop and could rest with no current (finding
 R11).
 
+Layout checks
+-------------
+
+``design/balun/balun.tcl`` draws ``balun`` and ``balun_uncomp`` from the
+library cells and the bias tree in one Magic run. ``make check`` holds
+every instance of both blocks to the checks of section "Own layout checks"
+of the library reference. Several cells are placed mirrored or turned, and
+the dummy and order checks read their rows in the cell's own frame, so that
+a row's left end is the end that the cell's report calls left.
+
+=================  ======================  ===========  =========================
+Instance           Cell                    Orientation  Checks in the block
+=================  ======================  ===========  =========================
+Xbias              ``bias_tree``           0            those of its own
+                                                        instances, under names
+                                                        such as
+                                                        ``Xbias/Xreference``
+Xinput_bias        ``res_input_bias``      v            ring, dummies, order
+Xcompensation      ``mim_compensation``    0            left to the cell's MIM
+                                                        check, ``balun`` only
+Xconverter         ``pair_converter``      0            ring, dummies, order
+Xconverter_load    ``res_load_converter``  0            ring, dummies, order
+Xcoupling_n        ``mim_coupling``        180          left to the cell's MIM
+                                                        check
+Xcoupling_p        ``mim_coupling``        v            left to the cell's MIM
+                                                        check
+Xgate_bias         ``res_gate_bias``       90v          ring, dummies, order
+Xbuffer            ``pair_buffer``         h            ring, dummies, order
+Xbuffer_load       ``res_load_buffer``     0            ring, dummies, order
+Xdecoupling        ``mim_decoupling``      0            left to the cell's MIM
+                                                        check
+=================  ======================  ===========  =========================
+
+The buffer gates and ``buffer_tail`` carry no label of the balun, so the
+extraction names them after a label of a cell, such as ``Xgate_bias.n1``
+and ``Xbias.tail_buffer``. The checks give each port of an instance the net
+of its own label and need no block label for it. Both loads and RG have
+their upper ends on ``vdd`` in the block, so their order checks hold each
+letter to one resistor but let the letters share ``vdd``. The cells' own
+checks keep the letters apart.
+
 Benches
 -------
 

@@ -133,7 +133,12 @@ itself. In the nFET mirrors the ring and the source are both vss in the
 block, so a dummy tied to the source in place of the ring passes here and
 only the cell's own check finds it. The planted fault
 ``bias_tree_ring_gap`` opens the ring of Xreference in the block, and the
-ring check of that instance alone fails on it.
+ring check of that instance fails on it. The fault flattens Xreference in
+place, which renames its labels, so the dummy and order checks of that
+instance cannot run there either. The balun places the bias tree whole as
+``Xbias``, and its check holds the same instances to the same ring, dummy
+and order checks on the balun's flattened layout, under names such as
+``Xbias/Xreference``.
 
 Bias bench
 ----------

@@ -1225,9 +1225,9 @@ cap2m.5, cap2m.8        a via 4 0.2 um and a via 3 0.14 um from an upper
 Own layout checks
 -----------------
 
-``make check`` flattens every built cell and the bias tree in Magic,
-extracts them, and runs ``scripts/check_layout.tcl`` on the result with the
-generator's report.
+``make check`` flattens every built cell, the bias tree and both baluns in
+Magic, extracts them, and runs ``scripts/check_layout.tcl`` on the result
+with the generator's report.
 
 =============  ==============================================================
 Check          Passes when
@@ -1255,6 +1255,8 @@ mim            every unit of the reported MIM grid holds one extracted
                of each capacitor share one pair of plate nets of their own
 units          the ports of the extraction lie on the labels of the same
                names, which proves that both files were read at one scale
+instances      in a block, the reports list the instances of the
+               schematics, their boxes lie apart and hold every device
 netlist        a ring on its own extracts to no device and to the ports of
                its subcircuit
 =============  ==============================================================
@@ -1286,22 +1288,52 @@ has come off the ring, the ring net has no port in the extraction, or its
 port reaches no device of the rows. The dummy check then says so instead of
 reporting every dummy as missing.
 
-A block drawn as an assembly of library cells, so far the bias tree, is
-checked instance by instance on its flattened layout. Its report lists each
-instance with its cell's ring and rows moved into the block. They are read
-as a cell's ring and rows are, and they must lie inside the instance's
-bounding box. The units check runs on the whole block. The ring check of an
-instance runs on the layout inside its box and looks for the label that
-flattening gives the ring port, such as ``Xreference.b``. The dummy and
-order checks of an instance run on the extracted devices whose corner lies
-in its box. Because the extraction names each net after the block's label,
-the ring net and the ports are replaced by the block nets that the block's
-schematic connects to them, ``vss`` for the ring of ``Xreference`` and
-``vdd`` for that of ``Xsource``. A missing schematic, an instance that the
-schematic lacks or places as another cell, and a ring net that is no port
-of the cell fail these checks. ``Xtail_decoupling`` has a MIM array and
-neither ring nor rows, so its line leaves it to the MIM check of
-``mim_tail_bias``.
+A block drawn as an assembly of library cells, the bias tree and both
+baluns, is checked instance by instance on its flattened layout. Its report
+lists each instance with the origin and orientation of its placing, in
+Magic's names ``0 h v 180 90 270 90v 90h``, and with its cell's bounding
+box, ring and rows moved into the block. A row keeps its span in y, and the
+row of an instance turned by a quarter (``90 270 90v 90h``) gives its span
+in x instead. Both are read as a cell's ring and rows are, and they must lie
+inside the instance's bounding box. The units check runs on the whole
+block.
+
+The ring check of an instance runs on the layout inside its box and looks
+for the label that flattening gives the ring port, such as
+``Xreference.b``. The dummy and order checks of an instance take the
+extracted devices whose corner lies in its box and move each corner back
+into the cell's own frame through the inverse of the placing. They then
+hold the devices to the rows of the cell's own report, so that a mirrored or
+turned row reads as the cell drew it, and the row positions in their lines
+are in that frame. The instance's entry in the block's report must be the
+cell's report placed at its origin in its orientation, to half a 5 nm grid
+step.
+
+Each port of the instance takes the extracted net that carries its label,
+``Xbuffer.b`` for the ring of ``Xbuffer``, which the ``equiv`` lines of the
+extraction name. Where the block names the net that its schematic connects
+to the port, such as ``vss``, both must be one net. A missing schematic, an
+instance that the schematic lacks or places as another cell, a ring net
+that is no port of the cell, a port label missing from the extraction and a
+port on another named net fail these checks. Where the block joins two
+ports of a resistor array, as both loads and RG have their upper ends on
+``vdd``, the letters of its order may share that net in the block. Only the
+cell's own check keeps them apart there. An instance with a MIM array and
+neither ring nor rows is left to the MIM check of its cell.
+
+A block placed whole inside another, such as ``bias_tree`` as ``Xbias`` in
+the balun, has no ring or rows of its own. Its instances are checked in the
+outer block from its own report and schematic, under names such as
+``Xbias/Xreference``, with its placing composed with theirs. A net inside it
+that is none of its ports is named with its instance's prefix, such as
+``Xbias.pfet_gate``. Its own units check is not run again inside the outer
+block.
+
+The instances check of a block passes when the report of each level lists
+every instance of that level's schematic and no other, when the boxes of the
+instances that hold devices do not overlap by more than half a grid step,
+and when every extracted device has its corner in one of those boxes. It
+does not look for a device of another kind inside the box of a MIM array.
 
 Note that the source and the ring of each nFET mirror in the bias tree are
 one net, ``vss``. A dummy tied to the source instead of the ring therefore

@@ -23,7 +23,7 @@ make
 make test
 ```
 
-`make` builds every cell of `cells/` from source into `build/`, then the bias tree from those cells (target `blocks`), and prints a table of the cells and their sizes. `make test` runs `tests/all.tcl`, whose last line counts the tests that passed and failed. `make check` runs the project's own layout checks on every built cell and on the bias tree, and `make signoff` runs `signoff run signoff/keaprim.toml`. `.ci/run` does all four in that order and prints the pending list.
+`make` builds every cell of `cells/` from source into `build/`, then the bias tree from those cells (target `blocks`), and prints a table of the cells and their sizes. `make test` runs `tests/all.tcl`, whose last line counts the tests that passed and failed. `make check` runs the project's own layout checks on every built cell, on the bias tree and on both baluns, and `make signoff` runs `signoff run signoff/keaprim.toml`. `.ci/run` does all four in that order and prints the pending list.
 
 ### The balun on extracted cells
 
