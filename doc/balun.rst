@@ -191,11 +191,12 @@ Xbuffer_load       ``res_load_buffer``       as drawn      on the axis, at the t
 
 The converter, the coupling row and the buffer share one vertical axis,
 41.95 um from the left edge, about which the signal routes are mirror
-images. ``res_gate_bias`` is mirrored about a diagonal, so that its two
-resistors' ends face left and right. The axis lies as far right as the input row of RB, the
-compensation site and the converter pair needs, and the coupling row must
-then leave room for the vdd riser before the decoupling array. The script
-stops with a message when a cell of another size no longer fits.
+images. ``res_gate_bias`` is mirrored about a diagonal, so that the ends
+of its two resistors face left and right. The axis lies as far right as
+the input row of RB, the compensation site and the converter pair needs,
+and the coupling row must then leave room for the vdd riser before the
+decoupling array. The script stops with a message when a cell of another
+size no longer fits.
 
 =======  =======  ================  ==========================
 Pin      Layer    Edge              Centre, um
@@ -361,9 +362,7 @@ be signed off with wire resistance.
 Layout checks
 ~~~~~~~~~~~~~
 
-``design/balun/balun.tcl`` draws ``balun`` and ``balun_uncomp`` from the
-library cells and the bias tree in one Magic run. ``make check`` holds
-every instance of both blocks to the checks of section "Own layout checks"
+``make check`` holds every instance of both blocks to the checks of section "Own layout checks"
 of the library reference. Several cells are placed mirrored or turned, and
 the dummy and order checks read their rows in the cell's own frame, so that
 a row's left end is the end that the cell's report calls left.

@@ -27,21 +27,21 @@ assembly uses as well.
 
 The cells stand in rows, from the bottom edge up.
 
-==================  ========================  ============================
-Instance            Cell                      Place
-==================  ========================  ============================
-Xcascode_bias       ``mirror_cascode_bias``   first row, above the vss
-                                              rail and the ``vcas`` strap
-Xreference          ``mirror_reference``      second row
-Xvcm_drop           ``res_vcm``               beside the second and third
-                                              rows, right of the pFET
-                                              mirror
-Xsource             ``mirror_pfet``           third row
-Xtail_converter     ``mirror_tail_converter`` top row, left
-Xtail_buffer        ``mirror_tail_buffer``    top row, right of a 3 um gap
-Xtail_decoupling    ``mim_tail_bias``         right of all rows, full
-                                              height
-==================  ========================  ============================
+==================  =========================  ============================
+Instance            Cell                       Place
+==================  =========================  ============================
+Xcascode_bias       ``mirror_cascode_bias``    first row, above the vss
+                                               rail and the ``vcas`` strap
+Xreference          ``mirror_reference``       second row
+Xvcm_drop           ``res_vcm``                beside the second and third
+                                               rows, right of the pFET
+                                               mirror
+Xsource             ``mirror_pfet``            third row
+Xtail_converter     ``mirror_tail_converter``  top row, left
+Xtail_buffer        ``mirror_tail_buffer``     top row, right of a 3 um gap
+Xtail_decoupling    ``mim_tail_bias``          right of all rows, full
+                                               height
+==================  =========================  ============================
 
 The cell is 146.63 um by 52.12 um. The cell buses are metal 2 and run the
 full width of each mirror, so the wiring between rows is vertical metal 3
@@ -50,25 +50,25 @@ Horizontal runs lie in the 3 um channels between rows on metal 2, and on
 metal 4 where they cross a whole row. A guard ring is tied to its net by a
 via 1 and a via 2 on its bottom side under the trunk of that net.
 
-=================  ==========  ============  ===================================
-Port               Layer       Edge          Reaches
-=================  ==========  ============  ===================================
-``vdd``            metal 3     bottom        pFET mirror's source and ring,
-                                             top of ``res_vcm``
-``vss``            metal 2     bottom, full  two trunks to every nFET mirror's
-                               width         source and ring, ``res_vcm``'s
-                                             ring, both bottom plates of
-                                             ``mim_tail_bias``
-``iref``           metal 3     bottom        reference diode
-``tail_converter`` metal 3     top           converter tail's drain (x)
-``tail_buffer``    metal 3     top           buffer tail's drain
-``vcm``            metal 3     top           reference's 20 uA output and
-                                             ``res_vcm``
-``tail_gate``      metal 3     inside        trunk in the gap between the
-                                             tails
-``vcas``           metal 3     inside        trunk in the gap between the
-                                             tails
-=================  ==========  ============  ===================================
+====================  ==========  ============  ===================================
+Port                  Layer       Edge          Reaches
+====================  ==========  ============  ===================================
+``vdd``               metal 3     bottom        pFET mirror's source and ring,
+                                                top of ``res_vcm``
+``vss``               metal 2     bottom, full  two trunks to every nFET mirror's
+                                  width         source and ring, ``res_vcm``'s
+                                                ring, both bottom plates of
+                                                ``mim_tail_bias``
+``iref``              metal 3     bottom        reference diode
+``tail_converter``    metal 3     top           converter tail's drain (x)
+``tail_buffer``       metal 3     top           buffer tail's drain
+``vcm``               metal 3     top           reference's 20 uA output and
+                                                ``res_vcm``
+``tail_gate``         metal 3     inside        trunk in the gap between the
+                                                tails
+``vcas``              metal 3     inside        trunk in the gap between the
+                                                tails
+====================  ==========  ============  ===================================
 
 ``pfet_gate`` is labelled on its trunk in the channel above the reference
 as an inner net, so that benches can probe it as ``v(xdut.pfet_gate)``.
