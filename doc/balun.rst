@@ -1722,6 +1722,10 @@ limit       2.5                               2.5
 The worst sample is sample 26 for the phase error and sample 18 for the
 magnitude error, at both temperatures.
 
+``.ci/run`` on a clean clone of revision 9b88cfd, with ``CI=true``, an
+empty HOME and two cores, took 457 s in all, of which signoff's ``spec``
+check took 102 s, within the 60 minutes that CI has.
+
 Figures on the schematic
 ------------------------
 
