@@ -104,9 +104,10 @@ test noise-negative-density {a negative noise density prints no number} -constra
 # gate bias chains from their segments, gm, gds and the capacitances of
 # every finger from @m...[...], the MIM devices from @c...[capacitance].
 # The channel noise is BSIM4's tnoiMod 1 with the kit's rnoia and rnoib,
-# read from the model file. At tt and 27 C the hand value is 1.5 % above
-# the bench, and every term within 5 % of the simulator's noise summary.
-# The simulator's other sources, mostly vcm through M2's gate, are 2.9 % of
+# read from the model file. At tt and 27 C the hand value is 3.1 % above
+# the bench, and every term within 10 % of the simulator's noise summary,
+# M1 the farthest at 9.7 %, because vcm and in are no perfect AC grounds.
+# The simulator's other sources, mostly vcm through M2's gate, are 4.8 % of
 # its power. So 5 % on the whole catches a factor of 2 in power and a
 # missing or doubled M1 or M2 term, and 10 % on each term catches a factor
 # of 2 in any of them, RG4 and RG5 included, which together are only 0.17 %
