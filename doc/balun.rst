@@ -1307,10 +1307,10 @@ Balun on extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make cell_extracted`` runs ``scripts/cell_extracted.tcl``, which asks
-``signoff extract`` for every library cell that ``balun``,
-``balun_uncomp`` and ``bias_tree`` use and writes
+``signoff extract`` for every library cell that ``balun`` and
+``balun_uncomp`` use and for the laid-out ``bias_tree`` whole, and writes
 ``build/cell_extracted/balun.spice`` and ``balun_uncomp.spice``: the
-design subcircuits as written and each library cell as extracted. The
+design subcircuits as written and each cell as extracted. The
 script refuses an extraction whose ports differ from the schematic's, a
 file that defines another subcircuit, and a missing extraction, so that
 no cell falls back to its schematic unnoticed. The target then runs
@@ -1320,8 +1320,8 @@ bench's lines, keeps them in ``build/cell_extracted/BENCH.txt`` and fails
 when a row is missed or a run fails. ``signoff/cell_extracted.toml``
 includes the specification and the benches of the project's configuration
 and names these netlists as the schematics of ``balun`` and
-``balun_uncomp``, so the rows print as "on the schematic". The top level
-has no wiring yet, so the cells are joined by ideal nets. The study runs
+``balun_uncomp``, so the rows print as "on the schematic". The cells are
+joined by ideal nets, without the top level's wiring. The study runs
 in about 10 s on eight cores and is not part of CI.
 
 ``make cell_extracted SCHEMATIC_CELLS="CELL ..."`` keeps the named cells
