@@ -104,24 +104,29 @@ proc keaprim::place {instance cell x y {build build} {orientation 0}} {
     return $placed
 }
 
-# A port of an instance inside a placed block, where the block puts it.
-proc keaprim::inner_port {placed instance net {build build}} {
+# An instance inside a placed block, as the block's report lists it.
+proc keaprim::inner_instance {placed instance {build build}} {
     set report [read_dict [file join $build report [dict get $placed cell].tcl] report]
     if {![dict exists $report instances]} {
         error "place: [dict get $placed cell] is no assembled block"
     }
     foreach inner [dict get $report instances] {
-        if {[dict get $inner instance] ne $instance} {
-            continue
+        if {[dict get $inner instance] eq $instance} {
+            return $inner
         }
-        set port [dict get [cell_report [dict get $inner cell] $build] ports]
-        if {![dict exists $port $net]} {
-            error "place: [dict get $inner cell] has no port $net"
-        }
-        set box [placed_box $inner [dict get $port $net box]]
-        return [dict create layer [dict get $port $net layer] box [placed_box $placed $box]]
     }
     error "place: [dict get $placed cell] has no instance $instance"
+}
+
+# A port of an instance inside a placed block, where the block puts it.
+proc keaprim::inner_port {placed instance net {build build}} {
+    set inner [inner_instance $placed $instance $build]
+    set port [dict get [cell_report [dict get $inner cell] $build] ports]
+    if {![dict exists $port $net]} {
+        error "place: [dict get $inner cell] has no port $net"
+    }
+    set box [placed_box $inner [dict get $port $net box]]
+    return [dict create layer [dict get $port $net layer] box [placed_box $placed $box]]
 }
 
 proc keaprim::port_box {placed net} {

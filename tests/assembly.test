@@ -170,10 +170,10 @@ test assembly-block-pins {pins become the ports of the report, and a pin not dra
 
 # the bias tree
 
-proc assembly_test::bias_tree_build {drop} {
+# a scratch copy of the built layouts and reports
+proc assembly_test::copy_build {} {
     variable root
     variable scratch
-    variable magicrc
     file delete -force $scratch
     foreach folder {mag report} {
         file mkdir [file join $scratch $folder]
@@ -181,6 +181,13 @@ proc assembly_test::bias_tree_build {drop} {
             file copy $path [file join $scratch $folder]
         }
     }
+}
+
+proc assembly_test::bias_tree_build {drop} {
+    variable root
+    variable scratch
+    variable magicrc
+    assembly_test::copy_build
     file delete [file join $scratch mag bias_tree.mag] [file join $scratch report bias_tree.tcl]
     foreach path $drop {
         file delete [file join $scratch $path]
@@ -265,13 +272,7 @@ proc assembly_test::balun_build {widen} {
     variable root
     variable scratch
     variable magicrc
-    file delete -force $scratch
-    foreach folder {mag report} {
-        file mkdir [file join $scratch $folder]
-        foreach path [glob [file join $root build $folder *]] {
-            file copy $path [file join $scratch $folder]
-        }
-    }
+    assembly_test::copy_build
     foreach block {balun balun_uncomp} {
         file delete [file join $scratch mag $block.mag] [file join $scratch report $block.tcl]
     }

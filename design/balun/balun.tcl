@@ -110,17 +110,11 @@ proc balun::tie_rings {x from from_side to to_side} {
 # a ring inside the bias tree, where the balun puts it
 proc balun::inner_ring {bias instance} {
     variable build
-    set report [keaprim::read_dict [file join $build report bias_tree.tcl] report]
-    foreach inner [dict get $report instances] {
-        if {[dict get $inner instance] eq $instance} {
-            set ring [dict get $inner ring]
-            foreach key {inner outer} {
-                dict set ring $key [keaprim::placed_box $bias [dict get $ring $key]]
-            }
-            return $ring
-        }
+    set ring [dict get [keaprim::inner_instance $bias $instance $build] ring]
+    foreach key {inner outer} {
+        dict set ring $key [keaprim::placed_box $bias [dict get $ring $key]]
     }
-    error "bias_tree has no instance $instance"
+    return $ring
 }
 
 proc balun::build {block} {
