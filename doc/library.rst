@@ -1027,13 +1027,14 @@ message that names ``columns``.
 
 The library cells, top row first, D for a dummy:
 
-``mim_compensation``, CF of one unit and CB of eight::
+``mim_compensation``, CF of four units and CB of twelve::
 
-    D D D D D
-    D B B B D
-    D B A B D
-    D B B B D
-    D D D D D
+    D D D D D D
+    D B B A B D
+    D B A B B D
+    D B B A B D
+    D B A B B D
+    D D D D D D
 
 ``mim_tail_bias``, a plain array of two capacitors of two units::
 
@@ -1058,7 +1059,7 @@ The nominal values that the reports of ``make`` give:
 ==================  =========  ========  ======================
 Cell                Unit side  Units     Capacitance fF
 ==================  =========  ========  ======================
-mim_compensation    1.00       1, 8      2.645, 21.160
+mim_compensation    1.00       4, 12     10.580, 31.740
 mim_coupling        17.17      1         1199.930
 mim_decoupling      4.85       40        2000.000
 mim_tail_bias       22.20      2, 2      1998.090, 1998.090
@@ -1352,7 +1353,7 @@ while the cell ``mirror_reference`` still passes.
 Library cells
 -------------
 
-The cells and their drawn sizes, as ``make`` prints them at revision fbb7759.
+The cells and their drawn sizes, as ``make`` prints them at revision c46e176.
 ``pair_minimum`` has the shortest and narrowest fingers that ``pair``
 takes, ``ring_ptap_small`` and ``ring_ntap_medium`` the narrowest ring
 width of their tap, ``mim_minimum`` the smallest MIM unit and
@@ -1365,7 +1366,7 @@ figures, as ``CELL.area_um2``.
 =======================  =========  ========  =========
 Cell                     Generator  Width um  Height um
 =======================  =========  ========  =========
-mim_compensation         mimarray   16.100    18.720
+mim_compensation         mimarray   18.580    22.230
 mim_coupling             mimarray   19.950    22.930
 mim_decoupling           mimarray   65.500    52.690
 mim_minimum              mimarray   17.600    18.720
